@@ -1,0 +1,39 @@
+# ssadc8 build, benches and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ssadc8.toml
+CORNER ?= typical
+
+RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
+
+.PHONY: all rtl test conversion bench signoff check clean
+
+all: rtl
+
+rtl: build/ssadc8_ctrl.vvp
+
+# Icarus image that ngspice's d_cosim loads
+build/ssadc8_ctrl.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one conversion at one corner, printing its code
+conversion: rtl
+	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
+
+bench: rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+check: test signoff
+
+clean:
+	rm -rf build

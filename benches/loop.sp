@@ -1,0 +1,106 @@
+ramp integrator loop gain, ramp and reset configurations
+.include $ROOT/spice/ramp_ota.spice
+.include $ROOT/spice/cmp_preamp.spice
+
+.param vdd=1.2
+.param config=0
+.param rst={config==2 ? 1 : 0}
+.param shift={config==1 ? 0.45 : 0}
+VDD VDD 0 {vdd}
+
+* bias stand-ins for cgm_bias
+IOTA IB_OTA 0 5u
+IRAMP VDD IB_RAMP 1.24u
+ICMP IB_CMP 0 5u
+VSTART VSTART 0 0.1175
+VENB ENB 0 0
+VRST RST 0 {rst*vdd}
+
+* integrator as in ramp_int.spice, with the loop opened at the OTA's inverting input
+XOTA VDD 0 VSTART INNOTA RAMP IB_OTA ENB ramp_ota
+XCINT SUM RAMP cap_cmim w=51.6u l=51.6u
+CBOTTOM RAMP 0 27f
+CSUM SUM 0 5f
+XRESET RAMP RST SUM 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSINKCASCODE IB_RAMP IB_RAMP SINKREF 0 sg13_lv_nmos w=80u l=0.5u ng=8
+XSINKDIODE SINKREF IB_RAMP 0 0 sg13_lv_nmos w=8u l=4u ng=4
+XSINK SUM IB_RAMP 0 0 sg13_lv_nmos w=2u l=4u ng=1
+XCLAMP RAMP ENB 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Tian probe: voltage and current injection at the break
+VPROBE SUM INNOTA dc 0 ac 0
+IPROBE 0 SUM dc 0 ac 0
+
+* comparator input as load
+VVIN VIN 0 0.3
+XCMP VDD 0 RAMP VIN OUTP OUTN IB_CMP ENB cmp_preamp
+* latch input estimate
+COUTP OUTP 0 10f
+COUTN OUTN 0 10f
+
+* In the ramp configuration only C_int closes the loop, so the OTA output has no DC level. A 1 MH
+* inductor closes the DC path and leaves C_int alone above 1 Hz, and VSHIFT sets the output to the
+* start level (config 0) or near the top of the ramp (config 1).
+LDC RAMP DCPATH 1e6
+VSHIFT DCPATH SUM {shift}
+
+.control
+* configurations: ramp at the start level, ramp near the top, reset
+set failed = 0
+foreach config 0 1 2
+  alterparam config = $config
+  reset
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 40 1k 1g
+  set voltplot = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 1k 1g
+  let loopgain = -1/(1-1/(2*({$voltplot}.i(vprobe)*v(sum)-{$voltplot}.v(sum)*i(vprobe))+{$voltplot}.v(sum)+i(vprobe)))
+  let magdb = db(loopgain)
+  let phasedeg = 180/pi*cph(loopgain)
+  let last = length(magdb) - 1
+  if magdb[0] > 0 and magdb[last] < 0
+    meas ac fcross when magdb=0 fall=1
+    meas ac phcross find phasedeg when magdb=0 fall=1
+    let margin = 180 + phcross
+    let unity = fcross/1e6
+    set pm_$config = "$&margin"
+    set gbw_$config = "$&unity"
+  else
+    echo "error: loop gain never crosses 0 dB in configuration $config"
+    set failed = 1
+  end
+end
+
+* figures only when every configuration crossed
+if $failed = 0
+  let pm_ramp_deg = $pm_0
+  if $pm_1 < pm_ramp_deg
+    let pm_ramp_deg = $pm_1
+  end
+  let pm_reset_deg = $pm_2
+  let pm_deg = pm_ramp_deg
+  if pm_reset_deg < pm_deg
+    let pm_deg = pm_reset_deg
+  end
+  let gbw_mhz = $gbw_0
+  if $gbw_1 < gbw_mhz
+    let gbw_mhz = $gbw_1
+  end
+  if $gbw_2 < gbw_mhz
+    let gbw_mhz = $gbw_2
+  end
+  echo "pm_deg = $&pm_deg"
+  echo "pm_ramp_deg = $&pm_ramp_deg"
+  echo "pm_reset_deg = $&pm_reset_deg"
+  echo "gbw_mhz = $&gbw_mhz"
+  echo "pm_ramp_start_deg = $pm_0"
+  echo "pm_ramp_top_deg = $pm_1"
+  echo "gbw_ramp_start_mhz = $gbw_0"
+  echo "gbw_reset_mhz = $gbw_2"
+end
+.endc
+
+.end

@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+"""Comparator offset trim search for one mismatch sample.
+
+DC sweeps of the preamp with the trim DAC give the balance point of OUTP and OUTN for every code in
+one ngspice run. The clocked comparator is then run on a slow ramp at the untrimmed code, the latch's
+own share of the offset is taken from the difference, and the code that cancels the sum is
+checked, with its neighbours if needed, on the clocked comparator again.
+"""
+
+import bisect
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+VIN = 0.3
+CLOCK_PERIOD = 20e-9
+CLOCK_DELAY = 10e-9
+CLOCK_EDGE = 100e-12
+DC_SPAN = 0.04
+DC_STEP = 0.5e-3
+RAMP_STEP = 0.05e-3
+RAMP_HALF_WIDTH = 2.5e-3
+WIDE_HALF_WIDTH = 20e-3
+WIDE_STEP = 0.4e-3
+UNTRIMMED_CODE = 0
+GOOD_ENOUGH = 0.3e-3
+MAX_CHECKS = 3
+DC_AGREEMENT = 0.05e-3
+
+
+class TrimError(Exception):
+    """A simulation result that is missing, garbled or cannot give a figure."""
+
+
+class WindowMiss(TrimError):
+    """The comparator did not flip inside the ramp window."""
+
+    def __init__(self, message, direction):
+        super().__init__(message)
+        self.direction = direction
+
+
+# pins and codes
+
+def code_pins(code):
+    """Pin levels (0 or 1) of T0 to T5 for a code 0 to 63, T5 the MSB."""
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code {code} outside 0 to 63")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def all_codes():
+    """Every distinct setting: code 32 is the same zero magnitude as code 0, so it is left out."""
+    return [code for code in range(64) if code != 32]
+
+
+# ngspice output
+
+def parse_wrdata(text, columns):
+    """Rows of wrdata output with `columns` vectors, returned as lists (x, y1, y2, ...).
+
+    wrdata writes an x column before every vector, and all of them must agree.
+    """
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise TrimError(f"wrdata line {number}: {len(fields)} fields, expected {2 * columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise TrimError(f"wrdata line {number}: {error}") from None
+        x = values[0]
+        if any(abs(values[2 * k] - x) > 1e-12 * max(1.0, abs(x)) for k in range(columns)):
+            raise TrimError(f"wrdata line {number}: x columns disagree")
+        rows.append([x] + values[1::2])
+    if len(rows) < 2:
+        raise TrimError("wrdata holds fewer than two rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def check_log(text):
+    """Raise when an ngspice log shows an error or a cut run."""
+    patterns = [r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no such vector",
+                r"cannot open", r"fatal"]
+    for pattern in patterns:
+        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if match:
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.start())]
+            raise TrimError(f"ngspice log: {line.strip()}")
+    if "trim run done" not in text:
+        raise TrimError("ngspice log ends before the run finished")
+
+
+# figures
+
+def balance_point(inputs, outp, outn):
+    """Input difference at which OUTP crosses OUTN, by linear interpolation.
+
+    OUTP - OUTN must rise with the input, and the first crossing is taken.
+    """
+    if not len(inputs) == len(outp) == len(outn) or len(inputs) < 2:
+        raise TrimError("sweep vectors of unequal or too short length")
+    difference = [p - n for p, n in zip(outp, outn)]
+    for k in range(len(inputs) - 1):
+        low, high = difference[k], difference[k + 1]
+        if low < 0 <= high:
+            return inputs[k] + (inputs[k + 1] - inputs[k]) * (-low) / (high - low)
+    raise TrimError("OUTP does not cross OUTN in the sweep")
+
+
+def interpolate(times, values, time):
+    """Linear interpolation of a waveform at one time inside it."""
+    if not times[0] <= time <= times[-1]:
+        raise TrimError(f"time {time:.4g} s outside the waveform")
+    k = bisect.bisect_right(times, time)
+    if k >= len(times):
+        return values[-1]
+    t0, t1 = times[k - 1], times[k]
+    if t1 == t0:
+        return values[k]
+    return values[k - 1] + (values[k] - values[k - 1]) * (time - t0) / (t1 - t0)
+
+
+def clock_edges(count, delay=CLOCK_DELAY, period=CLOCK_PERIOD):
+    """Start times of the first `count` rising CLK edges."""
+    return [delay + k * period for k in range(count)]
+
+
+def decisions(times, out, edges, vdd, settle):
+    """OUT level (0 or 1) read `settle` seconds after each rising edge."""
+    bits = []
+    for edge in edges:
+        level = interpolate(times, out, edge + settle)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise TrimError(f"OUT at {level:.3f} V, not a logic level, {settle * 1e9:.1f} ns after {edge * 1e9:.1f} ns")
+        bits.append(1 if level > 0.5 * vdd else 0)
+    return bits
+
+
+def flip_offset(inputs, bits):
+    """Offset from decisions on a rising input, each bit high when the input was judged positive.
+
+    The flip lies between the last low decision and the edge after it, and the midpoint of the two
+    inputs is returned. A window with no low or no high decision raises WindowMiss.
+    """
+    if len(inputs) != len(bits) or not bits:
+        raise TrimError("inputs and decisions of unequal length")
+    if any(b - a <= 0 for a, b in zip(inputs, inputs[1:])):
+        raise TrimError("ramp inputs are not rising")
+    if all(bits):
+        raise WindowMiss("comparator high over the whole window", -1)
+    last_low = max(k for k, bit in enumerate(bits) if bit == 0)
+    if last_low == len(bits) - 1:
+        raise WindowMiss("comparator low over the whole window", +1)
+    return 0.5 * (inputs[last_low] + inputs[last_low + 1])
+
+
+def choose_code(dc_offsets, latch_share):
+    """Code whose predicted clocked offset (DC balance plus the latch share) is nearest zero.
+
+    Ties go to the smaller magnitude, then to the lower code.
+    """
+    candidates = [(abs(offset + latch_share), code & 31, code) for code, offset in dc_offsets.items()]
+    if not candidates:
+        raise TrimError("no trim code left to try")
+    return min(candidates)[2]
+
+
+def best_measured(measured):
+    """Code and offset with the smallest magnitude among clocked results {code: offset}."""
+    if not measured:
+        raise TrimError("no clocked offset measured")
+    code = min(measured, key=lambda c: (abs(measured[c]), c & 31, c))
+    return code, measured[code]
+
+
+# decks
+
+def deck(header, netlist, code, ramp_start, ramp_stop, duration, control):
+    pins = code_pins(code)
+    sources = "\n".join(f"VT{bit} t{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(pins))
+    return f"""comparator trim run
+.include {header}
+.include {netlist}
+
+VDD vdd 0 {{vdd}}
+VENB enb 0 0
+IBC ibc 0 5u
+IBT ibt 0 2u
+{sources}
+
+VRAMP ramp 0 pwl(0 {ramp_start:.6f} {duration:.4e} {ramp_stop:.6f})
+RINP ramp inp 1k
+VVIN vin 0 {VIN}
+RINN vin inn 1k
+VCLK clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.3e})
+RCLK clksrc clk 1k
+
+XPRE vdd 0 inp inn outp outn ibc enb cmp_preamp
+XDAC vdd 0 ibt t0 t1 t2 t3 t4 t5 outp outn trim_idac
+XLAT vdd 0 outp outn clk out cmp_latch
+
+.control
+{control}
+echo trim run done
+.endc
+.end
+"""
+
+
+def dc_control(codes, vdd, span=DC_SPAN, step=DC_STEP):
+    lines = []
+    for code in codes:
+        for bit, level in enumerate(code_pins(code)):
+            lines.append(f"alter vt{bit} dc = {vdd * level:g}")
+        lines.append(f"dc vramp {VIN - span:.6f} {VIN + span:.6f} {step:.6e}")
+        lines.append(f"wrdata dc_{code}.dat v(inp)-v(inn) v(outp) v(outn)")
+    return "\n".join(lines)
+
+
+def tran_control(duration, code):
+    return "\n".join([
+        f"dc vramp {VIN - DC_SPAN:.6f} {VIN + DC_SPAN:.6f} {DC_STEP:.6e}",
+        f"wrdata tran_{code}_dc.dat v(inp)-v(inn) v(outp) v(outn)",
+        f"tran 1n {duration:.4e}",
+        f"wrdata tran_{code}.dat v(inp)-v(inn) v(out)",
+    ])
+
+
+# runs
+
+def run_ngspice(folder, name, text, outputs):
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise TrimError(f"ngspice exited with {result.returncode} on {name}")
+    check_log(log)
+
+
+def read_sweep(path):
+    if not path.exists():
+        raise TrimError(f"missing {path.name}")
+    _, inputs, outp, outn = parse_wrdata(path.read_text(), 3)
+    return balance_point(inputs, outp, outn)
+
+
+def sweep_codes(folder, header, netlist, vdd):
+    codes = all_codes()
+    text = deck(header, netlist, UNTRIMMED_CODE, VIN, VIN, 1e-6, dc_control(codes, vdd))
+    run_ngspice(folder, "sweep", text, [f"dc_{code}.dat" for code in codes])
+    offsets = {}
+    for code in codes:
+        try:
+            offsets[code] = read_sweep(folder / f"dc_{code}.dat")
+        except TrimError as error:
+            if "does not cross" not in str(error):
+                raise
+    if UNTRIMMED_CODE not in offsets:
+        raise TrimError("the untrimmed code has no balance point within the sweep")
+    return offsets
+
+
+def clocked_offset(folder, header, netlist, vdd, code, center, half_width, step, expected_dc):
+    count = int(round(2 * half_width / step)) + 1
+    lead = 2
+    duration = CLOCK_DELAY + (count + lead) * CLOCK_PERIOD
+    slope = step / CLOCK_PERIOD
+    start = VIN + center - half_width - lead * step - slope * CLOCK_DELAY
+    stop = start + slope * duration
+    name = f"tran_{code}"
+    run_ngspice(folder, name, deck(header, netlist, code, start, stop, duration, tran_control(duration, code)),
+                [f"{name}_dc.dat", f"{name}.dat"])
+
+    dc_here = read_sweep(folder / f"{name}_dc.dat")
+    if abs(dc_here - expected_dc) > DC_AGREEMENT:
+        raise TrimError(f"code {code}: DC balance {dc_here * 1e3:.3f} mV in the clocked deck, "
+                        f"{expected_dc * 1e3:.3f} mV in the sweep, so the mismatch draws differ")
+
+    path = folder / f"{name}.dat"
+    if not path.exists():
+        raise TrimError(f"missing {path.name}")
+    times, inputs, out = parse_wrdata(path.read_text(), 2)
+    if times[-1] < duration * 0.999:
+        raise TrimError(f"{path.name} ends at {times[-1]:.4g} s, before {duration:.4g} s")
+    edges = clock_edges(count + lead)[lead:]
+    edge_inputs = [interpolate(times, inputs, edge) for edge in edges]
+    bits = decisions(times, out, edges, vdd, CLOCK_PERIOD - 1e-9)
+    return flip_offset(edge_inputs, bits)
+
+
+def search_window(folder, header, netlist, vdd, code, predicted, expected_dc):
+    """Clocked offset of one code.
+
+    When the flip falls outside the fine window, a coarse ramp beside it finds the flip and a fine
+    window around that gives the figure.
+    """
+    try:
+        return clocked_offset(folder, header, netlist, vdd, code, predicted, RAMP_HALF_WIDTH,
+                              RAMP_STEP, expected_dc)
+    except WindowMiss as miss:
+        center = predicted + miss.direction * (WIDE_HALF_WIDTH + RAMP_HALF_WIDTH)
+        coarse = clocked_offset(folder, header, netlist, vdd, code, center, WIDE_HALF_WIDTH,
+                                WIDE_STEP, expected_dc)
+    return clocked_offset(folder, header, netlist, vdd, code, coarse, RAMP_HALF_WIDTH, RAMP_STEP,
+                          expected_dc)
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: environment not set: {error}", file=sys.stderr)
+        return 2
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        dc_offsets = sweep_codes(folder, header, netlist, vdd)
+        before = search_window(folder, header, netlist, vdd, UNTRIMMED_CODE,
+                               dc_offsets[UNTRIMMED_CODE], dc_offsets[UNTRIMMED_CODE])
+        latch_share = before - dc_offsets[UNTRIMMED_CODE]
+
+        measured = {UNTRIMMED_CODE: before}
+        for _ in range(MAX_CHECKS):
+            if abs(best_measured(measured)[1]) <= GOOD_ENOUGH:
+                break
+            code = choose_code(dc_offsets, latch_share)
+            if code in measured:
+                break
+            measured[code] = search_window(folder, header, netlist, vdd, code,
+                                           dc_offsets[code] + latch_share, dc_offsets[code])
+            latch_share = measured[code] - dc_offsets[code]
+        code, after = best_measured(measured)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    step = (dc_offsets.get(63, float("nan")) - dc_offsets.get(31, float("nan"))) / 62
+    print(f"offset_before_mv = {before * 1e3:.4f}")
+    print(f"offset_after_mv = {after * 1e3:.4f}")
+    print(f"trim_code = {code}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

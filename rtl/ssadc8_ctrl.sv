@@ -1,0 +1,91 @@
+// Counter and sequencer of the ssadc8 single-slope converter.
+// After EN releases the reset synchroniser, a START holds the ramp in reset for ten cycles, then
+// releases it and counts 256 comparator strobes. The code is the count of the last strobe that saw
+// the ramp below VIN, 0 when even the first strobe was high, and 255 when none was. EN low aborts.
+`timescale 1ns / 1ps
+
+module ssadc8_ctrl #(
+  parameter int RESET_CYCLES = 10
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       cmp,
+  output logic       rst,
+  output logic [7:0] code,
+  output logic       valid
+);
+
+  typedef enum logic [1:0] {IDLE, RESET, RAMP, DONE} state_t;
+
+  state_t     state;
+  logic [1:0] sync;
+  logic [7:0] count;
+  logic [7:0] result;
+  logic       found;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sync <= 2'b00;
+    else        sync <= {sync[0], 1'b1};
+
+  wire       ready      = sync[1];
+  wire       first_high = !found && cmp;
+  wire [7:0] below      = (count == 8'd0) ? 8'd0 : count - 8'd1;
+
+  // A strobe is taken on every rising edge of the ramp phase and sampled one edge later, so
+  // the value seen with count k belongs to strobe k, the first being the release edge itself.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state  <= IDLE;
+      rst    <= 1'b1;
+      count  <= '0;
+      result <= '0;
+      found  <= 1'b0;
+      code   <= '0;
+      valid  <= 1'b0;
+    end else begin
+      case (state)
+        IDLE, DONE: begin
+          rst <= 1'b1;
+          if (ready && start) begin
+            state <= RESET;
+            count <= '0;
+            valid <= 1'b0;
+          end else begin
+            state <= IDLE;
+          end
+        end
+
+        RESET: begin
+          if (count == 8'(RESET_CYCLES - 1)) begin
+            state <= RAMP;
+            rst   <= 1'b0;
+            count <= '0;
+            found <= 1'b0;
+          end else begin
+            count <= count + 8'd1;
+          end
+        end
+
+        RAMP: begin
+          if (first_high) begin
+            found  <= 1'b1;
+            result <= below;
+          end
+          if (count == 8'd255) begin
+            state <= DONE;
+            rst   <= 1'b1;
+            code  <= first_high ? below : (found ? result : 8'd255);
+            valid <= 1'b1;
+          end else begin
+            count <= count + 8'd1;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

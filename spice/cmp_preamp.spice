@@ -1,0 +1,28 @@
+* comparator preamp, PMOS pair with NMOS mirror load
+.subckt cmp_preamp VDD VSS INP INN OUTP OUTN IB ENB
+
+* local enable
+XMIP EN ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter, static
+XMIN EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter, static
+
+* bias and tail
+XMB IB IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ 5 uA diode, same L and density as the tail
+XMT TAIL IB VDD VDD sg13_lv_pmos w=40u l=1u ng=8 $ 8 x diode for 40 uA
+XMPD IB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the tail off in power-down
+
+* input pair
+XM1 OUTN INP TAIL TAIL sg13_lv_pmos w=40u l=1u ng=8 $ WL 40 um2 for 0.35 mV sigma, weak inversion for headroom
+XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=40u l=1u ng=8 $ matched to XM1
+
+* mirror load
+XM3 OUTN OUTN VSS VSS sg13_lv_nmos w=14u l=1.5u ng=2 $ WL 21 um2, L set for 4.5 ns output tau at slow
+XM4 OUTP OUTN VSS VSS sg13_lv_nmos w=14u l=1.5u ng=2 $ matched to XM3
+
+* wire load estimate on the shared outputs
+CWN OUTN VSS 3f $ wire to the latch and trim DAC, estimate
+CWP OUTP VSS 3f $ wire to the latch and trim DAC, estimate
+
+* power-down clamps
+XMC1 OUTN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, equal load on both outputs
+XMC2 OUTP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, equal load on both outputs
+.ends cmp_preamp

@@ -1,0 +1,35 @@
+* ssadc8 analog core
+.subckt ssadc8_core VDD VSS EN CLK VIN T0 T1 T2 T3 T4 T5 RST CMP CLKO
+
+* EN buffer
+Xen_inv ENB EN VDD VSS sg13g2_inv_1                $ smallest kit inverter, the pin is static
+Xen_buf ENI ENB VDD VSS sg13g2_inv_2               $ drives the clock gate and the bias enables
+
+* Clock gate first on the pin, so nothing fed from VDD toggles in power-down. CLK takes the
+* NAND input next to the output, where a toggling gate moves no charge while EN is low.
+Xclk_gate CLKB CLK ENI VDD VSS sg13g2_nand2_1      $ 1.1 fF on the CLK pin, the only load that toggles in power-down
+Xclk_inv CLKI CLKB VDD VSS sg13g2_inv_2            $ latch clock, held low in power-down
+Xclk_out CLKO CLKI VDD VSS sg13g2_buf_1            $ logic clock, gated with the latch clock
+
+* RST buffer
+Xrst_inv RSTB RST VDD VSS sg13g2_inv_1             $ bridge input seen as a gate
+Xrst_buf RSTI RSTB VDD VSS sg13g2_inv_1            $ drives the reset switch gates of ramp_int only
+
+* bias and ramp
+Xbias VDD VSS ENI ENB IB_OTA IB_CMP IB_RAMP IB_TRIM VSTART cgm_bias
+Xramp VDD VSS VSTART IB_OTA IB_RAMP RSTI ENB RAMP ramp_int
+
+* comparator
+Xpreamp VDD VSS RAMP VIN OUTP OUTN IB_CMP ENB cmp_preamp
+Xtrim VDD VSS IB_TRIM T0 T1 T2 T3 T4 T5 OUTN OUTP trim_idac
+Xlatch VDD VSS OUTP OUTN CLKI DECIDE cmp_latch
+Xcmp_buf CMP DECIDE VDD VSS sg13g2_buf_1           $ full-swing CMP into the logic
+
+* wire estimates
+Cw_ramp RAMP VSS 15f                               $ ramp line to the comparator, about 100 um
+Cw_vin VIN VSS 5f                                  $ VIN pin to the pair
+Cw_vstart VSTART VSS 3f                            $ bias to ramp_int
+Cw_clki CLKI VSS 5f                                $ clock line to the latch
+Cw_outp OUTP VSS 1f                                $ preamp to latch
+Cw_outn OUTN VSS 1f                                $ preamp to latch
+.ends ssadc8_core

@@ -1,0 +1,208 @@
+"""Tests of the trim search's parsing, offset extraction and code choice."""
+
+import importlib.util
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+
+
+# pins
+
+def test_code_pins_lsb_first():
+    assert trim.code_pins(37) == [1, 0, 1, 0, 0, 1]
+    assert trim.code_pins(0) == [0] * 6
+    assert trim.code_pins(63) == [1] * 6
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_code_pins_out_of_range(code):
+    with pytest.raises(ValueError):
+        trim.code_pins(code)
+
+
+def test_all_codes_skip_negative_zero():
+    codes = trim.all_codes()
+    assert len(codes) == 63
+    assert 32 not in codes and 0 in codes and 63 in codes
+
+
+# wrdata and logs
+
+def test_parse_wrdata_columns():
+    text = " 1.0 2.0 1.0 3.0\n 2.0 4.0 2.0 5.0\n"
+    assert trim.parse_wrdata(text, 2) == [[1.0, 2.0], [2.0, 4.0], [3.0, 5.0]]
+
+
+def test_parse_wrdata_cut_file_raises():
+    with pytest.raises(trim.TrimError):
+        trim.parse_wrdata((CASES / "trim_sweep_cut.dat").read_text(), 3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " 1.0 2.0 1.0 3.0\n",
+    " 1.0 2.0 1.0 3.0\n 2.0 nonsense 2.0 5.0\n",
+    " 1.0 2.0 1.0 3.0\n 2.0 4.0 2.5 5.0\n",
+])
+def test_parse_wrdata_garbled_raises(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_wrdata(text, 2)
+
+
+def test_check_log_accepts_finished_run():
+    trim.check_log((CASES / "trim_log_ok.log").read_text())
+
+
+@pytest.mark.parametrize("name", ["trim_log_cut.log", "trim_log_step.log"])
+def test_check_log_rejects_cut_or_failed_run(name):
+    with pytest.raises(trim.TrimError):
+        trim.check_log((CASES / name).read_text())
+
+
+# DC balance
+
+def test_balance_point_from_case_file():
+    _, inputs, outp, outn = trim.parse_wrdata((CASES / "trim_sweep.dat").read_text(), 3)
+    assert trim.balance_point(inputs, outp, outn) == pytest.approx(1.2e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [-3.7e-3, 0.8e-3])
+def test_balance_point_sign(offset):
+    inputs = [-5e-3 + k * 0.5e-3 for k in range(21)]
+    outn = [0.36] * len(inputs)
+    outp = [0.36 + 30 * (x - offset) for x in inputs]
+    assert trim.balance_point(inputs, outp, outn) == pytest.approx(offset, abs=1e-6)
+
+
+def test_balance_point_no_crossing_raises():
+    inputs = [0.0, 1e-3, 2e-3]
+    with pytest.raises(trim.TrimError):
+        trim.balance_point(inputs, [0.1, 0.2, 0.3], [0.4, 0.4, 0.4])
+
+
+# clocked decisions
+
+def test_interpolate_and_range():
+    assert trim.interpolate([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
+    with pytest.raises(trim.TrimError):
+        trim.interpolate([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def test_clock_edges():
+    assert trim.clock_edges(3, delay=10e-9, period=20e-9) == pytest.approx([10e-9, 30e-9, 50e-9])
+
+
+def test_decisions_read_after_each_edge():
+    vdd = 1.2
+    times = [0.0, 25e-9, 26e-9, 45e-9, 46e-9, 80e-9]
+    out = [0.0, 0.0, vdd, vdd, 0.0, 0.0]
+    edges = [10e-9, 30e-9, 50e-9]
+    assert trim.decisions(times, out, edges, vdd, settle=5e-9) == [0, 1, 0]
+
+
+def test_decisions_mid_level_raises():
+    with pytest.raises(trim.TrimError):
+        trim.decisions([0.0, 1e-6], [0.6, 0.6], [1e-8], 1.2, settle=5e-9)
+
+
+def test_flip_offset_midpoint():
+    inputs = [-1e-3, -0.5e-3, 0.0, 0.5e-3, 1e-3]
+    assert trim.flip_offset(inputs, [0, 0, 0, 1, 1]) == pytest.approx(0.25e-3, abs=1e-9)
+    assert trim.flip_offset(inputs, [0, 1, 1, 1, 1]) == pytest.approx(-0.75e-3, abs=1e-9)
+
+
+def test_flip_offset_takes_last_low_decision():
+    inputs = [k * 1e-4 for k in range(6)]
+    assert trim.flip_offset(inputs, [0, 1, 0, 0, 1, 1]) == pytest.approx(3.5e-4, abs=1e-9)
+
+
+def test_flip_offset_window_misses():
+    inputs = [0.0, 1e-4, 2e-4]
+    with pytest.raises(trim.WindowMiss) as high:
+        trim.flip_offset(inputs, [1, 1, 1])
+    assert high.value.direction == -1
+    with pytest.raises(trim.WindowMiss) as low:
+        trim.flip_offset(inputs, [0, 0, 0])
+    assert low.value.direction == +1
+
+
+def test_flip_offset_bad_inputs_raise():
+    with pytest.raises(trim.TrimError):
+        trim.flip_offset([0.0, 1e-4], [0, 1, 1])
+    with pytest.raises(trim.TrimError):
+        trim.flip_offset([1e-4, 0.0], [0, 1])
+
+
+# code choice
+
+def test_choose_code_both_orders():
+    forward = {0: 2.0e-3, 1: 1.5e-3, 36: 0.1e-3, 37: -0.4e-3}
+    backward = dict(reversed(list(forward.items())))
+    assert trim.choose_code(forward, 0.0) == 36
+    assert trim.choose_code(backward, 0.0) == 36
+
+
+def test_choose_code_adds_latch_share():
+    offsets = {0: 2.0e-3, 4: 0.0, 5: -0.5e-3}
+    assert trim.choose_code(offsets, 0.5e-3) == 5
+    assert trim.choose_code(offsets, -2.0e-3) == 0
+
+
+def test_choose_code_tie_prefers_small_magnitude():
+    assert trim.choose_code({3: 0.2e-3, 33: -0.2e-3, 1: 0.2e-3}, 0.0) == 1
+
+
+def test_choose_code_empty_raises():
+    with pytest.raises(trim.TrimError):
+        trim.choose_code({}, 0.0)
+
+
+def test_best_measured_both_orders():
+    assert trim.best_measured({0: 1.9e-3, 36: -0.1e-3}) == (36, -0.1e-3)
+    assert trim.best_measured({36: -0.1e-3, 0: 1.9e-3}) == (36, -0.1e-3)
+    assert trim.best_measured({5: 0.3e-3, 6: -0.2e-3}) == (6, -0.2e-3)
+    with pytest.raises(trim.TrimError):
+        trim.best_measured({})
+
+
+# whole script without a simulator
+
+def test_main_fails_without_environment(monkeypatch):
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]:
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main() != 0
+
+
+def test_main_fails_when_ngspice_fails(monkeypatch, tmp_path):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert trim.main() == 1
+
+
+def test_main_fails_when_ngspice_writes_nothing(monkeypatch, tmp_path):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'trim run done'\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert trim.main() == 1

@@ -1,0 +1,79 @@
+# Design notes
+
+Each failure we met while building the first cut, with its cause and fix. Figures name the run that
+gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit corner named, and
+`signoff sim` means `signoff sim signoff/ssadc8.toml BENCH --corner CORNER`.
+
+## Plan numbers that simulation contradicts
+
+- **V0 with R_V0 of rsil is PTAT only to within about 3 %.** The plan (after the second review)
+  budgets V0 at 0.107 to 0.140 V, the pure PTAT spread of 0.1175 V. cgm_bias gave 104.2, 117.5 and
+  143.7 mV at slow, typical and fast (dev run, before the retune), because the core's n and the PMOS
+  copy move with process. We lowered V0 to 0.109 V at typical (Xv0_p 4.13 um), so the ramp start stays
+  under the 140 mV of row `ramp_start` at the fast corner.
+- **n U_T ln K is 62 mV, not 70 mV.** With the source above the bulk, the beta multiplier's R_B
+  voltage is nearer U_T ln K plus a small DIBL term (dev run, typical). R_V0 was sized from the
+  simulated voltage.
+- **Cc of 3 pF gives only 6.5 MHz.** With the 20 uA tail the plan's Cc leaves the loop under the
+  8 MHz needed at slow. Cc of 2 pF with the pair at gm/Id of 16 gives 9.2 MHz at slow and still
+  slews at 6.2 V/us (dev run, slow).
+- **The VSTART filter also absorbs the OTA's kick during reset.** The plan sizes it for noise only.
+  The reset pulls RAMP down and the pair's gate capacitance kicks VSTART, which recovers only through
+  the filter, so the restart error scales with 1/C of the filter. The filter is R_V0 with 2.5 pF.
+- **The filter time constant spreads 1.6 to 1 over corners.** With R_V0 as the filter resistor, tau is
+  about 88 ns at fast and 142 ns at slow. Wake-up of VSTART is still far inside 0.5 mV at 2 us
+  (row `wakeup_ramp`).
+- **Typical slope.** With V0 now PTAT, the cold slow corner starts the ramp at about 98 mV, so the
+  typical slope was raised from the plan's 1.45 to 1.50 mV per count to 1.63 (IB_RAMP 1.29 uA,
+  sink at a quarter of its diode), which keeps RAMP at count 250 above 405 mV at the slow corner.
+
+## cgm_bias
+
+1. **Power-down leaked 174 nA at typical.** The weak-inversion K device (192 um wide) leaks with
+   Vgs = 0 because its on-state Vgs is only tens of millivolts at 85 C. A series switch
+   (`switch_n2`, gate EN) in its path brought the block to 13.6 nA at the fast corner.
+2. **V0 and the currents moved 3.7 % with VDD.** DIBL on the K device, whose drain followed VDD. The
+   cascode `casc_n2`, biased from a stacked diode in the reference branch, fixed it.
+3. **The output currents moved 3.7 % with VDD.** The 4 um NMOS mirrors have high output conductance.
+   Each output now has a cascode at the density of `ref_casc`, so every mirror drain sits at `go`.
+4. **At 85 C the core NMOS gate sat below 4 U_T,** which inflated the R_B voltage by about 3 %.
+   Halving the width of both core NMOS brought the gate to 0.12 V.
+5. **With the start-up device dead, the core still started after the EN edge** (fully by 2 us at the
+   fast corner), from charge sharing at the switch and a loop gain of 8 at leakage level. A weak
+   keeper PMOS on `gp`, released by the start-up sense node, holds the core off until the start-up
+   device acts, so that device is the only way in.
+6. **The bench's final measure failed as out of interval.** It sat exactly on the stop time. The
+   transient now runs 100 ns past the last measure.
+
+With the start-up device disabled the core still comes up on slow supply ramps at some corners (the
+100 us ramp at typical, 1 us and 100 us at fast). The EN wake-up stays off at every corner, so the
+planted fault is aimed at the wakeup rows. The path that starts the core during a slow ramp was not
+traced.
+
+## ramp_ota and ramp_int
+
+1. **The ramp slope was 15 to 20 % off at the corners.** The first sink mirror put its diode at a
+   drain voltage of 0.06 to 0.2 V while the sink ran at V0, and these devices have an Early voltage
+   of about 1 V. A wide cascode on the diode side now holds the diode's drain near V0, which tracks
+   it because both are PTAT. The ratio error is within 1.1 %.
+2. **The diode's finger width mattered.** Two 4 um fingers made the slope 15 % low against the sink's
+   single 2 um finger. Four 2 um fingers fixed it.
+3. **The restart error was 0.19 mV with a 20/0.5 um pair.** The pair's gate capacitance kicked
+   VSTART by 2.2 mV on each reset. A 10/0.3 um pair cut the kick to 0.8 mV and the error to
+   0.06 mV (dev run, typical, with a 1 pF filter).
+4. **The second stage is below saturation at the ramp start.** With OUT near 0.11 V the stage-2 NMOS
+   leaves about 40 dB of loop gain there. That only shifts the start level, so it was left.
+
+The loop bench opens the loop inside the integrator, so `benches/loop.sp` repeats the devices of
+ramp_int around the listed ramp_ota. The two must be kept in step by hand until ramp_int can be
+opened from outside.
+
+## Whole circuit
+
+1. **Every clock edge counted twice in the logic.** An adc_bridge with a band between `in_low` and
+   `in_high` passes X on each edge, and 0 to X to 1 is two rising edges in Verilog, so a conversion
+   ended after 128 cycles. The bridges into the logic now have one threshold at VDD/2.
+2. **ngspice ran the conversion twice.** A deck with `.meas` lines and `run` in its `.control`
+   block runs the analysis once in batch mode and again for `run`, and the second run found the
+   Icarus image already used. The whole-circuit benches now compute their figures in
+   `benches/crossing.py` from the written waveforms and have no `.meas` lines.
