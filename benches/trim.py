@@ -311,8 +311,8 @@ def search_window(folder, header, netlist, vdd, code, predicted, expected_dc):
         center = predicted + miss.direction * (WIDE_HALF_WIDTH + RAMP_HALF_WIDTH)
         coarse = clocked_offset(folder, header, netlist, vdd, code, center, WIDE_HALF_WIDTH,
                                 WIDE_STEP, expected_dc)
-    return clocked_offset(folder, header, netlist, vdd, code, coarse, RAMP_HALF_WIDTH, RAMP_STEP,
-                          expected_dc)
+    return clocked_offset(folder, header, netlist, vdd, code, coarse, max(RAMP_HALF_WIDTH, 2 * WIDE_STEP),
+                          RAMP_STEP, expected_dc)
 
 
 def main():

@@ -44,7 +44,7 @@ def test_parse_wrdata_columns():
 
 def test_parse_wrdata_cut_file_raises():
     with pytest.raises(trim.TrimError):
-        trim.parse_wrdata((CASES / "trim_sweep_cut.dat").read_text(), 3)
+        trim.parse_wrdata((CASES / "trim_sweep_cut.txt").read_text(), 3)
 
 
 @pytest.mark.parametrize("text", [
@@ -71,7 +71,7 @@ def test_check_log_rejects_cut_or_failed_run(name):
 # DC balance
 
 def test_balance_point_from_case_file():
-    _, inputs, outp, outn = trim.parse_wrdata((CASES / "trim_sweep.dat").read_text(), 3)
+    _, inputs, outp, outn = trim.parse_wrdata((CASES / "trim_sweep.txt").read_text(), 3)
     assert trim.balance_point(inputs, outp, outn) == pytest.approx(1.2e-3, abs=1e-6)
 
 

@@ -1,0 +1,92 @@
+# ssadc8
+
+ssadc8 is an 8-bit single-slope column ADC, built as a hard macro for an SG13G2 image-sensor
+readout. It holds the ramp generator, one column's comparator with offset trim, and the column's
+counter and control. It converts 0.15 to 0.40 V in 267 cycles of a 50 MHz clock (5.34 us), runs on
+1.08 to 1.32 V from 0 to 85 C, and uses only sg13_lv MOS, rsil and rppd resistors and cap_cmim from
+the IHP SG13G2 PDK. The analog blocks are hand-written SPICE and the counter is SystemVerilog, run in
+ngspice through d_cosim.
+
+```
+           EN        CLK                 START         TRIM[5:0]
+            |         |                    |               |
+      +-----v----+  +-v---------+   +------v-------+       |
+ VDD--| cgm_bias |  | NAND2 gate|   | ssadc8_ctrl  |       |
+      | beta-mult|  | then bufs |-->| counter, FSM |-----> CODE[7:0], VALID
+      | start-up |  +-----+-----+   +--^-------+---+       |
+      +-+--+--+--+        | clk_lat    | cmp   | rst       |
+        |  |  |  ib_ota   |            |       v           |
+        |  |  +---------->+---------------------------+    |
+        |  |  vstart      | ramp_int: ramp_ota, C_int, | ramp
+        |  +------------->| reset switch, I_ramp sink  |--+ |
+        |  ib_ramp        +----------------------------+  | |
+        |                                                 v v
+        |  ib_cmp, ib_trim   +-------------------------------------+
+        +------------------->| cmp_preamp + trim_idac + cmp_latch  |--> cmp
+                      VIN -->| (PMOS pair, mirror load)            |
+                             +-------------------------------------+
+```
+
+The bias is a weak-inversion beta multiplier (NMOS 1:8, R_B of rsil) whose current is
+n U_T ln 8 / R_B. Its start-up device pulls the PMOS mirror gate down until a sense node sees the
+core conduct, and then draws nothing, so the bias wakes in a defined way from any supply ramp and
+from power-down. The ramp start V0 is a copy of the core current into ten units of the R_B resistor,
+so V0 is PTAT and independent of the rsil sheet resistance. The ramp is an integrator on a two-stage
+Miller OTA with a 4 pF cap_cmim, reset for ten cycles before each ramp. The comparator is a PMOS
+pair with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on the load, and a StrongARM latch
+clocked by the gated clock.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| EN | in | high to run; low is power-down and resets the logic. Must be low while VDD comes up |
+| CLK | in | 50 MHz conversion clock, gated by EN at the pin |
+| START | in | sampled on the rising edge of CLK; ignored during a conversion |
+| VIN | in | analog input, 0.15 to 0.40 V |
+| TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
+| CODE[7:0] | out | last conversion result, held until the next one ends |
+| VALID | out | high from the end of a conversion until the next START is taken |
+
+## Conversion
+
+START is taken on the first rising edge after the EN synchroniser releases (two to three cycles
+after EN), so a START 2 us after EN always converts. The ramp is held in reset for 10 cycles, then
+released and strobed on 256 edges. The code is the count of the last strobe that saw RAMP below VIN,
+0 when the first strobe was already high, and 255 when no strobe was. With a crossing at the
+fractional count c and a comparator lag of l counts, the code is ceil(c + l) - 1. The slope is
+about 1.63 mV per count at typical, so the gain against 1 mV per count is about +61 %. The slope
+spreads over corners and is meant to be corrected digitally.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the sign-off tool `signoff` on the PATH, besides ngspice 45 with d_cosim,
+Icarus Verilog 13, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` judges every row of
+the specification from the project's benches; only a last line of SIGNOFF PASS is signed off.
+
+Run one conversion at the typical corner and print its code (`code_1`) and error:
+
+    bash .ci/setup && make conversion
+
+Run the tests and the whole sign-off, as CI does:
+
+    bash .ci/setup && make check
+
+`make bench BENCH=function CORNER=slow` runs any other bench at one corner. The open items, each
+with its reason, stand in `signoff/pending`, which `make check` prints at the end.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a file; `trim_idac.spice` is typed out by `trim_idac.py` |
+| rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
+| benches/ | ngspice decks, `crossing.py` (code error and ramp figures) and `trim.py` (trim search) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the Python that computes figures, their cases, and the planted faults |
+| doc/ | design review table and design notes |
