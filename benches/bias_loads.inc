@@ -19,7 +19,7 @@ Vi_ramp ramp_bias ramp_load 0
 
 Xramp vdd 0 vstart ota_load ramp_load rst enb ramp ramp_int
 Xpreamp vdd 0 ramp vin outp outn cmp_load enb cmp_preamp
-Xtrim vdd 0 trim_load 0 0 0 0 0 0 outn outp trim_idac
+Xtrim vdd 0 trim_load 0 0 0 0 0 0 outp outn trim_idac
 
 * comparator input at mid range, latch estimate on the preamp outputs
 Vvin vin 0 0.3

@@ -1,6 +1,8 @@
 ramp integrator loop gain, ramp and reset configurations
+.include $ROOT/spice/cgm_bias.spice
 .include $ROOT/spice/ramp_ota.spice
 .include $ROOT/spice/cmp_preamp.spice
+.include $ROOT/spice/trim_idac.spice
 
 .param vdd=1.2
 .param config=0
@@ -8,13 +10,16 @@ ramp integrator loop gain, ramp and reset configurations
 .param shift={config==1 ? 0.45 : 0}
 VDD VDD 0 {vdd}
 
-* bias stand-ins for cgm_bias
-IOTA IB_OTA 0 5u
-IRAMP VDD IB_RAMP 1.24u
-ICMP IB_CMP 0 5u
-VSTART VSTART 0 0.1175
-VENB ENB 0 0
+* bias, enabled through the core's EN buffer
+Ren VDD EN 1k
+Xen_inv ENB EN VDD 0 sg13g2_inv_1
+Xen_buf ENI ENB VDD 0 sg13g2_inv_2
+XBIAS VDD 0 ENI ENB IB_OTA IB_CMP IB_RAMP IB_TRIM VSTART cgm_bias
 VRST RST 0 {rst*vdd}
+
+* The operating point has a second solution with the bias off. These guesses from a typical wake-up
+* transient lead it to the running one, and the bench refuses a point where VSTART stayed low.
+.nodeset v(XBIAS.gp)=0.62 v(XBIAS.gn)=0.2 v(XBIAS.sense)={vdd} v(XBIAS.kick)=0
 
 * integrator as in ramp_int.spice, with the loop opened at the OTA's inverting input
 XOTA VDD 0 VSTART INNOTA RAMP IB_OTA ENB ramp_ota
@@ -34,6 +39,7 @@ IPROBE 0 SUM dc 0 ac 0
 * comparator input as load
 VVIN VIN 0 0.3
 XCMP VDD 0 RAMP VIN OUTP OUTN IB_CMP ENB cmp_preamp
+XTRIM VDD 0 IB_TRIM 0 0 0 0 0 0 OUTP OUTN trim_idac
 * latch input estimate
 COUTP OUTP 0 10f
 COUTN OUTN 0 10f
@@ -52,6 +58,11 @@ foreach config 0 1 2
   reset
   alter vprobe acmag=1
   alter iprobe acmag=0
+  op
+  if v(vstart) < 0.05
+    echo "error: the bias did not come up in configuration $config"
+    set failed = 1
+  end
   ac dec 40 1k 1g
   set voltplot = $curplot
   alter vprobe acmag=0

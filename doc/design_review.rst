@@ -63,7 +63,8 @@ First round
    * - "First high strobe less latency" errs by up to 1.25 LSB and wraps below range.
      - binding
      - The code is the last strobe that saw RAMP below VIN, saturated at 0, and 255 when none
-       was high.
+       was high. The latch strobes on the falling edge, half a count before each count edge, so
+       the error lies between l - 0.5 and l + 0.5 for a lag of l counts.
      - ``conversion`` and ``function_tt`` against the exact fractional crossing count. Logic bench
        cases below and above range wait for the logic bench.
    * - A 100 us supply ramp of the whole circuit takes 40 minutes, and the logic stays unknown

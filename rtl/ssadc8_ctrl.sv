@@ -1,7 +1,8 @@
 // Counter and sequencer of the ssadc8 single-slope converter.
 // After EN releases the reset synchroniser, a START holds the ramp in reset for ten cycles, then
-// releases it and counts 256 comparator strobes. The code is the count of the last strobe that saw
-// the ramp below VIN, 0 when even the first strobe was high, and 255 when none was. EN low aborts.
+// releases it and counts 256 comparator strobes. The latch strobes on the falling clock edge, half a
+// count before each count edge, and the code is the count of the last strobe that saw the ramp below
+// VIN: 0 when even the first strobe was high, and 255 when none was. EN low aborts.
 `timescale 1ns / 1ps
 
 module ssadc8_ctrl #(
@@ -31,10 +32,10 @@ module ssadc8_ctrl #(
 
   wire       ready      = sync[1];
   wire       first_high = !found && cmp;
-  wire [7:0] below      = (count == 8'd0) ? 8'd0 : count - 8'd1;
 
-  // A strobe is taken on every rising edge of the ramp phase and sampled one edge later, so
-  // the value seen with count k belongs to strobe k, the first being the release edge itself.
+  // Strobe j is taken on the falling edge half a count before count edge j and sampled on that
+  // edge, while the counter still holds j - 1. A first high strobe seen at count k therefore
+  // leaves strobe k as the last one below VIN, and k is the code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state  <= IDLE;
@@ -71,12 +72,12 @@ module ssadc8_ctrl #(
         RAMP: begin
           if (first_high) begin
             found  <= 1'b1;
-            result <= below;
+            result <= count;
           end
           if (count == 8'd255) begin
             state <= DONE;
             rst   <= 1'b1;
-            code  <= first_high ? below : (found ? result : 8'd255);
+            code  <= first_high ? count : (found ? result : 8'd255);
             valid <= 1'b1;
           end else begin
             count <= count + 8'd1;

@@ -53,9 +53,12 @@ clocked by the gated clock.
 
 START is taken on the first rising edge after the EN synchroniser releases (two to three cycles
 after EN), so a START 2 us after EN always converts. The ramp is held in reset for 10 cycles, then
-released and strobed on 256 edges. The code is the count of the last strobe that saw RAMP below VIN,
-0 when the first strobe was already high, and 255 when no strobe was. With a crossing at the
-fractional count c and a comparator lag of l counts, the code is ceil(c + l) - 1. The slope is
+released on a rising edge (count 0) and strobed 256 times. The latch strobes on the falling edges,
+so strobe j is taken half a count before count edge j. The code is the count of the last strobe
+that saw RAMP below VIN, 0 when the first strobe was already high, and 255 when no strobe was. With
+a crossing at the fractional count c and a comparator lag of l counts, the code is
+ceil(c + l - 0.5), so the error against c lies between l - 0.5 and l + 0.5 LSB. For example, a
+crossing at count 174.3 with no lag gives code 174. The slope is
 about 1.63 mV per count at typical, so the gain against 1 mV per count is about +61 %. The slope
 spreads over corners and is meant to be corrected digitally.
 

@@ -73,7 +73,15 @@ opened from outside.
 1. **Every clock edge counted twice in the logic.** An adc_bridge with a band between `in_low` and
    `in_high` passes X on each edge, and 0 to X to 1 is two rising edges in Verilog, so a conversion
    ended after 128 cycles. The bridges into the logic now have one threshold at VDD/2.
-2. **ngspice ran the conversion twice.** A deck with `.meas` lines and `run` in its `.control`
+2. **The code error sat between -1 and 0 LSB with almost no margin.** With the latch strobing on
+   the count edge, the code is ceil(c + l) - 1, and the comparator's lag l came out between -0.24
+   and +0.07 counts, because the -0.48 mV kickback offset nearly cancels the preamp delay. At the
+   fast corner the error was -0.93 LSB (`signoff sim` conversion, fast), and a slightly negative lag
+   would have crossed -1. A first try that only moved the strobe to the falling edge made it worse
+   (-1.28 LSB at typical), since a later strobe sees a higher ramp. The latch now strobes on the
+   falling edge and the logic counts that strobe as the next count, so the error lies between
+   l - 0.5 and l + 0.5.
+3. **ngspice ran the conversion twice.** A deck with `.meas` lines and `run` in its `.control`
    block runs the analysis once in batch mode and again for `run`, and the second run found the
    Icarus image already used. The whole-circuit benches now compute their figures in
    `benches/crossing.py` from the written waveforms and have no `.meas` lines.
