@@ -7,11 +7,18 @@ CORNER ?= typical
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl test conversion bench signoff check clean
+.PHONY: all rtl netlists test conversion bench signoff check clean
 
-all: rtl
+all: rtl netlists
 
 rtl: build/ssadc8_ctrl.vvp
+
+# typed-out netlists, compared with the committed ones by signoff's rebuilt check
+netlists: build/trim_idac.spice
+
+build/trim_idac.spice: spice/trim_idac.py
+	@mkdir -p build
+	$(PYTHON) $< $@
 
 # Icarus image that ngspice's d_cosim loads
 build/ssadc8_ctrl.vvp: $(RTL)
@@ -28,7 +35,7 @@ conversion: rtl
 bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl netlists
 	$(SIGNOFF) run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'

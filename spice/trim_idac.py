@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write spice/trim_idac.spice, the offset-trim current DAC with one instance per unit cell."""
 
+import sys
 from pathlib import Path
 
 UNIT = "w=1u l=4u ng=1"
@@ -37,4 +38,5 @@ def netlist():
 
 
 if __name__ == "__main__":
-    Path(__file__).with_suffix(".spice").write_text(netlist())
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".spice")
+    target.write_text(netlist())

@@ -66,7 +66,32 @@ traced.
 
 The loop bench opens the loop inside the integrator, so `benches/loop.sp` repeats the devices of
 ramp_int around the listed ramp_ota. The two must be kept in step by hand until ramp_int can be
-opened from outside.
+opened from outside. Its operating point has a second solution with the bias off, which ngspice
+found first. The bench now sets node guesses from a typical wake-up and refuses a point where
+VSTART stayed low.
+
+## cmp_preamp, trim_idac and cmp_latch
+
+1. **Kickback gave a 2 mV offset.** With 2/0.26 um latch inputs each clock edge kicked the
+   high-impedance OUTP by about 100 mV and the diode side OUTN by only 10 mV, so the comparator
+   flipped early. Minimum 0.5/0.13 um latch inputs cut the kick to about 15 mV. The -0.48 mV that
+   remains is systematic and the trim removes it.
+2. **The preamp output time constant was 5.1 ns at slow.** The load went from 10/2 um to 14/1.5 um,
+   which gives 4.5 ns (4.8 ns with the wire estimate).
+3. **25 uA in power-down.** With CLK held low, the DC operating point landed on the SR latch's
+   metastable point and the transient kept it there. A weak PMOS now charges a detector node while
+   CLK stays low, and that node clears the SR latch. In a normal 10 ns low phase the node peaks at
+   0.09 to 0.15 V, far below the gate threshold.
+4. **The trim search could narrow its fine window below the coarse step.** A coarse ramp that found
+   the flip outside the first window left a fine window narrower than its own resolution. Found
+   with a deliberately narrow window, and fixed.
+
+Plan figures against simulation: the untrimmed offset sigma is 1.93 mV over 16 samples (the plan
+estimated 1.4 mV, inside the 2 mV budget with little margin); the latch draws 1.3 to 2 uA against
+15 uA budgeted for latch and clock buffers; the preamp draws 45 uA with its own 5 uA diode
+against 40 uA; the trim DAC draws 6.4 uA at full scale against 5 uA; the tail has 0.26 V of
+headroom at the slow corner with VIN = 0.41 V, not 0.1 V. A +20 mV to -20 mV input step 5 ns
+before a strobe is decided one cycle late, which only happens when the ramp resets.
 
 ## Whole circuit
 
