@@ -5,6 +5,9 @@ DC sweeps of the preamp with the trim DAC give the balance point of OUTP and OUT
 one ngspice run. The clocked comparator is then run on a slow ramp at the untrimmed code, the latch's
 own share of the offset is taken from the difference, and the code that cancels the sum is
 checked, with its neighbours if needed, on the clocked comparator again.
+
+The comparator is biased by cgm_bias through the core's EN buffer, and a run in which the bias did
+not come up is refused.
 """
 
 import bisect
@@ -29,9 +32,23 @@ GOOD_ENOUGH = 0.3e-3
 MAX_CHECKS = 3
 DC_AGREEMENT = 0.05e-3
 
+# bias running: design values are VSTART 0.11 V, IB_CMP 5 uA and IB_TRIM 2 uA
+VSTART_MIN = 50e-3
+IB_CMP_MIN = 2.5e-6
+IB_TRIM_MIN = 1e-6
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 
 class TrimError(Exception):
     """A simulation result that is missing, garbled or cannot give a figure."""
+
+
+class NoCrossing(TrimError):
+    """OUTP never crosses OUTN in a DC sweep."""
+
+
+class BiasOff(TrimError):
+    """cgm_bias sits in its off state, or a branch of it is far below its design current."""
 
 
 class WindowMiss(TrimError):
@@ -110,7 +127,24 @@ def balance_point(inputs, outp, outn):
         low, high = difference[k], difference[k + 1]
         if low < 0 <= high:
             return inputs[k] + (inputs[k + 1] - inputs[k]) * (-low) / (high - low)
-    raise TrimError("OUTP does not cross OUTN in the sweep")
+    raise NoCrossing("OUTP does not cross OUTN in the sweep")
+
+
+def check_bias(vstart, ib_cmp, ib_trim):
+    """Raise BiasOff unless VSTART and both comparator branches are up at every point.
+
+    The operating point of cgm_bias has a second solution with the core off, which ngspice can land
+    on. Currents are positive when they flow out of the load into the bias sink.
+    """
+    if not vstart or not len(vstart) == len(ib_cmp) == len(ib_trim):
+        raise TrimError("bias vectors of unequal or zero length")
+    for name, values, least, unit, scale in [("VSTART", vstart, VSTART_MIN, "mV", 1e3),
+                                              ("IB_CMP", ib_cmp, IB_CMP_MIN, "uA", 1e6),
+                                              ("IB_TRIM", ib_trim, IB_TRIM_MIN, "uA", 1e6)]:
+        for value in values:
+            if not value >= least:
+                raise BiasOff(f"{name} at {value * scale:.4g} {unit}, below {least * scale:g} {unit}, "
+                              f"so the bias did not come up")
 
 
 def interpolate(times, values, time):
@@ -181,18 +215,47 @@ def best_measured(measured):
 
 # decks
 
-def deck(header, netlist, code, ramp_start, ramp_stop, duration, control):
+def standard_cells():
+    """The kit's standard-cell netlist, which holds the EN buffer's inverters."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TrimError("PDK_ROOT is not set, so the EN buffer's standard cells can't be found")
+    path = Path(root) / STANDARD_CELLS
+    if not path.is_file():
+        raise TrimError(f"missing {path}")
+    return path
+
+
+def deck(header, netlist, cells, code, ramp_start, ramp_stop, duration, control):
     pins = code_pins(code)
     sources = "\n".join(f"VT{bit} t{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(pins))
     return f"""comparator trim run
 .include {header}
 .include {netlist}
+.include {cells}
 
 VDD vdd 0 {{vdd}}
-VENB enb 0 0
-IBC ibc 0 5u
-IBT ibt 0 2u
 {sources}
+
+* EN buffer as in the core, EN pin tied high
+REN vdd en 1k
+XEN_INV enb en vdd 0 sg13g2_inv_1
+XEN_BUF eni enb vdd 0 sg13g2_inv_2
+
+* bias with ammeters on the comparator branches
+XBIAS vdd 0 eni enb ota_bias cmp_bias ramp_bias trim_bias vstart cgm_bias
+VICMP cmp_load cmp_bias 0
+VITRIM trim_load trim_bias 0
+
+* The operating point has a second solution with the bias off. These guesses lead ngspice to the
+* running one, and every run is checked for it.
+.nodeset v(xbias.gp)={{vdd-0.58}} v(xbias.gn)=0.2 v(xbias.sense)={{vdd}} v(xbias.kick)=0
+
+* loads of the other bias outputs
+XOTA_DIODE ota_bias ota_bias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ ramp_ota bias diode
+XRAMP_CASCODE ramp_bias ramp_bias ramp_ref 0 sg13_lv_nmos w=80u l=0.5u ng=8 $ ramp_int sink reference, cascode
+XRAMP_DIODE ramp_ref ramp_bias 0 0 sg13_lv_nmos w=8u l=4u ng=4 $ ramp_int sink reference, diode
+XVSTART_GATE vdd vstart vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 $ ramp_ota input gate
 
 VRAMP ramp 0 pwl(0 {ramp_start:.6f} {duration:.4e} {ramp_stop:.6f})
 RINP ramp inp 1k
@@ -201,8 +264,8 @@ RINN vin inn 1k
 VCLK clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.3e})
 RCLK clksrc clk 1k
 
-XPRE vdd 0 inp inn outp outn ibc enb cmp_preamp
-XDAC vdd 0 ibt t0 t1 t2 t3 t4 t5 outp outn trim_idac
+XPRE vdd 0 inp inn outp outn cmp_load enb cmp_preamp
+XDAC vdd 0 trim_load t0 t1 t2 t3 t4 t5 outp outn trim_idac
 XLAT vdd 0 outp outn clk out cmp_latch
 
 .control
@@ -213,22 +276,26 @@ echo trim run done
 """
 
 
+BIAS_VECTORS = "v(vstart) i(vicmp) i(vitrim)"
+SWEEP_VECTORS = f"v(inp)-v(inn) v(outp) v(outn) {BIAS_VECTORS}"
+
+
 def dc_control(codes, vdd, span=DC_SPAN, step=DC_STEP):
     lines = []
     for code in codes:
         for bit, level in enumerate(code_pins(code)):
             lines.append(f"alter vt{bit} dc = {vdd * level:g}")
         lines.append(f"dc vramp {VIN - span:.6f} {VIN + span:.6f} {step:.6e}")
-        lines.append(f"wrdata dc_{code}.dat v(inp)-v(inn) v(outp) v(outn)")
+        lines.append(f"wrdata dc_{code}.dat {SWEEP_VECTORS}")
     return "\n".join(lines)
 
 
 def tran_control(duration, code):
     return "\n".join([
         f"dc vramp {VIN - DC_SPAN:.6f} {VIN + DC_SPAN:.6f} {DC_STEP:.6e}",
-        f"wrdata tran_{code}_dc.dat v(inp)-v(inn) v(outp) v(outn)",
+        f"wrdata tran_{code}_dc.dat {SWEEP_VECTORS}",
         f"tran 1n {duration:.4e}",
-        f"wrdata tran_{code}.dat v(inp)-v(inn) v(out)",
+        f"wrdata tran_{code}.dat v(inp)-v(inn) v(out) {BIAS_VECTORS}",
     ])
 
 
@@ -248,29 +315,33 @@ def run_ngspice(folder, name, text, outputs):
 
 
 def read_sweep(path):
+    """Balance point of one DC sweep file, refused when the bias was off anywhere in it."""
     if not path.exists():
         raise TrimError(f"missing {path.name}")
-    _, inputs, outp, outn = parse_wrdata(path.read_text(), 3)
+    _, inputs, outp, outn, vstart, ib_cmp, ib_trim = parse_wrdata(path.read_text(), 6)
+    try:
+        check_bias(vstart, ib_cmp, ib_trim)
+    except BiasOff as error:
+        raise BiasOff(f"{path.name}: {error}") from None
     return balance_point(inputs, outp, outn)
 
 
-def sweep_codes(folder, header, netlist, vdd):
+def sweep_codes(folder, header, netlist, cells, vdd):
     codes = all_codes()
-    text = deck(header, netlist, UNTRIMMED_CODE, VIN, VIN, 1e-6, dc_control(codes, vdd))
+    text = deck(header, netlist, cells, UNTRIMMED_CODE, VIN, VIN, 1e-6, dc_control(codes, vdd))
     run_ngspice(folder, "sweep", text, [f"dc_{code}.dat" for code in codes])
     offsets = {}
     for code in codes:
         try:
             offsets[code] = read_sweep(folder / f"dc_{code}.dat")
-        except TrimError as error:
-            if "does not cross" not in str(error):
-                raise
+        except NoCrossing:
+            pass
     if UNTRIMMED_CODE not in offsets:
         raise TrimError("the untrimmed code has no balance point within the sweep")
     return offsets
 
 
-def clocked_offset(folder, header, netlist, vdd, code, center, half_width, step, expected_dc):
+def clocked_offset(folder, header, netlist, cells, vdd, code, center, half_width, step, expected_dc):
     count = int(round(2 * half_width / step)) + 1
     lead = 2
     duration = CLOCK_DELAY + (count + lead) * CLOCK_PERIOD
@@ -278,7 +349,7 @@ def clocked_offset(folder, header, netlist, vdd, code, center, half_width, step,
     start = VIN + center - half_width - lead * step - slope * CLOCK_DELAY
     stop = start + slope * duration
     name = f"tran_{code}"
-    run_ngspice(folder, name, deck(header, netlist, code, start, stop, duration, tran_control(duration, code)),
+    run_ngspice(folder, name, deck(header, netlist, cells, code, start, stop, duration, tran_control(duration, code)),
                 [f"{name}_dc.dat", f"{name}.dat"])
 
     dc_here = read_sweep(folder / f"{name}_dc.dat")
@@ -289,29 +360,33 @@ def clocked_offset(folder, header, netlist, vdd, code, center, half_width, step,
     path = folder / f"{name}.dat"
     if not path.exists():
         raise TrimError(f"missing {path.name}")
-    times, inputs, out = parse_wrdata(path.read_text(), 2)
+    times, inputs, out, vstart, ib_cmp, ib_trim = parse_wrdata(path.read_text(), 5)
     if times[-1] < duration * 0.999:
         raise TrimError(f"{path.name} ends at {times[-1]:.4g} s, before {duration:.4g} s")
+    try:
+        check_bias(vstart, ib_cmp, ib_trim)
+    except BiasOff as error:
+        raise BiasOff(f"{path.name}: {error}") from None
     edges = clock_edges(count + lead)[lead:]
     edge_inputs = [interpolate(times, inputs, edge) for edge in edges]
     bits = decisions(times, out, edges, vdd, CLOCK_PERIOD - 1e-9)
     return flip_offset(edge_inputs, bits)
 
 
-def search_window(folder, header, netlist, vdd, code, predicted, expected_dc):
+def search_window(folder, header, netlist, cells, vdd, code, predicted, expected_dc):
     """Clocked offset of one code.
 
     When the flip falls outside the fine window, a coarse ramp beside it finds the flip and a fine
     window around that gives the figure.
     """
     try:
-        return clocked_offset(folder, header, netlist, vdd, code, predicted, RAMP_HALF_WIDTH,
+        return clocked_offset(folder, header, netlist, cells, vdd, code, predicted, RAMP_HALF_WIDTH,
                               RAMP_STEP, expected_dc)
     except WindowMiss as miss:
         center = predicted + miss.direction * (WIDE_HALF_WIDTH + RAMP_HALF_WIDTH)
-        coarse = clocked_offset(folder, header, netlist, vdd, code, center, WIDE_HALF_WIDTH,
+        coarse = clocked_offset(folder, header, netlist, cells, vdd, code, center, WIDE_HALF_WIDTH,
                                 WIDE_STEP, expected_dc)
-    return clocked_offset(folder, header, netlist, vdd, code, coarse, max(RAMP_HALF_WIDTH, 2 * WIDE_STEP),
+    return clocked_offset(folder, header, netlist, cells, vdd, code, coarse, max(RAMP_HALF_WIDTH, 2 * WIDE_STEP),
                           RAMP_STEP, expected_dc)
 
 
@@ -327,8 +402,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        dc_offsets = sweep_codes(folder, header, netlist, vdd)
-        before = search_window(folder, header, netlist, vdd, UNTRIMMED_CODE,
+        cells = standard_cells()
+        dc_offsets = sweep_codes(folder, header, netlist, cells, vdd)
+        before = search_window(folder, header, netlist, cells, vdd, UNTRIMMED_CODE,
                                dc_offsets[UNTRIMMED_CODE], dc_offsets[UNTRIMMED_CODE])
         latch_share = before - dc_offsets[UNTRIMMED_CODE]
 
@@ -339,7 +415,7 @@ def main():
             code = choose_code(dc_offsets, latch_share)
             if code in measured:
                 break
-            measured[code] = search_window(folder, header, netlist, vdd, code,
+            measured[code] = search_window(folder, header, netlist, cells, vdd, code,
                                            dc_offsets[code] + latch_share, dc_offsets[code])
             latch_share = measured[code] - dc_offsets[code]
         code, after = best_measured(measured)

@@ -1,4 +1,4 @@
-"""Tests of the trim search's parsing, offset extraction and code choice."""
+"""Tests of the trim search's parsing, bias check, offset extraction and code choice."""
 
 import importlib.util
 import os
@@ -87,6 +87,82 @@ def test_balance_point_no_crossing_raises():
     inputs = [0.0, 1e-3, 2e-3]
     with pytest.raises(trim.TrimError):
         trim.balance_point(inputs, [0.1, 0.2, 0.3], [0.4, 0.4, 0.4])
+
+
+# bias check
+
+RUNNING = {"vstart": [0.1088, 0.1090], "ib_cmp": [5.08e-6, 5.07e-6], "ib_trim": [2.09e-6, 2.10e-6]}
+
+
+def test_check_bias_accepts_running_bias():
+    trim.check_bias(**RUNNING)
+
+
+@pytest.mark.parametrize("position", [0, 1])
+@pytest.mark.parametrize("branch, value", [
+    ("vstart", 0.0147), ("vstart", 0.045),
+    ("ib_cmp", 0.86e-6), ("ib_cmp", 2.4e-6), ("ib_cmp", -5.08e-6),
+    ("ib_trim", 0.35e-6), ("ib_trim", 0.9e-6), ("ib_trim", float("nan")),
+])
+def test_check_bias_refuses_low_point_in_either_place(branch, value, position):
+    values = {name: list(series) for name, series in RUNNING.items()}
+    values[branch][position] = value
+    with pytest.raises(trim.BiasOff):
+        trim.check_bias(**values)
+
+
+def test_check_bias_accepts_just_above_limits():
+    trim.check_bias([0.055], [2.6e-6], [1.1e-6])
+
+
+@pytest.mark.parametrize("vstart, ib_cmp, ib_trim", [
+    ([], [], []),
+    ([0.1088], [5.08e-6, 5.07e-6], [2.09e-6]),
+])
+def test_check_bias_bad_vectors_raise(vstart, ib_cmp, ib_trim):
+    with pytest.raises(trim.TrimError):
+        trim.check_bias(vstart, ib_cmp, ib_trim)
+
+
+def test_read_sweep_with_bias_running():
+    assert trim.read_sweep(CASES / "trim_sweep_bias.txt") == pytest.approx(1.2e-3, abs=1e-6)
+
+
+def test_read_sweep_refuses_bias_off():
+    with pytest.raises(trim.BiasOff):
+        trim.read_sweep(CASES / "trim_sweep_bias_off.txt")
+
+
+@pytest.mark.parametrize("name", ["trim_sweep.txt", "trim_sweep_cut.txt", "trim_sweep_missing.txt"])
+def test_read_sweep_short_or_missing_file_raises(name):
+    with pytest.raises(trim.TrimError):
+        trim.read_sweep(CASES / name)
+
+
+# decks
+
+def test_deck_biases_comparator_from_cgm_bias():
+    text = trim.deck(Path("header.spice"), Path("cells.spice"), Path("stdcell.spice"), 37, 0.29, 0.31, 1e-6, "")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    assert not [words for words in lines if words[0][0].upper() == "I"]
+    assert ["XBIAS", "vdd", "0", "eni", "enb", "ota_bias", "cmp_bias", "ramp_bias", "trim_bias", "vstart",
+            "cgm_bias"] in lines
+    assert ["VICMP", "cmp_load", "cmp_bias", "0"] in lines
+    assert ["VITRIM", "trim_load", "trim_bias", "0"] in lines
+    preamp = next(words for words in lines if words[0] == "XPRE")
+    dac = next(words for words in lines if words[0] == "XDAC")
+    assert preamp[7] == "cmp_load" and dac[3] == "trim_load"
+    assert any(words[0] == ".nodeset" for words in lines)
+    assert ["VT5", "t5", "0", "{vdd}"] in lines and ["VT1", "t1", "0", "0"] in lines
+
+
+def test_standard_cells_need_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(trim.TrimError):
+        trim.standard_cells()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(trim.TrimError):
+        trim.standard_cells()
 
 
 # clocked decisions
@@ -182,7 +258,15 @@ def test_main_fails_without_environment(monkeypatch):
     assert trim.main() != 0
 
 
+def fake_kit(monkeypatch, tmp_path):
+    cells = tmp_path / "pdk" / trim.STANDARD_CELLS
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* standard cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
 def test_main_fails_when_ngspice_fails(monkeypatch, tmp_path):
+    fake_kit(monkeypatch, tmp_path)
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
     fake.write_text("#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
@@ -196,6 +280,7 @@ def test_main_fails_when_ngspice_fails(monkeypatch, tmp_path):
 
 
 def test_main_fails_when_ngspice_writes_nothing(monkeypatch, tmp_path):
+    fake_kit(monkeypatch, tmp_path)
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
     fake.write_text("#!/bin/sh\necho 'trim run done'\nexit 0\n")
@@ -206,3 +291,21 @@ def test_main_fails_when_ngspice_writes_nothing(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert trim.main() == 1
+
+
+@pytest.mark.parametrize("case, message", [("trim_sweep_bias_off.txt", "did not come up"),
+                                           ("trim_sweep_bias.txt", "missing tran_0_dc.dat")])
+def test_main_checks_bias_in_sweep(monkeypatch, tmp_path, capsys, case, message):
+    fake_kit(monkeypatch, tmp_path)
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\nfor code in $(seq 0 63); do cp '{CASES / case}' dc_$code.dat; done\n"
+                    "echo 'trim run done'\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert trim.main() == 1
+    assert message in capsys.readouterr().err

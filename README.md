@@ -72,14 +72,14 @@ with bcs passives, 1.32 V, 85 C. `make check` runs them all again through `signo
 | row (bench) | limit | typical | slow | fast |
 |---|---|---|---|---|
 | conversion (conversion), code error at 0.39 V | at most 1 LSB | 0.28 (code 174) | 0.23 (code 232) | 0.07 (code 119) |
-| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | FUNCTION_TT | | |
+| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.54 (codes 31, 180, 25) | | |
 | wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.1e-7 | 4.1e-7 | 8.6e-8 |
 | wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 1.9e-5 | 1.3e-4 | 5.2e-6 |
 | startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 3.6e-7 | 2.5e-7 | 2.3e-7 |
 | pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.17 |
 | active_power (conversion) | at most 400 uW | 135 | 101 | 181 |
-| offset_trimmed (trim), 16 samples | within 1.5 mV | TRIM_AFTER | | |
-| offset_untrimmed (trim), sigma of 16 samples | reported | TRIM_BEFORE | | |
+| offset_trimmed (trim), 16 samples | within 1.5 mV | -0.27 to +0.25 | | |
+| offset_untrimmed (trim), sigma of 16 samples | reported | 1.61 (mean -0.56) | | |
 | loop_pm (loop), ramp and reset configurations | at least 60 deg | 84.9 | 101.4 | 80.6 |
 | gain_error (conversion), slope against 1 mV per count | reported | +61 % | +26 % | +116 % |
 | ramp_span (conversion), RAMP at count 250 | at least 405 mV | 512 | 412 | 673 |

@@ -86,7 +86,13 @@ VSTART stayed low.
    the flip outside the first window left a fine window narrower than its own resolution. Found
    with a deliberately narrow window, and fixed.
 
-Plan figures against simulation: the untrimmed offset sigma is 1.93 mV over 16 samples (the plan
+5. **The trim bench ran on ideal bias sinks.** The comparator is now biased by cgm_bias through the
+   EN buffer, with the other bias outputs loaded as in the macro. Each deck refuses an operating
+   point with the bias off (VSTART under 50 mV, IB_CMP under 2.5 uA or IB_TRIM under 1 uA), which
+   the planted start-up fault does produce.
+
+Plan figures against simulation: the untrimmed offset sigma is 1.61 mV over 16 samples with the
+real bias (`signoff sim` trim, typical; 1.93 mV with ideal sinks before) (the plan
 estimated 1.4 mV, inside the 2 mV budget with little margin); the latch draws 1.3 to 2 uA against
 15 uA budgeted for latch and clock buffers; the preamp draws 45 uA with its own 5 uA diode
 against 40 uA; the trim DAC draws 6.4 uA at full scale against 5 uA; the tail has 0.26 V of
@@ -106,6 +112,11 @@ before a strobe is decided one cycle late, which only happens when the ramp rese
    (-1.28 LSB at typical), since a later strobe sees a higher ramp. The latch now strobes on the
    falling edge and the logic counts that strobe as the next count, so the error lies between
    l - 0.5 and l + 0.5.
+   The four conversions at typical (`signoff sim` conversion and function, typical) bound the lag
+   to -0.43 to -0.05 counts, so the code error can reach about -0.93 LSB at an unlucky fraction.
+   Most of that lag is the comparator's systematic -0.48 mV kickback offset, which the trim
+   removes. The benches run with TRIM at 0, the untrimmed case, so this margin is still to be
+   closed with the corners.
 3. **ngspice ran the conversion twice.** A deck with `.meas` lines and `run` in its `.control`
    block runs the analysis once in batch mode and again for `run`, and the second run found the
    Icarus image already used. The whole-circuit benches now compute their figures in
