@@ -85,17 +85,16 @@ VSTART stayed low.
 4. **The trim search could narrow its fine window below the coarse step.** A coarse ramp that found
    the flip outside the first window left a fine window narrower than its own resolution. Found
    with a deliberately narrow window, and fixed.
-
 5. **The trim bench ran on ideal bias sinks.** The comparator is now biased by cgm_bias through the
    EN buffer, with the other bias outputs loaded as in the macro. Each deck refuses an operating
    point with the bias off (VSTART under 50 mV, IB_CMP under 2.5 uA or IB_TRIM under 1 uA), which
    the planted start-up fault does produce.
 
-Plan figures against simulation: the untrimmed offset sigma is 1.61 mV over 16 samples with the
-real bias (`signoff sim` trim, typical; 1.93 mV with ideal sinks before) (the plan
-estimated 1.4 mV, inside the 2 mV budget with little margin); the latch draws 1.3 to 2 uA against
-15 uA budgeted for latch and clock buffers; the preamp draws 45 uA with its own 5 uA diode
-against 40 uA; the trim DAC draws 6.4 uA at full scale against 5 uA; the tail has 0.26 V of
+Plan figures against simulation. The untrimmed offset sigma is 1.61 mV over 16 samples with the
+real bias (`signoff sim` trim, typical), and was 1.93 mV with ideal sinks. The plan estimated
+1.4 mV, and the budget is 2 mV. The latch draws 1.3 to 2 uA against
+15 uA budgeted for latch and clock buffers. The preamp draws 45 uA with its own 5 uA diode
+against 40 uA, and the trim DAC 6.4 uA at full scale against 5 uA. The tail has 0.26 V of
 headroom at the slow corner with VIN = 0.41 V, not 0.1 V. A +20 mV to -20 mV input step 5 ns
 before a strobe is decided one cycle late, which only happens when the ramp resets.
 
