@@ -45,7 +45,7 @@ First round
      - ``pd_current`` (``pdcurrent`` bench, CLK at 50 MHz with 100 ps edges, fast corner).
    * - The slope budget does not close at the slow corner, so 0.40 V is crossed after count 253.
      - binding
-     - R_B of rsil, slope spread budgeted at 0.77, typical slope 1.63 mV per count.
+     - R_B of rsil, slope spread 0.78 (slow over typical, measured), typical slope 1.61 mV per count.
      - Row ``ramp_span`` (RAMP at count 250 at least 405 mV, every corner) and ``conversion``.
    * - The half-width ramp sink fault halves the slope, but a run whose ramp never reaches VIN
        voids the conversion figure, which catches nothing.
@@ -95,14 +95,15 @@ Second round
      - binding
      - The logic's clock is taken from the gated clock (``CLKO`` of ssadc8_core), so it stops
        with EN low and only leakage is left.
-     - ``pd_current`` for the analog part. The logic's leakage is an estimate in the datasheet's
-       power-down budget until the flow gives its netlist.
+     - ``pd_current`` for the analog part (0.17 uA at the fast corner). The logic's leakage is an
+       estimate until the flow gives its netlist: a kit flip-flop leaks 2.6 nW in the slow 125 C
+       view (the kit has no fast 85 C view), so 30 flip-flops and their gates stay under 0.5 uA.
    * - V0 as I_B times rppd follows rppd/rsil, and the two sheet resistances vary independently,
        so V0 can lose the bottom or the top of the range.
      - binding
      - R_V0 is of rsil, ten units of the R_B resistor, so V0 is PTAT and independent of sheet
-       resistance. The typical slope was raised to 1.63 mV per count to keep the range at the
-       slow corner with the lower cold V0.
+       resistance. V0 is 0.109 V at typical. The typical slope was raised to 1.61 mV per count to
+       keep the range at the slow corner with the lower cold V0.
      - Rows ``ramp_start`` and ``ramp_span``, every corner. No kit corner moves the two sheet
        resistances apart, so the original case was worked by hand and not simulated.
    * - A bias that never starts after a supply ramp passes the ``startup`` row, since the current

@@ -61,7 +61,7 @@ Xcasc_cmp IB_CMP vc cmp_mid VSS sg13_lv_nmos w=48u l=1u ng=16 $ twice ref_casc f
 Xcasc_trim IB_TRIM vc trim_mid VSS sg13_lv_nmos w=19.2u l=1u ng=6 $ 0.8 of ref_casc for 2 uA
 
 * PMOS output
-Xout_ramp IB_RAMP gp VDD VDD sg13_lv_pmos w=2.08u l=4u $ 1.29 uA for 1.63 mV per count, same L as the core mirror
+Xout_ramp IB_RAMP gp VDD VDD sg13_lv_pmos w=2.08u l=4u $ 1.29 uA for 1.6 mV per count, same L as the core mirror
 
 * V0 reference
 * VSTART is a core copy into R_V0, ten units of the R_B resistor, so V0 tracks n U_T ln(8) and

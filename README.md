@@ -59,7 +59,7 @@ that saw RAMP below VIN, 0 when the first strobe was already high, and 255 when 
 a crossing at the fractional count c and a comparator lag of l counts, the code is
 ceil(c + l - 0.5), so the error against c lies between l - 0.5 and l + 0.5 LSB. For example, a
 crossing at count 174.3 with no lag gives code 174. The slope is
-about 1.63 mV per count at typical, so the gain against 1 mV per count is about +61 %. The slope
+about 1.61 mV per count at typical, so the gain against 1 mV per count is about +61 %. The slope
 spreads over corners and is meant to be corrected digitally.
 
 ## Results

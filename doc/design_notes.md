@@ -24,7 +24,7 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   about 88 ns at fast and 142 ns at slow. Wake-up of VSTART is still far inside 0.5 mV at 2 us
   (row `wakeup_ramp`).
 - **Typical slope.** With V0 now PTAT, the cold slow corner starts the ramp at about 98 mV, so the
-  typical slope was raised from the plan's 1.45 to 1.50 mV per count to 1.63 (IB_RAMP 1.29 uA,
+  typical slope was raised from the plan's 1.45 to 1.50 mV per count to 1.61 (IB_RAMP 1.29 uA,
   sink at a quarter of its diode), which keeps RAMP at count 250 above 405 mV at the slow corner.
 
 ## cgm_bias
