@@ -65,15 +65,17 @@ spreads over corners and is meant to be corrected digitally.
 ## Results
 
 All figures are from the schematics (junction areas and estimated wire loads, no layout yet), each
-from `signoff sim signoff/ssadc8.toml BENCH --corner CORNER` with the bench named in the first
-column. Corners: typical is tt, 1.2 V, 27 C; slow is ss with wcs passives, 1.08 V, 0 C; fast is ff
-with bcs passives, 1.32 V, 85 C. `make check` runs them all again through `signoff run`.
+from one run of `make check` (that is, `signoff run signoff/ssadc8.toml`) in a clean clone, with the
+bench named in the first column; the run's verdict was SIGNOFF OPEN, with 14 of 19 rows met and the
+other 5 in `signoff/pending`. One bench at one corner is `signoff sim signoff/ssadc8.toml BENCH
+--corner CORNER`. Corners: typical is tt, 1.2 V, 27 C; slow is ss with wcs passives, 1.08 V, 0 C;
+fast is ff with bcs passives, 1.32 V, 85 C.
 
 | row (bench) | limit | typical | slow | fast |
 |---|---|---|---|---|
 | conversion (conversion), code error at 0.39 V | at most 1 LSB | 0.28 (code 174) | 0.23 (code 232) | 0.07 (code 119) |
 | function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.54 (codes 31, 180, 25) | | |
-| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.1e-7 | 4.1e-7 | 8.6e-8 |
+| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.1e-7 | 2.8e-7 | 1.2e-7 |
 | wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 1.9e-5 | 1.3e-4 | 5.2e-6 |
 | startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 3.6e-7 | 2.5e-7 | 2.3e-7 |
 | pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.17 |
