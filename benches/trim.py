@@ -130,12 +130,14 @@ def balance_point(inputs, outp, outn):
     raise NoCrossing("OUTP does not cross OUTN in the sweep")
 
 
-def check_bias(vstart, ib_cmp, ib_trim):
+def check_bias(vstart, ib_cmp, ib_trim, where=""):
     """Raise BiasOff unless VSTART and both comparator branches are up at every point.
 
     The operating point of cgm_bias has a second solution with the core off, which ngspice can land
-    on. Currents are positive when they flow out of the load into the bias sink.
+    on. Currents are positive when they flow out of the load into the bias sink. The message starts
+    with where, the file that the vectors came from, when it is given.
     """
+    prefix = f"{where}: " if where else ""
     if not vstart or not len(vstart) == len(ib_cmp) == len(ib_trim):
         raise TrimError("bias vectors of unequal or zero length")
     for name, values, least, unit, scale in [("VSTART", vstart, VSTART_MIN, "mV", 1e3),
@@ -143,7 +145,7 @@ def check_bias(vstart, ib_cmp, ib_trim):
                                               ("IB_TRIM", ib_trim, IB_TRIM_MIN, "uA", 1e6)]:
         for value in values:
             if not value >= least:
-                raise BiasOff(f"{name} at {value * scale:.4g} {unit}, below {least * scale:g} {unit}, "
+                raise BiasOff(f"{prefix}{name} at {value * scale:.4g} {unit}, below {least * scale:g} {unit}, "
                               f"so the bias did not come up")
 
 
@@ -319,10 +321,7 @@ def read_sweep(path):
     if not path.exists():
         raise TrimError(f"missing {path.name}")
     _, inputs, outp, outn, vstart, ib_cmp, ib_trim = parse_wrdata(path.read_text(), 6)
-    try:
-        check_bias(vstart, ib_cmp, ib_trim)
-    except BiasOff as error:
-        raise BiasOff(f"{path.name}: {error}") from None
+    check_bias(vstart, ib_cmp, ib_trim, path.name)
     return balance_point(inputs, outp, outn)
 
 
@@ -363,10 +362,7 @@ def clocked_offset(folder, header, netlist, cells, vdd, code, center, half_width
     times, inputs, out, vstart, ib_cmp, ib_trim = parse_wrdata(path.read_text(), 5)
     if times[-1] < duration * 0.999:
         raise TrimError(f"{path.name} ends at {times[-1]:.4g} s, before {duration:.4g} s")
-    try:
-        check_bias(vstart, ib_cmp, ib_trim)
-    except BiasOff as error:
-        raise BiasOff(f"{path.name}: {error}") from None
+    check_bias(vstart, ib_cmp, ib_trim, path.name)
     edges = clock_edges(count + lead)[lead:]
     edge_inputs = [interpolate(times, inputs, edge) for edge in edges]
     bits = decisions(times, out, edges, vdd, CLOCK_PERIOD - 1e-9)

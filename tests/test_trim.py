@@ -258,54 +258,37 @@ def test_main_fails_without_environment(monkeypatch):
     assert trim.main() != 0
 
 
-def fake_kit(monkeypatch, tmp_path):
+def fake_run(monkeypatch, tmp_path, script):
+    """A kit holding only the standard-cell file, an ngspice that runs script, and signoff's variables."""
     cells = tmp_path / "pdk" / trim.STANDARD_CELLS
     cells.parent.mkdir(parents=True)
     cells.write_text("* standard cells\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-
-
-def test_main_fails_when_ngspice_fails(monkeypatch, tmp_path):
-    fake_kit(monkeypatch, tmp_path)
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
+    fake.write_text("#!/bin/sh\n" + script)
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def test_main_fails_when_ngspice_fails(monkeypatch, tmp_path):
+    fake_run(monkeypatch, tmp_path, "echo 'Error: no such model'\nexit 1\n")
     assert trim.main() == 1
 
 
 def test_main_fails_when_ngspice_writes_nothing(monkeypatch, tmp_path):
-    fake_kit(monkeypatch, tmp_path)
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho 'trim run done'\nexit 0\n")
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    fake_run(monkeypatch, tmp_path, "echo 'trim run done'\nexit 0\n")
     assert trim.main() == 1
 
 
 @pytest.mark.parametrize("case, message", [("trim_sweep_bias_off.txt", "did not come up"),
                                            ("trim_sweep_bias.txt", "missing tran_0_dc.dat")])
 def test_main_checks_bias_in_sweep(monkeypatch, tmp_path, capsys, case, message):
-    fake_kit(monkeypatch, tmp_path)
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\nfor code in $(seq 0 63); do cp '{CASES / case}' dc_$code.dat; done\n"
-                    "echo 'trim run done'\nexit 0\n")
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    fake_run(monkeypatch, tmp_path, f"for code in $(seq 0 63); do cp '{CASES / case}' dc_$code.dat; done\n"
+                                    "echo 'trim run done'\nexit 0\n")
     assert trim.main() == 1
     assert message in capsys.readouterr().err
