@@ -62,7 +62,10 @@ traced.
    VSTART by 2.2 mV on each reset. A 10/0.3 um pair cut the kick to 0.8 mV and the error to
    0.06 mV (dev run, typical, with a 1 pF filter).
 4. **The second stage is below saturation at the ramp start.** With OUT near 0.11 V the stage-2 NMOS
-   leaves about 40 dB of loop gain there. That only shifts the start level, so it was left.
+   leaves a loop gain that peaks at only 34 dB at the ramp start and 35 dB in reset, against 48 dB
+   at the ramp top (loop bench, typical, `signoff sim` with the loop gain written out). That only
+   shifts the start level, so it was left; the ramp's linearity is judged by the conversion rows
+   against the ramp's own crossing, and its INL waits for the model.
 
 The loop bench opens the loop inside the integrator, so `benches/loop.sp` repeats the devices of
 ramp_int around the listed ramp_ota. The two must be kept in step by hand until ramp_int can be
@@ -120,3 +123,27 @@ before a strobe is decided one cycle late, which only happens when the ramp rese
    block runs the analysis once in batch mode and again for `run`, and the second run found the
    Icarus image already used. The whole-circuit benches now compute their figures in
    `benches/crossing.py` from the written waveforms and have no `.meas` lines.
+
+## Waveforms looked at
+
+One waveform of each bench was plotted and read, to see that it shows what the bench's figure
+claims. Conversion, function and trim (sample 8) came from the clean-clone `make check` run;
+wakeup, startup (10 ns and 100 us), restart and loop at typical and pdcurrent at fast came from
+`signoff sim` on a copy of the project whose decks had only a waveform output added (the figures
+printed were the same as in `make check`: loop_pm 84.88 deg, pd_current 0.173 uA).
+
+- conversion, typical: RAMP leaves about 0.111 V at the release of RST and crosses VIN = 0.39 V at
+  174.23 counts; the code is 174. Each clock edge kicks RAMP and VIN by about 1 to 1.5 mV, mostly in
+  common mode, and the kick settles well before the next edge.
+- function, typical: three conversions back to back give 31, 180 and 25; RAMP is back at
+  0.1107 V within 0.05 mV at each release of RST.
+- trim, sample 8 at its chosen code: the latch output flips once, on the clock edge after the
+  input difference passes about -0.25 mV, as offset_after_mv = -0.265 says.
+- wakeup and startup, typical: the bias branches overshoot to about four times their value on a fast
+  EN or supply edge and settle within about 1 us; on the 100 us supply ramp the core comes up with
+  VDD and is nearly settled when VDD reaches 1.2 V. VSTART overshoots to about 0.25 V on a fast edge.
+- restart, typical: a full ramp to 0.52 V, then 200 ns of reset bring RAMP back to VSTART.
+- pdcurrent, fast: with EN low and CLK at 50 MHz, the latch and logic clocks stay below 0.1 mV and
+  RAMP is held near 0 V; the supply current shows only the edge spikes of the CLK pin's gate.
+- loop, typical: the loop gain falls through 0 dB between 9.3 and 11.6 MHz with the phase between
+  -95.1 and -94.7 deg in the three configurations.
