@@ -7,7 +7,7 @@ CORNER ?= typical
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists test conversion bench signoff check clean
+.PHONY: all rtl netlists test conversion bench rules signoff check clean
 
 all: rtl netlists
 
@@ -34,6 +34,10 @@ conversion: rtl
 
 bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LU.b and wide-metal spacing measured by our own script
+rules: build/ramp_ota.gds
+	$(PYTHON) layout/rule_check.py build/ramp_ota.gds ramp_ota
 
 signoff: rtl netlists
 	$(SIGNOFF) run $(CONFIG)
