@@ -1,6 +1,7 @@
 ramp integrator loop gain, ramp and reset configurations
 .include $ROOT/spice/cgm_bias.spice
 .include $ROOT/spice/ramp_ota.spice
+.include $ROOT/spice/ramp_int.spice
 .include $ROOT/spice/cmp_preamp.spice
 .include $ROOT/spice/trim_idac.spice
 
@@ -21,16 +22,8 @@ VRST RST 0 {rst*vdd}
 * transient lead it to the running one, and the bench refuses a point where VSTART stayed low.
 .nodeset v(XBIAS.gp)=0.62 v(XBIAS.gn)=0.2 v(XBIAS.sense)={vdd} v(XBIAS.kick)=0
 
-* integrator as in ramp_int.spice, with the loop opened at the OTA's inverting input
-XOTA VDD 0 VSTART INNOTA RAMP IB_OTA ENB ramp_ota
-XCINT SUM RAMP cap_cmim w=51.6u l=51.6u
-CBOTTOM RAMP 0 27f
-CSUM SUM 0 5f
-XRESET RAMP RST SUM 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSINKCASCODE IB_RAMP IB_RAMP SINKREF 0 sg13_lv_nmos w=80u l=0.5u ng=8
-XSINKDIODE SINKREF IB_RAMP 0 0 sg13_lv_nmos w=8u l=4u ng=4
-XSINK SUM IB_RAMP 0 0 sg13_lv_nmos w=2u l=4u ng=1
-XCLAMP RAMP ENB 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+* integrator from ramp_int.spice, with the loop opened at the OTA's inverting input
+XINT VDD 0 VSTART IB_OTA IB_RAMP RST ENB RAMP SUM INNOTA ramp_int_open
 
 * Tian probe: voltage and current injection at the break
 VPROBE SUM INNOTA dc 0 ac 0

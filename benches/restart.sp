@@ -21,6 +21,7 @@ Rrst rst_drive rst 1k
 .meas tran ramp_count20 find v(ramp) at={trelease+20*tper}
 .meas tran ramp_count250 find v(ramp) at={trelease+250*tper}
 .meas tran start_mv param='ramp_first*1000'
+.meas tran ramp_250_mv param='ramp_count250*1000'
 .meas tran start_err_mv param='abs(ramp_second-ramp_first)*1000'
 .meas tran slope_mv param='(ramp_count250-ramp_count20)*1000/230'
 

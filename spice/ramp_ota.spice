@@ -11,14 +11,14 @@ Xtail TAIL IB VDD VDD sg13_lv_pmos w=16u l=1u ng=4 $ 4x the diode for the 20 uA 
 Xload OUT IB VDD VDD sg13_lv_pmos w=20u l=1u ng=5 $ 5x the diode for the 25 uA second stage
 
 * input pair
-* The pair is kept small because its gate capacitance kicks VSTART when the reset pulls RAMP down,
-* and VSTART recovers only with its own 120 to 150 ns filter.
-Xp1 D1 INN TAIL VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ weak inversion, gm/Id about 16 at 10 uA
-Xp2 D2 INP TAIL VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ matched to Xp1
+* Its offset adds straight to the ramp start, so the pair is sized for matching. The larger gate
+* kicks VSTART harder on each reset, which the 2.5 pF filter in cgm_bias absorbs.
+Xp1 D1 INN TAIL VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ 10 um2 for 0.7 mV sigma, weak inversion at 10 uA
+Xp2 D2 INP TAIL VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ matched to Xp1, ABBA with it
 
 * mirror load
-Xn1 D1 D1 VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ Vgs 0.42 V at ss 0 C, 0.13 V under V0 + |Vtp|
-Xn2 D2 D1 VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ matched to Xn1
+Xn1 D1 D1 VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 16 um2 for matching, W/L 4 for Vgs of 0.42 V at slow
+Xn2 D2 D1 VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ matched to Xn1, ABBA with it
 
 * second stage
 * At the ramp start (OUT near 0.11 V) Xn3 is just out of saturation and the loop gain drops to
