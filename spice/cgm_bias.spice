@@ -24,7 +24,9 @@ Xrb6 rb1 VSS VSS rsil w=0.5u l=330u b=0 $ R_B unit
 * and EN is high, kick pulls gp down and the core takes current. Once the core runs, sense sits
 * at VDD and the NOR holds kick low, so nothing flows.
 * The core alone would start from leakage or from charge sharing at the EN edge. The keeper holds
-* gp at VDD until the core runs, so Xstartup is the only way in.
+* gp at VDD until the core runs, so on a wake from power-down Xstartup is the only way in. On a slow
+* supply ramp the K device's leakage can start the core first, while VDD is still under threshold
+* and the keeper is too weak to hold gp.
 Xstartup gp kick VSS VSS sg13_lv_nmos w=0.5u l=1u $ injects current into the core while it is off
 Xkeeper gp sense VDD VDD sg13_lv_pmos w=0.15u l=4u $ holds gp high against leakage until sense rises, weak so kick wins
 Xsense_p sense gp VDD VDD sg13_lv_pmos w=0.5u l=4u $ weak core copy, sets how long the kick lasts

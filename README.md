@@ -30,7 +30,10 @@ ngspice through d_cosim.
 The bias is a weak-inversion beta multiplier (NMOS 1:8, R_B of rsil) whose current is
 n U_T ln 8 / R_B. Its start-up device pulls the PMOS mirror gate down until a sense node sees the
 core conduct, and then draws nothing, so the bias wakes in a defined way from any supply ramp and
-from power-down. The ramp start V0 is a copy of the core current into ten units of the R_B resistor,
+from power-down. On a wake from power-down the start-up device is the only way in, because a weak
+keeper holds the mirror gate at VDD until it acts. On a slow supply ramp the core can also start
+earlier from the leakage of its wide K device, while VDD is still under the threshold voltage and
+the keeper is too weak to hold the gate. The ramp start V0 is a copy of the core current into ten units of the R_B resistor,
 so V0 is PTAT and independent of the rsil sheet resistance. The ramp is an integrator on a two-stage
 Miller OTA with a 4 pF cap_cmim, reset for ten cycles before each ramp. The comparator is a PMOS
 pair with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on the load, and a StrongARM latch
