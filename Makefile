@@ -4,10 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ssadc8.toml
 CORNER ?= typical
+KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists test conversion bench rules signoff check clean
+.PHONY: all rtl netlists layout picture test conversion bench rules signoff signoff-ota check clean
 
 all: rtl netlists
 
@@ -25,6 +26,17 @@ build/ssadc8_ctrl.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# drawn OTA, from its script; never committed
+layout: build/ramp_ota.gds
+
+build/ramp_ota.gds: layout/ramp_ota.py
+	@mkdir -p build
+	$(KLAYOUT) -r $< -rd out=$@
+
+# layout picture for the datasheet
+picture: build/ramp_ota.gds
+	$(KLAYOUT) -r layout/ramp_ota_png.py -rd gds=$< -rd png=doc/ramp_ota_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -39,12 +51,15 @@ bench: rtl
 rules: build/ramp_ota.gds
 	$(PYTHON) layout/rule_check.py build/ramp_ota.gds ramp_ota
 
-signoff: rtl netlists
+signoff: rtl netlists layout
 	$(SIGNOFF) run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-check: test signoff
+signoff-ota: layout
+	$(SIGNOFF) run signoff/ramp_ota.toml
+
+check: test rules signoff signoff-ota
 
 clean:
 	rm -rf build
