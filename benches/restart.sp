@@ -16,13 +16,51 @@ Rrst rst_drive rst 1k
 .tran 1n {tsecond+100n}
 .save v(ramp) v(rst)
 
-.meas tran ramp_first find v(ramp) at={trelease+5n}
-.meas tran ramp_second find v(ramp) at={tsecond+5n}
-.meas tran ramp_count20 find v(ramp) at={trelease+20*tper}
-.meas tran ramp_count250 find v(ramp) at={trelease+250*tper}
-.meas tran start_mv param='ramp_first*1000'
-.meas tran ramp_250_mv param='ramp_count250*1000'
-.meas tran start_err_mv param='abs(ramp_second-ramp_first)*1000'
-.meas tran slope_mv param='(ramp_count250-ramp_count20)*1000/230'
+.control
+run
+let release = 2.1u
+let period = 20n
+let second = release + 266*period
+
+* start levels and reach
+let when = release + 5n
+meas tran ramp_first find v(ramp) at=$&when
+let when = second + 5n
+meas tran ramp_second find v(ramp) at=$&when
+let when = release + 250*period
+meas tran ramp_count250 find v(ramp) at=$&when
+
+* line fit over counts 20 to 250, one point every ten counts
+let counts = vector(24)*10 + 20
+let levels = vector(24)
+let k = 0
+while k < 24
+  let when = release + counts[k]*period
+  meas tran level find v(ramp) at=$&when
+  let levels[k] = level
+  let k = k + 1
+end
+let count_mean = mean(counts)
+let level_mean = mean(levels)
+let slope = mean((counts - count_mean)*(levels - level_mean)) / mean((counts - count_mean)^2)
+let intercept = level_mean - slope*count_mean
+
+* residual from the line at a few counts
+foreach count 0 2 5 20 128 250
+  let when = release + $count*period
+  meas tran level find v(ramp) at=$&when
+  let residual = 1000*(level - intercept - slope*$count)
+  echo "residual_{$count}_mv = $&residual"
+end
+
+let start_mv = 1000*ramp_first
+let ramp_250_mv = 1000*ramp_count250
+let start_err_mv = 1000*abs(ramp_second - ramp_first)
+let slope_mv = 1000*slope
+echo "start_mv = $&start_mv"
+echo "ramp_250_mv = $&ramp_250_mv"
+echo "start_err_mv = $&start_err_mv"
+echo "slope_mv = $&slope_mv"
+.endc
 
 .end
