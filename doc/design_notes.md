@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure we met while building the first cut, with its cause and fix. Figures name the run that
+Each failure we met while building the macro, with its cause and fix. Figures name the run that
 gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit corner named, and
 `signoff sim` means `signoff sim signoff/ssadc8.toml BENCH --corner CORNER`.
 
@@ -27,6 +27,19 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   typical slope was raised from the plan's 1.45 to 1.50 mV per count to 1.61 (IB_RAMP 1.29 uA,
   sink at a quarter of its diode), which keeps RAMP at count 250 above 405 mV at the slow corner.
 
+- **The first cut's spread over mismatch was smaller than the plan's figure, and still too large.**
+  The plan gives RAMP at count 250 at slow as 393 to 437 mV with sigma 12.9 mV over 16 samples. Our
+  run of the first cut (`signoff sim signoff/ssadc8.toml restart --samples 16`, the restart bench
+  with the new mismatch rows and no design change) gave 391.1 to 427.3 mV with sigma 9.7 mV, and the
+  start level at fast 127.4 to 139.1 mV with sigma 3.6 mV. Four samples were under 405 mV either
+  way. The slope sigma was 3.1 %, and the start level moved as much at slow as at fast.
+- **Most of the start level's spread is the core current, not the OTA pair.** After the OTA pair and
+  load were enlarged, the start level sigma stayed at 2.5 mV (2.7 % of V0 at slow). A fourfold sink
+  area (dev run, `signoff sim ... restart --corner slow --samples 16` in a scratch copy with the sink
+  and its diode at 6/24 and 24/24 um) left the slope sigma at 2.2 %, so the sink no longer sets it
+  either. What is left is the beta multiplier's own current, which moves V0 and the slope together,
+  so the two rows pull apart only through the nominal V0.
+
 ## cgm_bias
 
 1. **Power-down leaked 174 nA at typical.** The weak-inversion K device (192 um wide) leaks with
@@ -47,8 +60,19 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
 
 With the start-up device disabled the core still comes up on slow supply ramps at some corners (the
 100 us ramp at typical, 1 us and 100 us at fast). The EN wake-up stays off at every corner, so the
-planted fault is aimed at the wakeup rows. The path that starts the core during a slow ramp was not
-traced.
+planted fault is aimed at the wakeup rows.
+
+7. **The second start path is leakage while VDD is under threshold.** One startup run at typical with
+   the 100 us ramp under `tests/faults/startup_gate_tied.patch` (`signoff sim ... startup --corner
+   typical --at t_ramp=100u` in a patched copy, with gp, sense, kick and gn written out) shows it.
+   While VDD is below about 0.4 V every device is in weak inversion. The 192 um K device leaks
+   through its cascode and the EN switch, which is on because EN follows VDD, and the keeper
+   (0.15/4 um, gate at sense near 0 V) cannot hold gp against it. At VDD = 0.24 V gp is already
+   70 mV below VDD, at 0.36 V it is 0.24 V below, gn rises and the loop gain of 8 takes over. The
+   core runs by VDD = 0.48 V (iota 0.8 uA), sense follows VDD and the keeper is released. On a fast
+   ramp the gate capacitance holds gp at VDD and the leakage has no time to act. This path only
+   helps the start, so we kept the design and corrected the README and the comment in cgm_bias.
+   From power-down the clamp holds gp at VDD, and the start-up device remains the only way in.
 
 ## ramp_ota and ramp_int
 
@@ -66,12 +90,62 @@ traced.
    at the ramp top (loop bench, typical, `signoff sim` with the loop gain written out). That only
    shifts the start level, so it was left; the ramp's linearity is judged by the conversion rows
    against the ramp's own crossing, and its INL waits for the model.
+5. **A quarter of the parts lost the top of the range at slow, and the start level came within
+   1 mV of 140 mV at fast.** Three mirrors set the slope (core to Xout_ramp, sink diode to sink) and
+   the sink was 8 um2 near weak inversion, and the OTA pair (3 um2) and its load (4 um2) add their
+   offset to the start level. The sink and its diode went to 3/12 and 12/12 um, the pair to
+   20/0.5 um and the load to 8/2 um, which brought the slope sigma from 3.1 to 2.1 % and the start
+   sigma from 3.6 to 2.5 mV. The rest is the core current (note above), so the slope was re-centred
+   to 1.70 mV per count (Xout_ramp 2.28 um) and V0 lowered to 0.107 V (Xv0_p 3.95 um). With the
+   extracted OTA (`signoff sim signoff/ssadc8.toml restart --samples 16`) RAMP at count 250 at slow
+   is 435.2 mV nominal and 419.5 to 452.6 mV over 16 samples with sigma 9.3 mV, a nominal margin of
+   3.3 sigma. The start level at fast is 130.3 mV nominal and 124.7 to 134.0 mV with sigma 2.5 mV,
+   3.8 sigma under 140 mV. Rows `ramp_reach_mismatch` and `ramp_start_mismatch` hold every sample.
+6. **The larger pair kicks VSTART harder.** The restart error at fast rose from 0.03 to 0.09 mV
+   against the 0.5 mV of row `ramp_restart`. The 2.5 pF VSTART filter absorbs it, so no change.
+7. **The loop bench kept its own copy of ramp_int.** ramp_int now wraps `ramp_int_open`, which
+   brings out the summing node and the OTA's inverting input, and the loop bench instantiates that
+   subcircuit with the probe between the two. The bench and the product share one netlist.
 
-The loop bench opens the loop inside the integrator, so `benches/loop.sp` repeats the devices of
-ramp_int around the listed ramp_ota. The two must be kept in step by hand until ramp_int can be
-opened from outside. Its operating point has a second solution with the bias off, which ngspice
-found first. The bench now sets node guesses from a typical wake-up and refuses a point where
-VSTART stayed low.
+The ramp's residual from its least-squares line over counts 20 to 250, from the restart bench with
+the extracted OTA and no clock (`signoff sim signoff/ssadc8.toml restart`, one point every ten
+counts for the fit), in mV:
+
+| count | 0 | 2 | 5 | 20 | 128 | 250 |
+|---|---|---|---|---|---|---|
+| typical | +1.20 | -0.005 | -0.070 | -0.043 | +0.020 | -0.034 |
+| slow | +1.12 | +0.132 | -0.057 | -0.040 | +0.016 | -0.028 |
+| fast | +1.44 | -0.044 | -0.078 | -0.053 | +0.026 | -0.049 |
+
+The residual at count 0 is mostly the integrator's lag, since the line extends back below the
+release level by slope times t_d. After count 2 the ramp is straight to within 0.15 mV, although
+the second stage starts out of saturation (note 4). The model carries this residual.
+
+## ramp_ota layout
+
+`layout/ramp_ota.py` places the kit's PCells and wires them by hand. The input pair is one
+diffusion row, dummy A A B B B B A A dummy, each letter one two-finger unit with a shared drain, and
+the mirror load is drawn the same way with its dummies on VSS. Cc sits below the two transistor
+rows. `signoff run signoff/ramp_ota.toml` passes DRC with zero errors and LVS with 14 devices and
+7 ports matched, and our own rule script finds no LU.b or wide-metal violation (`make rules`).
+The cell is 49.4 by 63.4 um (3136 um2) with 208 fF of wiring.
+
+1. **Metal3 minimum area.** The INN and INP port lines met only one track each and left a
+   0.084 um2 square of Metal3 against the 0.144 um2 minimum. Every port line is now at least
+   0.3 um longer than one pad.
+2. **Coupling between matched nodes.** The first wiring order put D1 beside D2 (18.3 fF), INN beside
+   INP (6.6 fF) and IB beside INN (4.7 fF) over about 35 um. A quiet net (ENB, EN or a supply) now
+   runs beside each of INN, INP, D1 and D2, which brought them to 0.88, 0.26 and 0.45 fF. The phase
+   margin at typical rose from 78.5 to 79.0 deg.
+
+The extraction costs about 2 deg of phase margin and 2 to 3 % of GBW against the schematic
+(`signoff run signoff/ramp_ota.toml` and `signoff sim signoff/ramp_ota.toml loop --schematic`):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| pm_deg, extracted | 79.0 | 97.2 | 73.8 |
+| pm_deg, schematic | 80.7 | 99.2 | 75.7 |
+| gbw_mhz, extracted | 9.96 | 8.97 | 11.05 |
 
 ## cmp_preamp, trim_idac and cmp_latch
 
