@@ -22,7 +22,7 @@ Xn2 D2 D1 VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ matched to Xn1, ABBA with it
 
 * second stage
 * At the ramp start (OUT near 0.11 V) Xn3 is just out of saturation and the loop gain drops to
-* about 40 dB. That only moves the start level, which the reset sets again every conversion.
+* about 34 dB. That only moves the start level, which the reset sets again every conversion.
 Xn3 OUT D2 VSS VSS sg13_lv_nmos w=10u l=1u ng=5 $ 2.5x the load density for 25 uA
 
 * compensation
