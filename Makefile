@@ -8,7 +8,7 @@ KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists layout picture test conversion bench rules signoff signoff-ota check clean
+.PHONY: all rtl netlists layout picture test conversion bench crossings rules signoff signoff-ota check clean
 
 all: rtl netlists
 
@@ -46,6 +46,13 @@ conversion: rtl
 
 bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges;
+# outside CI, and the figures go into doc/design_notes.md
+CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
+crossings: rtl layout
+	$(SIGNOFF) sim benches/crossings.toml wakeup startup restart loop lag pdcurrent conversion \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # LU.b and wide-metal spacing measured by our own script
 rules: build/ramp_ota.gds
