@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 COUNTS = 256
 FIT_COUNTS = (20, 250)
 LOCAL_COUNTS = 3
@@ -31,21 +33,10 @@ def short_name(name):
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by short name."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    names = [short_name(name) for name in header]
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise BenchError(f"{path}: {len(rows)} rows, not all of {len(names)} columns")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise BenchError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: a value is not finite")
-    table = dict(zip(names, data.T))
+        names, columns = wrdata.read(path, single_scale=True)
+    except wrdata.WrdataError as error:
+        raise BenchError(str(error)) from None
+    table = {short_name(name): np.array(column) for name, column in zip(names, columns)}
     if missing := [name for name in NEEDED if name not in table]:
         raise BenchError(f"{path}: no column {', '.join(missing)}")
     if np.any(np.diff(table["time"]) <= 0):

@@ -4,7 +4,9 @@
 DC sweeps of the preamp with the trim DAC give the balance point of OUTP and OUTN for every code in
 one ngspice run. The clocked comparator is then run on a slow ramp at the untrimmed code, the latch's
 own share of the offset is taken from the difference, and the code that cancels the sum is
-checked, with its neighbours if needed, on the clocked comparator again.
+checked, with its neighbours if needed, on the clocked comparator again. A part converts from 0.15 to
+0.40 V with that one code, so its offset is then measured with VIN at both ends of the range as well,
+and the worst of the three is printed.
 
 The comparator is biased by cgm_bias through the core's EN buffer, and a run in which the bias did
 not come up is refused.
@@ -17,7 +19,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import wrdata
+
 VIN = 0.3
+# the ends of the input range, judged with the code found at VIN
+RANGE_LEVELS = (0.15, 0.40)
 CLOCK_PERIOD = 20e-9
 CLOCK_DELAY = 10e-9
 CLOCK_EDGE = 100e-12
@@ -36,6 +42,7 @@ DC_AGREEMENT = 0.05e-3
 VSTART_MIN = 50e-3
 IB_CMP_MIN = 2.5e-6
 IB_TRIM_MIN = 1e-6
+RAMP_INT = Path(__file__).resolve().parents[1] / "spice" / "ramp_int.spice"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -75,33 +82,16 @@ def all_codes():
 
 # ngspice output
 
-def parse_wrdata(text, columns):
-    """Rows of wrdata output with `columns` vectors, returned as lists (x, y1, y2, ...).
-
-    wrdata writes an x column before every vector, and all of them must agree.
-    """
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 * columns:
-            raise TrimError(f"wrdata line {number}: {len(fields)} fields, expected {2 * columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise TrimError(f"wrdata line {number}: {error}") from None
-        x = values[0]
-        if any(abs(values[2 * k] - x) > 1e-12 * max(1.0, abs(x)) for k in range(columns)):
-            raise TrimError(f"wrdata line {number}: x columns disagree")
-        rows.append([x] + values[1::2])
-    if len(rows) < 2:
-        raise TrimError("wrdata holds fewer than two rows")
-    return [list(column) for column in zip(*rows)]
+def table(path, vectors):
+    """Columns of a wrdata file (x first), with any fault in the file as a TrimError."""
+    try:
+        return wrdata.read(path, vectors).columns
+    except wrdata.WrdataError as error:
+        raise TrimError(str(error)) from None
 
 
-def check_log(text):
-    """Raise when an ngspice log shows an error or a cut run."""
+def check_log(text, marker="trim run done"):
+    """Raise when an ngspice log shows an error or a cut run, or lacks the deck's closing marker."""
     patterns = [r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no such vector",
                 r"cannot open", r"fatal"]
     for pattern in patterns:
@@ -109,7 +99,7 @@ def check_log(text):
         if match:
             line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.start())]
             raise TrimError(f"ngspice log: {line.strip()}")
-    if "trim run done" not in text:
+    if marker not in text:
         raise TrimError("ngspice log ends before the run finished")
 
 
@@ -228,12 +218,13 @@ def standard_cells():
     return path
 
 
-def deck(header, netlist, cells, code, ramp_start, ramp_stop, duration, control):
+def deck(header, netlist, cells, code, ramp_start, ramp_stop, duration, control, vin=VIN):
     pins = code_pins(code)
     sources = "\n".join(f"VT{bit} t{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(pins))
     return f"""comparator trim run
 .include {header}
 .include {netlist}
+.include {RAMP_INT}
 .include {cells}
 
 VDD vdd 0 {{vdd}}
@@ -253,22 +244,20 @@ VITRIM trim_load trim_bias 0
 * running one, and every run is checked for it.
 .nodeset v(xbias.gp)={{vdd-0.58}} v(xbias.gn)=0.2 v(xbias.sense)={{vdd}} v(xbias.kick)=0
 
-* loads of the other bias outputs
-XOTA_DIODE ota_bias ota_bias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ ramp_ota bias diode
-XRAMP_CASCODE ramp_bias ramp_bias ramp_ref 0 sg13_lv_nmos w=80u l=0.5u ng=8 $ ramp_int sink reference, cascode
-XRAMP_DIODE ramp_ref ramp_bias 0 0 sg13_lv_nmos w=8u l=4u ng=4 $ ramp_int sink reference, diode
-XVSTART_GATE vdd vstart vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 $ ramp_ota input gate
+* the other bias outputs drive the real ramp integrator, held in reset
+VRST rst 0 {{vdd}}
+XRAMP_HELD vdd 0 vstart ota_bias ramp_bias rst enb ramp_held ramp_int
 
 VRAMP ramp 0 pwl(0 {ramp_start:.6f} {duration:.4e} {ramp_stop:.6f})
 RINP ramp inp 1k
-VVIN vin 0 {VIN}
+VVIN vin 0 {vin}
 RINN vin inn 1k
 VCLK clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.3e})
 RCLK clksrc clk 1k
 
 XPRE vdd 0 inp inn outp outn cmp_load enb cmp_preamp
 XDAC vdd 0 trim_load t0 t1 t2 t3 t4 t5 outp outn trim_idac
-XLAT vdd 0 outp outn clk out cmp_latch
+XLAT vdd 0 outp outn cmp_load clk out cmp_latch
 
 .control
 {control}
@@ -282,28 +271,28 @@ BIAS_VECTORS = "v(vstart) i(vicmp) i(vitrim)"
 SWEEP_VECTORS = f"v(inp)-v(inn) v(outp) v(outn) {BIAS_VECTORS}"
 
 
-def dc_control(codes, vdd, span=DC_SPAN, step=DC_STEP):
-    lines = []
+def dc_control(codes, vdd, span=DC_SPAN, step=DC_STEP, vin=VIN, prefix="dc"):
+    lines = [f"alter vvin dc = {vin:g}"]
     for code in codes:
         for bit, level in enumerate(code_pins(code)):
             lines.append(f"alter vt{bit} dc = {vdd * level:g}")
-        lines.append(f"dc vramp {VIN - span:.6f} {VIN + span:.6f} {step:.6e}")
-        lines.append(f"wrdata dc_{code}.dat {SWEEP_VECTORS}")
+        lines.append(f"dc vramp {vin - span:.6f} {vin + span:.6f} {step:.6e}")
+        lines.append(f"wrdata {prefix}_{code}.dat {SWEEP_VECTORS}")
     return "\n".join(lines)
 
 
-def tran_control(duration, code):
+def tran_control(duration, name, vin=VIN):
     return "\n".join([
-        f"dc vramp {VIN - DC_SPAN:.6f} {VIN + DC_SPAN:.6f} {DC_STEP:.6e}",
-        f"wrdata tran_{code}_dc.dat {SWEEP_VECTORS}",
+        f"dc vramp {vin - DC_SPAN:.6f} {vin + DC_SPAN:.6f} {DC_STEP:.6e}",
+        f"wrdata {name}_dc.dat {SWEEP_VECTORS}",
         f"tran 1n {duration:.4e}",
-        f"wrdata tran_{code}.dat v(inp)-v(inn) v(out) {BIAS_VECTORS}",
+        f"wrdata {name}.dat v(inp)-v(inn) v(out) {BIAS_VECTORS}",
     ])
 
 
 # runs
 
-def run_ngspice(folder, name, text, outputs):
+def run_ngspice(folder, name, text, outputs, marker="trim run done"):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     path = folder / f"{name}.sp"
@@ -313,14 +302,12 @@ def run_ngspice(folder, name, text, outputs):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise TrimError(f"ngspice exited with {result.returncode} on {name}")
-    check_log(log)
+    check_log(log, marker)
 
 
 def read_sweep(path):
     """Balance point of one DC sweep file, refused when the bias was off anywhere in it."""
-    if not path.exists():
-        raise TrimError(f"missing {path.name}")
-    _, inputs, outp, outn, vstart, ib_cmp, ib_trim = parse_wrdata(path.read_text(), 6)
+    _, inputs, outp, outn, vstart, ib_cmp, ib_trim = table(path, 6)
     check_bias(vstart, ib_cmp, ib_trim, path.name)
     return balance_point(inputs, outp, outn)
 
@@ -340,16 +327,16 @@ def sweep_codes(folder, header, netlist, cells, vdd):
     return offsets
 
 
-def clocked_offset(folder, header, netlist, cells, vdd, code, center, half_width, step, expected_dc):
+def clocked_offset(folder, header, netlist, cells, vdd, code, center, half_width, step, expected_dc, vin=VIN):
     count = int(round(2 * half_width / step)) + 1
     lead = 2
     duration = CLOCK_DELAY + (count + lead) * CLOCK_PERIOD
     slope = step / CLOCK_PERIOD
-    start = VIN + center - half_width - lead * step - slope * CLOCK_DELAY
+    start = vin + center - half_width - lead * step - slope * CLOCK_DELAY
     stop = start + slope * duration
-    name = f"tran_{code}"
-    run_ngspice(folder, name, deck(header, netlist, cells, code, start, stop, duration, tran_control(duration, code)),
-                [f"{name}_dc.dat", f"{name}.dat"])
+    name = f"tran_{code}" if vin == VIN else f"tran_{code}_{vin * 1e3:.0f}mv"
+    text = deck(header, netlist, cells, code, start, stop, duration, tran_control(duration, name, vin), vin)
+    run_ngspice(folder, name, text, [f"{name}_dc.dat", f"{name}.dat"])
 
     dc_here = read_sweep(folder / f"{name}_dc.dat")
     if abs(dc_here - expected_dc) > DC_AGREEMENT:
@@ -357,9 +344,7 @@ def clocked_offset(folder, header, netlist, cells, vdd, code, center, half_width
                         f"{expected_dc * 1e3:.3f} mV in the sweep, so the mismatch draws differ")
 
     path = folder / f"{name}.dat"
-    if not path.exists():
-        raise TrimError(f"missing {path.name}")
-    times, inputs, out, vstart, ib_cmp, ib_trim = parse_wrdata(path.read_text(), 5)
+    times, inputs, out, vstart, ib_cmp, ib_trim = table(path, 5)
     if times[-1] < duration * 0.999:
         raise TrimError(f"{path.name} ends at {times[-1]:.4g} s, before {duration:.4g} s")
     check_bias(vstart, ib_cmp, ib_trim, path.name)
@@ -369,21 +354,50 @@ def clocked_offset(folder, header, netlist, cells, vdd, code, center, half_width
     return flip_offset(edge_inputs, bits)
 
 
-def search_window(folder, header, netlist, cells, vdd, code, predicted, expected_dc):
-    """Clocked offset of one code.
+def search_window(folder, header, netlist, cells, vdd, code, predicted, expected_dc, vin=VIN):
+    """Clocked offset of one code with VIN at vin.
 
     When the flip falls outside the fine window, a coarse ramp beside it finds the flip and a fine
     window around that gives the figure.
     """
     try:
         return clocked_offset(folder, header, netlist, cells, vdd, code, predicted, RAMP_HALF_WIDTH,
-                              RAMP_STEP, expected_dc)
+                              RAMP_STEP, expected_dc, vin)
     except WindowMiss as miss:
         center = predicted + miss.direction * (WIDE_HALF_WIDTH + RAMP_HALF_WIDTH)
         coarse = clocked_offset(folder, header, netlist, cells, vdd, code, center, WIDE_HALF_WIDTH,
-                                WIDE_STEP, expected_dc)
+                                WIDE_STEP, expected_dc, vin)
     return clocked_offset(folder, header, netlist, cells, vdd, code, coarse, max(RAMP_HALF_WIDTH, 2 * WIDE_STEP),
-                          RAMP_STEP, expected_dc)
+                          RAMP_STEP, expected_dc, vin)
+
+
+def level_offset(folder, header, netlist, cells, vdd, code, vin, dc_at_vin, latch_share):
+    """Clocked offset of the chosen code with VIN at another level of the input range.
+
+    One run sweeps the code at VIN, which must give the balance point of the first sweep (the same
+    mismatch draw), and at vin; the clocked search then starts from the balance point at vin plus the
+    latch share found at VIN.
+    """
+    tag = f"{vin * 1e3:.0f}mv"
+    control = "\n".join([dc_control([code], vdd), dc_control([code], vdd, vin=vin, prefix=f"level_{tag}")])
+    run_ngspice(folder, f"level_{tag}", deck(header, netlist, cells, code, vin, vin, 1e-6, control, vin),
+                [f"dc_{code}.dat", f"level_{tag}_{code}.dat"])
+    again = read_sweep(folder / f"dc_{code}.dat")
+    if abs(again - dc_at_vin) > DC_AGREEMENT:
+        raise TrimError(f"code {code}: DC balance {again * 1e3:.3f} mV in the level run, "
+                        f"{dc_at_vin * 1e3:.3f} mV in the sweep, so the mismatch draws differ")
+    balance = read_sweep(folder / f"level_{tag}_{code}.dat")
+    return search_window(folder, header, netlist, cells, vdd, code, balance + latch_share, balance, vin)
+
+
+def worst(offsets):
+    """The offset of largest magnitude; on a tie, the first."""
+    if not offsets:
+        raise TrimError("no offsets to judge")
+    values = list(offsets)
+    if not all(value == value for value in values):
+        raise TrimError("an offset is not a number")
+    return max(values, key=abs)
 
 
 def main():
@@ -415,6 +429,10 @@ def main():
                                            dc_offsets[code] + latch_share, dc_offsets[code])
             latch_share = measured[code] - dc_offsets[code]
         code, after = best_measured(measured)
+        latch_share = after - dc_offsets[code]
+        levels = {level: level_offset(folder, header, netlist, cells, vdd, code, level, dc_offsets[code], latch_share)
+                  for level in RANGE_LEVELS}
+        range_worst = worst([after, *levels.values()])
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -422,6 +440,9 @@ def main():
     step = (dc_offsets.get(63, float("nan")) - dc_offsets.get(31, float("nan"))) / 62
     print(f"offset_before_mv = {before * 1e3:.4f}")
     print(f"offset_after_mv = {after * 1e3:.4f}")
+    for level, offset in levels.items():
+        print(f"offset_{level * 1e3:.0f}mv_mv = {offset * 1e3:.4f}")
+    print(f"offset_worst_mv = {range_worst * 1e3:.4f}")
     print(f"trim_code = {code}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     return 0

@@ -116,3 +116,92 @@ Second round
      - binding
      - The conversion bench prints RAMP just after reset release.
      - Row ``ramp_start`` (at most 140 mV, every corner).
+
+Third round
+-----------
+
+The first cut was reviewed from its netlists, waveforms and CI figures, with the mismatch figures
+from 16-sample runs of the ``restart`` bench. Review items R11 to R13 are the third, first and last
+lines here. The figures name their runs; ``restart`` and ``loop`` ran on the extracted ramp_ota.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 35 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RAMP at count 250 at slow over 16 mismatch samples spans 393 to 437 mV (sigma 12.9 mV):
+       four samples under 405 mV, so 0.40 V saturates at 255 on about a quarter of the parts (R11).
+     - binding
+     - The slope's mirrors were made larger and longer (sink 3/12 um, its diode 12/12 um in four
+       fingers, the core-to-ramp copy re-centred), which gives 419.5 to 452.6 mV, sigma 9.27 mV;
+       the nominal 435.2 mV is 3.3 sigma above 405 mV.
+     - Row ``ramp_reach_mismatch`` (``restart``, slow, 16 samples) and ``ramp_reach`` at every
+       corner. Fault ``ramp_sink_half_width`` fails ``ramp_reach`` (238.7 mV at slow).
+   * - The ramp start at fast over 16 samples spans 130.6 to 142.4 mV (sigma 3.4 mV), two samples
+       over 140 mV: the OTA pair's offset and the V0 copy add to it (R11).
+     - binding
+     - OTA pair 20/0.5 um in four fingers (was 10/0.3 um), V0 copy re-centred: 124.7 to
+       134.0 mV, sigma 2.54 mV; the nominal 130.3 mV is 3.8 sigma under 140 mV.
+     - Row ``ramp_start_mismatch`` (``restart``, fast, 16 samples) and ``ramp_start`` at every
+       corner.
+   * - The code error lies between l - 0.5 and l + 0.5 for a comparator lag of l counts. The latch
+       kicked the high-impedance OUTP harder than the diode side, a systematic -0.35 mV offset
+       (lag bench, typical, the first cut's comparator), and a slow ramp hid the 4.2 ns delay as
+       offset, so l was not measured where it acts (R12).
+     - binding
+     - A small PMOS input stage with two equal diode loads now takes the latch's kick as common
+       mode (offset 0.03 mV), and a 100 kohm shunt across the preamp outputs brings the delay from
+       5.4 to 1.3 ns. The lag bench measures l at the corner's conversion slope by bisecting the
+       ramp's phase against the strobes, the offset on a slow ramp, and the delay as the
+       difference.
+     - Row ``comparator_lag`` (``lag`` bench, every corner, at most 0.3 count): LAG_FIGURES.
+       The routine's tests are in ``tests/test_lag.py``.
+   * - The core starts with the start-up device's gate tied, on slow supply ramps, while the README
+       said the start-up device was the only way in.
+     - moderate
+     - Traced with one ``startup`` run under the fault patch (typical, 100 us ramp): while VDD is
+       under about 0.4 V the 192 um K device leaks through its cascode and the EN switch faster
+       than the weak keeper holds the mirror gate; at VDD = 0.24 V the gate is 70 mV below VDD, and
+       the core runs by 0.48 V. The design is kept, since this path only helps the start, and the
+       README now names it; from power-down the clamp holds the gate at VDD and the start-up
+       device is the only way in.
+     - ``doc/design_notes.md`` (cgm_bias, note 7) and both ``startup_gate_tied`` faults, which still
+       fail ``bias_current`` and ``wakeup_bias``.
+   * - The trim code was found and judged with VIN at 0.30 V only, though one code serves 0.15 to
+       0.40 V and the pair's operating point moves with the input.
+     - moderate
+     - In the same trim run the chosen code is measured with VIN at 0.15 and 0.40 V too, from a
+       sweep that must repeat the first sweep's balance point (the same mismatch draw).
+     - Row ``offset_trimmed_range`` (``trim``, typical, 16 samples): TRIM_FIGURES.
+   * - The OTA's second stage is in triode at the ramp start, so the loop gain is 34 dB there
+       against 48 dB at the top, and the first counts of the ramp bend by about 1.2 mV.
+     - report
+     - Kept. The ``restart`` bench prints the ramp's residual from its straight line (counts 20 to
+       250) at counts 0, 2, 5, 20, 128 and 250; the figures at every corner are in
+       ``doc/design_notes.md`` for the model to carry.
+     - ``restart`` bench, every corner (``residual_*_mv``).
+   * - The loop bench repeated ramp_int's devices around ramp_ota, and the trim bench copied the
+       ramp's bias loads, so either copy could drift from ramp_int; the trim bench's copy already
+       had.
+     - checks
+     - ramp_int is split into ``ramp_int`` and ``ramp_int_open``, which the loop bench uses; the
+       trim and lag benches load the bias with a ramp_int held in reset, from the same file.
+     - ``loop`` (``signoff run signoff/ramp_ota.toml``, every corner) and ``tests/test_trim.py``
+       (the deck holds the real ramp_int).
+   * - Drawn ramp_ota: the INN and INP port lines left 0.084 um2 of Metal3 against the 0.144 um2
+       minimum, and the first wiring order ran D1 beside D2 (18.3 fF) and INN beside INP (6.6 fF).
+     - binding
+     - Port lines lengthened; a quiet net now runs beside each of INN, INP, D1 and D2 (0.88, 0.26
+       and 0.45 fF).
+     - ``signoff run signoff/ramp_ota.toml``: DRC clean, LVS matched, ``loop_pm`` on the
+       extracted netlist at every corner; fault ``abba_gate`` fails LVS.
+   * - The kit's latch-up check grows ties by 20 um and flags only active that misses them, so an
+       N+ strip from 14 to 24 um passes, and one case per rule on each side cannot tell a script
+       that measures the nearest gap, or drops a wide-metal branch, from a right one (R13).
+     - checks
+     - Own rule script with a case on each side of every threshold in every branch and exact
+       violation counts.
+     - ``tests/test_rule_check.py`` and ``make rules`` on the drawn ramp_ota in CI.

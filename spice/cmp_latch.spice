@@ -1,5 +1,16 @@
 * clocked comparator latch, PMOS-input StrongARM and NOR SR latch
-.subckt cmp_latch VDD VSS INP INN CLK OUT
+.subckt cmp_latch VDD VSS INP INN IB CLK OUT
+* IB is the preamp's PMOS bias diode gate (IB_CMP), which the preamp pulls to VDD in power-down
+
+* Input stage. The StrongARM's kick used to land on OUTP, the preamp's high-impedance side, about ten
+* times harder than on the diode side OUTN, a systematic -0.35 mV offset (lag bench, typical). This
+* stage takes the kick on two equal diode nodes, where it is common mode, and shows the preamp only
+* the steady gates of its pair.
+XMIT ITAIL IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ 1:1 copy of the preamp's 5 uA bias diode, same L; off with it in power-down
+XMI1 SN INP ITAIL ITAIL sg13_lv_pmos w=2u l=0.3u ng=1 $ 2.5 uA, gm 39 uS; small gates load the preamp outputs by about 3 fF
+XMI2 SP INN ITAIL ITAIL sg13_lv_pmos w=2u l=0.3u ng=1 $ matched to XMI1
+XMD1 SN SN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ diode, gm 33 uS for a gain of 1.2; sits at 0.37 V, inside the StrongARM pair's input range
+XMD2 SP SP VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matched to XMD1
 
 * clock inverter
 XMCP CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the tail and four reset gates in under 100 ps
@@ -7,8 +18,8 @@ XMCN CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the PMOS width for
 
 * StrongARM core
 XMT TAIL CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ tail switch, on while CLK is high
-XM1 P1 INP TAIL TAIL sg13_lv_pmos w=0.5u l=0.13u ng=1 $ PMOS pair for the 0.3 to 0.5 V preamp level, minimum for low kickback
-XM2 P2 INN TAIL TAIL sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched to XM1
+XM1 P1 SP TAIL TAIL sg13_lv_pmos w=0.5u l=0.13u ng=1 $ PMOS pair for the 0.3 to 0.5 V preamp level, minimum for low kickback
+XM2 P2 SN TAIL TAIL sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched to XM1
 XM3 X1 X2 P1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ cross-coupled pair, small for low switched charge
 XM4 X2 X1 P2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ matched to XM3
 XM5 X1 X2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ cross-coupled pull-down

@@ -27,7 +27,7 @@ Xramp VDD VSS VSTART IB_OTA IB_RAMP RSTI ENB RAMP ramp_int
 * comparator
 Xpreamp VDD VSS RAMP VIN OUTP OUTN IB_CMP ENB cmp_preamp
 Xtrim VDD VSS IB_TRIM T0 T1 T2 T3 T4 T5 OUTP OUTN trim_idac
-Xlatch VDD VSS OUTP OUTN CLKL DECIDE cmp_latch
+Xlatch VDD VSS OUTP OUTN IB_CMP CLKL DECIDE cmp_latch
 Xcmp_buf CMP DECIDE VDD VSS sg13g2_buf_1           $ full-swing CMP into the logic
 
 * wire estimates

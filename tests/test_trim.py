@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -39,12 +41,12 @@ def test_all_codes_skip_negative_zero():
 
 def test_parse_wrdata_columns():
     text = " 1.0 2.0 1.0 3.0\n 2.0 4.0 2.0 5.0\n"
-    assert trim.parse_wrdata(text, 2) == [[1.0, 2.0], [2.0, 4.0], [3.0, 5.0]]
+    assert wrdata.parse(text, 2).columns == [[1.0, 2.0], [2.0, 4.0], [3.0, 5.0]]
 
 
 def test_parse_wrdata_cut_file_raises():
-    with pytest.raises(trim.TrimError):
-        trim.parse_wrdata((CASES / "trim_sweep_cut.txt").read_text(), 3)
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.parse((CASES / "trim_sweep_cut.txt").read_text(), 3)
 
 
 @pytest.mark.parametrize("text", [
@@ -54,8 +56,14 @@ def test_parse_wrdata_cut_file_raises():
     " 1.0 2.0 1.0 3.0\n 2.0 4.0 2.5 5.0\n",
 ])
 def test_parse_wrdata_garbled_raises(text):
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.parse(text, 2)
+
+
+@pytest.mark.parametrize("name", ["trim_sweep_cut.txt", "trim_sweep_missing.txt"])
+def test_table_faults_are_trim_errors(name):
     with pytest.raises(trim.TrimError):
-        trim.parse_wrdata(text, 2)
+        trim.table(CASES / name, 3)
 
 
 def test_check_log_accepts_finished_run():
@@ -71,7 +79,7 @@ def test_check_log_rejects_cut_or_failed_run(name):
 # DC balance
 
 def test_balance_point_from_case_file():
-    _, inputs, outp, outn = trim.parse_wrdata((CASES / "trim_sweep.txt").read_text(), 3)
+    _, inputs, outp, outn = wrdata.parse((CASES / "trim_sweep.txt").read_text(), 3).columns
     assert trim.balance_point(inputs, outp, outn) == pytest.approx(1.2e-3, abs=1e-6)
 
 
@@ -292,3 +300,62 @@ def test_main_checks_bias_in_sweep(monkeypatch, tmp_path, capsys, case, message)
                                     "echo 'trim run done'\nexit 0\n")
     assert trim.main() == 1
     assert message in capsys.readouterr().err
+
+
+# the input range
+
+def test_worst_keeps_sign_in_both_orders():
+    assert trim.worst([0.2e-3, -0.9e-3, 0.5e-3]) == -0.9e-3
+    assert trim.worst([0.5e-3, -0.9e-3, 0.2e-3]) == -0.9e-3
+    assert trim.worst([1.1e-3, -0.3e-3]) == 1.1e-3
+    assert trim.worst([-0.3e-3, 1.1e-3]) == 1.1e-3
+
+
+@pytest.mark.parametrize("offsets", [[], [0.1e-3, float("nan")]])
+def test_worst_refuses_empty_or_nan(offsets):
+    with pytest.raises(trim.TrimError):
+        trim.worst(offsets)
+
+
+def test_dc_control_sweeps_around_the_level():
+    lines = trim.dc_control([37], 1.2, vin=0.15, prefix="level_150mv").splitlines()
+    assert lines[0] == "alter vvin dc = 0.15"
+    assert "dc vramp 0.110000 0.190000 5.000000e-04" in lines
+    assert lines[-1].startswith("wrdata level_150mv_37.dat ")
+    assert trim.dc_control([0], 1.2).splitlines()[0] == "alter vvin dc = 0.3"
+
+
+def test_deck_sets_the_level_and_holds_the_real_ramp_int():
+    text = trim.deck(Path("header.spice"), Path("cells.spice"), Path("stdcell.spice"), 0, 0.39, 0.41, 1e-6, "",
+                     vin=0.4)
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    assert ["VVIN", "vin", "0", "0.4"] in lines
+    assert [".include", str(trim.RAMP_INT)] in lines
+    held = next(words for words in lines if words[0] == "XRAMP_HELD")
+    assert held[1:] == ["vdd", "0", "vstart", "ota_bias", "ramp_bias", "rst", "enb", "ramp_held", "ramp_int"]
+    assert ["VRST", "rst", "0", "{vdd}"] in lines
+
+
+@pytest.mark.parametrize("dc_at_vin, fails", [(1.2e-3, False), (1.5e-3, True)])
+def test_level_offset_checks_the_draw(monkeypatch, tmp_path, dc_at_vin, fails):
+    """The level run's sweep at VIN must repeat the first sweep's balance point (1.2 mV in the case)."""
+    fake_run(monkeypatch, tmp_path, f"cp '{CASES / 'trim_sweep_bias.txt'}' dc_5.dat\n"
+                                    f"cp '{CASES / 'trim_sweep_bias.txt'}' level_150mv_5.dat\n"
+                                    "echo 'trim run done'\nexit 0\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    seen = {}
+
+    def search(*args):
+        seen["predicted"], seen["expected"], seen["vin"] = args[6], args[7], args[8]
+        return 0.4e-3
+
+    monkeypatch.setattr(trim, "search_window", search)
+    if fails:
+        with pytest.raises(trim.TrimError, match="draws differ"):
+            trim.level_offset(folder, "h", "n", "c", 1.2, 5, 0.15, dc_at_vin, -0.2e-3)
+        return
+    assert trim.level_offset(folder, "h", "n", "c", 1.2, 5, 0.15, dc_at_vin, -0.2e-3) == 0.4e-3
+    assert seen["vin"] == 0.15
+    assert seen["expected"] == pytest.approx(1.2e-3, abs=1e-6)
+    assert seen["predicted"] == pytest.approx(1.0e-3, abs=1e-6)

@@ -37,7 +37,9 @@ the keeper is too weak to hold the gate. The ramp start V0 is a copy of the core
 so V0 is PTAT and independent of the rsil sheet resistance. The ramp is an integrator on a two-stage
 Miller OTA with a 4 pF cap_cmim, reset for ten cycles before each ramp. The comparator is a PMOS
 pair with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on the load, and a StrongARM latch
-clocked by the gated clock.
+clocked by the gated clock. A small PMOS stage with two equal diode loads sits between the preamp
+and the StrongARM, so the latch's kick is common mode and leaves no systematic offset, and a
+100 kohm shunt across the preamp outputs keeps the comparator's delay near 1.3 ns.
 
 ## Pins
 
@@ -119,7 +121,8 @@ with its reason, stand in `signoff/pending`, which `make check` prints at the en
 |---|---|
 | spice/ | one hand-written subcircuit a file; `trim_idac.spice` is typed out by `trim_idac.py` |
 | rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
-| benches/ | ngspice decks, `crossing.py` (code error and ramp figures) and `trim.py` (trim search) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, `crossing.py` (code error and ramp figures), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
+| layout/ | `ramp_ota.py` (the drawn OTA), `ramp_ota_png.py` (its picture) and `rule_check.py` (LU.b and wide-metal spacing) |
+| signoff/ | the configurations of ssadc8 and of the drawn ramp_ota, the locked limits and the pending list |
 | tests/ | tests of the Python that computes figures, their cases, and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout picture |

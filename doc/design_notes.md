@@ -167,9 +167,42 @@ The extraction costs about 2 deg of phase margin and 2 to 3 % of GBW against the
    point with the bias off (VSTART under 50 mV, IB_CMP under 2.5 uA or IB_TRIM under 1 uA), which
    the planted start-up fault does produce.
 
+6. **The kickback left a systematic offset.** The lag bench (`signoff sim signoff/ssadc8.toml lag
+   --corner typical`, nominal, trim code 0) measured the first cut's comparator at -0.35 mV offset
+   and 4.19 ns delay, a lag of 0.004 count only because the two nearly cancel; after the trim
+   removes the offset the delay alone is 0.21 count at typical. The latch's kick still landed on
+   the high-impedance OUTP harder than on OUTN. A PMOS input stage in cmp_latch (2/0.3 um pair,
+   5 uA from a copy of the preamp's bias diode, 1/1 um diode loads) now takes the kick on two equal
+   diode nodes, where it is common mode: offset 0.01 mV (0.03 mV with the shunt of note 7).
+7. **The extra stage made the delay 5.4 ns (0.28 count at typical).** The delay on the conversion
+   ramp is the time constant of OUTP, about 83 kohm of XM2 and XM4 with the gates and wiring on it.
+   A 100 kohm rppd shunt from OUTP to OUTN, in two equal halves, halves that resistance and brings
+   the delay to 1.3 ns; the preamp gain falls from about 24 to 13, so the latch's own offset counts
+   twice as much at the input before the trim.
+8. **The trim bench's copy of the ramp's bias loads had drifted** (the sink diode 8/4 um, where
+   ramp_int has 12/12 um). The trim and lag benches now load cgm_bias with a ramp_int from
+   spice/ramp_int.spice held in reset.
+
+The lag bench (`benches/lag.py`) runs cgm_bias and ramp_int once for the corner's conversion slope
+(a line over counts 20 to 60), then the clocked comparator, biased by cgm_bias and strobed through
+the core's clock gate, on an ideal ramp of that slope. Eight runs bisect the ramp's phase against the
+strobes to 0.004 count; two slow ramps (0.2 mV and 0.02 mV a strobe) give the offset, and the delay
+is what is left. Lag figures, nominal, trim code 0 (`signoff sim signoff/ssadc8.toml lag --corner
+C`, each about 5 minutes on one core):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| slope, mV a count | 1.702 | 1.365 | 2.247 |
+| offset, mV | 0.03 | 0.03 | 0.09 |
+| delay, ns | 1.29 | 1.36 | 0.21 |
+| lag, count (row comparator_lag, at most 0.3) | 0.082 | 0.090 | 0.051 |
+
+The first cut's comparator at typical, for comparison: offset -0.35 mV, delay 4.19 ns, lag 0.004
+count; the input stage without the shunt: offset 0.01 mV, delay 5.43 ns, lag 0.277 count.
+
 Plan figures against simulation. The untrimmed offset sigma is 1.61 mV over 16 samples with the
 real bias (`signoff sim` trim, typical), and was 1.93 mV with ideal sinks. The plan estimated
-1.4 mV, and the budget is 2 mV. The latch draws 1.3 to 2 uA against
+1.4 mV, and the budget is 2 mV. The latch draws 1.3 to 2 uA in its StrongARM and 5 uA in its input stage against
 15 uA budgeted for latch and clock buffers. The preamp draws 45 uA with its own 5 uA diode
 against 40 uA, and the trim DAC 6.4 uA at full scale against 5 uA. The tail has 0.26 V of
 headroom at the slow corner with VIN = 0.41 V, not 0.1 V. A +20 mV to -20 mV input step 5 ns
