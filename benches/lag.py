@@ -33,10 +33,10 @@ RESET_TIME = 100e-9
 SLOPE_COUNTS = (20, 60)
 
 # lag runs
-LEAD = 50e-3
+LEAD = 20e-3
 SKIPPED_STROBES = 2
 AFTER_STROBES = 3
-LAG_RUNS = 8
+LAG_RUNS = 6
 LAG_STEP = 0.1e-9
 
 # slow ramps for the offset, a coarse one and a fine one around its flip

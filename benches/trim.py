@@ -31,6 +31,8 @@ DC_SPAN = 0.04
 DC_STEP = 0.5e-3
 RAMP_STEP = 0.05e-3
 RAMP_HALF_WIDTH = 2.5e-3
+# the level runs start from a prediction good to about 0.1 mV
+LEVEL_HALF_WIDTH = 0.6e-3
 WIDE_HALF_WIDTH = 20e-3
 WIDE_STEP = 0.4e-3
 UNTRIMMED_CODE = 0
@@ -354,17 +356,18 @@ def clocked_offset(folder, header, netlist, cells, vdd, code, center, half_width
     return flip_offset(edge_inputs, bits)
 
 
-def search_window(folder, header, netlist, cells, vdd, code, predicted, expected_dc, vin=VIN):
+def search_window(folder, header, netlist, cells, vdd, code, predicted, expected_dc, vin=VIN,
+                  half_width=RAMP_HALF_WIDTH):
     """Clocked offset of one code with VIN at vin.
 
     When the flip falls outside the fine window, a coarse ramp beside it finds the flip and a fine
     window around that gives the figure.
     """
     try:
-        return clocked_offset(folder, header, netlist, cells, vdd, code, predicted, RAMP_HALF_WIDTH,
+        return clocked_offset(folder, header, netlist, cells, vdd, code, predicted, half_width,
                               RAMP_STEP, expected_dc, vin)
     except WindowMiss as miss:
-        center = predicted + miss.direction * (WIDE_HALF_WIDTH + RAMP_HALF_WIDTH)
+        center = predicted + miss.direction * (WIDE_HALF_WIDTH + half_width)
         coarse = clocked_offset(folder, header, netlist, cells, vdd, code, center, WIDE_HALF_WIDTH,
                                 WIDE_STEP, expected_dc, vin)
     return clocked_offset(folder, header, netlist, cells, vdd, code, coarse, max(RAMP_HALF_WIDTH, 2 * WIDE_STEP),
@@ -387,7 +390,8 @@ def level_offset(folder, header, netlist, cells, vdd, code, vin, dc_at_vin, latc
         raise TrimError(f"code {code}: DC balance {again * 1e3:.3f} mV in the level run, "
                         f"{dc_at_vin * 1e3:.3f} mV in the sweep, so the mismatch draws differ")
     balance = read_sweep(folder / f"level_{tag}_{code}.dat")
-    return search_window(folder, header, netlist, cells, vdd, code, balance + latch_share, balance, vin)
+    return search_window(folder, header, netlist, cells, vdd, code, balance + latch_share, balance, vin,
+                         LEVEL_HALF_WIDTH)
 
 
 def worst(offsets):

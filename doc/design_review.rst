@@ -175,7 +175,8 @@ lines here. The figures name their runs; ``restart`` and ``loop`` ran on the ext
      - moderate
      - In the same trim run the chosen code is measured with VIN at 0.15 and 0.40 V too, from a
        sweep that must repeat the first sweep's balance point (the same mismatch draw).
-     - Row ``offset_trimmed_range`` (``trim``, typical, 16 samples): TRIM_FIGURES.
+     - Row ``offset_trimmed_range`` (``trim``, typical, 16 samples): -0.32 to +0.25 mV over the 16 samples, sigma 0.18 mV
+       (``signoff sim`` trim, typical, 16 samples).
    * - The OTA's second stage is in triode at the ramp start, so the loop gain is 34 dB there
        against 48 dB at the top, and the first counts of the ramp bend by about 1.2 mV.
      - report

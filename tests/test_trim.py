@@ -347,7 +347,7 @@ def test_level_offset_checks_the_draw(monkeypatch, tmp_path, dc_at_vin, fails):
     seen = {}
 
     def search(*args):
-        seen["predicted"], seen["expected"], seen["vin"] = args[6], args[7], args[8]
+        seen["predicted"], seen["expected"], seen["vin"], seen["half_width"] = args[6:10]
         return 0.4e-3
 
     monkeypatch.setattr(trim, "search_window", search)
@@ -357,5 +357,6 @@ def test_level_offset_checks_the_draw(monkeypatch, tmp_path, dc_at_vin, fails):
         return
     assert trim.level_offset(folder, "h", "n", "c", 1.2, 5, 0.15, dc_at_vin, -0.2e-3) == 0.4e-3
     assert seen["vin"] == 0.15
+    assert seen["half_width"] == trim.LEVEL_HALF_WIDTH
     assert seen["expected"] == pytest.approx(1.2e-3, abs=1e-6)
     assert seen["predicted"] == pytest.approx(1.0e-3, abs=1e-6)

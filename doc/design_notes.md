@@ -185,8 +185,8 @@ The extraction costs about 2 deg of phase margin and 2 to 3 % of GBW against the
 
 The lag bench (`benches/lag.py`) runs cgm_bias and ramp_int once for the corner's conversion slope
 (a line over counts 20 to 60), then the clocked comparator, biased by cgm_bias and strobed through
-the core's clock gate, on an ideal ramp of that slope. Eight runs bisect the ramp's phase against the
-strobes to 0.004 count; two slow ramps (0.2 mV and 0.02 mV a strobe) give the offset, and the delay
+the core's clock gate, on an ideal ramp of that slope that starts 20 mV below VIN. Six runs bisect the
+ramp's phase against the strobes to 0.016 count; two slow ramps (0.2 mV and 0.02 mV a strobe) give the offset, and the delay
 is what is left. Lag figures, nominal, trim code 0 (`signoff sim signoff/ssadc8.toml lag --corner
 C`, each about 5 minutes on one core):
 
@@ -224,12 +224,49 @@ before a strobe is decided one cycle late, which only happens when the ramp rese
    The four conversions at typical (`signoff sim` conversion and function, typical) bound the lag
    to -0.43 to -0.05 counts, so the code error can reach about -0.93 LSB at an unlucky fraction.
    Most of that lag is the comparator's systematic -0.48 mV kickback offset, which the trim
-   removes. The benches run with TRIM at 0, the untrimmed case, so this margin is still to be
-   closed with the corners.
+   removes. The benches run with TRIM at 0, the untrimmed case. The comparator's input stage and
+   output shunt (cmp_latch notes 6 and 7) now bring the lag to 0.02 to 0.09 count at every corner
+   and crossing, held by the row comparator_lag.
 3. **ngspice ran the conversion twice.** A deck with `.meas` lines and `run` in its `.control`
    block runs the analysis once in batch mode and again for `run`, and the second run found the
    Icarus image already used. The whole-circuit benches now compute their figures in
    `benches/crossing.py` from the written waveforms and have no `.meas` lines.
+
+## Range crossings
+
+Each block's shortest bench ran once at the four crossings of the specification's ranges with
+`make crossings` (`signoff sim benches/crossings.toml wakeup startup restart loop lag pdcurrent
+conversion --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0`), about
+22 minutes on 8 cores, with ramp_ota extracted and the other blocks as schematics. Corners:
+ss_cold_high is ss at 1.32 V and 0 C with wcs passives, ff_hot_low is ff at 1.08 V and 85 C with
+bcs passives, ss_fast_passives is ss at 1.08 V and 0 C with bcs passives, and ff_slow_passives is
+ff at 1.32 V and 85 C with wcs passives. Every row held:
+
+| figure (bench) | limit | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| bias_err_pct (wakeup) | at most 1 % | 3.1e-7 | 9.6e-8 | 6.7e-8 | 4.4e-6 |
+| ramp_err_mv (wakeup) | at most 0.5 | 1.6e-4 | 4.8e-6 | 4.4e-8 | 3.7e-3 |
+| bias_ua (wakeup), IB_OTA | 3 to 7 | 4.29 | 5.99 | 5.63 | 4.54 |
+| bias_err_pct (startup), worst ramp | at most 1 % | 7.2e-7 | 2.2e-7 | 1.6e-7 | 4.3e-6 |
+| code_err_lsb (conversion), 0.39 V | at most 1 | 0.38 (code 213) | 0.21 (code 118) | 0.09 (code 134) | 0.45 (code 189) |
+| ramp_start_mv (conversion) | at most 140 | 95.7 | 129.0 | 97.5 | 127.6 |
+| ramp_250_mv (conversion) | at least 405 | 440.7 | 682.6 | 644.2 | 475.8 |
+| power_uw (conversion) | reported | 134.8 | 148.6 | 134.8 | 144.5 |
+| start_err_mv (restart) | at most 0.5 | 0.067 | 0.104 | 0.064 | 0.076 |
+| ramp_250_mv (restart) | at least 405 | 440.8 | 682.7 | 644.4 | 475.9 |
+| pm_deg (loop) | at least 60 | 76.6 | 81.3 | 107.6 | 71.1 |
+| lag_counts (lag) | within 0.3 | 0.078 | 0.078 | 0.078 | 0.016 |
+| idd_ua (pdcurrent) | at most 2 | -0.003 | 0.161 | -0.0005 | 0.174 |
+
+The power-down current at the two ss crossings is at the level of the solver's tolerance, a few
+nA either way. The lag runs bisect to 0.016 count. At ff_slow_passives the offset on a slow ramp is
+0.11 mV (0.079 count at 1.40 mV a count) while the lag at the conversion slope is only 0.016 count,
+so the delay taken as their difference comes out at -1.3 ns; the offset of this comparator moves
+with the ramp's rate at that corner, which we have not traced. The lag row judges the lag itself. The
+ramp's residuals from its line at the crossings (restart, mV, counts 0, 2, 5, 20, 128, 250):
+ss_cold_high +1.08, +0.007, -0.066, -0.037, +0.014, -0.025; ff_hot_low +1.49, -0.006, -0.082,
+-0.062, +0.033, -0.066; ss_fast_passives +1.25, +0.002, -0.161, -0.099, +0.051, -0.091;
+ff_slow_passives +1.26, +0.055, -0.026, -0.019, +0.007, -0.014.
 
 ## Waveforms looked at
 
