@@ -64,39 +64,49 @@ that saw RAMP below VIN, 0 when the first strobe was already high, and 255 when 
 a crossing at the fractional count c and a comparator lag of l counts, the code is
 ceil(c + l - 0.5), so the error against c lies between l - 0.5 and l + 0.5 LSB. For example, a
 crossing at count 174.3 with no lag gives code 174. The slope is
-about 1.61 mV per count at typical, so the gain against 1 mV per count is about +61 %. The slope
+about 1.70 mV per count at typical, so the gain against 1 mV per count is about +70 %. The slope
 spreads over corners and is meant to be corrected digitally.
 
 ## Results
 
-All figures are from the schematics (junction areas and estimated wire loads, no layout yet), each
-from one run of `make check` (that is, `signoff run signoff/ssadc8.toml`) in a clean clone, with the
-bench named in the first column; the run's verdict was SIGNOFF OPEN, with 14 of 19 rows met and the
-other 5 in `signoff/pending`. One bench at one corner is `signoff sim signoff/ssadc8.toml BENCH
---corner CORNER`. Corners: typical is tt, 1.2 V, 27 C; slow is ss with wcs passives, 1.08 V, 0 C;
-fast is ff with bcs passives, 1.32 V, 85 C.
+The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
+`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`), 26.5 minutes on 8 cores.
+In every ssadc8 bench ramp_ota is its extracted layout and the other blocks are schematics
+(junction areas and estimated wire loads). The ssadc8 verdict was SIGNOFF OPEN, with 19 of its
+24 rows met and the other 5 (the model and logic rows) in `signoff/pending`; ramp_ota was
+SIGNOFF PASS. One bench at one corner is `signoff sim signoff/ssadc8.toml BENCH --corner CORNER`.
+Corners: typical is tt, 1.2 V, 27 C; slow is ss with wcs passives, 1.08 V, 0 C; fast is ff with
+bcs passives, 1.32 V, 85 C. The margin is the distance of the worst figure from its limit.
 
-| row (bench) | limit | typical | slow | fast |
-|---|---|---|---|---|
-| conversion (conversion), code error at 0.39 V | at most 1 LSB | 0.28 (code 174) | 0.23 (code 232) | 0.07 (code 119) |
-| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.54 (codes 31, 180, 25) | | |
-| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.1e-7 | 2.8e-7 | 1.2e-7 |
-| wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 1.9e-5 | 1.3e-4 | 5.2e-6 |
-| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 3.6e-7 | 2.5e-7 | 2.3e-7 |
-| pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.17 |
-| active_power (conversion) | at most 400 uW | 135 | 101 | 181 |
-| offset_trimmed (trim), 16 samples | within 1.5 mV | -0.27 to +0.25 | | |
-| offset_untrimmed (trim), sigma of 16 samples | reported | 1.61 (mean -0.56) | | |
-| loop_pm (loop), ramp and reset configurations | at least 60 deg | 84.9 | 101.4 | 80.6 |
-| gain_error (conversion), slope against 1 mV per count | reported | +61 % | +26 % | +116 % |
-| ramp_span (conversion), RAMP at count 250 | at least 405 mV | 512 | 412 | 673 |
-| ramp_start (conversion), RAMP after reset release | at most 140 mV | 110.8 | 99.2 | 134.9 |
-| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.025 | 0.12 | 0.032 |
-| bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 |
-| startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 |
+| row (bench) | limit | typical | slow | fast | margin |
+|---|---|---|---|---|---|
+| conversion (conversion), code error at 0.39 V | at most 1 LSB | -0.23 (code 167) | +0.08 (code 217) | -0.46 (code 116) | 0.54 LSB |
+| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.21 (codes 32, 173, 26) | | | 0.79 LSB |
+| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 9.8e-8 | 4.2e-7 | 1.2e-7 | 1 % |
+| wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.9e-6 | 0.5 mV |
+| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 4.0e-7 | 5.4e-7 | 2.6e-7 | 1 % |
+| pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.174 | 1.83 uA |
+| active_power (conversion) | at most 400 uW | 141.0 | 105.4 | 189.6 | 259 uW |
+| offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.27 to +0.23 | | | 1.23 mV |
+| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.25 | | | 1.18 mV |
+| offset_untrimmed (trim), sigma of 16 samples | reported | 1.75 | | | |
+| loop_pm (loop), extracted ramp_ota, worst of ramp and reset; the same in both configurations | at least 60 deg | 78.7 | 97.1 | 73.4 | 13.4 deg |
+| comparator_lag (lag), lag at the conversion slope | within 0.3 count | 0.078 | 0.078 | 0.047 | 0.22 count |
+| gain_error (conversion), slope against 1 mV per count | reported | +70 % | +36 % | +125 % | |
+| ramp_span (conversion), RAMP at count 250 | at least 405 mV | 530.8 | 435.1 | 690.0 | 30.1 mV |
+| ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.6 | 95.3 | 129.7 | 10.3 mV |
+| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.080 | 0.006 | 0.094 | 0.41 mV |
+| ramp_reach (restart), RAMP at count 250 | at least 405 mV | 530.9 | 435.2 | 690.1 | 30.2 mV |
+| ramp_reach_mismatch (restart), 16 samples | at least 405 mV | | 419.5 to 452.6 | | 14.5 mV |
+| ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 124.7 to 134.0 | 6.0 mV |
+| bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
+| startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
 
-The model rows (model_agreement, DNL, INL, noise) and the logic rows (logic bench, reset test,
-flow slack and routing) have no figure yet; they stand in `signoff/pending`.
+The drawn ramp_ota passes the kit's DRC with no error and LVS with 14 devices and 7 ports matched,
+and is 49.4 by 63.4 um (3136 um2). The model rows (model_agreement, DNL, INL, noise) and the logic
+rows (logic bench, reset test, flow slack and routing) have no figure yet; they stand in
+`signoff/pending`. The crossings of the supply, temperature and process ranges are run outside CI
+by `make crossings`, and their figures are in `doc/design_notes.md`.
 
 ## Use
 

@@ -147,6 +147,9 @@ The extraction costs about 2 deg of phase margin and 2 to 3 % of GBW against the
 | pm_deg, schematic | 80.7 | 99.2 | 75.7 |
 | gbw_mhz, extracted | 9.96 | 8.97 | 11.05 |
 
+The loop bench has since added the ramp-start configuration (the worst of three is judged), and
+the clean-clone CI run gives 78.7, 97.1 and 73.4 deg extracted, in both configurations.
+
 ## cmp_preamp, trim_idac and cmp_latch
 
 1. **Kickback gave a 2 mV offset.** With 2/0.26 um latch inputs each clock edge kicked the
@@ -187,21 +190,25 @@ The lag bench (`benches/lag.py`) runs cgm_bias and ramp_int once for the corner'
 (a line over counts 20 to 60), then the clocked comparator, biased by cgm_bias and strobed through
 the core's clock gate, on an ideal ramp of that slope that starts 20 mV below VIN. Six runs bisect the
 ramp's phase against the strobes to 0.016 count; two slow ramps (0.2 mV and 0.02 mV a strobe) give the offset, and the delay
-is what is left. Lag figures, nominal, trim code 0 (`signoff sim signoff/ssadc8.toml lag --corner
-C`, each about 5 minutes on one core):
+is what is left. Lag figures, nominal, trim code 0:
 
 | | typical | slow | fast |
 |---|---|---|---|
 | slope, mV a count | 1.702 | 1.365 | 2.247 |
 | offset, mV | 0.03 | 0.03 | 0.09 |
-| delay, ns | 1.29 | 1.36 | 0.21 |
-| lag, count (row comparator_lag, at most 0.3) | 0.082 | 0.090 | 0.051 |
+| delay, ns | 1.21 | 1.12 | 0.14 |
+| lag, count (row comparator_lag, within 0.3) | 0.078 | 0.078 | 0.047 |
 
-The first cut's comparator at typical, for comparison: offset -0.35 mV, delay 4.19 ns, lag 0.004
-count; the input stage without the shunt: offset 0.01 mV, delay 5.43 ns, lag 0.277 count.
+These are from the clean-clone CI run (`make check`); the bench took 3.0 to 4.0 minutes a corner
+there.
 
-Plan figures against simulation. The untrimmed offset sigma is 1.61 mV over 16 samples with the
-real bias (`signoff sim` trim, typical), and was 1.93 mV with ideal sinks. The plan estimated
+For comparison, with eight bisection runs from 50 mV below VIN (`signoff sim signoff/ssadc8.toml lag
+--corner typical`): the first cut's comparator gave offset -0.35 mV, delay 4.19 ns and lag 0.004
+count; the input stage without the shunt gave offset 0.01 mV, delay 5.43 ns and lag 0.277 count.
+
+Plan figures against simulation. The untrimmed offset sigma is 1.75 mV over 16 samples with the
+latch's input stage and the output shunt (clean-clone CI run, trim, typical). It was 1.61 mV before
+them with the real bias, and 1.93 mV with ideal sinks. The plan estimated
 1.4 mV, and the budget is 2 mV. The latch draws 1.3 to 2 uA in its StrongARM and 5 uA in its input stage against
 15 uA budgeted for latch and clock buffers. The preamp draws 45 uA with its own 5 uA diode
 against 40 uA, and the trim DAC 6.4 uA at full scale against 5 uA. The tail has 0.26 V of
@@ -289,5 +296,14 @@ printed were the same as in `make check`: loop_pm 84.88 deg, pd_current 0.173 uA
 - restart, typical: a full ramp to 0.52 V, then 200 ns of reset bring RAMP back to VSTART.
 - pdcurrent, fast: with EN low and CLK at 50 MHz, the latch and logic clocks stay below 0.1 mV and
   RAMP is held near 0 V; the supply current shows only the edge spikes of the CLK pin's gate.
+- lag, typical, last of the bisection runs (`signoff sim signoff/ssadc8.toml lag --corner typical`
+  before the bisection was cut to six runs): the ideal ramp crosses VIN 1.72 ns before a strobe,
+  that strobe reads high with RAMP 0.15 mV above VIN, the one before reads low at -1.56 mV, and CMP
+  rises 1.1 ns after the strobe, as a lag of 0.082 count says.
+- trim, sample 13 at its chosen code 39 with VIN at 0.15 V (`signoff sim signoff/ssadc8.toml trim
+  --corner typical --samples 16`): the latch output goes low, high, low, high on four strobes
+  0.05 mV apart at -0.35 to -0.30 mV, and high from there on. The latch remembers its previous
+  decision by less than one 0.05 mV step; the bench takes the last low decision, so the figure
+  (-0.32 mV) carries that step.
 - loop, typical: the loop gain falls through 0 dB between 9.3 and 11.6 MHz with the phase between
   -95.1 and -94.7 deg in the three configurations.
