@@ -148,23 +148,10 @@ def preamble(title, header, netlist, cells, includes=()):
 
 VDD vdd 0 {{vdd}}
 
-* EN buffer as in the core, EN pin tied high
-REN vdd en 1k
-XEN_INV enb en vdd 0 sg13g2_inv_1
-XEN_BUF eni enb vdd 0 sg13g2_inv_2
-
-* bias with ammeters on the comparator branches
-XBIAS vdd 0 eni enb ota_bias cmp_bias ramp_bias trim_bias vstart cgm_bias
-VICMP cmp_load cmp_bias 0
-VITRIM trim_load trim_bias 0
-
-* The operating point has a second solution with the bias off. These guesses lead ngspice to the
-* running one, and every run is checked for it.
-.nodeset v(xbias.gp)={{vdd-0.58}} v(xbias.gn)=0.2 v(xbias.sense)={{vdd}} v(xbias.kick)=0
-"""
+{trim.BIAS_BLOCK}"""
 
 
-BIAS_VECTORS = "v(vstart) i(vicmp) i(vitrim)"
+BIAS_VECTORS = trim.BIAS_VECTORS
 
 
 def slope_deck(header, netlist, cells, duration):
@@ -189,10 +176,7 @@ echo {MARKER}
 
 def comparator_deck(header, netlist, cells, start, stop, duration, name, step):
     return preamble("comparator lag: clocked comparator", header, netlist, cells, [trim.RAMP_INT]) + f"""
-* the other bias outputs drive the real ramp integrator, held in reset
-VRST rst 0 {{vdd}}
-XRAMP_HELD vdd 0 vstart ota_bias ramp_bias rst enb ramp_held ramp_int
-
+{trim.RAMP_HELD}
 * clock pin and the core's clock gate
 VCLK clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})
 RCLK clk_drive clk 100

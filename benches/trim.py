@@ -220,6 +220,28 @@ def standard_cells():
     return path
 
 
+# cgm_bias behind the core's EN buffer, shared with the lag bench
+BIAS_BLOCK = """* EN buffer as in the core, EN pin tied high
+REN vdd en 1k
+XEN_INV enb en vdd 0 sg13g2_inv_1
+XEN_BUF eni enb vdd 0 sg13g2_inv_2
+
+* bias with ammeters on the comparator branches
+XBIAS vdd 0 eni enb ota_bias cmp_bias ramp_bias trim_bias vstart cgm_bias
+VICMP cmp_load cmp_bias 0
+VITRIM trim_load trim_bias 0
+
+* The operating point has a second solution with the bias off. These guesses lead ngspice to the
+* running one, and every run is checked for it.
+.nodeset v(xbias.gp)={vdd-0.58} v(xbias.gn)=0.2 v(xbias.sense)={vdd} v(xbias.kick)=0
+"""
+
+RAMP_HELD = """* the other bias outputs drive the real ramp integrator, held in reset
+VRST rst 0 {vdd}
+XRAMP_HELD vdd 0 vstart ota_bias ramp_bias rst enb ramp_held ramp_int
+"""
+
+
 def deck(header, netlist, cells, code, ramp_start, ramp_stop, duration, control, vin=VIN):
     pins = code_pins(code)
     sources = "\n".join(f"VT{bit} t{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(pins))
@@ -232,24 +254,8 @@ def deck(header, netlist, cells, code, ramp_start, ramp_stop, duration, control,
 VDD vdd 0 {{vdd}}
 {sources}
 
-* EN buffer as in the core, EN pin tied high
-REN vdd en 1k
-XEN_INV enb en vdd 0 sg13g2_inv_1
-XEN_BUF eni enb vdd 0 sg13g2_inv_2
-
-* bias with ammeters on the comparator branches
-XBIAS vdd 0 eni enb ota_bias cmp_bias ramp_bias trim_bias vstart cgm_bias
-VICMP cmp_load cmp_bias 0
-VITRIM trim_load trim_bias 0
-
-* The operating point has a second solution with the bias off. These guesses lead ngspice to the
-* running one, and every run is checked for it.
-.nodeset v(xbias.gp)={{vdd-0.58}} v(xbias.gn)=0.2 v(xbias.sense)={{vdd}} v(xbias.kick)=0
-
-* the other bias outputs drive the real ramp integrator, held in reset
-VRST rst 0 {{vdd}}
-XRAMP_HELD vdd 0 vstart ota_bias ramp_bias rst enb ramp_held ramp_int
-
+{BIAS_BLOCK}
+{RAMP_HELD}
 VRAMP ramp 0 pwl(0 {ramp_start:.6f} {duration:.4e} {ramp_stop:.6f})
 RINP ramp inp 1k
 VVIN vin 0 {vin}

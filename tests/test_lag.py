@@ -1,12 +1,12 @@
 """Tests of the comparator lag routine, its bench geometry and its decks."""
 
 import math
-import os
-import stat
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from fake_ngspice import fake_run
 
 import lag
 import trim
@@ -210,20 +210,6 @@ def test_main_fails_without_environment(monkeypatch):
     assert lag.main() != 0
 
 
-def fake_run(monkeypatch, tmp_path, script):
-    cells = tmp_path / "pdk" / trim.STANDARD_CELLS
-    cells.parent.mkdir(parents=True)
-    cells.write_text("* standard cells\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\n" + script)
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
 
 @pytest.mark.parametrize("script", ["echo 'Error: no such model'\nexit 1\n",
