@@ -11,9 +11,7 @@ at s - l T, so a late comparator has a positive lag.
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -271,10 +269,7 @@ class Bench:
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = trim.environment()
     except (KeyError, ValueError) as error:
         print(f"lag: environment not set: {error}", file=sys.stderr)
         return 2

@@ -410,12 +410,17 @@ def worst(offsets):
     return max(values, key=abs)
 
 
+def environment():
+    """signoff's variables for a command bench: deck header, netlist, run folder and supply."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return header, netlist, folder, float(os.environ["SIGNOFF_VDD"])
+
+
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = environment()
     except (KeyError, ValueError) as error:
         print(f"trim: environment not set: {error}", file=sys.stderr)
         return 2
