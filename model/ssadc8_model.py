@@ -84,3 +84,11 @@ def code_of(bits):
 
 def code(ramp, comparator, vin, noise=()):
     return code_of(decisions(ramp, comparator, vin, noise))
+
+
+# Typical corner: V0 and slope from `signoff sim signoff/ssadc8.toml conversion --corner typical`,
+# offset and delay (1.29 ns at 50 MHz) from `signoff sim signoff/ssadc8.toml lag --corner typical`.
+TYPICAL = {
+    "ramp": Ramp(v0=0.1066, slope=1.7013e-3, delay=0.0),
+    "comparator": Comparator(offset=0.03e-3, delay=0.0645),
+}
