@@ -8,7 +8,7 @@ KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists layout picture test conversion bench crossings rules signoff signoff-ota check clean
+.PHONY: all rtl netlists layout picture test conversion bench logic crossings rules signoff signoff-ota check clean
 
 all: rtl netlists
 
@@ -46,6 +46,10 @@ conversion: rtl
 
 bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# logic bench in Icarus, outside signoff
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges;
 # outside CI, and the figures go into doc/design_notes.md
