@@ -8,7 +8,7 @@ KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists layout picture test conversion bench crossings rules signoff signoff-ota check clean
+.PHONY: all rtl netlists layout picture test conversion bench crossings rules flow signoff signoff-ota check clean
 
 all: rtl netlists
 
@@ -57,6 +57,10 @@ crossings: rtl layout
 # LU.b and wide-metal spacing measured by our own script
 rules: build/ramp_ota.gds
 	$(PYTHON) layout/rule_check.py build/ramp_ota.gds ramp_ota
+
+# ssadc8_ctrl through the stock OpenROAD flow, by hand; signoff runs it as the flow bench
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 signoff: rtl netlists layout
 	$(SIGNOFF) run $(CONFIG)
