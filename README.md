@@ -95,14 +95,28 @@ fast is ff with bcs passives, 1.32 V, 85 C.
 | bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 |
 | startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 |
 
-The model rows (model_agreement, DNL, INL, noise) and the logic rows (logic bench, reset test,
-flow slack and routing) have no figure yet; they stand in `signoff/pending`.
+The model rows (model_agreement, DNL, INL, noise) and two logic rows (logic bench and reset test)
+have no figure yet; they stand in `signoff/pending`.
+
+The logic's rows come from the stock OpenROAD flow (`flow/run_flow.py`), timed with the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The figures below are from one
+run of `signoff sim signoff/ssadc8.toml flow`, which took 2.5 minutes on two cores. The other rows
+were not rerun with it.
+
+| row (bench) | limit | figure |
+|---|---|---|
+| flow_slack (flow), worst setup and hold slack of both corners | at least 0 ns | 0.07 (hold, fast); setup 3.70 |
+| flow_routing (flow), detailed-route violations | at most 0 | 0 |
+| area_um2 (flow), standard cells without fillers | reported | 3041 um2 |
+| leakage_fast_nw (flow), at the fast corner | reported | 99.3 nW |
 
 ## Use
 
 The project needs the sign-off tool `signoff` on the PATH, besides ngspice 45 with d_cosim,
-Icarus Verilog 13, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` judges every row of
-the specification from the project's benches; only a last line of SIGNOFF PASS is signed off.
+Icarus Verilog 13, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. The logic's flow needs
+OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout on the PATH. `signoff`
+judges every row of the specification from the project's benches; only a last line of SIGNOFF PASS
+is signed off.
 
 Run one conversion at the typical corner and print its code (`code_1`) and error:
 
@@ -112,8 +126,9 @@ Run the tests and the whole sign-off, as CI does:
 
     bash .ci/setup && make check
 
-`make bench BENCH=function CORNER=slow` runs any other bench at one corner. The open items, each
-with its reason, stand in `signoff/pending`, which `make check` prints at the end.
+`make bench BENCH=function CORNER=slow` runs any other bench at one corner, and `make flow` runs
+the logic through the OpenROAD flow into `build/flow`. The open items, each with its reason, stand
+in `signoff/pending`, which `make check` prints at the end.
 
 ## Layout of the repository
 
@@ -121,6 +136,7 @@ with its reason, stand in `signoff/pending`, which `make check` prints at the en
 |---|---|
 | spice/ | one hand-written subcircuit a file; `trim_idac.spice` is typed out by `trim_idac.py` |
 | rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
+| flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports |
 | benches/ | ngspice decks, `crossing.py` (code error and ramp figures), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
 | layout/ | `ramp_ota.py` (the drawn OTA), `ramp_ota_png.py` (its picture) and `rule_check.py` (LU.b and wide-metal spacing) |
 | signoff/ | the configurations of ssadc8 and of the drawn ramp_ota, the locked limits and the pending list |

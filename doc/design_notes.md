@@ -232,6 +232,44 @@ before a strobe is decided one cycle late, which only happens when the ramp rese
    Icarus image already used. The whole-circuit benches now compute their figures in
    `benches/crossing.py` from the written waveforms and have no `.meas` lines.
 
+## ssadc8_ctrl through the OpenROAD flow
+
+The logic goes through the stock OpenROAD flow for ihp-sg13g2 (`make flow`, or the flow bench in
+signoff). `flow/run_flow.py` copies the RTL, `config.mk`, the constraints and three small Tcl
+files into the run folder and runs the flow to the final GDS on two cores. Timing uses the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, which are wider than our 0 to 85 C range,
+with a 5 % early and late derate in `flow/constraint.sdc`.
+
+| port | constraint | why |
+|---|---|---|
+| clk | 20 ns, 0.2 ns setup and 0.05 ns hold uncertainty | 50 MHz conversion clock |
+| start | 0.2 to 4 ns after the rising edge | driven from outside on the same clock |
+| cmp | 0.5 to 3 ns after the falling edge | the latch strobes on the falling edge and its output settles about 1.3 ns later |
+| rst_n | at most 5 ns, no hold check | EN is asynchronous and is released through the two-stage synchroniser |
+| rst, code, valid | 4 ns budget, 10 fF load | next stage in the core or outside the macro |
+
+Every input is driven by a sg13g2_buf_4. Three settings differ from the platform's defaults. The
+clock tree keeps eight sinks a cluster because the cells' fanout limit of 8 binds the tree too.
+The routing tracks sit on the cells' own 0.48 um by 0.42 um grid, and the global router gets a
+layer adjustment of 0.3. The fillers are plain sg13g2_fill_1 and sg13g2_fill_2 cells placed just
+before detailed routing, so the router's violation count covers them. Decap cells are left out,
+as the sign-off tool's notes on this kit advise.
+
+The script reads the worst setup and hold slack from the two report_checks sections of
+`6_finish.rpt`, in which OpenSTA already takes the worse corner. The violations are counted in the
+router's DRC report and must agree with the last count in its log, because a clean route leaves an
+empty report. One run of `signoff sim signoff/ssadc8.toml flow` gave these figures in about 2.5
+minutes:
+
+| figure | value |
+|---|---|
+| worst hold slack (sync[0] to sync[1], fast corner) | 0.07 ns |
+| worst setup slack (rst_n to state, against the 5 ns bound) | 3.70 ns |
+| worst setup slack on the clock (cmp to result, slow corner) | 6.15 ns |
+| detailed-route violations | 0 |
+| standard-cell area, fillers excluded | 3041 um2 (33 flip-flops) |
+| leakage at the fast corner | 99.3 nW |
+
 ## Range crossings
 
 Each block's shortest bench ran once at the four crossings of the specification's ranges with
