@@ -22,9 +22,8 @@ First round
      - binding
      - No wake count. The logic holds RST and takes START as soon as the EN synchroniser
        releases. The analog wake is the bias's own.
-     - ``conversion`` bench (START at EN + 2.00 us, every corner). The logic bench case with START
-       exactly 100 cycles after EN at both clock phases waits for the logic bench
-       (``logic_bench`` in ``signoff/pending``).
+     - ``conversion`` bench (START at EN + 2.00 us, every corner). The ``logic`` bench's case with
+       START exactly 100 cycles after EN at both clock phases (row ``logic_bench``).
    * - After a full ramp at the fast corner, nine reset cycles leave the OTA slewing, so the next
        ramp starts 20 mV high and 0.15 V converts to 0.
      - binding
@@ -52,7 +51,8 @@ First round
      - checks
      - The conversion bench extends the ramp's fitted line when VIN is never crossed, so it
        prints a number (``benches/crossing.py``, tested in ``tests/test_crossing.py``).
-     - The fault itself is not planted yet (``fault_ramp_sink`` in ``signoff/pending``).
+     - Fault ``ramp_sink_half_width`` on the ``restart`` bench's row ``ramp_reach`` (third
+       round).
    * - A start-up device that never conducts leaves the core off, and a settling error taken
        against the run's own final value reads near 0 %.
      - checks
@@ -65,8 +65,8 @@ First round
      - The code is the last strobe that saw RAMP below VIN, saturated at 0, and 255 when none
        was high. The latch strobes on the falling edge, half a count before each count edge, so
        the error lies between l - 0.5 and l + 0.5 for a lag of l counts.
-     - ``conversion`` and ``function_tt`` against the exact fractional crossing count. Logic bench
-       cases below and above range wait for the logic bench.
+     - ``conversion`` and ``function_tt`` against the exact fractional crossing count. The ``logic``
+       bench's cases below and above the range (codes 0 and 255, row ``logic_bench``).
    * - A 100 us supply ramp of the whole circuit takes 40 minutes, and the logic stays unknown
        with EN high during power-up.
      - CPU
