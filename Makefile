@@ -8,7 +8,7 @@ KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists layout picture test conversion bench logic crossings rules flow signoff signoff-ota check clean
+.PHONY: all rtl netlists layout picture test conversion bench logic crossings rules flow plots signoff signoff-ota check clean
 
 all: rtl netlists
 
@@ -36,6 +36,13 @@ build/ramp_ota.gds: layout/ramp_ota.py
 # layout picture for the datasheet
 picture: build/ramp_ota.gds
 	$(KLAYOUT) -r layout/ramp_ota_png.py -rd gds=$< -rd png=doc/ramp_ota_layout.png
+
+# datasheet curves, from the folder of a whole signoff run (make check)
+RUN ?= build/signoff/ssadc8
+plots:
+	$(PYTHON) plots/wakeup.py $(RUN) doc/wakeup.png
+	$(PYTHON) plots/loop.py $(RUN) doc/loop.png
+	$(PYTHON) plots/trim_offsets.py $(RUN) doc/trim_offsets.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,42 @@
+"""Tests of the plot scripts' readers."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "plots"))
+
+import replay
+import trim_offsets
+
+
+def test_read_sample_takes_the_three_offsets(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("offset_before_mv = -1.6781\noffset_after_mv = -0.2691\noffset_150mv_mv = -0.3031\n"
+                   "offset_worst_mv = -0.3031\ntrim_code = 35\n")
+    assert trim_offsets.read_sample(log) == {"offset_before_mv": -1.6781, "offset_after_mv": -0.2691,
+                                             "offset_worst_mv": -0.3031}
+
+
+@pytest.mark.parametrize("text", ["offset_before_mv = -1.6\noffset_after_mv = 0.2\n",
+                                  "offset_before_mv = -1.6\noffset_after_mv = x\noffset_worst_mv = 0.3\n"])
+def test_read_sample_refuses_a_missing_or_garbled_figure(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        trim_offsets.read_sample(log)
+
+
+def test_insert_before_end_keeps_the_last_end():
+    text = "title\n.subckt a\n.ends a\nR1 a 0 1k\n.end\n"
+    assert replay.insert_before_end(text, [".control", "run", ".endc"]) == \
+        "title\n.subckt a\n.ends a\nR1 a 0 1k\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(replay.ReplayError):
+        replay.insert_before_end("title\nR1 a 0 1k\n", ["run"])
+
+
+def test_replay_refuses_a_missing_run(tmp_path):
+    with pytest.raises(replay.ReplayError):
+        replay.replay(tmp_path / "spec" / "wakeup" / "typical", tmp_path / "out", lambda text: text, [])
