@@ -36,7 +36,8 @@ First round
        V0 and slope alone predicts the crossing early.
      - binding
      - The model's ramp carries a delay fitted from the ramp block run.
-     - ``model_agreement``, pending until the model exists.
+     - Row ``model_agreement`` (``model`` bench, every corner): the model's ramp carries t_d and
+       its residual at every strobe, and its code matched the transistors' at all three corners.
    * - Two inverters ahead of the clock gate switch 15 to 30 fF in power-down, 1.35 to 2.7 uA
        at the fast corner.
      - binding
@@ -76,7 +77,8 @@ First round
    * - VSTART noise reaches RAMP at unity gain.
      - stretch
      - VSTART is filtered by R_V0 and a 2.5 pF cap_cmim (tau about 115 ns at typical).
-     - The noise row, pending until the model's .noise runs exist.
+     - Row ``noise`` (``model`` bench, estimate from .noise): the buffer term, OTA and VSTART,
+       is 0.18 to 0.23 mV of the 0.33 to 0.43 mV total.
 
 Second round
 ------------

@@ -95,8 +95,23 @@ fast is ff with bcs passives, 1.32 V, 85 C.
 | bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 |
 | startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 |
 
-The model rows (model_agreement, DNL, INL, noise) and the logic rows (logic bench, reset test,
-flow slack and routing) have no figure yet; they stand in `signoff/pending`.
+The logic rows (logic bench, reset test, flow slack and routing) have no figure yet; they stand
+in `signoff/pending`.
+
+The model rows came later and are not in that `make check` run. Their figures are from one
+`signoff sim signoff/ssadc8.toml model --corner CORNER` run each (and `model_range` for the range
+rows). The model's parameters come from block runs at the same corner, its DNL and INL are taken
+against the end-point line over the full transfer, and the noise is an estimate from .noise.
+`doc/design_notes.md` has the model's terms and the rest of its figures.
+
+| row (bench) | limit | typical | slow | fast |
+|---|---|---|---|---|
+| model_agreement (model), model code against the transistors' at 0.39 V | at most 1 LSB | 0 (code 167) | 0 (code 217) | 0 (code 116) |
+| dnl (model), worst over codes 1 to 254 | stretch, at most 0.5 LSB | 0.37 (code 1) | 0.34 (code 1) | 0.34 (code 1) |
+| inl (model), worst against the end-point line | reported | 0.46 (code 5) | 0.58 (code 7) | 0.38 (code 4) |
+| noise (model), input-referred, estimate from .noise | stretch, at most 0.5 mV rms | 0.37 | 0.33 | 0.43 |
+| model_range_low (model_range), model code at 0.15 V | at least 1 | 26 | 41 | 10 |
+| model_range_high (model_range), model code at 0.40 V | at most 254 | 173 | 224 | 121 |
 
 ## Use
 
@@ -121,7 +136,8 @@ with its reason, stand in `signoff/pending`, which `make check` prints at the en
 |---|---|
 | spice/ | one hand-written subcircuit a file; `trim_idac.spice` is typed out by `trim_idac.py` |
 | rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
-| benches/ | ngspice decks, `crossing.py` (code error and ramp figures), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
+| benches/ | ngspice decks, `crossing.py` (code error and ramp figures), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope), `model.py` (the model's block runs, its DNL, INL and noise, and the conversion it is held to), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
+| model/ | `ssadc8_model.py`, the behavioural model of a conversion |
 | layout/ | `ramp_ota.py` (the drawn OTA), `ramp_ota_png.py` (its picture) and `rule_check.py` (LU.b and wide-metal spacing) |
 | signoff/ | the configurations of ssadc8 and of the drawn ramp_ota, the locked limits and the pending list |
 | tests/ | tests of the Python that computes figures, their cases, and the planted faults |

@@ -232,6 +232,125 @@ before a strobe is decided one cycle late, which only happens when the ramp rese
    Icarus image already used. The whole-circuit benches now compute their figures in
    `benches/crossing.py` from the written waveforms and have no `.meas` lines.
 
+## Behavioural model
+
+`model/ssadc8_model.py` describes a conversion by a few terms, and the `model` bench
+(`benches/model.py`) measures every one of them at the corner from short block runs. Positions are
+counts of the clock from the release edge, and strobe j sits at j - 1/2. The ramp is
+
+    V(x) = V0 + s (x - t_d) + r(x)
+
+and strobe j judges V(j - 1/2) - s delay against VIN + offset + trim shift. The comparator's lag is
+offset / s + delay in counts, and the code is the count of the last strobe that saw the ramp low,
+as in the logic.
+
+| term | meaning | block run |
+|---|---|---|
+| V0 | RAMP at the release edge | ramp run |
+| s | slope of a least-squares line through the strobes between counts 20 and 250 | ramp run |
+| t_d | integrator lag, so the line's value at count 0 is V0 - s t_d | ramp run |
+| r(n) | what that line leaves at strobe n | ramp run |
+| offset | input difference at the flip on a slow ramp, positive when the flip is late | two slow ramps of the lag routine |
+| delay | the lag at the corner's slope less offset / s | six bisection runs of the lag routine |
+| trim step | offset move for one magnitude step with T5 set (T5 clear moves it the other way) | DC balance of trim codes 31 and 63 |
+| noise | four input-referred terms, added as powers | .noise runs |
+
+The trim code is sign-magnitude, so code 32 (-0) is the same as code 0, and the range is 31 steps
+either way. The model runs at code 0 like every bench.
+
+The ramp run is ssadc8_core on the conversion bench's pin drivers without the logic. EN is high from
+the operating point, RST falls 1.3 ns after a rising CLK edge (where the logic's bridges put it in
+the conversion bench) after ten counts of reset, and one 256-count ramp follows with VIN at 0.39 V.
+The clocked comparator sits on RAMP as in the core, so the clock's kicks are in r(n). Each residual
+is taken at its strobe instant, before that strobe's own kick. With r(n) at every strobe the model
+gives back the simulated ramp exactly at the strobes, and V0 and t_d only describe it. The offset
+and delay come from `benches/lag.py`'s routine at the slope of this ramp. For example, at typical
+the ramp crosses 0.39 V at count 167.2, and with a lag of 0.078 count the code is
+ceil(167.2 + 0.078 - 0.5) = 167.
+
+The same bench runs `benches/conversion.sp` on the bench's netlist as a second ngspice process while
+the block runs go on, and reads its code as `benches/crossing.py` does. That keeps the bench near
+8 minutes a corner on two cores.
+
+### DNL and INL
+
+The model is swept in VIN in steps of 1/1000 count with the noise off. The transition level T(k)
+is the middle of the step in which the code first reaches k, for k from 1 to 255. The LSB is the
+end-point one, (T(255) - T(1)) / 254. DNL(k) = (T(k+1) - T(k)) / LSB - 1 for codes 1 to 254, and
+INL(k) = (T(k) - T(1)) / LSB - (k - 1), which is the INL against the end-point line through T(1)
+and T(255). Codes 0 and 255 have one edge only and no width.
+
+Both worst figures sit at the bottom of the transfer, below the input range. Strobe 1 sees the
+integrator's start bend, about 0.7 mV above the line, so code 1 is a third of an LSB narrow. The
+end-point line passes through that high first transition, so every later transition lies about
+0.4 LSB below it and the INL is nearly that constant. Inside the input range (transitions from 0.15
+to 0.40 V) the DNL stays within 0.005 LSB, and the bench prints those figures too (`dnl_range_lsb`,
+`inl_range_lsb`).
+
+### Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of
+this clocked circuit is an estimate from .noise. Every .noise runs from 1 kHz (about 200
+conversions) to 10 GHz at 20 points a decade, with `.option sparse` because KLU breaks .noise. The
+terms are:
+
+- comparator: the preamp, the trim DAC at code 0 and the latch's input stage, biased by cgm_bias,
+  with the latch in its reset phase. The noise at the StrongARM's inputs over the whole band is
+  taken as sampled at an instant and referred back by the gain at 1 kHz. The StrongARM's own noise
+  is not in it.
+- buffer: ramp_int held in reset, the noise of its summing node, which RAMP follows at unity gain
+  in both phases (OTA input noise and VSTART). It is weighted by the comparator's own response. A
+  ramping integrator has no operating point, so the reset configuration stands in for it.
+- reset: the noise across C_int in reset, which the switch leaves on C_int at the release. It comes
+  out at kT/C.
+- ramp current: the sink's current with the summing node held at VSTART, integrated on C_int over
+  256 counts. Integrating over t weights its spectrum by sin^2(pi f t) / (pi f C)^2, so flicker noise
+  counts fully down to 1 kHz. C_int is taken as I_ramp T / s from the same runs.
+
+The figure is the power sum at the end of the ramp, where the current term is largest. Before a
+noise figure is printed, one rppd and one rsil, each alone in the same deck, must show a current
+noise within 0.8 to 1.25 times 4kT/R at 1 MHz, so that a resistor model that is silent in .noise
+cannot pass. Both gave 1.000 at every corner.
+
+### Results
+
+Figures from `signoff sim signoff/ssadc8.toml model --corner C` (ramp_ota extracted, the other
+blocks as schematics, trim code 0), one run each, on two cores of a shared machine:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| code_err_lsb (model_agreement, at most 1): model and transistor codes at 0.39 V | 0 (167, 167) | 0 (217, 217) | 0 (116, 116) |
+| transistors' crossing count | 167.23 | 216.92 | 116.46 |
+| v0_mv | 106.85 | 95.38 | 130.07 |
+| slope_mv (a count) | 1.7013 | 1.3640 | 2.2462 |
+| ramp_delay_counts (t_d) | 0.771 | 0.889 | 0.704 |
+| offset_mv | 0.03 | 0.03 | 0.09 |
+| delay_ns | 1.21 | 1.12 | 0.14 |
+| lag_counts (resolution 0.016) | 0.078 | 0.078 | 0.047 |
+| trim_step_mv | 0.491 | 0.444 | 0.580 |
+| dnl_lsb (stretch, at most 0.5), worst code | 0.366 (code 1) | 0.341 (code 1) | 0.335 (code 1) |
+| inl_lsb (reported), worst code | 0.458 (code 5) | 0.577 (code 7) | 0.384 (code 4) |
+| dnl_range_lsb, inl_range_lsb (0.15 to 0.40 V) | 0.003, 0.397 | 0.003, 0.459 | 0.002, 0.372 |
+| noise_mv_rms (stretch, at most 0.5) | 0.369 | 0.334 | 0.425 |
+| comparator, buffer, reset, current (mV) | 0.247, 0.198, 0.033, 0.186 | 0.233, 0.176, 0.030, 0.161 | 0.277, 0.231, 0.038, 0.223 |
+| C_int from the runs (pF) | 4.01 | 4.41 | 3.62 |
+| bench time, wall | 8 min 23 s | 8 min 32 s | 7 min 7 s |
+
+The ramp's residuals from its line (mV, counts 0, 2, 5, 20, 128, 250) were +1.31, -0.001, -0.074,
+-0.047, +0.017, -0.029 at typical, +1.21, +0.142, -0.060, -0.043, +0.015, -0.027 at slow, and +1.58,
+-0.042, -0.084, -0.058, +0.022, -0.043 at fast. They agree with the restart bench's figures above
+within 0.15 mV. The residual at count 0 is larger here because RST falls 1.3 ns after the edge, as
+the logic drives it (a dev run at typical with RST 0.4 ns after the edge gave +1.23 mV).
+
+The `model_range` bench (`benches/model.py range`) runs only the ramp run and the lag routine and
+prints the model's codes at 0.15 and 0.40 V, which rows `model_range_low` and `model_range_high`
+hold inside 1 to 254 at every corner. It gave 26 and 173 at typical, 41 and 224 at slow, and 10 and
+121 at fast (`signoff sim signoff/ssadc8.toml model_range --corner C`, 8 min 3 s, 8 min 11 s and
+6 min 16 s on one core). The planted fault `ramp_sink_half_width_model` (the half-width ramp sink)
+halves the slope. By the model's own terms 0.40 V then lies past count 255 at typical and slow
+(about count 345 and 450), so `code_400mv` reads 255 and the high row fails there. The fault entry
+runs only under `signoff run` and has not been run yet.
+
 ## Range crossings
 
 Each block's shortest bench ran once at the four crossings of the specification's ranges with
