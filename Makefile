@@ -43,6 +43,7 @@ plots:
 	$(PYTHON) plots/wakeup.py $(RUN) doc/wakeup.png
 	$(PYTHON) plots/loop.py $(RUN) doc/loop.png
 	$(PYTHON) plots/trim_offsets.py $(RUN) doc/trim_offsets.png
+	$(PYTHON) plots/transfer.py $(RUN) doc/transfer.png
 
 test:
 	$(PYTHON) -m pytest -q tests

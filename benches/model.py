@@ -63,9 +63,9 @@ def table(path, vectors):
     return [np.array(column) for column in columns]
 
 
-def run(folder, name, text, outputs):
+def run(folder, name, text, outputs, marker=MARKER):
     try:
-        trim.run_ngspice(folder, name, text, outputs, MARKER)
+        trim.run_ngspice(folder, name, text, outputs, marker)
     except trim.TrimError as error:
         raise BenchError(str(error)) from None
 
@@ -135,6 +135,25 @@ def read_ramp(path, vdd, period=CLOCK_PERIOD):
     found = model.ramp_from_levels(levels, float(np.interp(0.0, position, ramp)))
     residuals = {count: float(np.interp(count, position, ramp) - found.line(count)) for count in RESIDUAL_COUNTS}
     return found, residuals
+
+
+# the short ramp run of the range bench: bias and ramp_int alone, no clock
+
+def plain_ramp_duration():
+    return lag.RESET_TIME + (END_COUNTS + 1) * CLOCK_PERIOD
+
+
+def read_plain_ramp(path, period=CLOCK_PERIOD):
+    """The model's Ramp from lag.slope_deck() run over every strobe; the release is RST's fall."""
+    time, ramp, vstart, ib_cmp, ib_trim = table(path, 4)
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{path.name}: time does not rise")
+    trim.check_bias(list(vstart), list(ib_cmp), list(ib_trim), path.name)
+    position = (time - (lag.RESET_TIME + lag.CLOCK_EDGE / 2)) / period
+    if position[0] > 0 or position[-1] < model.strobe_positions()[-1]:
+        raise BenchError(f"{path.name}: the run does not cover the release and every strobe")
+    levels = np.interp(model.strobe_positions(), position, ramp)
+    return model.ramp_from_levels(levels, float(np.interp(0.0, position, ramp)))
 
 
 # comparator, by the lag bench's routine at this ramp's slope
@@ -460,15 +479,21 @@ def main(argv):
         if mode == "full":
             process, log = start_conversion(folder, header, netlist, cells)
 
-        run(folder, "ramp", ramp_deck(header, netlist, cells), ["ramp.dat"])
-        ramp, residuals = read_ramp(folder / "ramp.dat", vdd)
-        comparator, resolution = measure_comparator(folder, header, netlist, cells, vdd, ramp.slope)
-        found |= parameter_figures(ramp, comparator, residuals, resolution)
-
         if mode == "range":
+            # The comparator's lag (under 0.1 count at every corner on the lag bench) is left out,
+            # since these codes sit tens of codes inside 1 and 254; the model bench carries it.
+            run(folder, "ramp_plain", lag.slope_deck(header, netlist, cells, plain_ramp_duration()), ["slope.dat"],
+                lag.MARKER)
+            ramp = read_plain_ramp(folder / "slope.dat")
+            found |= {"v0_mv": ramp.v0 * 1e3, "slope_mv": ramp.slope * 1e3, "ramp_delay_counts": ramp.delay}
             for level in RANGE_LEVELS:
-                found[f"code_{level * 1e3:.0f}mv"] = model.code(ramp, comparator, level)
+                found[f"code_{level * 1e3:.0f}mv"] = model.code(ramp, model.Comparator(), level)
         else:
+            run(folder, "ramp", ramp_deck(header, netlist, cells), ["ramp.dat"])
+            ramp, residuals = read_ramp(folder / "ramp.dat", vdd)
+            comparator, resolution = measure_comparator(folder, header, netlist, cells, vdd, ramp.slope)
+            found |= parameter_figures(ramp, comparator, residuals, resolution)
+
             step = measure_trim_step(folder, header, netlist, cells, vdd)
             comparator.trim = model.Trim(step)
             found |= {"trim_step_mv": step * 1e3, "trim_range_mv": comparator.trim.range * 1e3}

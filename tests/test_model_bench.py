@@ -266,7 +266,48 @@ def test_main_fails_when_ngspice_fails_or_writes_nothing(monkeypatch, tmp_path, 
 
 
 def test_main_refuses_a_ramp_run_with_the_bias_off(monkeypatch, tmp_path, capsys):
-    data = ramp_run(tmp_path / "ramp_bias_off.dat", vstart=0.015)
-    fake_run(monkeypatch, tmp_path, f"cp '{data}' ramp.dat\necho '{bench.MARKER}'\nexit 0\n")
+    data = plain_ramp_run(tmp_path / "slope_bias_off.dat", vstart=0.015)
+    fake_run(monkeypatch, tmp_path, f"cp '{data}' slope.dat\necho '{bench.lag.MARKER}'\nexit 0\n")
     assert bench.main(["model.py", "range"]) == 1
     assert "did not come up" in capsys.readouterr().err
+
+
+def test_main_range_prints_the_codes_of_a_known_ramp(monkeypatch, tmp_path, capsys):
+    data = plain_ramp_run(tmp_path / "slope_known.dat", v0=0.107, slope=1.7e-3, delay=0.73)
+    fake_run(monkeypatch, tmp_path, f"cp '{data}' slope.dat\necho '{bench.lag.MARKER}'\nexit 0\n")
+    assert bench.main(["model.py", "range"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # code = ceil(c - 0.5) with c = (VIN - V0) / s + t_d
+    assert int(float(printed["code_150mv"])) == math.ceil((0.150 - 0.107) / 1.7e-3 + 0.73 - 0.5)
+    assert int(float(printed["code_400mv"])) == math.ceil((0.400 - 0.107) / 1.7e-3 + 0.73 - 0.5)
+
+
+# the range bench's short ramp run
+
+def plain_ramp_run(path, v0=0.107, slope=1.7e-3, delay=0.73, end=5.4e-6, vstart=0.105):
+    """lag.slope_deck()'s output on a 1 ns grid: RAMP, VSTART and the two comparator branch currents."""
+    time = np.arange(int(round(end / 1e-9))) * 1e-9
+    position = (time - (bench.lag.RESET_TIME + bench.lag.CLOCK_EDGE / 2)) / PERIOD
+    ramp = np.where(position <= 0, v0, v0 + slope * (position - delay) + slope * delay * np.exp(-np.clip(position, 0, None) / 1.5))
+    return write_pairs(path, time, ramp, np.full(time.size, vstart), np.full(time.size, 5e-6), np.full(time.size, 2e-6))
+
+
+@pytest.mark.parametrize("delay", [0.73, -0.3])
+def test_plain_ramp_run_gives_the_ramp_terms(tmp_path, delay):
+    found = bench.read_plain_ramp(plain_ramp_run(tmp_path / "slope.dat", delay=delay))
+    assert found.v0 == pytest.approx(0.107, abs=3e-5)
+    assert found.slope == pytest.approx(1.7e-3, rel=1e-4)
+    assert found.delay == pytest.approx(delay, abs=0.015)
+
+
+@pytest.mark.parametrize("change", [{"vstart": 0.02}, {"end": 4e-6}])
+def test_plain_ramp_run_with_the_bias_off_or_cut_fails(tmp_path, change):
+    with pytest.raises((bench.BenchError, bench.trim.TrimError)):
+        bench.read_plain_ramp(plain_ramp_run(tmp_path / "slope.dat", **change))
+
+
+def test_plain_ramp_run_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_plain_ramp(tmp_path / "slope.dat")
+    with pytest.raises(bench.BenchError):
+        bench.read_plain_ramp(CASES / "model_ramp_garbled.dat")

@@ -387,14 +387,19 @@ The ramp's residuals from its line (mV, counts 0, 2, 5, 20, 128, 250) were +1.31
 within 0.15 mV. The residual at count 0 is larger here because RST falls 1.3 ns after the edge, as
 the logic drives it (a dev run at typical with RST 0.4 ns after the edge gave +1.23 mV).
 
-The `model_range` bench (`benches/model.py range`) runs only the ramp run and the lag routine and
-prints the model's codes at 0.15 and 0.40 V, which rows `model_range_low` and `model_range_high`
-hold inside 1 to 254 at every corner. It gave 26 and 173 at typical, 41 and 224 at slow, and 10 and
-121 at fast (`signoff sim signoff/ssadc8.toml model_range --corner C`, 8 min 3 s, 8 min 11 s and
-6 min 16 s on one core). The planted fault `ramp_sink_half_width_model` (the half-width ramp sink)
-halves the slope. By the model's own terms 0.40 V then lies past count 255 at typical and slow
-(about count 345 and 450), so `code_400mv` reads 255 and the high row fails there. The fault entry
-runs only under `signoff run` and has not been run yet.
+The `model_range` bench (`benches/model.py range`) prints the model's codes at 0.15 and 0.40 V,
+which rows `model_range_low` and `model_range_high` hold inside 1 to 254 at every corner. A planted
+fault reruns its row at every corner after the other benches, so this bench is kept short: its ramp
+comes from one run of cgm_bias and ramp_int without the clock (the lag bench's slope deck, taken to
+count 257), and it leaves the comparator's lag out, which is under 0.1 count at every corner on the
+lag bench while these codes sit tens of codes inside the row. Without the clock the release is RST's
+own fall, so V0 and t_d differ from the model bench's (105.25 mV and -0.24 count at typical, against
+106.85 mV and 0.77 count), and the codes come out the same, 26 and 173 at typical
+(`signoff sim signoff/ssadc8.toml model_range --corner typical`, 17 s). A first version took the
+clocked ramp run and the lag routine, 6 to 8 minutes a corner, which the fault's three reruns
+would have added to CI. With `tests/faults/ramp_sink_half.patch` applied to a copy, the same bench
+gives 58 and 255 at typical, 97 and 255 at slow and 20 and 254 at fast, so `model_range_high`
+fails at typical and slow, as the fault `ramp_sink_half_width_model` expects.
 
 ## Range crossings
 
