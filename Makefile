@@ -77,7 +77,8 @@ flow:
 signoff: rtl netlists layout
 	$(SIGNOFF) run $(CONFIG)
 	@echo "open items (signoff/pending):"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@test -f signoff/pending
+	@grep -v -e '^\s*#' -e '^\s*$$' signoff/pending || echo none
 
 signoff-ota: layout
 	$(SIGNOFF) run signoff/ramp_ota.toml

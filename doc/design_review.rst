@@ -159,8 +159,9 @@ lines here. The figures name their runs; ``restart`` and ``loop`` ran on the ext
        5.4 to 1.3 ns. The lag bench measures l at the corner's conversion slope by bisecting the
        ramp's phase against the strobes, the offset on a slow ramp, and the delay as the
        difference.
-     - Row ``comparator_lag`` (``lag`` bench, every corner, at most 0.3 count): 0.078, 0.078 and 0.047
-       count at typical, slow and fast (clean-clone CI run).
+     - Row ``comparator_lag`` (the lag routine of ``benches/lag.py`` in the ``model`` bench, every
+       corner, at most 0.3 count): 0.078, 0.078 and 0.047 count at typical, slow and fast
+       (clean-clone CI run).
        The routine's tests are in ``tests/test_lag.py``.
    * - The core starts with the start-up device's gate tied, on slow supply ramps, while the README
        said the start-up device was the only way in.

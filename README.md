@@ -70,13 +70,15 @@ spreads over corners and is meant to be corrected digitally.
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
-`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`), 26.5 minutes on 8 cores.
-In every ssadc8 bench ramp_ota is its extracted layout and the other blocks are schematics
-(junction areas and estimated wire loads). The ssadc8 verdict was SIGNOFF OPEN, with 19 of its
-24 rows met and the other 5 (the model and logic rows) in `signoff/pending`; ramp_ota was
-SIGNOFF PASS. One bench at one corner is `signoff sim signoff/ssadc8.toml BENCH --corner CORNER`.
-Corners: typical is tt, 1.2 V, 27 C; slow is ss with wcs passives, 1.08 V, 0 C; fast is ff with
-bcs passives, 1.32 V, 85 C. The margin is the distance of the worst figure from its limit.
+`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`) on 8 cores. Both
+configurations ended SIGNOFF PASS, every row met and nothing in `signoff/pending`. In every ssadc8
+transistor bench ramp_ota is its extracted layout and the other blocks are schematics (junction
+areas and estimated wire loads). The model rows come from the `model` bench, whose parameters are
+block runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. One bench at
+one corner is `signoff sim signoff/ssadc8.toml BENCH --corner CORNER`. Corners: typical is tt,
+1.2 V, 27 C; slow is ss with wcs passives, 1.08 V, 0 C; fast is ff with bcs passives, 1.32 V, 85 C.
+The margin is the distance of the worst figure from its limit. `doc/datasheet.md` has the same
+figures with the model's terms and the curves.
 
 | row (bench) | limit | typical | slow | fast | margin |
 |---|---|---|---|---|---|
@@ -90,8 +92,12 @@ bcs passives, 1.32 V, 85 C. The margin is the distance of the worst figure from 
 | offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.27 to +0.23 | | | 1.23 mV |
 | offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.25 | | | 1.18 mV |
 | offset_untrimmed (trim), sigma of 16 samples | reported | 1.75 | | | |
-| loop_pm (loop), extracted ramp_ota, worst of ramp and reset; the same in both configurations | at least 60 deg | 78.7 | 97.1 | 73.4 | 13.4 deg |
-| comparator_lag (lag), lag at the conversion slope | within 0.3 count | 0.078 | 0.078 | 0.047 | 0.22 count |
+| loop_pm (loop), extracted ramp_ota, worst of ramp and reset, in both configurations | at least 60 deg | 78.7 | 97.1 | 73.4 | 13.4 deg |
+| model_agreement (model), model code against transistors | at most 1 LSB | 0 | 0 | 0 | 1 LSB |
+| dnl (model), full transfer | at most 0.5 LSB | 0.37 | 0.34 | 0.34 | 0.13 LSB |
+| inl (model), end-point line | reported | 0.46 | 0.58 | 0.38 | |
+| noise (model), estimate from .noise | at most 0.5 mV rms | 0.37 | 0.33 | 0.43 | 0.07 mV |
+| comparator_lag (model, lag routine) | within 0.3 count | 0.078 | 0.078 | 0.047 | 0.22 count |
 | gain_error (conversion), slope against 1 mV per count | reported | +70 % | +36 % | +125 % | |
 | ramp_span (conversion), RAMP at count 250 | at least 405 mV | 530.8 | 435.1 | 690.0 | 30.1 mV |
 | ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.6 | 95.3 | 129.7 | 10.3 mV |
@@ -101,23 +107,17 @@ bcs passives, 1.32 V, 85 C. The margin is the distance of the worst figure from 
 | ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 124.7 to 134.0 | 6.0 mV |
 | bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
 | startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
+| model_range_low and _high (model_range), codes at 0.15 and 0.40 V | 1 to 254 | 26, 173 | 41, 224 | 10, 121 | 9 codes |
+| logic_bench (logic), failures over 1112 cases | none | 0 | | | |
+| logic_reset (logic), unknown outputs | none | 0 | | | |
+| flow_slack (flow), worst setup and hold, slow and fast Liberty | at least 0 ns | 0.07 (hold) | | | 0.07 ns |
+| flow_routing (flow), detailed-route violations | none | 0 | | | |
 
 The drawn ramp_ota passes the kit's DRC with no error and LVS with 14 devices and 7 ports matched,
-and is 49.4 by 63.4 um (3136 um2). The model rows (model_agreement, DNL, INL, noise) have no figure
-yet; they stand in `signoff/pending`. The crossings of the supply, temperature and process ranges are run outside CI
-by `make crossings`, and their figures are in `doc/design_notes.md`.
-
-The logic's rows come from the stock OpenROAD flow (`flow/run_flow.py`), timed with the kit's slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The figures below are from one
-run of `signoff sim signoff/ssadc8.toml flow`, which took 2.5 minutes on two cores. The other rows
-were not rerun with it.
-
-| row (bench) | limit | figure |
-|---|---|---|
-| flow_slack (flow), worst setup and hold slack of both corners | at least 0 ns | 0.07 (hold, fast); setup 3.70 |
-| flow_routing (flow), detailed-route violations | at most 0 | 0 |
-| area_um2 (flow), standard cells without fillers | reported | 3041 um2 |
-| leakage_fast_nw (flow), at the fast corner | reported | 99.3 nW |
+and is 49.4 by 63.4 um (3136 um2). The logic is 3041 um2 of standard cells and leaks 99.3 nW in
+the kit's fast Liberty view. All six planted faults (five in ssadc8, one in ramp_ota's layout) are caught. The crossings of the supply,
+temperature and process ranges are run outside CI by `make crossings`, and their figures are in
+`doc/design_notes.md`.
 
 ## Use
 
@@ -135,9 +135,13 @@ Run the tests and the whole sign-off, as CI does:
 
     bash .ci/setup && make check
 
-`make bench BENCH=function CORNER=slow` runs any other bench at one corner, and `make flow` runs
-the logic through the OpenROAD flow into `build/flow`. The open items, each with its reason, stand
-in `signoff/pending`, which `make check` prints at the end.
+`make bench BENCH=function CORNER=slow` runs any other bench at one corner, `make logic` runs the
+logic's Icarus bench into `build/logic`, and `make flow` runs the logic through the OpenROAD flow
+into `build/flow`. After `make check`, `make plots` draws the datasheet's curves from its run
+folder (`RUN=build/signoff/ssadc8`). `make crossings` runs each block's shortest bench at the four
+crossings of the supply, temperature and process ranges, outside CI. The open items, each with its
+reason, stand in `signoff/pending`, which `make check` prints at the end. The datasheet is
+`doc/datasheet.md`.
 
 ## Layout of the repository
 
@@ -145,9 +149,12 @@ in `signoff/pending`, which `make check` prints at the end.
 |---|---|
 | spice/ | one hand-written subcircuit a file; `trim_idac.spice` is typed out by `trim_idac.py` |
 | rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
+| tb/ | the self-checking Icarus testbench of `ssadc8_ctrl`, fed by the model's strobe decisions |
+| model/ | the behavioural model, `ssadc8_model.py` |
 | flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports |
-| benches/ | ngspice decks, `crossing.py` (code error and ramp figures), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
+| benches/ | ngspice decks, `crossing.py` (code error and ramp figures), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
 | layout/ | `ramp_ota.py` (the drawn OTA), `ramp_ota_png.py` (its picture) and `rule_check.py` (LU.b and wide-metal spacing) |
 | signoff/ | the configurations of ssadc8 and of the drawn ramp_ota, the locked limits and the pending list |
 | tests/ | tests of the Python that computes figures, their cases, and the planted faults |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | datasheet, design review table, design notes and the datasheet's plots |
+| plots/ | the scripts that draw the datasheet's plots from a signoff run |

@@ -200,7 +200,8 @@ is what is left. Lag figures, nominal, trim code 0:
 | lag, count (row comparator_lag, within 0.3) | 0.078 | 0.078 | 0.047 |
 
 These are from the clean-clone CI run (`make check`); the bench took 3.0 to 4.0 minutes a corner
-there.
+there. The model bench runs the same routine, so the row comparator_lag now takes its figure from
+the model bench, and the lag bench is left to `make crossings` (`benches/crossings.toml`).
 
 For comparison, with eight bisection runs from 50 mV below VIN (`signoff sim signoff/ssadc8.toml lag
 --corner typical`): the first cut's comparator gave offset -0.35 mV, delay 4.19 ns and lag 0.004
@@ -436,6 +437,33 @@ ramp's residuals from its line at the crossings (restart, mV, counts 0, 2, 5, 20
 ss_cold_high +1.08, +0.007, -0.066, -0.037, +0.014, -0.025; ff_hot_low +1.49, -0.006, -0.082,
 -0.062, +0.033, -0.066; ss_fast_passives +1.25, +0.002, -0.161, -0.099, +0.051, -0.091;
 ff_slow_passives +1.26, +0.055, -0.026, -0.019, +0.007, -0.014.
+
+## CI time
+
+The clean-clone `.ci/run` with the model, logic and flow benches took 28.5 minutes on 8 cores
+(12,656 s of CPU), against the 30 minutes that CI aims at. The benches' own times in that run, one
+ngspice thread each unless said:
+
+| bench | runs | each | plan |
+|---|---|---|---|
+| function, three conversions back to back | typical | 25.6 min | 8 min |
+| conversion, whole circuit, 8 us | 3 corners | 8.7 to 11.1 min | 3 min |
+| model, block runs and a conversion in parallel (two threads) | 3 corners | 10.4 to 11.0 min | 5 min |
+| trim, search and the two range levels | 16 samples | 3.2 to 7.3 min | 2 min |
+| lag routine, on its own | 3 corners | 3.3 to 4.0 min | |
+| flow, OpenROAD on two threads | once | 3.5 min | 5 min |
+| restart | 3 corners and 32 samples | 0.5 min | under 1 min |
+| wakeup, startup, loop, pdcurrent | 3 corners, startup at 3 ramps | 8 to 36 s | under 1 min |
+| model_range, logic | 3 corners, once | 0.3 min | |
+| faults, after the benches | 5 | 64 s together | |
+
+The whole-circuit decks cost 460 s of CPU for one 8 us conversion on a quiet core: ngspice takes
+96,000 time points (26,000 of them rejected) and spends 419 s of that evaluating the devices, most
+of it around the clock edges. The plan's 3 minutes did not hold for the whole circuit with the
+kit's PSP models, so the function bench alone sets the length of CI. Two changes keep the run
+inside 30 minutes: the benches are listed longest first in `signoff/ssadc8.toml`, so that the
+function bench and the model bench start at once, and the lag bench's second run of the same
+routine left CI, since the model bench runs it.
 
 ## Waveforms looked at
 

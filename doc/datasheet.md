@@ -1,0 +1,175 @@
+# ssadc8 datasheet
+
+ssadc8 is an 8-bit single-slope column ADC, built as a hard macro for an SG13G2 image-sensor
+readout. It converts 0.15 to 0.40 V in 267 cycles of a 50 MHz clock (5.34 us), runs on 1.08 to
+1.32 V from 0 to 85 C, draws about 141 uW of analog power while converting and well under a
+microampere in power-down, and is ready to convert 2 us after EN rises. It uses only sg13_lv MOS,
+rsil and rppd resistors and cap_cmim from the IHP SG13G2 PDK.
+
+## Design
+
+A constant-gm beta multiplier (weak-inversion NMOS 1:8 with R_B of rsil) biases every block. Its
+start-up device pulls the PMOS mirror gate down until a sense node sees the core conduct, so the
+bias wakes in a defined way from power-down and from any supply ramp, and then draws nothing. The
+ramp starts from V0, a copy of the core current in ten units of R_B, so V0 is PTAT and does not
+follow the rsil sheet resistance. A two-stage Miller OTA with a triode-MOS nulling resistor
+integrates a mirrored copy of the bias current on a 4 pF cap_cmim. Its input pair is drawn as a
+common-centroid row with dummies, and every ssadc8 figure below uses its extracted layout.
+
+The comparator is a PMOS-input preamp with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on
+that load, and a StrongARM latch behind a small PMOS stage with two equal diode loads. That stage
+takes the latch's kick as common mode, and a 100 kohm shunt across the preamp outputs keeps the
+comparator's delay near 1.2 ns. The latch strobes on the falling clock edge, half a count before
+each count edge, so the code error lies between l - 0.5 and l + 0.5 LSB for a comparator lag of l
+counts. The counter and sequencer (`rtl/ssadc8_ctrl.sv`) run on the gated clock and hold their
+outputs until the next conversion ends.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| EN | in | high to run; low is power-down and resets the logic. Must be low while VDD comes up |
+| CLK | in | 50 MHz conversion clock, gated by EN at the pin |
+| START | in | sampled on the rising edge of CLK; ignored during a conversion |
+| VIN | in | analog input, 0.15 to 0.40 V |
+| TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
+| CODE[7:0] | out | last conversion result, held until the next one ends |
+| VALID | out | high from the end of a conversion until the next START is taken |
+
+## Timing of a conversion
+
+| event | clock cycles | time at 50 MHz |
+|---|---|---|
+| EN rises; bias and ramp start level settle | | within 2 us (wake-up rows) |
+| EN synchroniser releases the logic | 2 to 3 after EN | 40 to 60 ns |
+| START taken on a rising edge, ramp held in reset | 10 | 200 ns |
+| ramp released on a rising edge (count 0), strobed on the next 256 falling edges | 256 | 5.12 us |
+| CODE and VALID set on the edge after the last strobe | 1 | 20 ns |
+| whole conversion, START to VALID | 267 | 5.34 us |
+
+The code is the count of the last strobe that saw RAMP below VIN: 0 when the first strobe was
+already high, and 255 when none was. START while a conversion runs is ignored. EN low in the middle
+of a conversion aborts it without VALID, and the next conversion after EN rises again is right
+(the logic bench checks both).
+
+## Characteristics
+
+Corners: typical is tt, 1.2 V, 27 C; slow is ss MOS with wcs passives, 1.08 V, 0 C; fast is ff MOS
+with bcs passives, 1.32 V, 85 C. Every transistor figure comes from one clean-clone run of
+`make check` (`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`), with
+ramp_ota extracted and the other blocks as schematics with junction areas and estimated wire loads.
+The model figures come from the `model` bench of the same run, whose parameters are block runs at
+that corner. The source column says which.
+
+| row | limit | typical | slow | fast | source |
+|---|---|---|---|---|---|
+| conversion: code error at 0.39 V, START 2 us after EN | at most 1 LSB | -0.23 (code 167) | +0.08 (code 217) | -0.46 (code 116) | transistors |
+| function_tt: worst of 0.16, 0.40 and 0.15 V back to back | at most 1 LSB | 0.21 (codes 32, 173, 26) | | | transistors |
+| wakeup_bias: bias error 2 us after EN | at most 1 % | 9.8e-8 | 4.2e-7 | 1.2e-7 | transistors |
+| wakeup_ramp: ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.9e-6 | transistors |
+| startup: bias error after 10 ns, 1 us and 100 us supply ramps, worst | at most 1 % | 4.0e-7 | 5.4e-7 | 2.6e-7 | transistors |
+| pd_current: EN low, CLK running, analog part | at most 2 uA | | | 0.174 uA | transistors |
+| active_power: analog, over a conversion | at most 400 uW | 141.0 uW | 105.4 uW | 189.6 uW | transistors |
+| offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.27 to +0.23 mV | | | transistors |
+| offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.25 mV | | | transistors |
+| offset_untrimmed: sigma of 16 samples | reported | 1.75 mV | | | transistors |
+| loop_pm: integrator loop, worst of ramp and reset | at least 60 deg | 78.7 deg | 97.1 deg | 73.4 deg | extracted ramp_ota |
+| model_agreement: model code against transistor code | at most 1 LSB | 0 (167, 167) | 0 (217, 217) | 0 (116, 116) | model and transistors |
+| dnl: worst over the full transfer | at most 0.5 LSB | 0.37 | 0.34 | 0.34 | model |
+| inl: worst, end-point line | reported | 0.46 | 0.58 | 0.38 | model |
+| noise: input-referred | at most 0.5 mV rms | 0.37 | 0.33 | 0.43 | estimate from .noise |
+| gain_error: slope against 1 mV a count | reported | +70 % | +36 % | +125 % | transistors |
+| comparator_lag: at the corner's conversion slope | within 0.3 count | 0.078 | 0.078 | 0.047 | transistors |
+| ramp_span and ramp_reach: RAMP at count 250 | at least 405 mV | 530.8 mV | 435.1 mV | 690.0 mV | transistors |
+| ramp_start: RAMP after reset release | at most 140 mV | 106.6 mV | 95.3 mV | 129.7 mV | transistors |
+| ramp_restart: start after a full-scale ramp | at most 0.5 mV | 0.080 mV | 0.006 mV | 0.094 mV | transistors |
+| ramp_reach_mismatch: 16 samples | at least 405 mV | | 419.5 to 452.6 mV | | transistors |
+| ramp_start_mismatch: 16 samples | at most 140 mV | | | 124.7 to 134.0 mV | transistors |
+| bias_current and startup_current: settled IB_OTA | 3 to 7 uA | 5.00 uA | 4.20 uA | 6.07 uA | transistors |
+| model_range: model codes at 0.15 and 0.40 V | 1 to 254 | 26, 173 | 41, 224 | 10, 121 | model |
+| logic_bench: failures over 1112 cases | none | 0 | | | RTL in Icarus |
+| logic_reset: unknown outputs after reset | none | 0 | | | RTL in Icarus |
+| flow_slack: worst setup and hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.07 ns (hold) | | | OpenROAD flow |
+| flow_routing: detailed-route violations | none | 0 | | | OpenROAD flow |
+
+The model's terms at each corner, from the same run:
+
+| term | typical | slow | fast |
+|---|---|---|---|
+| V0, RAMP at the release edge | 106.85 mV | 95.38 mV | 130.07 mV |
+| s, slope | 1.7013 mV | 1.3640 mV | 2.2462 mV |
+| t_d, integrator lag | 0.77 count | 0.89 count | 0.70 count |
+| r(0), residual at the release | +1.31 mV | +1.21 mV | +1.58 mV |
+| comparator offset, trim code 0 | 0.03 mV | 0.03 mV | 0.09 mV |
+| comparator delay | 1.21 ns | 1.12 ns | 0.14 ns |
+| trim step at the input | 0.49 mV | 0.44 mV | 0.58 mV |
+| noise: comparator, ramp buffer, reset, ramp current | 0.25, 0.20, 0.03, 0.19 mV | 0.23, 0.18, 0.03, 0.16 mV | 0.28, 0.23, 0.04, 0.22 mV |
+| DNL and INL inside 0.15 to 0.40 V | 0.003, 0.40 LSB | 0.003, 0.46 LSB | 0.002, 0.37 LSB |
+
+The specification's binding rows are conversion, wake-up, power-down current, active power,
+offset after trim, loop phase margin and model agreement; DNL and noise are its stretch rows. The
+other rows are the project's own, where the binding ones cannot see a fault. The crossings of the
+supply, temperature and process ranges (ss at 0 C with 1.32 V, ff at 85 C with 1.08 V, and each
+MOS corner with the other passives) were run once outside CI by `make crossings`, and every row
+held there (figures in `doc/design_notes.md`).
+
+The noise is an estimate from .noise of the comparator and the ramp integrator, because ngspice
+has no periodic noise analysis and its devices are silent in a transient. It leaves out the
+StrongARM's own noise, and it takes the OTA's noise with the integrator held in reset.
+
+The logic is not in the power-down figure above, because d_cosim draws no supply current. The
+stock OpenROAD flow gives the logic as 3041 um2 of standard cells with 99.3 nW of leakage in the
+kit's fast Liberty (1.32 V, -40 C), which is 0.075 uA. As an estimate, the power-down current of
+the macro is then about 0.25 uA at the fast corner. The kit has no fast view at 85 C, where the
+leakage is higher, so this stays an estimate.
+
+## Transfer
+
+![transfer, DNL and INL of the model at typical](transfer.png)
+
+The model's transfer at typical (`make plots` from the `model` bench's run). The slope is
+1.70 mV a count at typical, 1.36 at slow and 2.25 at fast, which the chip corrects digitally. The
+worst DNL (-0.37 LSB at code 1) and INL sit below the input range, where strobe 1 sees the
+integrator's start bend about 0.7 mV above the ramp's line. Inside 0.15 to 0.40 V the DNL stays
+within 0.005 LSB.
+
+## Wake-up
+
+![bias branch currents and RAMP after EN](wakeup.png)
+
+IB_OTA and the ramp sink's reference after EN rises at typical (`wakeup` bench). The branches
+overshoot on the EN edge and settle within about 1 us, and RAMP settles at V0 (106.6 mV) well
+before 2 us.
+
+## Integrator loop
+
+![loop gain and phase of the ramp integrator](loop.png)
+
+Loop gain and phase of the integrator around the extracted ramp_ota at typical, in its three
+configurations (`loop` bench): ramp near its start, ramp near its top, and reset. The worst phase
+margin is 78.7 deg at typical and 73.4 deg at fast.
+
+## Offset and trim
+
+![comparator offset before and after trim over 16 samples](trim_offsets.png)
+
+Comparator offset at typical over 16 mismatch samples (`trim` bench): before trim, with the code
+that the search of the TRIM pins found at 0.30 V, and the worst of 0.15, 0.30 and 0.40 V with that
+one code. One trim step is about 0.49 mV at the input at typical, and the range is 31 steps either
+way.
+
+## Layout of ramp_ota
+
+![ramp_ota layout](ramp_ota_layout.png)
+
+The drawn ramp_ota (`layout/ramp_ota.py`), 49.4 by 63.4 um. The input pair is one diffusion row,
+dummy A A B B B B A A dummy, and the mirror load is drawn the same way. It passes the kit's DRC
+with no error and LVS with 14 devices and 7 ports matched.
+
+## Open items
+
+Nothing stands open: `signoff/pending` holds no row, and the run above ended SIGNOFF PASS for
+both configurations. The model and the noise figure rest on the limits that the model bench
+states (no periodic noise analysis, the StrongARM's own noise left out), and the logic's leakage in
+power-down is an estimate from a Liberty view at -40 C.
