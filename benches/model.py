@@ -462,10 +462,7 @@ def main(argv):
         print("usage: model.py [range]", file=sys.stderr)
         return 2
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = trim.environment()
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except (KeyError, ValueError) as error:
         print(f"model: environment not set: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Rerun a bench's deck from a signoff run folder, with a waveform output added."""
 
+import re
 import shutil
 import subprocess
 import sys
@@ -46,3 +47,15 @@ def insert_before_end(text, lines):
 def fail(error):
     print(f"{Path(sys.argv[0]).name}: {error}", file=sys.stderr)
     return 1
+
+
+def printed(path, names):
+    """Figures that a bench printed as `name = value`, for the names asked; a missing one fails."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match[1] in names:
+            found[match[1]] = float(match[2])
+    if missing := [name for name in names if name not in found]:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found

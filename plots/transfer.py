@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Transfer, DNL and INL of the model at typical, from the model bench's run."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -15,20 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import model as bench
 import ssadc8_model as model
-from replay import fail
+from replay import fail, printed
 
 PERIOD = 20e-9
-
-
-def printed(path, names):
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match[1] in names:
-            found[match[1]] = float(match[2])
-    if missing := [name for name in names if name not in found]:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found
 
 
 def main(run, png):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Comparator offset before and after trim over the mismatch samples, from the trim bench's run."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -9,20 +8,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from replay import fail
+from replay import fail, printed
 
 FIGURES = ("offset_before_mv", "offset_after_mv", "offset_worst_mv")
 
 
 def read_sample(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match[1] in FIGURES:
-            found[match[1]] = float(match[2])
-    if missing := [name for name in FIGURES if name not in found]:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found
+    return printed(path, FIGURES)
 
 
 def main(run, png):

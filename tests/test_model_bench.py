@@ -1,14 +1,13 @@
 """Tests of the model bench's readers, its noise figures and its conversion deck."""
 
 import math
-import os
-import stat
 
 import numpy as np
 import pytest
 
 import model as bench
 import ssadc8_model as model
+import fake_ngspice
 import test_crossing
 from pathlib import Path
 
@@ -228,19 +227,9 @@ def test_conversion_cut_garbled_or_missing_fails(name):
 # whole script without a simulator
 
 def fake_run(monkeypatch, tmp_path, script):
-    cells = tmp_path / "pdk" / bench.trim.STANDARD_CELLS
-    cells.parent.mkdir(parents=True)
-    cells.write_text("* standard cells\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\n" + script)
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    """The shared ngspice stand-in, with a netlist that holds the listed cells and a temperature."""
+    fake_ngspice.fake_run(monkeypatch, tmp_path, script)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(fake_netlist(tmp_path / "netlist.spice")))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
 
 

@@ -43,9 +43,8 @@ def test_replay_refuses_a_missing_run(tmp_path):
 
 
 def test_printed_takes_named_figures_and_refuses_a_missing_one(tmp_path):
-    import transfer
     log = tmp_path / "command.log"
     log.write_text("offset_mv = 0.03\ndelay_ns = 1.2098\nlag_counts = 0.078\n")
-    assert transfer.printed(log, ("offset_mv", "delay_ns")) == {"offset_mv": 0.03, "delay_ns": 1.2098}
+    assert replay.printed(log, ("offset_mv", "delay_ns")) == {"offset_mv": 0.03, "delay_ns": 1.2098}
     with pytest.raises(ValueError):
-        transfer.printed(log, ("offset_mv", "noise_mv_rms"))
+        replay.printed(log, ("offset_mv", "noise_mv_rms"))
