@@ -70,8 +70,8 @@ spreads over corners and is meant to be corrected digitally.
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
-`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`) on 8 cores. Both
-configurations ended SIGNOFF PASS, every row met and nothing in `signoff/pending`. In every ssadc8
+`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`), 28.0 minutes on 8
+cores. Both configurations ended SIGNOFF PASS, every row met and nothing in `signoff/pending`. In every ssadc8
 transistor bench ramp_ota is its extracted layout and the other blocks are schematics (junction
 areas and estimated wire loads). The model rows come from the `model` bench, whose parameters are
 block runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. One bench at

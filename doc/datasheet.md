@@ -57,7 +57,8 @@ of a conversion aborts it without VALID, and the next conversion after EN rises 
 
 Corners: typical is tt, 1.2 V, 27 C; slow is ss MOS with wcs passives, 1.08 V, 0 C; fast is ff MOS
 with bcs passives, 1.32 V, 85 C. Every transistor figure comes from one clean-clone run of
-`make check` (`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`), with
+`.ci/run` (28.0 minutes on 8 cores), whose `make check` runs `signoff run signoff/ssadc8.toml` and
+`signoff run signoff/ramp_ota.toml`, with
 ramp_ota extracted and the other blocks as schematics with junction areas and estimated wire loads.
 The model figures come from the `model` bench of the same run, whose parameters are block runs at
 that corner. The source column says which.
@@ -139,7 +140,7 @@ within 0.005 LSB.
 ![bias branch currents and RAMP after EN](wakeup.png)
 
 IB_OTA and the ramp sink's reference after EN rises at typical (`wakeup` bench). The branches
-overshoot on the EN edge and settle within about 1 us, and RAMP settles at V0 (106.6 mV) well
+overshoot on the EN edge and settle within about 1 us, and RAMP settles at its start level (106.8 mV) well
 before 2 us.
 
 ## Integrator loop

@@ -440,30 +440,31 @@ ff_slow_passives +1.26, +0.055, -0.026, -0.019, +0.007, -0.014.
 
 ## CI time
 
-The clean-clone `.ci/run` with the model, logic and flow benches took 28.5 minutes on 8 cores
-(12,656 s of CPU), against the 30 minutes that CI aims at. The benches' own times in that run, one
-ngspice thread each unless said:
+The last clean-clone `.ci/run` took 28.0 minutes on 8 cores (12,399 s of CPU), against the 30
+minutes that CI aims at; the one before it, with the lag bench still in CI, took 28.5 minutes. The
+benches' own times in those runs, one ngspice thread each unless said:
 
 | bench | runs | each | plan |
 |---|---|---|---|
-| function, three conversions back to back | typical | 25.6 min | 8 min |
+| function, three conversions back to back | typical | 24.8 to 25.6 min | 8 min |
 | conversion, whole circuit, 8 us | 3 corners | 8.7 to 11.1 min | 3 min |
-| model, block runs and a conversion in parallel (two threads) | 3 corners | 10.4 to 11.0 min | 5 min |
+| model, block runs and a conversion in parallel (two threads) | 3 corners | 10.4 to 12.2 min | 5 min |
 | trim, search and the two range levels | 16 samples | 3.2 to 7.3 min | 2 min |
-| lag routine, on its own | 3 corners | 3.3 to 4.0 min | |
-| flow, OpenROAD on two threads | once | 3.5 min | 5 min |
+| lag routine, on its own (now only in `make crossings`) | 3 corners | 3.3 to 4.0 min | |
+| flow, OpenROAD on two threads | once | 3.1 to 3.5 min | 5 min |
 | restart | 3 corners and 32 samples | 0.5 min | under 1 min |
 | wakeup, startup, loop, pdcurrent | 3 corners, startup at 3 ramps | 8 to 36 s | under 1 min |
-| model_range, logic | 3 corners, once | 0.3 min | |
-| faults, after the benches | 5 | 64 s together | |
+| model_range, logic | 3 corners, once | 15 s | |
+| faults, after the benches | 5 | 64 to 68 s together | |
 
 The whole-circuit decks cost 460 s of CPU for one 8 us conversion on a quiet core: ngspice takes
 96,000 time points (26,000 of them rejected) and spends 419 s of that evaluating the devices, most
 of it around the clock edges. The plan's 3 minutes did not hold for the whole circuit with the
-kit's PSP models, so the function bench alone sets the length of CI. Two changes keep the run
-inside 30 minutes: the benches are listed longest first in `signoff/ssadc8.toml`, so that the
-function bench and the model bench start at once, and the lag bench's second run of the same
-routine left CI, since the model bench runs it.
+kit's PSP models, so the function bench alone sets the length of CI, and the margin to 30 minutes
+is about 2 minutes. signoff chooses the order in which it starts the benches itself (the model
+bench started 15 minutes into the last run), so the order of the benches in
+`signoff/ssadc8.toml` does not shorten the run. A further bench at every corner, or a longer
+function bench, needs a cut elsewhere first.
 
 ## Waveforms looked at
 
