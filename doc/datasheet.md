@@ -99,7 +99,7 @@ The model's terms at each corner, from the same run:
 | term | typical | slow | fast |
 |---|---|---|---|
 | V0, RAMP at the release edge | 106.85 mV | 95.38 mV | 130.07 mV |
-| s, slope | 1.7013 mV | 1.3640 mV | 2.2462 mV |
+| s, slope | 1.7013 mV a count | 1.3640 mV a count | 2.2462 mV a count |
 | t_d, integrator lag | 0.77 count | 0.89 count | 0.70 count |
 | r(0), residual at the release | +1.31 mV | +1.21 mV | +1.58 mV |
 | comparator offset, trim code 0 | 0.03 mV | 0.03 mV | 0.09 mV |
