@@ -388,10 +388,11 @@ def level_offset(folder, header, netlist, cells, vdd, code, vin, dc_at_vin, latc
     latch share found at VIN.
     """
     tag = f"{vin * 1e3:.0f}mv"
-    control = "\n".join([dc_control([code], vdd), dc_control([code], vdd, vin=vin, prefix=f"level_{tag}")])
+    control = "\n".join([dc_control([code], vdd, prefix=f"check_{tag}"),
+                          dc_control([code], vdd, vin=vin, prefix=f"level_{tag}")])
     run_ngspice(folder, f"level_{tag}", deck(header, netlist, cells, code, vin, vin, 1e-6, control, vin),
-                [f"dc_{code}.dat", f"level_{tag}_{code}.dat"])
-    again = read_sweep(folder / f"dc_{code}.dat")
+                [f"check_{tag}_{code}.dat", f"level_{tag}_{code}.dat"])
+    again = read_sweep(folder / f"check_{tag}_{code}.dat")
     if abs(again - dc_at_vin) > DC_AGREEMENT:
         raise TrimError(f"code {code}: DC balance {again * 1e3:.3f} mV in the level run, "
                         f"{dc_at_vin * 1e3:.3f} mV in the sweep, so the mismatch draws differ")

@@ -63,12 +63,12 @@ Xcasc_cmp IB_CMP vc cmp_mid VSS sg13_lv_nmos w=48u l=1u ng=16 $ twice ref_casc f
 Xcasc_trim IB_TRIM vc trim_mid VSS sg13_lv_nmos w=19.2u l=1u ng=6 $ 0.8 of ref_casc for 2 uA
 
 * PMOS output
-Xout_ramp IB_RAMP gp VDD VDD sg13_lv_pmos w=2.28u l=4u $ 1.3 uA for 1.70 mV per count, so count 250 clears 405 mV at slow by 3.5 sigma
+Xout_ramp IB_RAMP gp VDD VDD sg13_lv_pmos w=2.28u l=4u $ 1.3 uA for 1.70 mV per count, so count 250 clears 405 mV at slow by 3.3 sigma
 
 * V0 reference
 * VSTART is a core copy into R_V0, ten units of the R_B resistor, so V0 tracks n U_T ln(8) and
 * not the rsil sheet resistance. The MIM capacitor across R_V0 sets the filter time constant.
-Xv0_p VSTART gp VDD VDD sg13_lv_pmos w=3.95u l=4u $ core copy of 2.3 uA for V0 = 0.107 V, so the fast start stays 3.7 sigma under 0.140 V
+Xv0_p VSTART gp VDD VDD sg13_lv_pmos w=3.95u l=4u $ core copy of 2.3 uA for V0 = 0.107 V, so the fast start stays 3.8 sigma under 0.140 V
 Xrv1 VSTART rv9 VSS rsil w=0.5u l=330u b=0 $ R_V0 unit
 Xrv2 rv9 rv8 VSS rsil w=0.5u l=330u b=0 $ R_V0 unit
 Xrv3 rv8 rv7 VSS rsil w=0.5u l=330u b=0 $ R_V0 unit

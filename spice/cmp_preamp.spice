@@ -20,7 +20,7 @@ XM4 OUTP OUTN VSS VSS sg13_lv_nmos w=14u l=1.5u ng=2 $ matched to XM3
 
 * Output shunt. OUTP alone is high impedance (about 83 kohm of XM2 and XM4), and its time constant is
 * the comparator's delay on the conversion ramp: 5.4 ns, 0.28 count at typical (lag bench). 100 kohm
-* from OUTP to OUTN halves the resistance and brings the delay to 1.3 ns; the gain falls from about 24
+* from OUTP to OUTN halves the resistance and brings the delay to about 1.2 ns; the gain falls from about 24
 * to 13. Two equal halves put the same resistor parasitic on both outputs.
 XRS1 OUTP RSMID VSS rppd w=0.5u l=96u b=0 $ 50 kohm, narrow rppd for area
 XRS2 RSMID OUTN VSS rppd w=0.5u l=96u b=0 $ matched to XRS1

@@ -324,7 +324,7 @@ def test_deck_sets_the_level_and_holds_the_real_ramp_int():
 @pytest.mark.parametrize("dc_at_vin, fails", [(1.2e-3, False), (1.5e-3, True)])
 def test_level_offset_checks_the_draw(monkeypatch, tmp_path, dc_at_vin, fails):
     """The level run's sweep at VIN must repeat the first sweep's balance point (1.2 mV in the case)."""
-    fake_run(monkeypatch, tmp_path, f"cp '{CASES / 'trim_sweep_bias.txt'}' dc_5.dat\n"
+    fake_run(monkeypatch, tmp_path, f"cp '{CASES / 'trim_sweep_bias.txt'}' check_150mv_5.dat\n"
                                     f"cp '{CASES / 'trim_sweep_bias.txt'}' level_150mv_5.dat\n"
                                     "echo 'trim run done'\nexit 0\n")
     folder = tmp_path / "run"

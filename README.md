@@ -39,7 +39,7 @@ Miller OTA with a 4 pF cap_cmim, reset for ten cycles before each ramp. The comp
 pair with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on the load, and a StrongARM latch
 clocked by the gated clock. A small PMOS stage with two equal diode loads sits between the preamp
 and the StrongARM, so the latch's kick is common mode and leaves no systematic offset, and a
-100 kohm shunt across the preamp outputs keeps the comparator's delay near 1.3 ns.
+100 kohm shunt across the preamp outputs keeps the comparator's delay near 1.2 ns.
 
 ## Pins
 
