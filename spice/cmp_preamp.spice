@@ -11,8 +11,10 @@ XMT TAIL IB VDD VDD sg13_lv_pmos w=40u l=1u ng=8 $ 8 x diode for 40 uA
 XMPD IB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the tail off in power-down
 
 * input pair
-XM1 OUTN INP TAIL TAIL sg13_lv_pmos w=40u l=1u ng=8 $ WL 40 um2 for 0.35 mV sigma, weak inversion for headroom
-XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=40u l=1u ng=8 $ matched to XM1
+* The tail follows the ramp, so the VIN device's gate charge moves with it and its current flows
+* through the source resistance. Its gate capacitance, mostly set by W, is kept small for that.
+XM1 OUTN INP TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4 $ WL 10 um2, 0.7 mV sigma; W/L 40 keeps weak inversion for headroom at slow
+XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4 $ matched to XM1; 0.17 mV shift behind 20 kohm at typical, 0.49 with 40u/1u
 
 * mirror load
 XM3 OUTN OUTN VSS VSS sg13_lv_nmos w=14u l=1.5u ng=2 $ WL 21 um2, L set for 4.5 ns output tau at slow
