@@ -1,0 +1,245 @@
+"""trim_idac layout: the unit-source array with its bias diode, and one row each of PMOS and NMOS
+switches and inverters below it, all wired on M2 tracks to one M3 spine per net at the left.
+
+The array is 9 x 9 unit PMOS (w=1u l=4u, one PCell each): a ring of dummies, a row of seven bias
+diode units above and below, and between them 5 x 7 magnitude places: 31 units, each bit
+point-symmetric about the centre unit (bit 0), and a dummy in each corner. N-well ties run above and
+below the array (LU.a), a substrate tie under the NMOS row. Every unit's source leg goes down to its
+row's VDD track and its drain leg to its bit's track; the gates of a row are one poly strip on IB,
+and a dummy ties its gate to its own source, so all its terminals are VDD.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import HALF_WIRE, Drawing, um  # noqa: E402
+
+OUTPUT = globals().get("out", "build/trim_idac.gds")
+
+# Magnitude array, top row first: a digit is a unit of that bit, '-' an inner dummy. Symmetric
+# about the centre unit in both axes, so every bit's centroid is the array's centre.
+MAGNITUDE = [
+    "-44344-",
+    "4432344",
+    "3210123",
+    "4432344",
+    "-44344-",
+]
+DIODE_ROW = "B" * 7
+DUMMY = "-"
+
+# unit PCell (sg13_lv_pmos w=1u l=4u ng=1): S column at x 0.15, D column at 4.53, gate 0.34 to 4.34
+UNIT_W, UNIT_L = 1.0, 4.0
+UNIT_PITCH = 5.2
+S_COLUMN = 0.15
+D_COLUMN = 4.53
+GATE_LEFT, GATE_RIGHT = 0.34, 4.34
+STRIP_LOW, STRIP_HIGH = 1.18, 1.48     # poly strip over the gate ends, 0.18 above the active
+STRIP_MID = 1.33
+FIRST_TRACK = 0.45                      # from a row's base down to its nearest track
+LEVEL = 0.5
+
+# small devices as in spice/trim_idac.spice: kind, w, l
+SMALL = {"pmos": (0.5, 0.13), "nmos": (0.3, 0.13)}
+COLUMN_STEP = 0.38
+FIRST_COLUMN = 0.15
+FIRST_GATE = 0.34
+DEVICE_GAP = 1.0
+TIE_CLEAR = 0.5
+
+# spines, left to right; the array's nets nearest the array
+SPINES = (["VSS"] + [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)] + ["OUTL", "OUTR", "SUM"]
+          + [f"D{b}" for b in range(5)] + ["IB", "VDD"])
+SPINE_PITCH = 0.5
+PORTS = ["VDD", "VSS", "IB", "T0", "T1", "T2", "T3", "T4", "T5", "OUTL", "OUTR"]
+
+# periphery channels, nearest the devices first
+P_BOTTOM = ["VDD"] + [f"TB{b}" for b in range(6)] + ["SUM"] + [f"D{b}" for b in range(5)] + ["OUTL", "OUTR"]
+P_TOP = [f"TB{b}" for b in range(6)] + [f"T{b}" for b in range(6)]
+N_TOP = [f"T{b}" for b in range(6)]
+N_BOTTOM = ["VSS"] + [f"TB{b}" for b in range(6)]
+
+
+def grid():
+    """Rows of the whole array, bottom up, each a string of column codes: dummy ring, diode rows."""
+    rows = [DUMMY * 9, DUMMY + DIODE_ROW + DUMMY]
+    rows += [DUMMY + row + DUMMY for row in reversed(MAGNITUDE)]
+    rows += [DUMMY + DIODE_ROW + DUMMY, DUMMY * 9]
+    return rows
+
+
+def code_net(code):
+    return "VDD" if code == DUMMY else "IB" if code == "B" else f"D{code}"
+
+
+def check_counts(rows):
+    """The drawn units must be the schematic's: 2**b units of bit b and 14 diode fingers."""
+    text = "".join(rows)
+    want = {str(b): 2 ** b for b in range(5)} | {"B": 14}
+    got = {code: text.count(code) for code in want}
+    if got != want:
+        raise RuntimeError(f"array holds {got}, the schematic {want}")
+    # every bit and the diode centred on the middle unit (rows lie symmetric, see the pitch below)
+    middle = ((len(rows) - 1) / 2, (len(rows[0]) - 1) / 2)
+    for code in want:
+        places = [(k, c) for k, row in enumerate(rows) for c, here in enumerate(row) if here == code]
+        centroid = tuple(sum(axis) / len(places) for axis in zip(*places))
+        if centroid != middle:
+            raise RuntimeError(f"units {code} centre on {centroid}, not the array's middle {middle}")
+
+
+d = Drawing("trim_idac")
+reach = {}      # (net, level) -> (low x, high x) of each M2 track
+
+
+def note(net, level, x):
+    low, high = reach.get((net, level), (x, x))
+    reach[(net, level)] = (min(low, x), max(high, x))
+
+
+def leg(x, top, net, level):
+    """M1 leg from a contact column down to its track, with the via onto the track."""
+    d.rect("Metal1", x - 0.105, level, x + 0.105, top)
+    d.via(1, x, level)
+    note(net, level, x)
+
+
+# ---- periphery rows (as in ramp_ota.py) ----
+
+class Row:
+    """Small devices on one base line, S/D legs down to the bottom channel, gate legs up to the top one."""
+
+    def __init__(self, base, bottom, top_levels, tallest, x):
+        self.base = base
+        self.x = x
+        self.bottom = {net: base - 0.6 - LEVEL * k for k, net in enumerate(bottom)}
+        head_top = base + tallest + 0.48
+        self.top = {net: head_top + 0.42 + LEVEL * k for k, net in enumerate(top_levels)}
+
+    def device(self, kind, source, drain, gate):
+        width, length = SMALL[kind]
+        pitch = length + COLUMN_STEP
+        x0, y0 = self.x, self.base
+        d.pcell(kind, {"w": um(width), "l": um(length), "ng": "1"}, x0, y0)
+        for index, net in enumerate([source, drain]):
+            leg(x0 + FIRST_COLUMN + index * pitch, y0 + min(width, 0.3), net, self.bottom[net])
+        head = y0 + width + 0.18
+        gx = x0 + FIRST_GATE + length / 2
+        half = max(length, 0.3) / 2
+        d.rect("GatPoly", gx - length / 2, y0, gx + length / 2, head)
+        d.rect("GatPoly", gx - half, head, gx + half, head + 0.3)
+        d.rect("Cont", gx - 0.08, head + 0.07, gx + 0.08, head + 0.23)
+        level = self.top[gate]
+        d.rect("Metal1", gx - 0.105, head + 0.02, gx + 0.105, level)
+        d.via(1, gx, level)
+        note(gate, level, gx)
+        right = x0 + 0.3 + pitch
+        self.x = right + DEVICE_GAP
+        return right
+
+
+def depth(levels):
+    return 0.6 + LEVEL * (len(levels) - 1) + HALF_WIRE
+
+
+spine_x = {net: k * SPINE_PITCH for k, net in enumerate(SPINES)}
+first_device = spine_x[SPINES[-1]] + 1.5
+
+ptap_y = 0.0
+n_row = Row(ptap_y + 1.0 + TIE_CLEAR + depth(N_BOTTOM), N_BOTTOM, N_TOP, SMALL["nmos"][0], first_device)
+p_row = Row(max(n_row.top.values()) + HALF_WIRE + TIE_CLEAR + depth(P_BOTTOM), P_BOTTOM, P_TOP,
+            SMALL["pmos"][0], first_device)
+for bit in range(6):
+    n_row.device("nmos", "VSS", f"TB{bit}", f"T{bit}")
+    p_row.device("pmos", "VDD", f"TB{bit}", f"T{bit}")
+for bit in range(5):
+    p_row.device("pmos", f"D{bit}", "SUM", f"TB{bit}")
+p_row.device("pmos", "SUM", "OUTL", "T5")
+periphery_right = p_row.device("pmos", "SUM", "OUTR", "TB5")
+ntap_low = max(p_row.top.values()) + HALF_WIRE + TIE_CLEAR
+
+# ---- unit array ----
+
+rows = grid()
+check_counts(rows)
+track_nets = []
+for row in rows:
+    nets = sorted({code_net(code) for code in row} - {"VDD"})
+    track_nets.append(["VDD"] + nets)
+
+# Row k sits one strip level, a space and its own tracks above row k-1; the pitch below row k is
+# the larger of row k's and its mirror row's, so the rows lie symmetric about the centre row.
+count = len(rows)
+bases = [ntap_low + 1.0 + TIE_CLEAR + FIRST_TRACK + LEVEL * (len(track_nets[0]) - 1) + HALF_WIRE]
+for k in range(1, count):
+    tracks = max(len(track_nets[k]), len(track_nets[count - k]))
+    bases.append(bases[-1] + STRIP_MID + LEVEL + LEVEL * (tracks - 1) + FIRST_TRACK)
+
+grid_x = first_device
+for k, (row, base) in enumerate(zip(rows, bases)):
+    levels = {net: base - FIRST_TRACK - LEVEL * j for j, net in enumerate(track_nets[k])}
+    live = [c for c, code in enumerate(row) if code != DUMMY]
+    # one pSD over the row, since the units' own pSD lie closer than pSD.b allows
+    d.rect("pSD", grid_x - 0.18, base - 0.3, grid_x + (len(row) - 1) * UNIT_PITCH + 4.86, base + 1.3)
+    for c, code in enumerate(row):
+        x0 = grid_x + c * UNIT_PITCH
+        d.pcell("pmos", {"w": um(UNIT_W), "l": um(UNIT_L), "ng": "1"}, x0, base)
+        leg(x0 + S_COLUMN, base + 0.3, "VDD", levels["VDD"])
+        net = code_net(code)
+        leg(x0 + D_COLUMN, base + 0.3, net, levels[net])
+        if code == DUMMY:
+            # gate stub with a contact, tied on M1 to the source column
+            d.rect("GatPoly", x0 + GATE_LEFT, base + STRIP_LOW, x0 + GATE_RIGHT, base + STRIP_HIGH)
+            d.rect("Cont", x0 + 0.52, base + 1.25, x0 + 0.68, base + 1.41)
+            d.rect("Metal1", x0 + 0.07, base + 0.9, x0 + 0.23, base + 1.46)
+            d.rect("Metal1", x0 + 0.07, base + 1.2, x0 + 0.705, base + 1.46)
+    if live:
+        if live != list(range(live[0], live[-1] + 1)):
+            raise RuntimeError(f"row {k}: a dummy between live units would sit on the IB strip")
+        # IB poly strip over the live units' gate ends, one contact at the first, M2 at strip level
+        left = grid_x + live[0] * UNIT_PITCH
+        right = grid_x + live[-1] * UNIT_PITCH
+        d.rect("GatPoly", left + GATE_LEFT, base + STRIP_LOW, right + GATE_RIGHT, base + STRIP_HIGH)
+        cx = left + 2.34
+        d.rect("Cont", cx - 0.08, base + 1.25, cx + 0.08, base + 1.41)
+        d.rect("Metal1", cx - 0.105, base + 1.2, cx + 0.5, base + 1.46)
+        d.via(1, cx + 0.4, base + STRIP_MID)
+        note("IB", base + STRIP_MID, cx + 0.4)
+
+grid_right = grid_x + 9 * UNIT_PITCH - (UNIT_PITCH - 4.68)
+right = max(grid_right, periphery_right)
+ntap_high = bases[-1] + 1.0 + 0.9
+
+# ---- tracks, ties, well, spines ----
+
+spine_ends = {net: [] for net in SPINES}
+for (net, level), (low, high) in reach.items():
+    low = min(low, spine_x[net])
+    d.via(2, spine_x[net], level)
+    spine_ends[net].append(level)
+    d.rect("Metal2", low - HALF_WIRE, level - HALF_WIRE, high + HALF_WIRE, level + HALF_WIRE)
+
+tie_left = spine_x[SPINES[0]] - 0.5
+tie_length = right - tie_left + 0.5
+d.pcell("ptap1", {"w": um(tie_length), "l": "1u"}, tie_left, ptap_y)
+d.via(1, spine_x["VSS"], ptap_y + 0.5, 0.2)
+d.via(2, spine_x["VSS"], ptap_y + 0.5)
+spine_ends["VSS"].append(ptap_y + 0.5)
+for y in (ntap_low, ntap_high):
+    d.pcell("ntap1", {"w": um(tie_length), "l": "1u"}, tie_left, y)
+    d.via(1, spine_x["VDD"], y + 0.5, 0.2)
+    d.via(2, spine_x["VDD"], y + 0.5)
+    spine_ends["VDD"].append(y + 0.5)
+d.rect("NWell", tie_left - 0.24, p_row.base - 0.31, right + 0.74, ntap_high + 1.24)
+
+for net, ends in spine_ends.items():
+    if not ends:
+        raise RuntimeError(f"spine {net} meets no track")
+    x = spine_x[net]
+    low, high = min(ends), max(max(ends), min(ends) + 0.3)
+    d.rect("Metal3", x - HALF_WIRE, low - HALF_WIRE, x + HALF_WIRE, high + HALF_WIRE)
+    if net in PORTS:
+        d.pin(3, net, x, high)
+
+d.write(OUTPUT)
