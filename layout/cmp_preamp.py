@@ -35,12 +35,13 @@ SPINES = ["OUTP", "VSS", "OUTN", "VDD", "IB", "TAIL", "INN", "EN", "INP", "ENB"]
 SPINE_PITCH = 0.5
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IB", "ENB"]
 
-# channel levels, nearest the devices first
-N_SOURCE = ["VSS", "OUTN", "OUTP", "EN"]
+# Channel levels, nearest the devices first. OUTP and OUTN never lie on neighbouring levels, because
+# the differential output sees twice their coupling.
+N_SOURCE = ["VSS", "OUTN", "EN", "OUTP"]
 N_GATE = ["OUTN", "ENB"]
 P_SOURCE = ["VDD", "IB", "TAIL", "EN"]
 P_GATE = ["IB", "EN", "ENB"]
-PAIR_SOURCE = ["TAIL", "OUTN", "OUTP"]
+PAIR_SOURCE = ["OUTN", "TAIL", "OUTP"]
 
 # PCell geometry of sg13_lv MOS: contact column 0.16 um, 0.11 um to each gate
 COLUMN_STEP = 0.38
