@@ -27,10 +27,6 @@ XM4 OUTP OUTN VSS VSS sg13_lv_nmos w=14u l=1.5u ng=2 $ matched to XM3
 XRS1 OUTP RSMID VSS rppd w=0.5u l=96u b=0 $ 50 kohm, narrow rppd for area
 XRS2 RSMID OUTN VSS rppd w=0.5u l=96u b=0 $ matched to XRS1
 
-* wire load estimate on the shared outputs
-CWN OUTN VSS 3f $ wire to the latch and trim DAC, estimate
-CWP OUTP VSS 3f $ wire to the latch and trim DAC, estimate
-
 * power-down clamps
 XMC1 OUTN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, equal load on both outputs
 XMC2 OUTP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, equal load on both outputs
