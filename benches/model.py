@@ -3,8 +3,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import numpy as np
 
 import crossing
 import lag
+import macro_run
 import trim
 import wrdata
 
@@ -45,8 +44,6 @@ RESISTOR_RATIO = (0.8, 1.25)
 RAMP_INT = ROOT / "spice" / "ramp_int.spice"
 CORE = ROOT / "spice" / "ssadc8_core.spice"
 CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
-MACRO = ROOT / "benches" / "macro.inc"
-LOGIC_IMAGE = ROOT / "build" / "ssadc8_ctrl.vvp"
 MARKER = "model run done"
 
 
@@ -335,67 +332,30 @@ def read_noise(folder, slope, temperature, period=CLOCK_PERIOD):
 
 # whole-circuit conversion
 
-def subcircuits(netlist):
-    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-
-
 def conversion_deck(header, netlist, cells, image):
-    """benches/conversion.sp as signoff runs it, on this bench's netlist.
-
-    The listed cells come from the netlist, so the deck's own includes of them go, and the header
-    sets vdd.
-    """
-    given = subcircuits(netlist)
-    macro = []
-    for line in MACRO.read_text().replace("$ROOT", str(ROOT)).splitlines():
-        included = re.match(r"(?i)\.include\s+\S*/(\w+)\.spice\s*$", line)
-        if included and included[1].lower() in given:
-            continue
-        macro.append(re.sub(r'sim_args=\["[^"]*"\]', f'sim_args=["./{image}"]', line))
-
-    lines = ["model: whole-circuit conversion", f".include {header}", f".include {netlist}", f".include {cells}"]
-    for line in CONVERSION_DECK.read_text().splitlines()[1:]:
-        if re.match(r"(?i)\.include\s+macro\.inc\s*$", line):
-            lines += macro
-        elif re.match(r"(?i)\.param\s+vdd\s*=\s*\S+\s*$", line):
-            continue
-        elif line.strip().lower() == ".control":
-            lines += [line, "set num_threads=1"]
-        elif line.strip().lower() == ".endc":
-            lines += [f"echo {MARKER}", line]
-        else:
-            lines.append(line)
-    text = "\n".join(lines) + "\n"
-    if "ssadc8_core" not in text or f"./{image}" not in text or MARKER not in text:
-        raise BenchError("benches/conversion.sp no longer has the parts that this bench adapts")
-    return text
+    """benches/conversion.sp as signoff runs it, on this bench's netlist."""
+    try:
+        return macro_run.macro_deck(CONVERSION_DECK, header, netlist, cells, image, MARKER,
+                                    "model: whole-circuit conversion")
+    except macro_run.RunError as error:
+        raise BenchError(str(error)) from None
 
 
 def start_conversion(folder, header, netlist, cells):
     """Start the conversion deck as a second ngspice process."""
-    if not LOGIC_IMAGE.is_file():
-        raise BenchError(f"missing {LOGIC_IMAGE.relative_to(ROOT)}: run make rtl")
-    # ngspice lowers the case of sim_args, so the image is linked into the run folder
-    link = folder / LOGIC_IMAGE.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(LOGIC_IMAGE)
-    (folder / "conversion.dat").unlink(missing_ok=True)
-    (folder / "conversion.sp").write_text(conversion_deck(header, netlist, cells, LOGIC_IMAGE.name))
-    log = open(folder / "conversion.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    try:
+        text = conversion_deck(header, netlist, cells, macro_run.LOGIC_IMAGE.name)
+        return macro_run.start(folder, "conversion", text, ["conversion.dat"])
+    except macro_run.RunError as error:
+        raise BenchError(str(error)) from None
 
 
 def finish_conversion(folder, process, log, vdd):
     """The transistors' code and crossing count, once the conversion has ended."""
-    process.wait()
-    log.close()
-    text = (folder / "conversion.log").read_text()
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited with {process.returncode} on the conversion")
     try:
-        trim.check_log(text, MARKER)
-    except trim.TrimError as error:
-        raise BenchError(f"conversion: {error}") from None
+        macro_run.finish(folder, "conversion", process, log, MARKER)
+    except macro_run.RunError as error:
+        raise BenchError(str(error)) from None
     return read_conversion(folder / "conversion.dat", vdd)
 
 
@@ -407,14 +367,6 @@ def read_conversion(path, vdd):
     if len(records) != 1:
         raise BenchError(f"{path.name}: {len(records)} conversions, expected one")
     return records[0]["code"], records[0]["count"]
-
-
-def stop(process, log):
-    if process is not None and process.poll() is None:
-        process.kill()
-        process.wait()
-    if log is not None:
-        log.close()
 
 
 # figures
@@ -511,7 +463,7 @@ def main(argv):
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:
-        stop(process, log)
+        macro_run.stop(process, log)
 
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
