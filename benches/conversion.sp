@@ -2,7 +2,8 @@ ssadc8 conversion: START at EN + 2.00 us, VIN = 0.39 V DC
 
 .param vdd=1.2
 .param tper=20n tclk=10n ten=100n tstart={ten+2u} tend={tstart+270*tper}
-.param vin_level=0.39 rsource=2k ccolumn=500f
+* VIN from a pixel source follower on its column line
+.param vin_level=0.39 rsource=20k ccolumn=2p
 .include macro.inc
 
 Vstart start_drive 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd} {tstart+20n} {vdd} {tstart+20.1n} 0)
@@ -14,8 +15,8 @@ Vvin vin_drive 0 {vin_level}
 .control
 set wr_singlescale
 set wr_vecnames
-save clk rst xcore.ramp vin valid code0 code1 code2 code3 code4 code5 code6 code7 vdd#branch
+save clk rst xcore.ramp vin vin_drive valid code0 code1 code2 code3 code4 code5 code6 code7 vdd#branch
 run
-wrdata conversion.dat v(clk) v(rst) v(xcore.ramp) v(vin) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
+wrdata conversion.dat v(clk) v(rst) v(xcore.ramp) v(vin) v(vin_drive) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
 .endc
 .end

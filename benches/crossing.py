@@ -13,7 +13,7 @@ import wrdata
 COUNTS = 256
 FIT_COUNTS = (20, 250)
 LOCAL_COUNTS = 3
-NEEDED = ("time", "clk", "rst", "ramp", "vin", "valid", *(f"code{bit}" for bit in range(8)), "i_vdd")
+NEEDED = ("time", "clk", "rst", "ramp", "vin", "vin_drive", "valid", *(f"code{bit}" for bit in range(8)), "i_vdd")
 RESET_COUNTS = 10
 
 
@@ -86,17 +86,19 @@ def line_fit(time, ramp, start, period, first, last):
     return float(slope), float(level)
 
 
-def crossing_count(time, ramp, vin, start, period):
-    """Fractional count at which the ramp crosses VIN, and whether it came from the fitted line.
+def crossing_count(time, ramp, source, start, period):
+    """Fractional count at which the ramp crosses the source level, and whether it came from the fitted line.
 
-    The raw crossing is refined with a line over a few counts around it, so that latch kickback on
-    either node does not move it. Without a crossing the line over counts 20 to 250 is extended.
+    The source level is the signal, ahead of the source resistance, so a current that the pin draws
+    while the ramp runs shows as a code error. The raw crossing is refined with a line over a few
+    counts around it, so that latch kickback does not move it. Without a crossing the line over
+    counts 20 to 250 is extended.
     """
     counts = (time - start) / period
     window = (counts >= 0) & (counts <= COUNTS)
     if window.sum() < 4:
         raise BenchError("the run ends before the ramp")
-    level = float(np.mean(vin[window]))
+    level = float(np.mean(source[window]))
     found = crossings(counts[window], ramp[window], level)
     if len(found):
         first = max(0.0, found[0] - LOCAL_COUNTS)
@@ -107,6 +109,17 @@ def crossing_count(time, ramp, vin, start, period):
     if slope <= 0:
         raise BenchError("the ramp does not rise")
     return (level - start_level) / slope, True
+
+
+def pin_shift(time, pin, source, start, period, count):
+    """Mean of the pin above the source over the counts just before the crossing, or the ramp's end."""
+    last = min(count, COUNTS)
+    first = max(0.0, last - LOCAL_COUNTS)
+    counts = (time - start) / period
+    window = (counts >= first) & (counts <= max(last, first + 1))
+    if window.sum() < 2:
+        raise BenchError(f"too few samples before the crossing at count {count:.2f}")
+    return float(np.mean(pin[window] - source[window]))
 
 
 def codes(time, table, level, period):
@@ -133,13 +146,14 @@ def conversions(table, vdd):
     for (start, fall), (done, code) in zip(starts, results):
         if done < start:
             raise BenchError(f"VALID rose at {done:.4g} s, before the ramp released at {start:.4g} s")
-        count, extended = crossing_count(time, table["ramp"], table["vin"], start, period)
+        count, extended = crossing_count(time, table["ramp"], table["vin_drive"], start, period)
         slope, _ = line_fit(time, table["ramp"], start, period, *FIT_COUNTS)
         records.append({
             "start": start, "done": done, "period": period, "code": code, "count": count, "extended": extended,
             "error": code - count, "slope_mv": 1e3 * slope,
             "ramp_start_mv": 1e3 * sample(time, table["ramp"], fall + period / 10),
             "ramp_250_mv": 1e3 * sample(time, table["ramp"], start + 250 * period),
+            "pin_shift_mv": 1e3 * pin_shift(time, table["vin"], table["vin_drive"], start, period, count),
         })
     return records
 
@@ -165,6 +179,7 @@ def figures(records, power=None):
         "slope_mv": first["slope_mv"],
         "gain_err_pct": 100 * (first["slope_mv"] - 1.0),
         "extrapolated": float(any(record["extended"] for record in records)),
+        "pin_shift_mv": max(record["pin_shift_mv"] for record in records),
     }
     if power is not None:
         found["power_uw"] = 1e6 * power

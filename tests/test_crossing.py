@@ -13,16 +13,17 @@ PERIOD = 20e-9
 VDD = 1.2
 
 
-def waveforms(conversions, v0=0.12, slope=1.5e-3, lag=0.4, step=1e-9):
+def waveforms(conversions, v0=0.12, slope=1.5e-3, lag=0.4, step=1e-9, shift=0.0):
     """A run of back-to-back conversions: (VIN, code) pairs, a ramp of slope volts a count
-    that starts lag counts after each release edge."""
+    that starts lag counts after each release edge, and the pin shift volts above the source while
+    it ramps."""
     length = 30 + 270 * len(conversions)
     time = np.arange(0, length * PERIOD, step)
     phase = (time - 5e-9 + 0.5e-9) % PERIOD
     clk = VDD * np.minimum(np.clip(phase / 1e-9, 0, 1), np.clip((PERIOD / 2 + 1e-9 - phase) / 1e-9, 0, 1))
     rst = np.full_like(time, VDD)
     ramp = np.full_like(time, v0)
-    vin = np.zeros_like(time)
+    source = np.zeros_like(time)
     valid = np.zeros_like(time)
     bits = np.zeros((8, len(time)))
     for number, (level, code) in enumerate(conversions):
@@ -32,20 +33,23 @@ def waveforms(conversions, v0=0.12, slope=1.5e-3, lag=0.4, step=1e-9):
         rst[ramping] = 0.0
         counts = (time - release) / PERIOD - lag
         ramp = np.where(ramping, v0 + slope * np.clip(counts, 0, None), ramp)
-        vin[time >= release - 10 * PERIOD] = level
+        source[time >= release - 10 * PERIOD] = level
         done = time >= end + 3e-9
         valid = np.where(done & (time < end + PERIOD), VDD, np.where(done, 0.0, valid))
         for bit in range(8):
             bits[bit][done] = VDD * ((code >> bit) & 1)
     supply = np.where(rst < VDD / 2, -150e-6, -100e-6)
-    table = {"time": time, "clk": clk, "rst": rst, "ramp": ramp, "vin": vin, "valid": valid, "i_vdd": supply}
+    vin = source + np.where(rst < VDD / 2, shift, 0.0)
+    table = {"time": time, "clk": clk, "rst": rst, "ramp": ramp, "vin": vin, "vin_drive": source, "valid": valid,
+             "i_vdd": supply}
     table |= {f"code{bit}": bits[bit] for bit in range(8)}
     return table
 
 
 def write(path, table):
-    names = ["time", "v(clk)", "v(rst)", "v(xcore.ramp)", "v(vin)", "v(valid)"] + [f"v(code{bit})" for bit in range(8)] + ["i(vdd)"]
-    keys = ["time", "clk", "rst", "ramp", "vin", "valid"] + [f"code{bit}" for bit in range(8)] + ["i_vdd"]
+    names = (["time", "v(clk)", "v(rst)", "v(xcore.ramp)", "v(vin)", "v(vin_drive)", "v(valid)"]
+             + [f"v(code{bit})" for bit in range(8)] + ["i(vdd)"])
+    keys = ["time", "clk", "rst", "ramp", "vin", "vin_drive", "valid"] + [f"code{bit}" for bit in range(8)] + ["i_vdd"]
     np.savetxt(path, np.column_stack([table[key] for key in keys]), header=" ".join(names), comments="")
 
 
@@ -58,6 +62,32 @@ def test_known_crossing_and_code():
     assert records[0]["slope_mv"] == pytest.approx(1.5, rel=1e-3)
     assert records[0]["ramp_250_mv"] == pytest.approx(120 + 1.5 * 249.6, abs=0.1)
     assert records[0]["ramp_start_mv"] == pytest.approx(120, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.6e-3, -0.6e-3])
+def test_crossing_is_taken_at_the_source_level_not_the_pin(shift):
+    record = crossing.conversions(waveforms([(0.39, 180)], shift=shift), VDD)[0]
+    assert record["count"] == pytest.approx((0.39 - 0.12) / 1.5e-3 + 0.4, abs=0.02)
+    assert record["error"] == pytest.approx(180 - 180.4, abs=0.02)
+    assert record["pin_shift_mv"] == pytest.approx(shift * 1e3, abs=1e-6)
+
+
+def test_largest_pin_shift_in_either_order():
+    small = crossing.conversions(waveforms([(0.3, 120)], shift=0.1e-3), VDD)[0]
+    large = crossing.conversions(waveforms([(0.3, 120)], shift=0.5e-3), VDD)[0]
+    for order in ([small, large], [large, small]):
+        assert crossing.figures(order)["pin_shift_mv"] == pytest.approx(0.5)
+
+
+def test_missing_source_column_fails(tmp_path):
+    table = waveforms([(0.39, 180)])
+    path = tmp_path / "conversion.dat"
+    write(path, table)
+    lines = path.read_text().splitlines()
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != 5) for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(crossing.BenchError, match="vin_drive"):
+        crossing.read_table(path)
 
 
 def test_error_sign_follows_code():
