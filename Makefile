@@ -8,7 +8,11 @@ KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists layout picture test conversion bench logic crossings rules flow plots signoff signoff-ota check clean
+.PHONY: all rtl netlists layout picture test conversion bench logic crossings rules flow plots signoff signoff-blocks check clean
+
+# cells drawn by layout/CELL.py, each with its own configuration signoff/CELL.toml
+DRAWN := ramp_ota cmp_preamp trim_idac cmp_latch
+GDS := $(DRAWN:%=build/%.gds)
 
 all: rtl netlists
 
@@ -26,16 +30,18 @@ build/ssadc8_ctrl.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# drawn OTA, from its script; never committed
-layout: build/ramp_ota.gds
+# drawn cells, from their scripts; never committed
+layout: $(GDS)
 
-build/ramp_ota.gds: layout/ramp_ota.py
+build/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build
 	$(KLAYOUT) -r $< -rd out=$@
 
-# layout picture for the datasheet
-picture: build/ramp_ota.gds
-	$(KLAYOUT) -r layout/ramp_ota_png.py -rd gds=$< -rd png=doc/ramp_ota_layout.png
+# layout pictures for the datasheet
+picture: $(GDS)
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -r layout/ramp_ota_png.py -rd gds=build/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # datasheet curves, from the folder of a whole signoff run (make check)
 RUN ?= build/signoff/ssadc8
@@ -67,8 +73,8 @@ crossings: rtl layout
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # LU.b and wide-metal spacing measured by our own script
-rules: build/ramp_ota.gds
-	$(PYTHON) layout/rule_check.py build/ramp_ota.gds ramp_ota
+rules: $(GDS)
+	for cell in $(DRAWN); do $(PYTHON) layout/rule_check.py build/$$cell.gds $$cell || exit 1; done
 
 # ssadc8_ctrl through the stock OpenROAD flow, by hand; signoff runs it as the flow bench
 flow:
@@ -76,14 +82,17 @@ flow:
 
 signoff: rtl netlists layout
 	$(SIGNOFF) run $(CONFIG)
+
+# the drawn cells' own configurations, two cores between them
+signoff-blocks: layout
+	status=0; for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml -j 2 || status=1; done; exit $$status
+
+# The small configurations run beside the large one; each one's output is printed when it ends.
+check: test rules
+	$(MAKE) -j 2 --output-sync=target signoff signoff-blocks
 	@echo "open items (signoff/pending):"
 	@test -f signoff/pending
 	@grep -v -e '^\s*#' -e '^\s*$$' signoff/pending || echo none
-
-signoff-ota: layout
-	$(SIGNOFF) run signoff/ramp_ota.toml
-
-check: test rules signoff signoff-ota
 
 clean:
 	rm -rf build

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Step non-linearity of trim_idac over its 63 distinct codes, from dac_steps.sp's wrdata table.
-
-The table holds, per code, the current out of OUTL and out of OUTR. T5 sets the side: low puts the
-magnitude (T0 to T4) on OUTL, high on OUTR. The signed output I(OUTR) - I(OUTL) is ordered from -31 to
-+31 units; the figure is the worst |step / mean step - 1| over the 62 steps. A side that carries
-current while it should be off, or an output that falls with the code, is refused, so a swapped sign
-or side cannot pass as a smooth transfer.
-"""
+"""Step non-linearity of trim_idac over its 63 distinct codes, from the DAC bench's table."""
 
 import os
 import sys

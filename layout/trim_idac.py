@@ -1,13 +1,4 @@
-"""trim_idac layout: the unit-source array with its bias diode, and one row each of PMOS and NMOS
-switches and inverters below it, all wired on M2 tracks to one M3 spine per net at the left.
-
-The array is 9 x 9 unit PMOS (w=1u l=4u, one PCell each): a ring of dummies, a row of seven bias
-diode units above and below, and between them 5 x 7 magnitude places: 31 units, each bit
-point-symmetric about the centre unit (bit 0), and a dummy in each corner. N-well ties run above and
-below the array (LU.a), a substrate tie under the NMOS row. Every unit's source leg goes down to its
-row's VDD track and its drain leg to its bit's track; the gates of a row are one poly strip on IB,
-and a dummy ties its gate to its own source, so all its terminals are VDD.
-"""
+"""trim_idac layout: unit array with its bias diode rows and dummy ring, switch rows below, one M3 spine a net."""
 
 import os
 import sys
