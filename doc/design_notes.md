@@ -216,6 +216,51 @@ against 40 uA, and the trim DAC 6.4 uA at full scale against 5 uA. The tail has 
 headroom at the slow corner with VIN = 0.41 V, not 0.1 V. A +20 mV to -20 mV input step 5 ns
 before a strobe is decided one cycle late, which only happens when the ramp resets.
 
+## Input current at VIN
+
+With a pixel column at VIN (a source follower on its line, 20 kohm and 2 pF) the pin sat exactly at
+the source level during reset and rose above it while the ramp ran, so the code was judged against
+a level that moved with the error. We traced it with one conversion at typical with VIN = 0.151 V
+(dev run, schematic comparator, the pin and the source saved). The pin stood above the source by
+0.02 mV at the release, 0.27 mV at count 5, 0.47 mV at count 20, 0.49 mV at the crossing (count
+26.7) and 0.78 to 0.80 mV from count 50 to the end, while the pair's tail rose from 0.571 to 0.858 V
+with RAMP.
+
+Gate tunnelling is not the cause. The 40/1 um pair device at the trace's terminal voltages (dev run,
+`.op`, typical) draws 0.02 to 0.4 nA of gate current, against the 8 to 40 nA that the shift implies.
+The current is the displacement current of the VIN device's gate charge, whose source (the tail)
+follows the ramp. Before the crossing the RAMP device holds the tail at RAMP plus its |Vgs|. After
+it OUTP saturates high, the VIN device enters triode with its whole channel inverted, and the RAMP
+device still sets the tail, so the tail keeps following the ramp. At 1.7 mV a count (85 V/ms) about
+0.46 pF gives the 39 nA seen after the crossing.
+
+The shift scales with the device's width more than with its area, so the overlap and the channel's
+edge carry much of that charge. A short bench of the preamp with the trim DAC and the latch as
+schematics, ideal bias currents, an ideal ramp of 0.435 V over 256 counts and 20 kohm with 2 pF at
+VIN gave the shift at the crossing (dev runs, typical, then the tail's headroom at slow with both
+inputs at 0.41 V):
+
+| pair device | at 0.39 V, mV | at 0.151 V, mV | VDD minus tail at slow, mV |
+|---|---|---|---|
+| 40/1 um, 8 fingers (before) | 0.47 | 0.49 | 174 |
+| 40/1 um, n-well on VDD | 0.41 | 0.42 | |
+| 20/1 um, 4 fingers | 0.22 | 0.23 | |
+| 40/0.25 um, 8 fingers | 0.34 | 0.33 | |
+| 20/0.5 um, 4 fingers (chosen) | 0.17 | 0.18 | 163 |
+| 10/1 um, 2 fingers | 0.11 | 0.11 | 83, tail current 15 % low |
+| 10/0.5 um, 2 fingers | 0.08 | 0.09 | 118, tail current 5 % low |
+
+The 20/0.5 um pair keeps W/L at 40, so the pair stays in weak inversion and the tail keeps its
+headroom at slow. It costs matching (0.7 mV sigma a device against 0.35 mV) and some 1/f noise: the
+model's noise estimate at fast went from 0.43 to 0.444 mV rms (`signoff sim` model, fast, comparator
+as schematics). In the whole macro the pin now stands 0.165 mV above the source at the crossing at
+typical and 0.198 mV at fast (`signoff sim` conversion, preamp and trim DAC extracted).
+
+The conversion and function benches now feed VIN through 20 kohm and 2 pF and judge the code against
+the source level (`vin_drive`), and print the pin's shift before the crossing (`pin_shift_mv`).
+`tests/test_crossing.py` holds a run whose pin stands 0.6 mV above or below its source, which must
+give the source's crossing.
+
 ## Whole circuit
 
 1. **Every clock edge counted twice in the logic.** An adc_bridge with a band between `in_low` and
