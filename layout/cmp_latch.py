@@ -11,7 +11,7 @@ from draw import HALF_WIRE, Drawing, um  # noqa: E402
 OUTPUT = globals().get("out", "build/cmp_latch.gds")
 
 # left net and its mirror on the right
-PAIRS = {"SN": "SP", "INP": "INN", "P1": "P2", "X1": "X2", "Q": "QB"}
+PAIRS = {"SP": "SN", "INN": "INP", "P1": "P2", "X1": "X2", "Q": "QB"}
 MIRROR = PAIRS | {right: left for left, right in PAIRS.items()}
 
 PORTS = ["VDD", "VSS", "INP", "INN", "IB", "CLK", "OUT"]
@@ -53,56 +53,62 @@ def mos(label, kind, width, length, columns, gates):
     return Device(label, kind, width, length, columns, gates)
 
 
-TAP = "tap"
-
-# rows bottom up; channel levels are listed from the row outward.
-# A net with a mirror names a pair level (left net shown), "!NET" a level drawn once.
+# Rows bottom up; channel levels are listed from the row outward. A net with a mirror names a pair
+# level (left net shown), "!NET" a level drawn once, and a tuple two levels whose nets change sides.
+# The input stage is drawn with XMI2 and XMD2 on the left, so that SP meets XM1's gate without a crossing.
 ROWS = [
-    dict(name="N2", kind="nmos",
+    dict(tie="ntap1", net="VDD", well="vdd_bottom"),
+    dict(name="P0", kind="pmos", well="vdd_bottom",
+         centre=[mos("XMDC", "pmos", 2, 2, ["VDD", "VDD"], ["DET"]),
+                 mos("XMDP", "pmos", 0.15, 8, ["VDD", "DET"], ["CLK"]),
+                 mos("XMOP", "pmos", 1, 0.13, ["VDD", "OUT"], ["QB"])],
+         bottom=["VDD", "!DET", "!OUT"],
+         top=["!DET", "CLK", "!QB"]),
+    dict(tie="ptap1", net="VSS"),
+    dict(name="N0", kind="nmos",
          centre=[mos("XMSR XMDN", "nmos", 0.5, 0.13, ["Q", "VSS", "DET"], ["DET", "CLK"]),
                  mos("XMON", "nmos", 0.5, 0.13, ["VSS", "OUT"], ["QB"])],
-         left=[mos("XMD1", "nmos", 1, 1, ["VSS", "SN"], ["SN"])],
-         bottom=["VSS", "SN", "!Q", "!DET", "!OUT"],
-         top=["SN", "CLK", "!DET", "!QB"]),
+         bottom=["VSS", "!Q", "!DET", "!OUT"],
+         top=["CLK", "!DET", "!QB"]),
     dict(name="N1", kind="nmos",
          axis=mos("XMCN", "nmos", 0.25, 0.13, ["VSS", "CLKB", "VSS"], ["CLK", "CLK"]),
          left=[mos("XMR3 XMR1", "nmos", 0.3, 0.13, ["X1", "VSS", "P1"], ["CLKB", "CLKB"]),
                mos("XM5", "nmos", 0.5, 0.13, ["VSS", "X1"], ["X2"]),
                mos("XMSN1 XMSN2", "nmos", 0.3, 0.13, ["VSS", "Q", "VSS"], ["X1", "QB"])],
-         bottom=["VSS", "CLKB", "X1", "P1", "Q"],
-         top=["CLK", "CLKB", "X1", "X2", "QB"]),
+         # The cross-coupled nets change sides here. X1 and X2 cross where no clock line passes or
+         # lies beside them, because the M4 hop and the M2 jog couple unequally to their neighbours.
+         bottom=["CLKB", "VSS", ("X1", "X2"), "Q", "P1"],
+         top=["CLK", "CLKB", "X1", "X2", ("QB", "Q")]),
     dict(name="P1", kind="pmos", well="vdd_low", tap="VDD",
-         axis=mos("XMT XMCP", "pmos", 0.5, 0.13, ["TAIL", "VDD", "CLKB", "VDD", "TAIL"],
-                  ["CLKB", "CLK", "CLK", "CLKB"]),
+         axis=mos("XMCP XMT", "pmos", 0.5, 0.13, ["CLKB", "VDD", "TAIL", "VDD", "CLKB"],
+                  ["CLK", "CLKB", "CLKB", "CLK"]),
          left=[mos("XM3", "pmos", 1, 0.13, ["X1", "P1"], ["X2"]),
                mos("XMSP1 XMSP2", "pmos", 1, 0.13, ["VDD", None, "Q"], ["X1", "QB"])],
-         bottom=["VDD", "CLKB", "TAIL", "X1", "P1", "Q"],
-         top=["CLK", "CLKB", "X1", "X2", "QB"],
-         # The cross-coupled nets change sides here, one pair of levels each.
-         crossings=[("X1", "X2"), ("Q", "QB"), ("SN", "SP")]),
+         bottom=["TAIL", "X1", "P1", "VDD", "CLKB", "Q"],
+         top=["X1", "X2", "CLKB", "CLK", "QB"]),
     dict(name="P2", kind="pmos", well="tail", tap="TAIL",
          axis=mos("XM1 XM2", "pmos", 0.5, 0.13, ["P1", "TAIL", "P2"], ["SP", "SN"]),
          bottom=["TAIL", "P1"],
          top=["SP"]),
     dict(name="P3", kind="pmos", well="itail", tap="ITAIL",
-         axis=mos("XMI1 XMI2", "pmos", 2, 0.3, ["SN", "ITAIL", "SP"], ["INP", "INN"]),
-         bottom=["ITAIL", "SN"],
-         top=["INP"]),
+         axis=mos("XMI2 XMI1", "pmos", 2, 0.3, ["SP", "ITAIL", "SN"], ["INN", "INP"]),
+         bottom=["SP", "ITAIL"],
+         top=["INN"]),
+    dict(name="N2", kind="nmos",
+         left=[mos("XMD2", "nmos", 1, 1, ["VSS", "SP"], ["SP"])],
+         bottom=["SP", "VSS"],
+         top=["SP"]),
+    dict(tie="ptap1", net="VSS"),
     dict(name="P4", kind="pmos", well="vdd_top",
          axis=mos("XMIT", "pmos", 2.5, 1, ["VDD", "ITAIL", "VDD"], ["IB", "IB"]),
-         free_left=[mos("XMDC", "pmos", 2, 2, ["VDD", "VDD"], ["DET"])],
-         free_right=[mos("XMOP", "pmos", 1, 0.13, ["VDD", "OUT"], ["QB"])],
-         bottom=["VDD", "ITAIL", "!OUT"],
-         top=["IB", "!DET", "!QB"]),
-    dict(name="P5", kind="pmos", well="vdd_top",
-         centre=[mos("XMDP", "pmos", 0.15, 8, ["VDD", "DET"], ["CLK"])],
-         bottom=["VDD", "!DET"],
-         top=["CLK"]),
+         bottom=["ITAIL", "VDD"],
+         top=["IB"]),
+    dict(tie="ntap1", net="VDD", well="vdd_top"),
 ]
 
-# spines left of the axis (each with its mirror), on the axis, and drawn once
-SIDE_SPINES = ["VSS", "VDD", "CLK", "TAIL", "X1", "X2", "Q", "QB", "P1", "SN", "SP"]
-AXIS_SPINES = ["CLKB", "ITAIL"]
+# spines left of the axis from the axis out (each with its mirror), on the axis, and drawn once
+SIDE_SPINES = ["P1", "SP", "X1", "X2", "Q", "QB", "CLKB", "CLK", "VDD", "VSS"]
+AXIS_SPINES = ["TAIL", "ITAIL"]
 FREE_SPINES = {"DET": -1, "OUT": 1}
 
 drawing = Drawing("cmp_latch")
@@ -178,7 +184,17 @@ class Level:
 
 class Channel:
     def __init__(self, specs, base, step):
-        self.levels = [Level(spec, base + step * k) for k, spec in enumerate(specs)]
+        self.levels = []
+        self.crossings = []
+        for spec in specs:
+            y = base + step * len(self.levels)
+            if isinstance(spec, tuple):
+                pair = [Level(spec[0], y), Level(spec[1], y + step)]
+                pair[0].cross, pair[1].cross = pair[1], pair[0]
+                self.levels += pair
+                self.crossings.append(sorted(pair, key=lambda level: level.y))
+            else:
+                self.levels.append(Level(spec, y))
 
     def level(self, net, x):
         found = [level for level in self.levels if level.net_at(x) == net]
@@ -310,37 +326,41 @@ class Row:
         return max(level.y for level in self.top.levels) + HALF_WIRE
 
     def depth(self):
-        return 0.6 + LEVEL * (len(self.spec["bottom"]) - 1) + HALF_WIRE
+        return 0.6 + LEVEL * (count(self.spec["bottom"]) - 1) + HALF_WIRE
+
+
+def count(specs):
+    return sum(2 if isinstance(spec, tuple) else 1 for spec in specs)
 
 
 # vertical plan
-rows = [Row(spec) for spec in ROWS]
-crossing = None
-ptap_y = 0.0
-y = ptap_y + 1.0 + TIE_CLEAR
+rows, ties = [], []
+y = 0.0
 previous_well = None
-for row in rows:
+for spec in ROWS:
+    well = spec.get("well")
+    if "tie" in spec:
+        if well and previous_well and well != previous_well[0]:
+            y = max(y, previous_well[1] + WELL_GAP + 0.24)
+        ties.append(dict(spec, y=y))
+        y += 1.0 + TIE_CLEAR
+        if well:
+            previous_well = (well, y - TIE_CLEAR + 0.24)
+        continue
+    row = Row(spec)
     base = y + row.depth()
-    well = row.spec.get("well")
     if well and previous_well and well != previous_well[0]:
         base = max(base, previous_well[1] + WELL_GAP + WELL_MARGIN)
     row.plan(base)
+    rows.append(row)
     y = row.reach() + TIE_CLEAR
-    if "crossings" in row.spec:
-        specs = [net for pair in row.spec["crossings"] for net in (pair[0], pair[1])]
-        crossing = Channel(specs, y + HALF_WIRE, LEVEL)
-        for k in range(0, len(crossing.levels), 2):
-            crossing.levels[k].cross = crossing.levels[k + 1]
-            crossing.levels[k + 1].cross = crossing.levels[k]
-        y = crossing.levels[-1].y + HALF_WIRE + TIE_CLEAR
     if well:
         previous_well = (well, row.base + row.tallest + WELL_MARGIN)
-ntap_y = y
 
 for row in rows:
     row.draw()
 
-channels = [channel for row in rows for channel in (row.bottom, row.top)] + [crossing]
+channels = [channel for row in rows for channel in (row.bottom, row.top)]
 levels = [level for channel in channels for level in channel.levels]
 right = max(row.right for row in rows)
 
@@ -367,16 +387,15 @@ for level in levels:
             centre = sum(level.points) / len(level.points)
             min(options, key=lambda spine: abs(spine["x"] - centre))["levels"].append(level)
 
-# ties: substrate at the bottom, n-well at the top, joined on the VDD and VSS spines
-ptap_length = 2 * right + 1.0
-drawing.pcell("ptap1", {"w": um(ptap_length), "l": "1u"}, -right - 0.5, ptap_y)
-drawing.pcell("ntap1", {"w": um(ptap_length), "l": "1u"}, -right - 0.5, ntap_y)
-for spine in spines:
-    if spine["net"] in ("VSS", "VDD"):
-        tie_y = (ptap_y if spine["net"] == "VSS" else ntap_y) + 0.5
-        via(1, spine["x"], tie_y, 0.2)
-        via(2, spine["x"], tie_y)
-        spine["ties"].append(tie_y)
+# substrate and n-well ties across the cell, joined to the VDD and VSS spines
+tie_length = 2 * right + 1.0
+for tie in ties:
+    drawing.pcell(tie["tie"], {"w": um(tie_length), "l": "1u"}, -right - 0.5, tie["y"])
+    for spine in spines:
+        if spine["net"] == tie["net"]:
+            via(1, spine["x"], tie["y"] + 0.5, 0.2)
+            via(2, spine["x"], tie["y"] + 0.5)
+            spine["ties"].append(tie["y"] + 0.5)
 
 for spine in spines:
     for level in spine["levels"]:
@@ -388,17 +407,20 @@ for level in levels:
     for low, high in level.segments():
         rect(layers["Metal2"], low - HALF_WIRE, level.y - HALF_WIRE, high + HALF_WIRE, level.y + HALF_WIRE)
 
-# Each crossing: the lower level's net goes over on M3, the upper level's net jogs on M2.
-for k in range(0, len(crossing.levels), 2):
-    low, high = crossing.levels[k].y, crossing.levels[k + 1].y
-    c, jog = CROSS_REACH, CROSS_REACH - CROSS_JOG
-    via(2, -c, low)
-    via(2, c, high)
-    rect(layers["Metal3"], -c - HALF_WIRE, low - HALF_WIRE, c + HALF_WIRE, low + HALF_WIRE)
-    rect(layers["Metal3"], c - HALF_WIRE, low - HALF_WIRE, c + HALF_WIRE, high + HALF_WIRE)
-    rect(layers["Metal2"], -jog - HALF_WIRE, low - HALF_WIRE, c, low + HALF_WIRE)
-    rect(layers["Metal2"], -jog - HALF_WIRE, low - HALF_WIRE, -jog + HALF_WIRE, high + HALF_WIRE)
-    rect(layers["Metal2"], -c, high - HALF_WIRE, -jog + HALF_WIRE, high + HALF_WIRE)
+# Each crossing: the lower level's net goes over on M4, clear of the axis spines, and the upper
+# level's net jogs on M2.
+for channel in channels:
+    for low_level, high_level in channel.crossings:
+        low, high = low_level.y, high_level.y
+        c, jog = CROSS_REACH, CROSS_REACH - CROSS_JOG
+        for x, y in ((-c, low), (c, high)):
+            via(2, x, y, 0.2)
+            via(3, x, y)
+        rect(layers["Metal4"], -c - HALF_WIRE, low - HALF_WIRE, c + HALF_WIRE, low + HALF_WIRE)
+        rect(layers["Metal4"], c - HALF_WIRE, low - HALF_WIRE, c + HALF_WIRE, high + HALF_WIRE)
+        rect(layers["Metal2"], -jog - HALF_WIRE, low - HALF_WIRE, c, low + HALF_WIRE)
+        rect(layers["Metal2"], -jog - HALF_WIRE, low - HALF_WIRE, -jog + HALF_WIRE, high + HALF_WIRE)
+        rect(layers["Metal2"], -c, high - HALF_WIRE, -jog + HALF_WIRE, high + HALF_WIRE)
 
 # M3 spines, each as long as its twin
 for spine in spines:
@@ -417,14 +439,12 @@ for spine in spines:
 
 # n-wells, one box for each well net
 wells = {}
-for row in rows:
-    well = row.spec.get("well")
+boxes = [(row.spec.get("well"), row.well_box()) for row in rows]
+boxes += [(tie.get("well"), (-right - 0.74, tie["y"] - 0.24, right + 0.74, tie["y"] + 1.24)) for tie in ties]
+for well, box in boxes:
     if well:
-        box = row.well_box()
         old = wells.get(well, box)
         wells[well] = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
-x1, y1, x2, y2 = wells["vdd_top"]
-wells["vdd_top"] = (min(x1, -right - 0.74), y1, max(x2, right + 0.74), ntap_y + 1.24)
 for x1, y1, x2, y2 in wells.values():
     rect(layers["NWell"], x1, y1, x2, y2)
 
