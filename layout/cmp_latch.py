@@ -1,4 +1,4 @@
-"""cmp_latch layout: mirrored about the clock line at x = 0, rows of kit PCells over M2 channels and M3 spines."""
+"""cmp_latch layout: mirrored about the clock line at x = 0, a hand-drawn core between rows of kit PCells."""
 
 import os
 import sys
@@ -21,10 +21,6 @@ DEVICE_GAP = 1.0
 TIE_CLEAR = 0.5
 WELL_MARGIN = 0.31
 WELL_GAP = 1.85
-CROSS_REACH = 0.6
-CROSS_JOG = 0.52
-SPINE_START = 1.3
-SPINE_PITCH = 0.5
 SEGMENT_MIN = 0.6
 
 
@@ -54,7 +50,7 @@ def mos(label, kind, width, length, columns, gates):
 
 
 # Rows bottom up; channel levels are listed from the row outward. A net with a mirror names a pair
-# level (left net shown), "!NET" a level drawn once, and a tuple two levels whose nets change sides.
+# level (left net shown) and "!NET" a level drawn once. The core between N0 and P3 is drawn by hand.
 # The input stage is drawn with XMI2 and XMD2 on the left, so that SP meets XM1's gate without a crossing.
 ROWS = [
     dict(tie="ntap1", net="VDD", well="vdd_bottom"),
@@ -70,26 +66,7 @@ ROWS = [
                  mos("XMON", "nmos", 0.5, 0.13, ["VSS", "OUT"], ["QB"])],
          bottom=["VSS", "!Q", "!DET", "!OUT"],
          top=["CLK", "!DET", "!QB"]),
-    dict(name="N1", kind="nmos",
-         axis=mos("XMCN", "nmos", 0.25, 0.13, ["VSS", "CLKB", "VSS"], ["CLK", "CLK"]),
-         left=[mos("XMR3 XMR1", "nmos", 0.3, 0.13, ["X1", "VSS", "P1"], ["CLKB", "CLKB"]),
-               mos("XM5", "nmos", 0.5, 0.13, ["VSS", "X1"], ["X2"]),
-               mos("XMSN1 XMSN2", "nmos", 0.3, 0.13, ["VSS", "Q", "VSS"], ["X1", "QB"])],
-         # The cross-coupled nets change sides here. X1 and X2 cross where no clock line passes or
-         # lies beside them, because the M4 hop and the M2 jog couple unequally to their neighbours.
-         bottom=["CLKB", "VSS", ("X1", "X2"), "Q", "P1"],
-         top=["CLK", "CLKB", "X1", "X2", ("QB", "Q")]),
-    dict(name="P1", kind="pmos", well="vdd_low", tap="VDD",
-         axis=mos("XMCP XMT", "pmos", 0.5, 0.13, ["CLKB", "VDD", "TAIL", "VDD", "CLKB"],
-                  ["CLK", "CLKB", "CLKB", "CLK"]),
-         left=[mos("XM3", "pmos", 1, 0.13, ["X1", "P1"], ["X2"]),
-               mos("XMSP1 XMSP2", "pmos", 1, 0.13, ["VDD", None, "Q"], ["X1", "QB"])],
-         bottom=["TAIL", "X1", "P1", "VDD", "CLKB", "Q"],
-         top=["X1", "X2", "CLKB", "CLK", "QB"]),
-    dict(name="P2", kind="pmos", well="tail", tap="TAIL",
-         axis=mos("XM1 XM2", "pmos", 0.5, 0.13, ["P1", "TAIL", "P2"], ["SP", "SN"]),
-         bottom=["TAIL", "P1"],
-         top=["SP"]),
+    dict(core=True),
     dict(name="P3", kind="pmos", well="itail", tap="ITAIL",
          axis=mos("XMI2 XMI1", "pmos", 2, 0.3, ["SP", "ITAIL", "SN"], ["INN", "INP"]),
          bottom=["SP", "ITAIL"],
@@ -106,10 +83,10 @@ ROWS = [
     dict(tie="ntap1", net="VDD", well="vdd_top"),
 ]
 
-# spines left of the axis from the axis out (each with its mirror), on the axis, and drawn once
-SIDE_SPINES = ["P1", "SP", "X1", "X2", "Q", "QB", "CLKB", "CLK", "VDD", "VSS"]
-AXIS_SPINES = ["TAIL", "ITAIL"]
-FREE_SPINES = {"DET": -1, "OUT": 1}
+# spines left of the axis (each with its mirror), on the axis, and drawn once; x in um
+SIDE_SPINES = {"SP": 1.3, "Q": 1.8, "CLK": 3.8, "VDD": 9.3, "VSS": 9.8}
+AXIS_SPINES = ["ITAIL"]
+FREE_SPINES = {"DET": -2.8, "OUT": 2.8}
 
 drawing = Drawing("cmp_latch")
 layers = drawing.layers
@@ -149,7 +126,6 @@ class Level:
         self.y = y
         self.paired = not self.free and self.net in MIRROR
         self.points = []
-        self.cross = None
 
     def net_at(self, x):
         if self.paired and x > 0:
@@ -175,8 +151,6 @@ class Level:
             half = max(max(reach), SEGMENT_MIN / 2)
             return [(-half, half)]
         near, far = min(reach), max(reach)
-        if self.cross is not None:
-            near = CROSS_REACH
         if far - near < SEGMENT_MIN:
             far = near + SEGMENT_MIN
         return [(-far, -near), (near, far)]
@@ -185,16 +159,8 @@ class Level:
 class Channel:
     def __init__(self, specs, base, step):
         self.levels = []
-        self.crossings = []
         for spec in specs:
-            y = base + step * len(self.levels)
-            if isinstance(spec, tuple):
-                pair = [Level(spec[0], y), Level(spec[1], y + step)]
-                pair[0].cross, pair[1].cross = pair[1], pair[0]
-                self.levels += pair
-                self.crossings.append(sorted(pair, key=lambda level: level.y))
-            else:
-                self.levels.append(Level(spec, y))
+            self.levels.append(Level(spec, base + step * len(self.levels)))
 
     def level(self, net, x):
         found = [level for level in self.levels if level.net_at(x) == net]
@@ -326,11 +292,244 @@ class Row:
         return max(level.y for level in self.top.levels) + HALF_WIRE
 
     def depth(self):
-        return 0.6 + LEVEL * (count(self.spec["bottom"]) - 1) + HALF_WIRE
+        return 0.6 + LEVEL * (len(self.spec["bottom"]) - 1) + HALF_WIRE
 
 
-def count(specs):
-    return sum(2 if isinstance(spec, tuple) else 1 for spec in specs)
+# StrongARM core, SR latch and input pair, drawn by hand about the axis; x of the left half, y above the NMOS row
+GAP = 2.1
+NMOS_PLACES = [  # left edge, finger width, fingers, columns and gates from the left
+    ("XMCN", -1.17, 0.25, 1, ["CLKB", "VSS"], ["CLK"]),
+    ("XMR1", -2.40, 0.3, 1, ["P1", "VSS"], ["CLKB"]),
+    ("XM5", -3.63, 0.5, 1, ["X1", "VSS"], ["X2"]),
+    ("XMR3", -4.86, 0.3, 1, ["VSS", "X1"], ["CLKB"]),
+    ("XMSN2 XMSN1", -6.60, 0.3, 2, ["VSS", "Q", "VSS"], ["QB", "X1"]),
+]
+PMOS_PLACES = [
+    ("XM3", -3.63, 1, 1, ["X1", "P1"], ["X2"]),
+    ("XMSP2 XMSP1", -6.60, 1, 2, ["Q", "QA", "VDD"], ["QB", "X1"]),
+]
+TAP_X = -7.9
+PAD_HALF_X = 0.165
+PAD_HALF_Y = 0.145
+WIRE = 0.105
+
+# levels above the PMOS row
+Q_Y = 3.95
+QB_Y = 4.75
+VDD_Y = 5.55
+X1_Y = 6.35
+X2_Y = 7.15
+SHIELD_Y = 7.95
+P1_Y = 8.4
+TAIL_Y = 8.9
+TAIL_ROW = 9.4
+SP_Y = 10.85
+
+# levels below the NMOS row
+CLKB_Y = -0.9
+VSS_Y = -1.4
+CLK_Y = -1.9
+Q_LOW_Y = -2.4
+
+
+class Core:
+    """Rows of the latch core: reset and pull-down NMOS, cross-coupled PMOS with the tail, the input pair."""
+
+    spec = {}
+
+    def __init__(self):
+        # wide enough that the ties reach the VDD and VSS spines outside the core
+        self.left, self.right = -10.0, 10.0
+
+    def depth(self):
+        return -Q_LOW_Y + HALF_WIRE
+
+    def plan(self, base):
+        self.base = base
+        self.bottom = Channel([], 0, 0)
+        self.top = Channel([], 0, 0)
+        for net, y in (("VSS", VSS_Y), ("CLK", CLK_Y), ("Q", Q_LOW_Y)):
+            self.bottom.levels.append(Level(net, base + y))
+        for net, y in (("VDD", VDD_Y), ("VDD", SHIELD_Y), ("SP", SP_Y)):
+            self.top.levels.append(Level(net, base + y))
+        self.tail_top = base + TAIL_ROW + 1.0 + 0.24
+
+    def reach(self):
+        return self.base + SP_Y + HALF_WIRE
+
+    def well_box(self):
+        return None
+
+    def level(self, net):
+        return next(level for level in self.bottom.levels + self.top.levels if level.net == net)
+
+    # shapes on both halves: the left one as given and its mirror image
+    def both(self, layer, x1, y1, x2, y2):
+        b = self.base
+        rect(layer, x1, b + y1, x2, b + y2)
+        rect(layer, -x1, b + y1, -x2, b + y2)
+
+    def one(self, layer, x1, y1, x2, y2):
+        rect(layer, x1, self.base + y1, x2, self.base + y2)
+
+    def vertical(self, x, y1, y2, level=1, mirrored=True):
+        draw_rect = self.both if mirrored else self.one
+        draw_rect(drawing.metal[level], x - WIRE, min(y1, y2) - WIRE, x + WIRE, max(y1, y2) + WIRE)
+
+    def horizontal(self, y, x1, x2, level=1, mirrored=True):
+        draw_rect = self.both if mirrored else self.one
+        draw_rect(drawing.metal[level], min(x1, x2) - WIRE, y - WIRE, max(x1, x2) + WIRE, y + WIRE)
+
+    def via(self, level, x, y, mirrored=True):
+        via(level, x, self.base + y)
+        if mirrored:
+            via(level, -x, self.base + y)
+
+    def device(self, kind, left, width, fingers, bottom, mirrored=True):
+        params = {"w": um(width * fingers), "l": um(0.13), "ng": str(fingers)}
+        cell = drawing.layout.create_cell(kind, "SG13_dev", params)
+        span = 0.87 if width < 0.3 else 0.81 + 0.51 * (fingers - 1)
+        places = [left, -left - span] if mirrored else [left]
+        for x in places:
+            drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, self.base + bottom)))
+        columns = [left + 0.15 + 0.51 * k for k in range(fingers + 1)]
+        gates = [left + 0.405 + 0.51 * k for k in range(fingers)]
+        return columns, gates
+
+    def pad(self, gate, x, y, mirrored=True):
+        """Gate contact at (x, y) on a poly jog from the gate finger at x = gate."""
+        draw_rect = self.both if mirrored else self.one
+        draw_rect(layers["GatPoly"], min(gate - 0.065, x - 0.15), y - 0.15, max(gate + 0.065, x + 0.15), y + 0.15)
+        draw_rect(layers["Cont"], x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        draw_rect(drawing.metal[1], x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y)
+
+    def poly(self, x, y1, y2, mirrored=True):
+        draw_rect = self.both if mirrored else self.one
+        draw_rect(layers["GatPoly"], x - 0.065, y1, x + 0.065, y2)
+
+    def attach(self, net, x, y):
+        level = self.level(net)
+        level.attach(x, net if x < 0 or not level.paired else mirror(net))
+        via(1, x, level.y)
+        rect(drawing.metal[1], x - WIRE, min(level.y, self.base + y), x + WIRE, max(level.y, self.base + y))
+
+    def draw(self):
+        # NMOS row: legs to VSS below, CLKB gates contacted below
+        for label, left, width, fingers, columns, gates in NMOS_PLACES:
+            self.device("nmos", left, width, fingers, 0.0)
+            pitch = 0.57 if width < 0.3 else 0.51
+            for net, x in zip(columns, [left + 0.15 + pitch * k for k in range(fingers + 1)]):
+                if net == "VSS":
+                    self.attach("VSS", x, 0.1)
+                    self.attach("VSS", -x, 0.1)
+        for x in (-2.25, -4.20):
+            gate = x + 0.255 if x == -2.25 else x - 0.255
+            self.pad(gate, x, -0.33)
+            self.vertical(x, -0.33, CLKB_Y)
+            self.via(1, x, CLKB_Y)
+        self.vertical(-1.02, 0.0, CLKB_Y)
+        self.via(1, -1.02, CLKB_Y)
+        self.horizontal(CLKB_Y, -4.20, 4.20, level=2, mirrored=False)
+
+        # PMOS row in the VDD well, with its tap
+        self.device("pmos", -1.17, 0.5, 4, GAP, mirrored=False)
+        for label, left, width, fingers, columns, gates in PMOS_PLACES:
+            self.device("pmos", left, width, fingers, GAP)
+        for x in (TAP_X - 0.5, -TAP_X - 0.5):
+            drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x, self.base + GAP)
+            drawing.pcell("ptap1", {"w": "1u", "l": "1u"}, x, self.base)
+        for x in (TAP_X, -TAP_X):
+            self.attach("VDD", x, GAP + 0.5)
+            self.attach("VSS", x, 0.5)
+        for x in (-0.51, -5.43):
+            self.attach("VDD", x, GAP + 1.0 if x < -1 else GAP + 0.5)
+            self.attach("VDD", -x, GAP + 1.0 if x < -1 else GAP + 0.5)
+
+        # clock inverter and tail switch on the axis: CLK contacted at x = +-0.51, CLKB at 0
+        # XMCN's 0.25 um finger is a dogbone with its gate 0.03 um inside XMCP's
+        self.poly(-0.735, 0.3, 0.9)
+        self.poly(-0.765, 0.9, GAP)
+        self.pad(-0.765, -0.51, 0.9)
+        self.pad(-0.735, -0.51, 0.9)
+        self.via(1, -0.51, 0.9)
+        self.horizontal(0.9, -0.51, 0.51, level=2, mirrored=False)
+        via(2, 0.0, self.base + 0.9)
+        self.vertical(0.0, 0.9, CLK_Y, level=3, mirrored=False)
+        via(2, 0.0, self.base + CLK_Y)
+        self.level("CLK").attach(0.0, "CLK")
+        self.one(layers["GatPoly"], -0.32, 1.35, 0.32, 1.65)
+        self.poly(-0.255, 1.35, GAP)
+        self.pad(0.0, 0.0, 1.5, mirrored=False)
+        self.horizontal(1.5, -1.02, 1.02, mirrored=False)
+        self.vertical(-1.02, 0.0, GAP)
+
+        # X1: drains of XM5, XMR3 and XM3 and the SR gate, all on Metal1 between the rows
+        self.poly(-3.225, 0.5, GAP)
+        self.vertical(-3.48, 0.5, GAP)
+        self.vertical(-4.20, 0.3, X2_Y)
+        self.poly(-5.685, 0.3, GAP)
+        self.poly(-6.195, 0.3, GAP)
+        self.pad(-5.685, -5.43, 0.9)
+        self.horizontal(0.9, -5.43, -3.48)
+
+        # P1 from the reset switch to XM3 and up to XM1
+        self.vertical(-2.25, 0.3, 1.3)
+        self.horizontal(1.3, -2.25, -2.97)
+        self.vertical(-2.97, 1.3, GAP)
+        self.vertical(-2.97, GAP + 1.0, P1_Y)
+        self.horizontal(P1_Y, -2.97, -0.51)
+
+        # Q: NOR drains joined between the rows, down past the row to the level below
+        self.vertical(-5.94, 0.3, 1.3)
+        self.horizontal(1.3, -5.94, -7.0)
+        self.vertical(-6.45, 1.3, GAP)
+        self.vertical(-7.0, 1.3, Q_LOW_Y)
+        via(1, -7.0, self.base + Q_LOW_Y)
+        via(1, 7.0, self.base + Q_LOW_Y)
+        self.level("Q").attach(-7.0, "Q")
+        self.level("Q").attach(7.0, "QB")
+
+        # Cross-coupling above the PMOS row, between two VDD tracks. The left X2 leg is the only
+        # crossing, over X1's track, and every leg runs up to X2's track so that both nodes see the
+        # same Metal1 and the same neighbours. A Q or QB track beside an X track made the latch
+        # repeat its last decision at the fast corner: the falling NOR output pulls its own X node back.
+        top = GAP + 1.0
+        self.pad(-3.225, -3.48, top + 0.33)
+        self.vertical(-3.48, top + 0.33, X2_Y)
+        for x, y in ((-4.20, X1_Y), (3.48, X1_Y), (-3.48, X2_Y), (4.20, X2_Y)):
+            via(1, x, self.base + y)
+        self.horizontal(X1_Y, -4.20, 3.48, level=2, mirrored=False)
+        self.horizontal(X2_Y, -3.48, 4.20, level=2, mirrored=False)
+
+        # Q and QB into the other half's NOR gate, on tracks below the X tracks
+        self.poly(-6.195, top + 0.18, top + 0.46)
+        self.pad(-6.195, -5.94, top + 0.61)
+        self.vertical(-6.45, top, QB_Y)
+        self.vertical(-5.94, top + 0.61, QB_Y)
+        for x, y in ((-6.45, Q_Y), (5.94, Q_Y), (-5.94, QB_Y), (6.45, QB_Y)):
+            via(1, x, self.base + y)
+        self.horizontal(Q_Y, -6.45, 5.94, level=2, mirrored=False)
+        self.horizontal(QB_Y, -5.94, 6.45, level=2, mirrored=False)
+
+        # input pair in its own well, tied to TAIL
+        self.vertical(0.0, GAP + 0.5, TAIL_ROW, mirrored=False)
+        via(1, 0.0, self.base + TAIL_Y)
+        self.device("pmos", -0.66, 0.5, 2, TAIL_ROW, mirrored=False)
+        self.vertical(-0.51, P1_Y, TAIL_ROW)
+        for x in (-2.16, 2.16):
+            drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, self.base + TAIL_ROW)
+            self.vertical(x, TAIL_Y, TAIL_ROW + 0.5, mirrored=False)
+            via(1, x, self.base + TAIL_Y)
+        self.horizontal(TAIL_Y, -2.16, 2.16, level=2, mirrored=False)
+        head = TAIL_ROW + 0.5 + 0.18 + 0.15
+        self.pad(-0.255, -0.51, head)
+        self.attach("SP", -0.51, head)
+        self.attach("SP", 0.51, head)
+
+        # wells: VDD over the PMOS row and its taps, TAIL over the input pair
+        b = self.base
+        rect(layers["NWell"], TAP_X - 0.74, b + GAP - 0.31, -TAP_X + 0.74, b + GAP + 1.31)
+        rect(layers["NWell"], -2.9, b + TAIL_ROW - 0.31, 2.9, b + TAIL_ROW + 1.24)
 
 
 # vertical plan
@@ -347,13 +546,15 @@ for spec in ROWS:
         if well:
             previous_well = (well, y - TIE_CLEAR + 0.24)
         continue
-    row = Row(spec)
+    row = Core() if spec.get("core") else Row(spec)
     base = y + row.depth()
     if well and previous_well and well != previous_well[0]:
         base = max(base, previous_well[1] + WELL_GAP + WELL_MARGIN)
     row.plan(base)
     rows.append(row)
     y = row.reach() + TIE_CLEAR
+    if spec.get("core"):
+        previous_well = ("tail", row.tail_top)
     if well:
         previous_well = (well, row.base + row.tallest + WELL_MARGIN)
 
@@ -366,15 +567,13 @@ right = max(row.right for row in rows)
 
 # spines: x, net, and the levels each one joins
 spines = []
-for k, net in enumerate(SIDE_SPINES):
-    x = SPINE_START + SPINE_PITCH * k
+for net, x in SIDE_SPINES.items():
     spines.append({"x": -x, "net": net, "twin": len(spines) + 1, "ties": []})
     spines.append({"x": x, "net": mirror(net), "twin": len(spines) - 1, "ties": []})
 for net in AXIS_SPINES:
     spines.append({"x": 0.0, "net": net, "twin": None, "ties": []})
-free_x = SPINE_START + SPINE_PITCH * len(SIDE_SPINES)
-for net, side in FREE_SPINES.items():
-    spines.append({"x": side * free_x, "net": net, "twin": None, "ties": []})
+for net, x in FREE_SPINES.items():
+    spines.append({"x": x, "net": net, "twin": None, "ties": []})
 
 for spine in spines:
     spine["levels"] = [level for level in levels
@@ -406,21 +605,6 @@ for spine in spines:
 for level in levels:
     for low, high in level.segments():
         rect(layers["Metal2"], low - HALF_WIRE, level.y - HALF_WIRE, high + HALF_WIRE, level.y + HALF_WIRE)
-
-# Each crossing: the lower level's net goes over on M4, clear of the axis spines, and the upper
-# level's net jogs on M2.
-for channel in channels:
-    for low_level, high_level in channel.crossings:
-        low, high = low_level.y, high_level.y
-        c, jog = CROSS_REACH, CROSS_REACH - CROSS_JOG
-        for x, y in ((-c, low), (c, high)):
-            via(2, x, y, 0.2)
-            via(3, x, y)
-        rect(layers["Metal4"], -c - HALF_WIRE, low - HALF_WIRE, c + HALF_WIRE, low + HALF_WIRE)
-        rect(layers["Metal4"], c - HALF_WIRE, low - HALF_WIRE, c + HALF_WIRE, high + HALF_WIRE)
-        rect(layers["Metal2"], -jog - HALF_WIRE, low - HALF_WIRE, c, low + HALF_WIRE)
-        rect(layers["Metal2"], -jog - HALF_WIRE, low - HALF_WIRE, -jog + HALF_WIRE, high + HALF_WIRE)
-        rect(layers["Metal2"], -c, high - HALF_WIRE, -jog + HALF_WIRE, high + HALF_WIRE)
 
 # M3 spines, each as long as its twin
 for spine in spines:
