@@ -12,6 +12,9 @@ ssadc8 function: 0.40 V then 0.15 V, back to back
 Vstart start_drive 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 Vvin vin_drive 0 pwl(0 0.40 {tfirst+tconv+2*tper} 0.40 {tfirst+tconv+2*tper+1n} 0.15)
 
+* Whole-macro runs take reltol 1e-3, which halves their time and moves the conversion figures by
+* under a tenth of their margins (design notes, CI time). The block benches keep 1e-4.
+.option reltol=1e-3
 .tran 1n {tend}
 
 

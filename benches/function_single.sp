@@ -9,6 +9,9 @@ ssadc8 function: 0.16 V alone
 Vstart start_drive 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd} {tstart+20n} {vdd} {tstart+20.1n} 0)
 Vvin vin_drive 0 0.16
 
+* Whole-macro runs take reltol 1e-3, which halves their time and moves the conversion figures by
+* under a tenth of their margins (design notes, CI time). The block benches keep 1e-4.
+.option reltol=1e-3
 .tran 1n {tend}
 
 
