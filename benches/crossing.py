@@ -33,15 +33,9 @@ def short_name(name):
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by short name."""
     try:
-        names, columns = wrdata.read(path, single_scale=True)
+        return wrdata.named(path, NEEDED, short_name)
     except wrdata.WrdataError as error:
         raise BenchError(str(error)) from None
-    table = {short_name(name): np.array(column) for name, column in zip(names, columns)}
-    if missing := [name for name in NEEDED if name not in table]:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(table["time"]) <= 0):
-        raise BenchError(f"{path}: time does not rise")
-    return table
 
 
 def crossings(time, value, level, rising=True):

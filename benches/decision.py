@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 import wrdata
+from crossing import crossings
 
 NEEDED = ("clk", "out", "step")
 SETTLE_STROBES = 2
@@ -26,22 +27,9 @@ def short_name(name):
 
 def read_table(path):
     try:
-        names, columns = wrdata.read(path, single_scale=True)
+        return wrdata.named(path, NEEDED, short_name)
     except wrdata.WrdataError as error:
         raise BenchError(str(error)) from None
-    table = {short_name(name): np.array(column) for name, column in zip(names, columns)}
-    if missing := [name for name in NEEDED if name not in table]:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(table["time"]) <= 0):
-        raise BenchError(f"{path}: time does not rise")
-    return table
-
-
-def crossings(time, value, level, rising):
-    above = value >= level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    share = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def decisions(table, vdd):

@@ -4,6 +4,8 @@ import math
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 
 class WrdataError(Exception):
     """A wrdata table that is missing, cut or garbled."""
@@ -69,3 +71,14 @@ def read(path, vectors=None, single_scale=False):
     except (OSError, UnicodeDecodeError) as error:
         raise WrdataError(f"cannot read {path}: {error}") from None
     return parse(text, vectors, single_scale, path.name)
+
+
+def named(path, needed, short_name):
+    """Columns of a table written with wr_singlescale and wr_vecnames, by short name, time rising."""
+    names, columns = read(path, single_scale=True)
+    table = {short_name(name): np.array(column) for name, column in zip(names, columns)}
+    if missing := [name for name in needed if name not in table]:
+        raise WrdataError(f"{Path(path).name}: no column {', '.join(missing)}")
+    if np.any(np.diff(table["time"]) <= 0):
+        raise WrdataError(f"{Path(path).name}: time does not rise")
+    return table

@@ -216,6 +216,55 @@ against 40 uA, and the trim DAC 6.4 uA at full scale against 5 uA. The tail has 
 headroom at the slow corner with VIN = 0.41 V, not 0.1 V. A +20 mV to -20 mV input step 5 ns
 before a strobe is decided one cycle late, which only happens when the ramp resets.
 
+## Comparator layouts
+
+Each comparator cell is one klayout.db script on the kit's PCells, with the primitives that the
+scripts share in `layout/draw.py`. Each has its own configuration of kind analog with one row on the
+cell alone, extracted, at the three corners, and every ssadc8 bench simulates all three extracted.
+
+**cmp_preamp** (`layout/cmp_preamp.py`, 33.3 by 42.3 um). The input pair sits in its own n-well on
+TAIL with its own tie, drawn as two rows, dummy A B dummy over dummy B A dummy, each letter a
+two-finger unit with a shared drain. The mirror load is one ABBA row with its drains outside, so its
+end dummies have every terminal on OUTN, the low-impedance diode node, and LVS drops them. Each
+shunt half is the kit's rppd PCell bent three times (23.115 um a stripe), which Magic reads back as
+the schematic's 96 um, and the two halves stand side by side. The first wiring put OUTP and OUTN on
+neighbouring channel levels, 11.4 fF between them and a time constant of 2.44 ns at typical; with a
+quiet net between them the coupling is 3.2 fF and the time constant 2.11 ns. The schematic's 3 fF
+wire estimates on OUTP and OUTN were ideal capacitors, which LVS refuses, and they went with the
+schematic once the cell was extracted (the cell carries 18 fF on OUTP and 36 fF on OUTN). The row
+`preamp_tau` steps INP by 0.5 mV either way about the balance point found by a DC sweep, with the
+latch's input stage (clock low) and the trim DAC at code 0 as the load, and takes the time to 63.2 %
+of the settled change, the worse edge.
+
+**trim_idac** (`layout/trim_idac.py`, 60.3 by 58.4 um). The units form a 9 by 9 array: a ring of
+dummies, a row of seven bias-diode units above and below, and between them 5 by 7 magnitude places
+holding the 31 units with a dummy in each corner. Each bit is point-symmetric about the centre unit,
+which is bit 0, and the script refuses a table whose counts or centroids are off. Every unit's source
+goes to its row's VDD track and its drain to its bit's track; a dummy has every terminal on VDD. The
+row `dac_steps` runs the 63 distinct codes by alter into a copy of the preamp's NMOS diode load
+carrying 20 uA on each output, orders I(OUTR) - I(OUTL) from -31 to +31 units and takes the worst
+|step / mean step - 1|. The worst step at fast (85 C) is the one through zero, because the five off
+bit switches leak about 18 nA into OUTL at code 0, as the schematic does too. The planted fault
+`trim_idac_unit_swap` wires one bit-4 unit's drain to D3 and fails the row at about 2.0 step at
+every corner (LVS refuses it too).
+
+**cmp_latch** (`layout/cmp_latch.py`, 21.5 by 45.5 um). The cell is mirrored about its clock line
+at x = 0. The first layout placed the StrongARM as rows with spines and ran X through seven channel
+levels, 17.4 fF on each X node, 13.5 and 14.1 fF on Q and QB and 25.3 fF on CLKB; its decision took
+10.08 ns at slow against 2.5 ns for the schematic (`signoff run signoff/cmp_latch.toml`). Scaling the
+extracted capacitors at slow showed X as the main term (3.24 ns with X's wiring removed, 1.97 ns
+with all wiring removed). An earlier placement also ran the X crossing beside CLK and CLKB, which
+coupled 0.15 fF more clock onto X2 than X1, and the latch then decided X1 for both signs. The core is
+now drawn by hand: XM3 over XM5 on a shared gate with XMR3 beside them, X joining the three drains
+and the SR latch's gate on about 4 um of Metal1, the cross-coupling above the PMOS row between two
+VDD tracks with one crossing, and the clock near the axis and under the NMOS row. X1 and X2 carry
+4.5 fF, Q and QB 6.5 and 8.0 fF and CLKB 5.2 fF. A version with Q and QB beside the X tracks
+(3.8 fF on X, slow 4.14 ns) failed at fast, where the falling NOR output pulled its own X node back
+through 0.7 fF and the latch repeated its last decision. The row `latch_decision` drives the
+extracted latch from the preamp and trim DAC schematics with 0.2 mV either way about the preamp's
+balance point, changing sign at every strobe, and takes the worst time from the strobe's 50 % point
+to OUT's crossing of VDD/2.
+
 ## Input current at VIN
 
 With a pixel column at VIN (a source follower on its line, 20 kohm and 2 pF) the pin sat exactly at
