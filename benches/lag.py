@@ -23,8 +23,9 @@ CLOCK_PERIOD = 20e-9
 CLOCK_DELAY = 10e-9
 CLOCK_EDGE = 100e-12
 RAMP_RESISTANCE = 1e3
-VIN_RESISTANCE = 2e3
-VIN_CAPACITANCE = 500e-15
+# VIN through a pixel column, as in the conversion bench, so the lag carries the input current's delay
+VIN_RESISTANCE = 20e3
+VIN_CAPACITANCE = 2e-12
 
 # slope run
 RESET_TIME = 100e-9

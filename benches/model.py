@@ -86,8 +86,8 @@ Vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:
 Rclk clk_drive clk 100
 Ren vdd en 1k
 Vvin vin_drive 0 {VIN}
-Rvin vin_drive vin 2k
-Cvin vin 0 500f
+Rvin vin_drive vin 20k
+Cvin vin 0 2p
 {pins}
 
 * RST as the logic drives it: ten counts of reset, then one ramp
@@ -98,6 +98,9 @@ Xcore vdd 0 en clk vin t0 t1 t2 t3 t4 t5 rst cmp clko ssadc8_core
 * The operating point has a second solution with the bias off. These guesses lead ngspice to the
 * running one, and the run is checked for it.
 .nodeset v(xcore.xbias.gp)={{vdd-0.58}} v(xcore.xbias.gn)=0.2 v(xcore.xbias.sense)={{vdd}} v(xcore.xbias.kick)=0
+
+* a whole-macro ramp, so reltol 1e-3 as in the conversion bench
+.option reltol=1e-3
 
 .control
 set num_threads=1

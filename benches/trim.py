@@ -29,9 +29,12 @@ CLOCK_DELAY = 10e-9
 CLOCK_EDGE = 100e-12
 DC_SPAN = 0.04
 DC_STEP = 0.5e-3
+# codes other than these three are swept about the balance point that the three predict
+FULL_SPAN_CODES = (0, 31, 63)
+NARROW_SPAN = 4e-3
 RAMP_STEP = 0.05e-3
 RAMP_HALF_WIDTH = 2.5e-3
-# the level runs start from a prediction good to about 0.1 mV
+# the check and level runs start from a prediction good to about 0.1 mV
 LEVEL_HALF_WIDTH = 0.6e-3
 WIDE_HALF_WIDTH = 20e-3
 WIDE_STEP = 0.4e-3
@@ -279,12 +282,14 @@ BIAS_VECTORS = "v(vstart) i(vicmp) i(vitrim)"
 SWEEP_VECTORS = f"v(inp)-v(inn) v(outp) v(outn) {BIAS_VECTORS}"
 
 
-def dc_control(codes, vdd, span=DC_SPAN, step=DC_STEP, vin=VIN, prefix="dc"):
+def dc_control(codes, vdd, span=DC_SPAN, step=DC_STEP, vin=VIN, prefix="dc", centers=None):
+    """DC sweeps of the input difference for each code, about 0 or about the code's entry in centers."""
     lines = [f"alter vvin dc = {vin:g}"]
     for code in codes:
         for bit, level in enumerate(code_pins(code)):
             lines.append(f"alter vt{bit} dc = {vdd * level:g}")
-        lines.append(f"dc vramp {vin - span:.6f} {vin + span:.6f} {step:.6e}")
+        middle = vin + (centers or {}).get(code, 0.0)
+        lines.append(f"dc vramp {middle - span:.6f} {middle + span:.6f} {step:.6e}")
         lines.append(f"wrdata {prefix}_{code}.dat {SWEEP_VECTORS}")
     return "\n".join(lines)
 
@@ -320,18 +325,49 @@ def read_sweep(path):
     return balance_point(inputs, outp, outn)
 
 
-def sweep_codes(folder, header, netlist, cells, vdd):
-    codes = all_codes()
-    text = deck(header, netlist, cells, UNTRIMMED_CODE, VIN, VIN, 1e-6, dc_control(codes, vdd))
-    run_ngspice(folder, "sweep", text, [f"dc_{code}.dat" for code in codes])
-    offsets = {}
+def predicted_balance(offsets, code):
+    """Balance point of a code, on the line from the untrimmed code to that side's full-scale code."""
+    magnitude, side = code & 31, 63 if code & 32 else 31
+    if side not in offsets:
+        return None
+    return offsets[UNTRIMMED_CODE] + (offsets[side] - offsets[UNTRIMMED_CODE]) * magnitude / 31
+
+
+def sweep_runs(folder, header, netlist, cells, vdd, name, codes, span=DC_SPAN, centers=None):
+    """Balance points of the codes from one ngspice run, leaving out codes with no crossing."""
+    control = dc_control(codes, vdd, span=span, centers=centers)
+    run_ngspice(folder, name, deck(header, netlist, cells, UNTRIMMED_CODE, VIN, VIN, 1e-6, control),
+                [f"dc_{code}.dat" for code in codes])
+    found = {}
     for code in codes:
         try:
-            offsets[code] = read_sweep(folder / f"dc_{code}.dat")
+            found[code] = read_sweep(folder / f"dc_{code}.dat")
         except NoCrossing:
             pass
+    return found
+
+
+def sweep_codes(folder, header, netlist, cells, vdd):
+    """Balance points of every code.
+
+    The untrimmed and the two full-scale codes are swept over the whole span. Every other code is
+    swept over a few steps about its predicted balance point, at the same step, and swept again over
+    the whole span when its crossing is not there.
+    """
+    offsets = sweep_runs(folder, header, netlist, cells, vdd, "sweep", list(FULL_SPAN_CODES))
     if UNTRIMMED_CODE not in offsets:
         raise TrimError("the untrimmed code has no balance point within the sweep")
+    # Each narrow sweep lies on the whole span's grid, so a later sweep of the same code at the same
+    # step interpolates between the same points.
+    centers = {}
+    for code in all_codes():
+        predicted = predicted_balance(offsets, code)
+        if code not in FULL_SPAN_CODES and predicted is not None:
+            centers[code] = round(predicted / DC_STEP) * DC_STEP
+    offsets |= sweep_runs(folder, header, netlist, cells, vdd, "sweep_narrow", list(centers), NARROW_SPAN, centers)
+    missed = [code for code in all_codes() if code not in offsets and code not in FULL_SPAN_CODES]
+    if missed:
+        offsets |= sweep_runs(folder, header, netlist, cells, vdd, "sweep_wide", missed)
     return offsets
 
 
@@ -442,7 +478,8 @@ def main():
             if code in measured:
                 break
             measured[code] = search_window(folder, header, netlist, cells, vdd, code,
-                                           dc_offsets[code] + latch_share, dc_offsets[code])
+                                           dc_offsets[code] + latch_share, dc_offsets[code],
+                                           half_width=LEVEL_HALF_WIDTH)
             latch_share = measured[code] - dc_offsets[code]
         code, after = best_measured(measured)
         latch_share = after - dc_offsets[code]

@@ -159,8 +159,11 @@ def run_flow(run_dir):
     ]
     log_path = run_dir / "flow.log"
     start = time.monotonic()
+    # The flow is a make of its own: a parallel make check's jobserver and flags must not reach it.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT, env=environment)
     seconds = time.monotonic() - start
     if result.returncode != 0:
         tail = log_path.read_text().splitlines()[-LOG_TAIL:]

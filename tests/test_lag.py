@@ -186,7 +186,7 @@ def test_comparator_deck_clocks_the_latch_through_the_core_gate():
     assert ["XLAT", "vdd", "0", "outp", "outn", "cmp_load", "clkl", "decide", "cmp_latch"] in lines
     assert ["XDAC", "vdd", "0", "trim_load", "0", "0", "0", "0", "0", "0", "outp", "outn", "trim_idac"] in lines
     assert ["XPRE", "vdd", "0", "ramp", "vin", "outp", "outn", "cmp_load", "enb", "cmp_preamp"] in lines
-    assert ["RVIN", "vin_drive", "vin", "2000"] in lines and ["CVIN", "vin", "0", "5e-13"] in lines
+    assert ["RVIN", "vin_drive", "vin", "20000"] in lines and ["CVIN", "vin", "0", "2e-12"] in lines
     assert any(words[0] == ".nodeset" for words in lines)
     assert ["wrdata", "lag_1.dat", "v(cmp)", "v(vstart)", "i(vicmp)", "i(vitrim)"] in lines
     assert [".include", str(lag.trim.RAMP_INT)] in lines

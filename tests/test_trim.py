@@ -345,3 +345,55 @@ def test_level_offset_checks_the_draw(monkeypatch, tmp_path, dc_at_vin, fails):
     assert seen["half_width"] == trim.LEVEL_HALF_WIDTH
     assert seen["expected"] == pytest.approx(1.2e-3, abs=1e-6)
     assert seen["predicted"] == pytest.approx(1.0e-3, abs=1e-6)
+
+
+# the sweep of every code
+
+def test_predicted_balance_on_each_side():
+    offsets = {0: -1e-3, 31: -17e-3, 63: 15e-3}
+    assert trim.predicted_balance(offsets, 5) == pytest.approx(-1e-3 - 16e-3 * 5 / 31)
+    assert trim.predicted_balance(offsets, 37) == pytest.approx(-1e-3 + 16e-3 * 5 / 31)
+    assert trim.predicted_balance(offsets, 31) == pytest.approx(-17e-3)
+    assert trim.predicted_balance({0: 0.0, 31: -15e-3}, 40) is None
+
+
+def test_dc_control_sweeps_about_a_code_centre():
+    lines = trim.dc_control([5, 6], 1.2, span=4e-3, centers={5: -3e-3}).splitlines()
+    sweeps = [line for line in lines if line.startswith("dc ")]
+    assert sweeps[0] == "dc vramp 0.293000 0.301000 5.000000e-04"
+    assert sweeps[1] == "dc vramp 0.296000 0.304000 5.000000e-04"
+
+
+def no_crossing(path):
+    rows = [f"{x:e} {x:e} {x:e} 0.25 {x:e} 0.36 {x:e} 0.1087 {x:e} 5.08e-06 {x:e} 2.09e-06"
+            for x in (-2e-3, -1e-3, 0.0, 1e-3)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_sweep_codes_sweeps_a_missed_code_again_over_the_whole_span(monkeypatch, tmp_path):
+    crossing = CASES / "trim_sweep_bias.txt"
+    missing = no_crossing(tmp_path / "none.txt")
+    script = f"""for code in $(seq 0 63); do cp '{crossing}' dc_$code.dat; done
+[ "$2" = sweep_narrow.sp ] && cp '{missing}' dc_5.dat
+echo 'trim run done'
+exit 0
+"""
+    fake_run(monkeypatch, tmp_path, script)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    offsets = trim.sweep_codes(folder, "header.spice", "netlist.spice", "cells.spice", 1.2)
+    assert sorted(offsets) == trim.all_codes()
+    wide = [line for line in (folder / "sweep_wide.sp").read_text().splitlines() if line.startswith("dc ")]
+    assert wide == ["dc vramp 0.260000 0.340000 5.000000e-04"]
+    narrow = [line for line in (folder / "sweep_narrow.sp").read_text().splitlines() if line.startswith("dc ")]
+    assert len(narrow) == 60
+
+
+def test_sweep_codes_without_untrimmed_balance_fails(monkeypatch, tmp_path):
+    missing = no_crossing(tmp_path / "none.txt")
+    fake_run(monkeypatch, tmp_path, f"for code in 0 31 63; do cp '{missing}' dc_$code.dat; done\necho 'trim run done'\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(trim.TrimError, match="untrimmed code"):
+        trim.sweep_codes(folder, "header.spice", "netlist.spice", "cells.spice", 1.2)

@@ -152,9 +152,9 @@ reason, stand in `signoff/pending`, which `make check` prints at the end. The da
 | tb/ | the self-checking Icarus testbench of `ssadc8_ctrl`, fed by the model's strobe decisions |
 | model/ | the behavioural model, `ssadc8_model.py` |
 | flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports |
-| benches/ | ngspice decks, `crossing.py` (code error and ramp figures), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
-| layout/ | `ramp_ota.py` (the drawn OTA), `ramp_ota_png.py` (its picture) and `rule_check.py` (LU.b and wide-metal spacing) |
-| signoff/ | the configurations of ssadc8 and of the drawn ramp_ota, the locked limits and the pending list |
+| benches/ | ngspice decks, `crossing.py` (code error against the source level, pin shift and ramp figures), `function.py` (the function row's two whole-macro runs), `macro_run.py` (whole-macro decks run by the command benches), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `step_tau.py`, `dac_steps.py` and `decision.py` (the drawn comparator cells' own figures), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
+| layout/ | `ramp_ota.py`, `cmp_preamp.py`, `trim_idac.py` and `cmp_latch.py` (one drawn cell each), `draw.py` (the drawing primitives of the comparator cells), `ramp_ota_png.py` (a cell's picture) and `rule_check.py` (LU.b and wide-metal spacing) |
+| signoff/ | the configurations of ssadc8 and of each drawn cell, the locked limits and the pending list |
 | tests/ | tests of the Python that computes figures, their cases, and the planted faults |
 | doc/ | datasheet, design review table, design notes and the datasheet's plots |
 | plots/ | the scripts that draw the datasheet's plots from a signoff run |
