@@ -172,7 +172,7 @@ def measure_comparator(folder, header, netlist, cells, vdd, slope):
 
 def measure_trim_step(folder, header, netlist, cells, vdd):
     """Offset move (V) for one magnitude step with T5 set, from DC balance points at VIN."""
-    control = trim.dc_control(TRIM_CODES, vdd, vin=VIN)
+    control = trim.dc_control(TRIM_CODES, vin=VIN)
     text = trim.deck(header, netlist, cells, 0, VIN, VIN, 1e-6, control, VIN)
     try:
         trim.run_ngspice(folder, "trim_step", text, [f"dc_{code}.dat" for code in TRIM_CODES])

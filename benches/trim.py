@@ -29,9 +29,6 @@ CLOCK_DELAY = 10e-9
 CLOCK_EDGE = 100e-12
 DC_SPAN = 0.04
 DC_STEP = 0.5e-3
-# codes other than these three are swept about the balance point that the three predict
-FULL_SPAN_CODES = (0, 31, 63)
-NARROW_SPAN = 4e-3
 RAMP_STEP = 0.05e-3
 RAMP_HALF_WIDTH = 2.5e-3
 # the check and level runs start from a prediction good to about 0.1 mV
@@ -245,9 +242,17 @@ XRAMP_HELD vdd 0 vstart ota_bias ramp_bias rst enb ramp_held ramp_int
 """
 
 
+def pin_sources(code):
+    """VCODE holds the code as a voltage, and each pin follows its bit of it, so a DC sweep can step the code."""
+    code_pins(code)
+    lines = [f"VCODE code 0 {code}"]
+    for bit in range(6):
+        lines.append(f"BT{bit} t{bit} 0 V={{vdd}}*(floor(v(code)/{2 ** bit}+0.001)-2*floor(v(code)/{2 ** (bit + 1)}+0.001))")
+    return "\n".join(lines)
+
+
 def deck(header, netlist, cells, code, ramp_start, ramp_stop, duration, control, vin=VIN):
-    pins = code_pins(code)
-    sources = "\n".join(f"VT{bit} t{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(pins))
+    sources = pin_sources(code)
     return f"""comparator trim run
 .include {header}
 .include {netlist}
@@ -282,16 +287,39 @@ BIAS_VECTORS = "v(vstart) i(vicmp) i(vitrim)"
 SWEEP_VECTORS = f"v(inp)-v(inn) v(outp) v(outn) {BIAS_VECTORS}"
 
 
-def dc_control(codes, vdd, span=DC_SPAN, step=DC_STEP, vin=VIN, prefix="dc", centers=None):
-    """DC sweeps of the input difference for each code, about 0 or about the code's entry in centers."""
+def dc_control(codes, span=DC_SPAN, step=DC_STEP, vin=VIN, prefix="dc"):
     lines = [f"alter vvin dc = {vin:g}"]
     for code in codes:
-        for bit, level in enumerate(code_pins(code)):
-            lines.append(f"alter vt{bit} dc = {vdd * level:g}")
-        middle = vin + (centers or {}).get(code, 0.0)
-        lines.append(f"dc vramp {middle - span:.6f} {middle + span:.6f} {step:.6e}")
+        code_pins(code)
+        lines.append(f"alter vcode dc = {code}")
+        lines.append(f"dc vramp {vin - span:.6f} {vin + span:.6f} {step:.6e}")
         lines.append(f"wrdata {prefix}_{code}.dat {SWEEP_VECTORS}")
     return "\n".join(lines)
+
+
+def all_codes_control(span=DC_SPAN, step=DC_STEP, vin=VIN):
+    """One nested DC sweep, the input difference inside and VCODE from 0 to 63 outside.
+
+    Each code's sweep then starts from the last solution instead of a new operating point.
+    """
+    return "\n".join([f"alter vvin dc = {vin:g}",
+                      f"dc vramp {vin - span:.6f} {vin + span:.6f} {step:.6e} vcode 0 63 1",
+                      f"wrdata sweep.dat {SWEEP_VECTORS}"])
+
+
+def split_sweep(path, points=int(round(2 * DC_SPAN / DC_STEP)) + 1):
+    """The nested sweep's table as one block of columns for each code 0 to 63."""
+    columns = table(path, 6)
+    if len(columns[0]) != 64 * points:
+        raise TrimError(f"{path.name}: {len(columns[0])} rows, expected 64 sweeps of {points}")
+    first = columns[0][:points]
+    blocks = {}
+    for code in range(64):
+        rows = slice(code * points, (code + 1) * points)
+        if any(abs(x - y) > 1e-9 for x, y in zip(columns[0][rows], first)):
+            raise TrimError(f"{path.name}: the sweep of code {code} does not repeat the first one's inputs")
+        blocks[code] = [column[rows] for column in columns[1:]]
+    return blocks
 
 
 def tran_control(duration, name, vin=VIN):
@@ -325,49 +353,21 @@ def read_sweep(path):
     return balance_point(inputs, outp, outn)
 
 
-def predicted_balance(offsets, code):
-    """Balance point of a code, on the line from the untrimmed code to that side's full-scale code."""
-    magnitude, side = code & 31, 63 if code & 32 else 31
-    if side not in offsets:
-        return None
-    return offsets[UNTRIMMED_CODE] + (offsets[side] - offsets[UNTRIMMED_CODE]) * magnitude / 31
-
-
-def sweep_runs(folder, header, netlist, cells, vdd, name, codes, span=DC_SPAN, centers=None):
-    """Balance points of the codes from one ngspice run, leaving out codes with no crossing."""
-    control = dc_control(codes, vdd, span=span, centers=centers)
-    run_ngspice(folder, name, deck(header, netlist, cells, UNTRIMMED_CODE, VIN, VIN, 1e-6, control),
-                [f"dc_{code}.dat" for code in codes])
-    found = {}
-    for code in codes:
+def sweep_codes(folder, header, netlist, cells):
+    """Balance point of every code; a code whose outputs never cross is left out."""
+    text = deck(header, netlist, cells, UNTRIMMED_CODE, VIN, VIN, 1e-6, all_codes_control())
+    run_ngspice(folder, "sweep", text, ["sweep.dat"])
+    blocks = split_sweep(folder / "sweep.dat")
+    offsets = {}
+    for code in all_codes():
+        inputs, outp, outn, vstart, ib_cmp, ib_trim = blocks[code]
+        check_bias(vstart, ib_cmp, ib_trim, f"sweep.dat, code {code}")
         try:
-            found[code] = read_sweep(folder / f"dc_{code}.dat")
+            offsets[code] = balance_point(inputs, outp, outn)
         except NoCrossing:
             pass
-    return found
-
-
-def sweep_codes(folder, header, netlist, cells, vdd):
-    """Balance points of every code.
-
-    The untrimmed and the two full-scale codes are swept over the whole span. Every other code is
-    swept over a few steps about its predicted balance point, at the same step, and swept again over
-    the whole span when its crossing is not there.
-    """
-    offsets = sweep_runs(folder, header, netlist, cells, vdd, "sweep", list(FULL_SPAN_CODES))
     if UNTRIMMED_CODE not in offsets:
         raise TrimError("the untrimmed code has no balance point within the sweep")
-    # Each narrow sweep lies on the whole span's grid, so a later sweep of the same code at the same
-    # step interpolates between the same points.
-    centers = {}
-    for code in all_codes():
-        predicted = predicted_balance(offsets, code)
-        if code not in FULL_SPAN_CODES and predicted is not None:
-            centers[code] = round(predicted / DC_STEP) * DC_STEP
-    offsets |= sweep_runs(folder, header, netlist, cells, vdd, "sweep_narrow", list(centers), NARROW_SPAN, centers)
-    missed = [code for code in all_codes() if code not in offsets and code not in FULL_SPAN_CODES]
-    if missed:
-        offsets |= sweep_runs(folder, header, netlist, cells, vdd, "sweep_wide", missed)
     return offsets
 
 
@@ -424,8 +424,8 @@ def level_offset(folder, header, netlist, cells, vdd, code, vin, dc_at_vin, latc
     latch share found at VIN.
     """
     tag = f"{vin * 1e3:.0f}mv"
-    control = "\n".join([dc_control([code], vdd, prefix=f"check_{tag}"),
-                          dc_control([code], vdd, vin=vin, prefix=f"level_{tag}")])
+    control = "\n".join([dc_control([code], prefix=f"check_{tag}"),
+                          dc_control([code], vin=vin, prefix=f"level_{tag}")])
     run_ngspice(folder, f"level_{tag}", deck(header, netlist, cells, code, vin, vin, 1e-6, control, vin),
                 [f"check_{tag}_{code}.dat", f"level_{tag}_{code}.dat"])
     again = read_sweep(folder / f"check_{tag}_{code}.dat")
@@ -465,7 +465,7 @@ def main():
 
     try:
         cells = standard_cells()
-        dc_offsets = sweep_codes(folder, header, netlist, cells, vdd)
+        dc_offsets = sweep_codes(folder, header, netlist, cells)
         before = search_window(folder, header, netlist, cells, vdd, UNTRIMMED_CODE,
                                dc_offsets[UNTRIMMED_CODE], dc_offsets[UNTRIMMED_CODE])
         latch_share = before - dc_offsets[UNTRIMMED_CODE]

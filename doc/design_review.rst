@@ -210,3 +210,55 @@ lines here. The figures name their runs; ``restart`` and ``loop`` ran on the ext
      - Own rule script with a case on each side of every threshold in every branch and exact
        violation counts.
      - ``tests/test_rule_check.py`` and ``make rules`` on the drawn ramp_ota in CI.
+
+Fourth round
+------------
+
+The built specification was reviewed for CI time and against a pixel column at VIN (R14, R15 and
+R18). The comparator was drawn in the same round. Figures name their runs; the start and end CI
+figures come from clean clones on one machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 35 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The function deck covered 18.3 us of circuit time in one ngspice process and set CI's wall
+       time (17.2 minutes of an 18.8-minute CI on this machine), and ``make check`` ran the
+       configurations one after the other (R14).
+     - budget
+     - The function row's cases run as two whole-macro processes in one command bench,
+       ``benches/function.py``: 0.40 V then 0.15 V back to back, and 0.16 V alone. ``make check``
+       runs the drawn cells' configurations beside ssadc8's.
+     - ``function_tt`` (typical), and the CI time in ``doc/design_notes.md`` (CI time).
+   * - CPU for CI could not absorb the extracted comparator and three new configurations (R15).
+     - budget
+     - Whole-macro decks (conversion, function, the model's conversion and ramp runs) take reltol
+       1e-3, which halves them and moves the conversion figures by under a tenth of their margins
+       at typical and fast. The block benches keep 1e-4, because the slow-ramp offset is wrong at
+       1e-3 (1.13 mV against -0.03 mV at typical). restart takes a 5 ns step limit on its
+       unclocked ramp. The trim search sweeps each code about its predicted balance point and
+       starts its check runs from the prediction.
+     - The CI ratio in ``doc/design_notes.md`` (CI time) and the comparison runs named there.
+   * - VIN through 20 kohm and 2 pF rose 0.14 to 0.97 mV above the source while the ramp ran, and
+       ``crossing.py`` judged the code against the pin, which moved with the error (R18).
+     - binding margin
+     - Traced with one conversion: the displacement current of the VIN device's gate charge,
+       whose source follows RAMP before the crossing and, with the device in triode, after it.
+       The pair went from 40/1 um to 20/0.5 um (W/L kept), which cuts the shift at the crossing
+       from 0.49 to 0.17 mV in the preamp bench. The conversion and function benches feed VIN
+       through 20 kohm and 2 pF and judge the code against the source level. The lag routine and
+       the model's ramp run see the same column, so the model's delay carries the input current.
+     - ``conversion`` and ``function_tt`` with the column, judged against the source level;
+       ``tests/test_crossing.py`` (a pin 0.6 mV above or below its source).
+   * - The comparator was simulated as schematics with wire estimates.
+     - binding
+     - ``layout/cmp_preamp.py``, ``layout/trim_idac.py`` and ``layout/cmp_latch.py`` draw the
+       three cells with their matching, each with its own configuration and row, and every ssadc8
+       bench simulates them extracted. The first latch layout decided in 10.08 ns at slow (17 fF
+       on each X node); the core was redrawn by hand (4.5 fF).
+     - ``preamp_tau``, ``dac_steps`` and ``latch_decision`` at every corner; fault
+       ``trim_idac_unit_swap`` fails ``dac_steps`` and LVS.

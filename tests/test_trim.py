@@ -3,6 +3,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fake_ngspice import fake_run
@@ -161,7 +162,10 @@ def test_deck_biases_comparator_from_cgm_bias():
     dac = next(words for words in lines if words[0] == "XDAC")
     assert preamp[7] == "cmp_load" and dac[3] == "trim_load"
     assert any(words[0] == ".nodeset" for words in lines)
-    assert ["VT5", "t5", "0", "{vdd}"] in lines and ["VT1", "t1", "0", "0"] in lines
+    assert ["VCODE", "code", "0", "37"] in lines
+    pins = {words[0]: words[3] for words in lines if words[0].startswith("BT")}
+    assert sorted(pins) == [f"BT{bit}" for bit in range(6)]
+    assert all(f"floor(v(code)/{2 ** bit}+0.001)" in pins[f"BT{bit}"] for bit in range(6))
 
 
 def test_standard_cells_need_pdk_root(monkeypatch, tmp_path):
@@ -278,11 +282,22 @@ def test_main_fails_when_ngspice_writes_nothing(monkeypatch, tmp_path):
     assert trim.main() == 1
 
 
-@pytest.mark.parametrize("case, message", [("trim_sweep_bias_off.txt", "did not come up"),
-                                           ("trim_sweep_bias.txt", "missing tran_0_dc.dat")])
-def test_main_checks_bias_in_sweep(monkeypatch, tmp_path, capsys, case, message):
-    fake_run(monkeypatch, tmp_path, f"for code in $(seq 0 63); do cp '{CASES / case}' dc_$code.dat; done\n"
-                                    "echo 'trim run done'\nexit 0\n")
+def nested_sweep(path, balance=lambda code: 1e-3, vstart=0.1088, codes=64, points=161):
+    """A nested sweep as wrdata writes it: each code's input sweep, OUTP - OUTN rising 10 V/V through balance(code)."""
+    rows = []
+    for code in range(codes):
+        for x in np.linspace(-trim.DC_SPAN, trim.DC_SPAN, points):
+            outp = 0.36 + 10 * (x - balance(code))
+            values = [x, outp, 0.36, vstart, 5.08e-6, 2.09e-6]
+            rows.append(" ".join(f"{x:e} {value:e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("vstart, message", [(0.015, "did not come up"), (0.1088, "missing tran_0_dc.dat")])
+def test_main_checks_bias_in_sweep(monkeypatch, tmp_path, capsys, vstart, message):
+    sweep = nested_sweep(tmp_path / "nested.dat", vstart=vstart)
+    fake_run(monkeypatch, tmp_path, f"cp '{sweep}' sweep.dat\necho 'trim run done'\nexit 0\n")
     assert trim.main() == 1
     assert message in capsys.readouterr().err
 
@@ -303,11 +318,12 @@ def test_worst_refuses_empty_or_nan(offsets):
 
 
 def test_dc_control_sweeps_around_the_level():
-    lines = trim.dc_control([37], 1.2, vin=0.15, prefix="level_150mv").splitlines()
+    lines = trim.dc_control([37], vin=0.15, prefix="level_150mv").splitlines()
     assert lines[0] == "alter vvin dc = 0.15"
+    assert "alter vcode dc = 37" in lines
     assert "dc vramp 0.110000 0.190000 5.000000e-04" in lines
     assert lines[-1].startswith("wrdata level_150mv_37.dat ")
-    assert trim.dc_control([0], 1.2).splitlines()[0] == "alter vvin dc = 0.3"
+    assert trim.dc_control([0]).splitlines()[0] == "alter vvin dc = 0.3"
 
 
 def test_deck_sets_the_level_and_holds_the_real_ramp_int():
@@ -349,51 +365,51 @@ def test_level_offset_checks_the_draw(monkeypatch, tmp_path, dc_at_vin, fails):
 
 # the sweep of every code
 
-def test_predicted_balance_on_each_side():
-    offsets = {0: -1e-3, 31: -17e-3, 63: 15e-3}
-    assert trim.predicted_balance(offsets, 5) == pytest.approx(-1e-3 - 16e-3 * 5 / 31)
-    assert trim.predicted_balance(offsets, 37) == pytest.approx(-1e-3 + 16e-3 * 5 / 31)
-    assert trim.predicted_balance(offsets, 31) == pytest.approx(-17e-3)
-    assert trim.predicted_balance({0: 0.0, 31: -15e-3}, 40) is None
+def test_all_codes_control_nests_the_code_outside_the_input():
+    lines = trim.all_codes_control().splitlines()
+    assert lines[1] == "dc vramp 0.260000 0.340000 5.000000e-04 vcode 0 63 1"
+    assert lines[2].startswith("wrdata sweep.dat ")
 
 
-def test_dc_control_sweeps_about_a_code_centre():
-    lines = trim.dc_control([5, 6], 1.2, span=4e-3, centers={5: -3e-3}).splitlines()
-    sweeps = [line for line in lines if line.startswith("dc ")]
-    assert sweeps[0] == "dc vramp 0.293000 0.301000 5.000000e-04"
-    assert sweeps[1] == "dc vramp 0.296000 0.304000 5.000000e-04"
+def test_split_sweep_gives_each_code_its_balance(tmp_path):
+    blocks = trim.split_sweep(nested_sweep(tmp_path / "sweep.dat", balance=lambda code: (code - 20) * 0.5e-3))
+    assert sorted(blocks) == list(range(64))
+    for code in (0, 20, 63):
+        inputs, outp, outn, *_ = blocks[code]
+        assert trim.balance_point(inputs, outp, outn) == pytest.approx((code - 20) * 0.5e-3, abs=1e-9)
 
 
-def no_crossing(path):
-    rows = [f"{x:e} {x:e} {x:e} 0.25 {x:e} 0.36 {x:e} 0.1087 {x:e} 5.08e-06 {x:e} 2.09e-06"
-            for x in (-2e-3, -1e-3, 0.0, 1e-3)]
-    path.write_text("\n".join(rows) + "\n")
-    return path
+@pytest.mark.parametrize("change", [{"codes": 63}, {"points": 160}])
+def test_split_sweep_refuses_a_short_table(tmp_path, change):
+    with pytest.raises(trim.TrimError, match="expected 64 sweeps"):
+        trim.split_sweep(nested_sweep(tmp_path / "sweep.dat", **change))
 
 
-def test_sweep_codes_sweeps_a_missed_code_again_over_the_whole_span(monkeypatch, tmp_path):
-    crossing = CASES / "trim_sweep_bias.txt"
-    missing = no_crossing(tmp_path / "none.txt")
-    script = f"""for code in $(seq 0 63); do cp '{crossing}' dc_$code.dat; done
-[ "$2" = sweep_narrow.sp ] && cp '{missing}' dc_5.dat
-echo 'trim run done'
-exit 0
-"""
-    fake_run(monkeypatch, tmp_path, script)
+def test_split_sweep_refuses_sweeps_that_differ(tmp_path):
+    path = nested_sweep(tmp_path / "sweep.dat")
+    lines = path.read_text().splitlines()
+    fields = lines[161 * 5 + 3].split()
+    fields[0] = fields[2] = fields[4] = fields[6] = fields[8] = fields[10] = "1.0e-01"
+    lines[161 * 5 + 3] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(trim.TrimError, match="code 5"):
+        trim.split_sweep(path)
+
+
+def test_sweep_codes_leaves_out_a_code_without_crossing(monkeypatch, tmp_path):
+    sweep = nested_sweep(tmp_path / "nested.dat", balance=lambda code: 0.1 if code == 9 else 2e-3)
+    fake_run(monkeypatch, tmp_path, f"cp '{sweep}' sweep.dat\necho 'trim run done'\n")
     folder = tmp_path / "run"
     folder.mkdir()
-    offsets = trim.sweep_codes(folder, "header.spice", "netlist.spice", "cells.spice", 1.2)
-    assert sorted(offsets) == trim.all_codes()
-    wide = [line for line in (folder / "sweep_wide.sp").read_text().splitlines() if line.startswith("dc ")]
-    assert wide == ["dc vramp 0.260000 0.340000 5.000000e-04"]
-    narrow = [line for line in (folder / "sweep_narrow.sp").read_text().splitlines() if line.startswith("dc ")]
-    assert len(narrow) == 60
+    offsets = trim.sweep_codes(folder, "header.spice", "netlist.spice", "cells.spice")
+    assert sorted(offsets) == [code for code in trim.all_codes() if code != 9]
+    assert offsets[0] == pytest.approx(2e-3, abs=1e-9)
 
 
 def test_sweep_codes_without_untrimmed_balance_fails(monkeypatch, tmp_path):
-    missing = no_crossing(tmp_path / "none.txt")
-    fake_run(monkeypatch, tmp_path, f"for code in 0 31 63; do cp '{missing}' dc_$code.dat; done\necho 'trim run done'\n")
+    sweep = nested_sweep(tmp_path / "nested.dat", balance=lambda code: 0.1)
+    fake_run(monkeypatch, tmp_path, f"cp '{sweep}' sweep.dat\necho 'trim run done'\n")
     folder = tmp_path / "run"
     folder.mkdir()
     with pytest.raises(trim.TrimError, match="untrimmed code"):
-        trim.sweep_codes(folder, "header.spice", "netlist.spice", "cells.spice", 1.2)
+        trim.sweep_codes(folder, "header.spice", "netlist.spice", "cells.spice")
