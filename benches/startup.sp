@@ -13,7 +13,9 @@ Ren en vdd 1k
 Rrst vdd rst 1k
 
 .save i(Vi_ota) i(Vi_cmp) i(Vi_trim) i(Vi_ramp) v(vstart)
-.tran 10n {t_stop}
+* The step limit follows the supply ramp: 10 ns for the fast ramps, 50 ns for the 100 us one.
+.param t_max={max(10n, t_ramp/2000)}
+.tran 10n {t_stop} 0 {t_max}
 
 .meas tran ota_check find i(Vi_ota) at={t_check}
 .meas tran cmp_check find i(Vi_cmp) at={t_check}

@@ -10,7 +10,8 @@ Ven en_drive 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 Ren en_drive en 1k
 Rrst vdd rst 1k
 
-.tran 1n {tfinal+100n}
+* Nothing is clocked here, so a 5 ns step limit serves the settling after the wake (design notes, CI time).
+.tran 1n {tfinal+100n} 0 5n
 .meas tran ota_check find i(Vi_ota) at={tcheck}
 .meas tran ota_final find i(Vi_ota) at={tfinal}
 .meas tran cmp_check find i(Vi_cmp) at={tcheck}
