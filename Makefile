@@ -55,10 +55,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one conversion at one corner, printing its code
-conversion: rtl
+conversion: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
 
-bench: rtl
+bench: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # logic bench in Icarus, outside signoff

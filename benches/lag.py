@@ -165,7 +165,7 @@ XDAC vdd 0 trim_load 0 0 0 0 0 0 outp outn trim_idac
 
 .control
 set num_threads=1
-tran 1n {duration:.4e}
+tran 1n {duration:.4e} 0 5n
 wrdata slope.dat v(ramp) {BIAS_VECTORS}
 echo {MARKER}
 .endc
