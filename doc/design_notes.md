@@ -40,6 +40,11 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   either. What is left is the beta multiplier's own current, which moves V0 and the slope together,
   so the two rows pull apart only through the nominal V0.
 
+- **The pair's W L of 20 um2 or more did not survive the input current.** The plan sizes the
+  preamp pair for matching. At 40 um2 its gate charge, which follows the ramp's tail, put 0.49 mV
+  behind a 20 kohm pixel column, so the pair is 10 um2 (20/0.5 um). The untrimmed offset sigma is
+  then 2.14 mV against the plan's budget of 2 mV; the trim's range of 31 steps of about 0.5 mV
+  still covers seven sigma.
 ## cgm_bias
 
 1. **Power-down leaked 174 nA at typical.** The weak-inversion K device (192 um wide) leaks with
@@ -215,6 +220,25 @@ them with the real bias, and 1.93 mV with ideal sinks. The plan estimated
 against 40 uA, and the trim DAC 6.4 uA at full scale against 5 uA. The tail has 0.26 V of
 headroom at the slow corner with VIN = 0.41 V, not 0.1 V. A +20 mV to -20 mV input step 5 ns
 before a strobe is decided one cycle late, which only happens when the ramp resets.
+
+With the comparator drawn and extracted, the pair at 20/0.5 um and VIN behind the pixel column
+(20 kohm and 2 pF), the model bench's lag routine gives (clean-clone CI run, `make check`):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| offset, mV, before and now | 0.03, -0.03 | 0.03, -0.05 | 0.09, -0.03 |
+| delay, ns, before and now | 1.21, 4.42 | 1.12, 4.17 | 0.14, 3.70 |
+| lag, count, before and now (row comparator_lag, within 0.3) | 0.078, 0.203 | 0.078, 0.172 | 0.047, 0.172 |
+
+About half of the new delay is the pixel column. With 2 kohm and 500 fF at VIN the same routine
+gives a lag of 0.109 count at typical and 0.078 count at fast, delays of 2.54 and 2.01 ns
+(`signoff sim benches/crossings.toml lag --corner typical,fast`, comparator extracted). The input
+current acts as a delay of R times about 97 fF (the pin's shift over R and the ramp's rate), so
+20 kohm adds about 1.9 ns. The rest is the extracted preamp (2.1 ns time constant against 1.6 ns
+for the schematic) and latch. The untrimmed offset sigma over 16 samples went from 1.75 to
+2.14 mV. The preamp's gain fell from about 13 to 8.3 with the shorter pair, so the latch's own
+mismatch counts for more: its share of the clocked offset spans -2.8 to +2.9 mV over the 16
+samples.
 
 ## Comparator layouts
 
@@ -534,31 +558,89 @@ ff_slow_passives +1.26, +0.055, -0.026, -0.019, +0.007, -0.014.
 
 ## CI time
 
-The last clean-clone `.ci/run` took 28.0 minutes on 8 cores (12,399 s of CPU), against the 30
-minutes that CI aims at; the one before it, with the lag bench still in CI, took 28.5 minutes. The
-benches' own times in those runs, one ngspice thread each unless said:
+CI time is judged as a ratio of CPU time (user plus sys of `.ci/run`) to the previous commit's on
+the same machine, because the same commit took twice as long on one machine as on another. Both
+runs below are clean clones with an empty HOME on this 8-core machine.
 
-| bench | runs | each | plan |
+| run | wall | CPU | ratio |
 |---|---|---|---|
-| function, three conversions back to back | typical | 24.8 to 25.6 min | 8 min |
-| conversion, whole circuit, 8 us | 3 corners | 8.7 to 11.1 min | 3 min |
-| model, block runs and a conversion in parallel (two threads) | 3 corners | 10.4 to 12.2 min | 5 min |
-| trim, search and the two range levels | 16 samples | 3.2 to 7.3 min | 2 min |
-| lag routine, on its own (now only in `make crossings`) | 3 corners | 3.3 to 4.0 min | |
-| flow, OpenROAD on two threads | once | 3.1 to 3.5 min | 5 min |
-| restart | 3 corners and 32 samples | 0.5 min | under 1 min |
-| wakeup, startup, loop, pdcurrent | 3 corners, startup at 3 ramps | 8 to 36 s | under 1 min |
-| model_range, logic | 3 corners, once | 15 s | |
-| faults, after the benches | 5 | 64 to 68 s together | |
+| start, main at 53a0447 (comparator as schematics) | 18 min 50 s | 6,927 s | 1 |
+| end, main at 879f594 (comparator extracted, three more configurations) | 12 min 55 s | 5,202 s | 0.751 |
 
-The whole-circuit decks cost 460 s of CPU for one 8 us conversion on a quiet core: ngspice takes
-96,000 time points (26,000 of them rejected) and spends 419 s of that evaluating the devices, most
-of it around the clock edges. The plan's 3 minutes did not hold for the whole circuit with the
-kit's PSP models, so the function bench alone sets the length of CI, and the margin to 30 minutes
-is about 2 minutes. signoff chooses the order in which it starts the benches itself (the model
-bench started 15 minutes into the last run), so the order of the benches in
-`signoff/ssadc8.toml` does not shorten the run. A further bench at every corner, or a longer
-function bench, needs a cut elsewhere first.
+Bench times in the end run, from its run folders (one ngspice thread a run, so wall is CPU, with
+8 cores shared):
+
+| bench | runs | start, each | end, each | end, all |
+|---|---|---|---|---|
+| trim, search and the two range levels | 16 samples | 106 to 326 s | 116 to 246 s | 2,411 s |
+| model, block runs beside a conversion (two processes) | 3 corners | 505 to 541 s | 286 to 335 s | 932 s |
+| conversion | 3 corners | 353 to 387 s | 243 to 254 s | 741 s |
+| function, two processes (0.40 then 0.15 V, and 0.16 V) | typical | 1,031 s, one process | 380 s | 380 s |
+| restart | 3 corners and 32 samples | 14 to 43 s | 3 to 6 s | 142 s |
+| flow, OpenROAD on two threads | once | 160 s | 99 s | 99 s |
+| startup, wakeup, loop, pdcurrent, model_range, logic | | 2 to 21 s | 4 to 19 s | 126 s |
+| cmp_preamp, trim_idac, cmp_latch and ramp_ota configurations, their benches | 3 corners each | | 5 to 30 s | 194 s |
+| faults of ssadc8 | 5 | 51 s together | 20 s together | |
+
+DRC of the four drawn cells took 13 to 24 s each, LVS and extraction about 1 s. The wall time of
+the end run is set by the ssadc8 configuration (spec 730 s), with the four small configurations
+beside it.
+
+What changed, and what each change cost or saved:
+
+- **The comparator's extraction made every bench that holds it slower.** Magic extracts each finger
+  as its own device and keeps every dummy: the trim DAC becomes 81 PMOS (36 of them dummies with
+  every terminal on VDD) against 45 devices in the schematic, the preamp 32 against 15. The trim
+  bench went from 2,808 to 3,858 s in the first run with the comparator extracted.
+- **Whole-macro decks run at reltol 1e-3** (conversion, function, the model's conversion and its
+  ramp run), with the block benches at 1e-4. A conversion at typical took 463 s at 1e-4 and 233 s
+  at 1e-3 (`signoff sim signoff/ssadc8.toml conversion --corner typical,fast -D reltol=1e-4`
+  against the same at the default 1e-3 in the deck, preamp and trim DAC extracted, latch as
+  schematic). The figures moved by far less than a tenth of their margins:
+
+  | figure | typical, 1e-4 | typical, 1e-3 | fast, 1e-4 | fast, 1e-3 | margin |
+  |---|---|---|---|---|---|
+  | code error, LSB | -0.2093 | -0.2052 | +0.5743 | +0.5788 | 0.42 |
+  | RAMP after release, mV | 106.86 | 106.90 | 129.96 | 129.99 | 10.0 |
+  | RAMP at count 250, mV | 530.83 | 530.83 | 690.00 | 690.00 | 30.1 |
+  | power, uW | 140.94 | 140.92 | 189.57 | 189.57 | 259 |
+  | pin shift, mV | 0.1650 | 0.1652 | 0.1981 | 0.1986 | |
+
+- **reltol 1e-3 is wrong for slow ramps.** Sample 1's clocked trim runs, rerun from the same decks
+  with only reltol changed (dev runs, comparator extracted), read +0.19 mV against -2.01 mV at the
+  untrimmed code and 2.22 mV against 0.02 mV at code 36, while its DC balance points agreed to
+  0.2 uV. The lag routine's slow-ramp offset read 1.13 mV against -0.03 mV at typical (`signoff sim benches/crossings.toml lag --corner typical,fast` with and
+  without `-D reltol=1e-3`). The lag at the conversion slope agreed (0.109 count at typical, 0.078
+  and 0.047 count at fast), but one 1e-3 trim run also stopped with "Timestep too small". So the
+  trim search and the lag routine stay at 1e-4, and so do the other block benches.
+- **Unclocked benches take a step limit.** restart (10 ns and reltol 1e-3), wakeup (5 ns),
+  startup (10 ns, 50 ns for the 100 us supply ramp) and the range bench's ramp (5 ns) took
+  1 ns or 10 ns before, which set their step count. Every figure moved by under a tenth of its
+  margin at typical and fast: restart's start level by 0.15 mV (margin 6.0 mV), its restart error
+  by under 0.001 mV (margin 0.41 mV; at slow the end run read 0.039 against 0.004 mV), RAMP at
+  count 250 by under 0.01 mV; the wake-up and start-up
+  errors stayed under 5e-7 % and 2.1e-5 mV (limits 1 % and 0.5 mV), the bias currents and the
+  range codes did not move.
+- **The trim search sweeps every code in one nested DC sweep.** Each code's own `dc` command had
+  to find a new operating point, with dynamic gmin stepping, before its 161 points. With VCODE as
+  the outer source of one sweep, each code starts from the last solution: 33 s against 79 s for
+  sample 1 on a quiet core, with every balance point the same to 1e-9 V.
+- **The check runs start from the prediction.** After the untrimmed run has measured the latch's
+  share, a check run's window is the level runs' 0.6 mV about the predicted flip (25 strobes), not
+  2.5 mV (101 strobes), with the same 0.05 mV step and the same fall-back when the flip lies
+  outside. Two samples of the trim bench gave the same codes and offsets as the run before, except
+  one level figure that moved by one 0.05 mV step (sample 2 at 0.40 V).
+- **The function row runs as two processes**, 0.40 V then 0.15 V (12.8 us) beside 0.16 V alone
+  (7.4 us), so the bench's wall time is that of the longer one. It adds one 2 us wake-up.
+
+A trim sample costs the nested sweep (about 35 s), the untrimmed clocked run (103 strobes, 45 to
+60 s), one or two check runs (25 strobes, about 15 s each) and two level runs (two DC sweeps, then
+25 strobes, about 20 s each). The clocked runs are what cost: every strobe is resolved through the
+StrongARM's regeneration at reltol 1e-4, about 80 time points a clock period. None of the trim or
+lag runs wakes the bias in a transient; each starts from an operating point with the bias's
+nodesets and refuses one where the bias is off. When the latch's own share of the offset lies
+outside the untrimmed run's 2.5 mV window (samples 11 and 14 of the end run, 2.87 and -2.78 mV), a
+coarse and a fine run follow, about 80 s more.
 
 ## Waveforms looked at
 
@@ -592,3 +674,19 @@ printed were the same as in `make check`: loop_pm 84.88 deg, pd_current 0.173 uA
   (-0.32 mV) carries that step.
 - loop, typical: the loop gain falls through 0 dB between 9.3 and 11.6 MHz with the phase between
   -95.1 and -94.7 deg in the three configurations.
+
+With the comparator drawn (end CI run's folders, and `signoff sim` for the conversion at typical):
+
+- conversion, typical, VIN behind 20 kohm and 2 pF: the pin stands 0.1 to 0.2 mV above the source
+  while the ramp runs (0.166 mV at the crossing at 167.2 counts, code 167). When the ramp resets
+  at its end the pin dips by about 7 mV and recovers with the column's 40 ns time constant within
+  the 10 reset counts.
+- function, typical: the 0.40 V ramp crosses at 173.1 counts, RAMP returns to V0 in reset, VIN
+  steps to 0.15 V two cycles into that reset, and the next ramp crosses at 26.2 counts (codes 173
+  and 26); the 0.16 V run alone gives 32.
+- latch_decision, slow: OUT follows the sign of the ±0.2 mV step at every strobe, about 4.1 to
+  4.3 ns after CLK rises, with no repeated decision.
+- preamp_tau, typical: OUTP - OUTN steps between -4.2 and +4.2 mV for ±0.5 mV at the input (gain
+  8.4) and settles within a few time constants of 2.1 ns.
+- dac_steps, typical: I(OUTR) - I(OUTL) falls by about 143 nA a code from code 0 to 31 and rises
+  by the same from 32 to 63, with no visible step out of line.
