@@ -39,7 +39,9 @@ Miller OTA with a 4 pF cap_cmim, reset for ten cycles before each ramp. The comp
 pair with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on the load, and a StrongARM latch
 clocked by the gated clock. A small PMOS stage with two equal diode loads sits between the preamp
 and the StrongARM, so the latch's kick is common mode and leaves no systematic offset, and a
-100 kohm shunt across the preamp outputs keeps the comparator's delay near 1.2 ns.
+100 kohm shunt across the preamp outputs keeps the comparator's delay near 2.5 ns with its layout
+extracted. The pair is kept narrow (20/0.5 um), because its gate charge follows the ramp through the
+tail and that current flows through the source resistance at VIN.
 
 ## Pins
 
@@ -49,7 +51,7 @@ and the StrongARM, so the latch's kick is common mode and leaves no systematic o
 | EN | in | high to run; low is power-down and resets the logic. Must be low while VDD comes up |
 | CLK | in | 50 MHz conversion clock, gated by EN at the pin |
 | START | in | sampled on the rising edge of CLK; ignored during a conversion |
-| VIN | in | analog input, 0.15 to 0.40 V |
+| VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
 | CODE[7:0] | out | last conversion result, held until the next one ends |
 | VALID | out | high from the end of a conversion until the next START is taken |
@@ -70,41 +72,44 @@ spreads over corners and is meant to be corrected digitally.
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
-`signoff run signoff/ssadc8.toml` and `signoff run signoff/ramp_ota.toml`), 28.0 minutes on 8
-cores. Both configurations ended SIGNOFF PASS, every row met and nothing in `signoff/pending`. In every ssadc8
-transistor bench ramp_ota is its extracted layout and the other blocks are schematics (junction
-areas and estimated wire loads). The model rows come from the `model` bench, whose parameters are
-block runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. One bench at
-one corner is `signoff sim signoff/ssadc8.toml BENCH --corner CORNER`. Corners: typical is tt,
-1.2 V, 27 C; slow is ss with wcs passives, 1.08 V, 0 C; fast is ff with bcs passives, 1.32 V, 85 C.
-The margin is the distance of the worst figure from its limit. `doc/datasheet.md` has the same
-figures with the model's terms and the curves.
+`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells), 12.9 minutes
+on 8 cores. All five configurations ended SIGNOFF PASS, every row met and nothing in
+`signoff/pending`. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
+are their extracted layouts, and cgm_bias, ramp_int's own devices and the core's gates are
+schematics (junction areas, and estimated wire loads between blocks). VIN is fed through a pixel
+column (20 kohm and 2 pF) in the conversion and function benches, and their code error is taken
+against the source level. The model rows come from the `model` bench, whose parameters are block
+runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. One bench at one
+corner is `signoff sim signoff/ssadc8.toml BENCH --corner CORNER`. Corners: typical is tt, 1.2 V,
+27 C; slow is ss with wcs passives, 1.08 V, 0 C; fast is ff with bcs passives, 1.32 V, 85 C. The
+margin is the distance of the worst figure from its limit. `doc/datasheet.md` has the same figures
+with the model's terms and the curves.
 
 | row (bench) | limit | typical | slow | fast | margin |
 |---|---|---|---|---|---|
-| conversion (conversion), code error at 0.39 V | at most 1 LSB | -0.23 (code 167) | +0.08 (code 217) | -0.46 (code 116) | 0.54 LSB |
-| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.21 (codes 32, 173, 26) | | | 0.79 LSB |
-| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 9.8e-8 | 4.2e-7 | 1.2e-7 | 1 % |
-| wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.9e-6 | 0.5 mV |
-| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 4.0e-7 | 5.4e-7 | 2.6e-7 | 1 % |
-| pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.174 | 1.83 uA |
-| active_power (conversion) | at most 400 uW | 141.0 | 105.4 | 189.6 | 259 uW |
-| offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.27 to +0.23 | | | 1.23 mV |
-| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.25 | | | 1.18 mV |
-| offset_untrimmed (trim), sigma of 16 samples | reported | 1.75 | | | |
-| loop_pm (loop), extracted ramp_ota, worst of ramp and reset, in both configurations | at least 60 deg | 78.7 | 97.1 | 73.4 | 13.4 deg |
+| conversion (conversion), code error at 0.39 V | at most 1 LSB | -0.20 (code 167) | +0.10 (code 217) | +0.58 (code 117) | 0.42 LSB |
+| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.16 (codes 32, 173, 26) | | | 0.84 LSB |
+| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 4.5e-7 | 6.2e-7 | 2.3e-8 | 1 % |
+| wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.8e-6 | 0.5 mV |
+| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 1.5e-7 | 4.7e-7 | 2.0e-7 | 1 % |
+| pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.175 | 1.83 uA |
+| active_power (conversion) | at most 400 uW | 142.6 | 106.6 | 191.7 | 257 uW |
+| offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.22 to +0.27 | | | 1.23 mV |
+| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.45 | | | 1.05 mV |
+| offset_untrimmed (trim), sigma of 16 samples | reported | 2.14 | | | |
+| loop_pm (loop), extracted ramp_ota, worst of ramp and reset, in both configurations | at least 60 deg | 79.2 | 97.9 | 74.0 | 14.0 deg |
 | model_agreement (model), model code against transistors | at most 1 LSB | 0 | 0 | 0 | 1 LSB |
-| dnl (model), full transfer | at most 0.5 LSB | 0.37 | 0.34 | 0.34 | 0.13 LSB |
-| inl (model), end-point line | reported | 0.46 | 0.58 | 0.38 | |
-| noise (model), estimate from .noise | at most 0.5 mV rms | 0.37 | 0.33 | 0.43 | 0.07 mV |
-| comparator_lag (model, lag routine) | within 0.3 count | 0.078 | 0.078 | 0.047 | 0.22 count |
+| dnl (model), full transfer | at most 0.5 LSB | 0.37 | 0.36 | 0.33 | 0.13 LSB |
+| inl (model), end-point line | reported | 0.46 | 0.60 | 0.38 | |
+| noise (model), estimate from .noise | at most 0.5 mV rms | 0.34 | 0.31 | 0.40 | 0.10 mV |
+| comparator_lag (model, lag routine, pixel column at VIN) | within 0.3 count | 0.203 | 0.172 | 0.172 | 0.10 count |
 | gain_error (conversion), slope against 1 mV per count | reported | +70 % | +36 % | +125 % | |
 | ramp_span (conversion), RAMP at count 250 | at least 405 mV | 530.8 | 435.1 | 690.0 | 30.1 mV |
-| ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.6 | 95.3 | 129.7 | 10.3 mV |
-| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.080 | 0.006 | 0.094 | 0.41 mV |
+| ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.9 | 95.7 | 130.0 | 10.0 mV |
+| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.079 | 0.039 | 0.094 | 0.41 mV |
 | ramp_reach (restart), RAMP at count 250 | at least 405 mV | 530.9 | 435.2 | 690.1 | 30.2 mV |
-| ramp_reach_mismatch (restart), 16 samples | at least 405 mV | | 419.5 to 452.6 | | 14.5 mV |
-| ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 124.7 to 134.0 | 6.0 mV |
+| ramp_reach_mismatch (restart), 16 samples | at least 405 mV | | 419.5 to 452.5 | | 14.5 mV |
+| ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 124.9 to 134.1 | 5.9 mV |
 | bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
 | startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
 | model_range_low and _high (model_range), codes at 0.15 and 0.40 V | 1 to 254 | 26, 173 | 41, 224 | 10, 121 | 9 codes |
@@ -113,11 +118,22 @@ figures with the model's terms and the curves.
 | flow_slack (flow), worst setup and hold, slow and fast Liberty | at least 0 ns | 0.07 (hold) | | | 0.07 ns |
 | flow_routing (flow), detailed-route violations | none | 0 | | | |
 
-The drawn ramp_ota passes the kit's DRC with no error and LVS with 14 devices and 7 ports matched,
-and is 49.4 by 63.4 um (3136 um2). The logic is 3041 um2 of standard cells and leaks 99.3 nW in
-the kit's fast Liberty view. All six planted faults (five in ssadc8, one in ramp_ota's layout) are caught. The crossings of the supply,
-temperature and process ranges are run outside CI by `make crossings`, and their figures are in
-`doc/design_notes.md`.
+Each drawn cell has one row of its own, judged on the cell alone, extracted, with its next stage as
+its load:
+
+| cell (row) | limit | typical | slow | fast | margin | size |
+|---|---|---|---|---|---|---|
+| cmp_preamp (preamp_tau), output time constant | at most 5 ns | 2.11 | 2.20 | 2.09 | 2.8 ns | 33.3 by 42.3 um |
+| trim_idac (dac_steps), worst step against the mean step | at most 0.5 step | 0.017 | 0.029 | 0.124 | 0.38 step | 60.3 by 58.4 um |
+| cmp_latch (latch_decision), decision after the strobe for 0.2 mV | at most 5 ns | 1.28 | 4.31 | 0.68 | 0.69 ns | 21.5 by 45.5 um |
+| ramp_ota (loop_pm), loop phase margin | at least 60 deg | 79.2 | 97.9 | 74.0 | 14.0 deg | 49.4 by 63.4 um |
+
+Every drawn cell passes the kit's DRC with no error, LVS matched, and the project's own LU.b and
+wide-metal script (`make rules`). The logic is 3041 um2 of standard cells and leaks 99.3 nW in the
+kit's fast Liberty view. All seven planted faults are caught: five in ssadc8, one in ramp_ota's
+layout (LVS) and one in the trim DAC's array (a bit-4 unit on bit 3's drain, caught by dac_steps
+and by LVS). The crossings of the supply, temperature and process ranges are run outside CI by
+`make crossings`, and their figures are in `doc/design_notes.md`.
 
 ## Use
 

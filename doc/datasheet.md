@@ -2,7 +2,7 @@
 
 ssadc8 is an 8-bit single-slope column ADC, built as a hard macro for an SG13G2 image-sensor
 readout. It converts 0.15 to 0.40 V in 267 cycles of a 50 MHz clock (5.34 us), runs on 1.08 to
-1.32 V from 0 to 85 C, draws about 141 uW of analog power while converting and well under a
+1.32 V from 0 to 85 C, draws about 143 uW of analog power while converting and well under a
 microampere in power-down, and is ready to convert 2 us after EN rises. It uses only sg13_lv MOS,
 rsil and rppd resistors and cap_cmim from the IHP SG13G2 PDK.
 
@@ -14,12 +14,15 @@ bias wakes in a defined way from power-down and from any supply ramp, and then d
 ramp starts from V0, a copy of the core current in ten units of R_B, so V0 is PTAT and does not
 follow the rsil sheet resistance. A two-stage Miller OTA with a triode-MOS nulling resistor
 integrates a mirrored copy of the bias current on a 4 pF cap_cmim. Its input pair is drawn as a
-common-centroid row with dummies, and every ssadc8 figure below uses its extracted layout.
+common-centroid row with dummies.
 
 The comparator is a PMOS-input preamp with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on
 that load, and a StrongARM latch behind a small PMOS stage with two equal diode loads. That stage
 takes the latch's kick as common mode, and a 100 kohm shunt across the preamp outputs keeps the
-comparator's delay near 1.2 ns. The latch strobes on the falling clock edge, half a count before
+comparator's delay near 2.5 ns. The preamp pair is a two-row common centroid with dummies, its
+mirror load an ABBA row, the trim DAC's 31 units one array with each bit spread about its centre,
+and the latch a mirror image about its clock line. The OTA and the three comparator cells are
+drawn, and every figure below simulates their extracted layouts. The latch strobes on the falling clock edge, half a count before
 each count edge, so the code error lies between l - 0.5 and l + 0.5 LSB for a comparator lag of l
 counts. The counter and sequencer (`rtl/ssadc8_ctrl.sv`) run on the gated clock and hold their
 outputs until the next conversion ends.
@@ -32,7 +35,7 @@ outputs until the next conversion ends.
 | EN | in | high to run; low is power-down and resets the logic. Must be low while VDD comes up |
 | CLK | in | 50 MHz conversion clock, gated by EN at the pin |
 | START | in | sampled on the rising edge of CLK; ignored during a conversion |
-| VIN | in | analog input, 0.15 to 0.40 V |
+| VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
 | CODE[7:0] | out | last conversion result, held until the next one ends |
 | VALID | out | high from the end of a conversion until the next START is taken |
@@ -57,42 +60,53 @@ of a conversion aborts it without VALID, and the next conversion after EN rises 
 
 Corners: typical is tt, 1.2 V, 27 C; slow is ss MOS with wcs passives, 1.08 V, 0 C; fast is ff MOS
 with bcs passives, 1.32 V, 85 C. Every transistor figure comes from one clean-clone run of
-`.ci/run` (28.0 minutes on 8 cores), whose `make check` runs `signoff run signoff/ssadc8.toml` and
-`signoff run signoff/ramp_ota.toml`, with
-ramp_ota extracted and the other blocks as schematics with junction areas and estimated wire loads.
-The model figures come from the `model` bench of the same run, whose parameters are block runs at
-that corner. The source column says which.
+`.ci/run` (12.9 minutes on 8 cores), whose `make check` runs `signoff run signoff/ssadc8.toml`
+beside the configurations of the four drawn cells. ramp_ota, cmp_preamp, trim_idac and cmp_latch
+are their extracted layouts in every bench; cgm_bias, ramp_int's own devices and the core's gates
+are schematics with junction areas and estimated wire loads between blocks. VIN is fed through a
+pixel column, 20 kohm and 2 pF, and the code error is taken against the source level. The model
+figures come from the `model` bench of the same run, whose parameters are block runs at that
+corner. The source column says which.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| conversion: code error at 0.39 V, START 2 us after EN | at most 1 LSB | -0.23 (code 167) | +0.08 (code 217) | -0.46 (code 116) | transistors |
-| function_tt: worst of 0.16, 0.40 and 0.15 V back to back | at most 1 LSB | 0.21 (codes 32, 173, 26) | | | transistors |
-| wakeup_bias: bias error 2 us after EN | at most 1 % | 9.8e-8 | 4.2e-7 | 1.2e-7 | transistors |
-| wakeup_ramp: ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.9e-6 | transistors |
-| startup: bias error after 10 ns, 1 us and 100 us supply ramps, worst | at most 1 % | 4.0e-7 | 5.4e-7 | 2.6e-7 | transistors |
-| pd_current: EN low, CLK running, analog part | at most 2 uA | | | 0.174 uA | transistors |
-| active_power: analog, over a conversion | at most 400 uW | 141.0 uW | 105.4 uW | 189.6 uW | transistors |
-| offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.27 to +0.23 mV | | | transistors |
-| offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.25 mV | | | transistors |
-| offset_untrimmed: sigma of 16 samples | reported | 1.75 mV | | | transistors |
-| loop_pm: integrator loop, worst of ramp and reset | at least 60 deg | 78.7 deg | 97.1 deg | 73.4 deg | extracted ramp_ota |
-| model_agreement: model code against transistor code | at most 1 LSB | 0 (167, 167) | 0 (217, 217) | 0 (116, 116) | model and transistors |
-| dnl: worst over the full transfer | at most 0.5 LSB | 0.37 | 0.34 | 0.34 | model |
-| inl: worst, end-point line | reported | 0.46 | 0.58 | 0.38 | model |
-| noise: input-referred | at most 0.5 mV rms | 0.37 | 0.33 | 0.43 | estimate from .noise |
-| gain_error: slope against 1 mV a count | reported | +70 % | +36 % | +125 % | transistors |
-| comparator_lag: at the corner's conversion slope | within 0.3 count | 0.078 | 0.078 | 0.047 | transistors |
-| ramp_span and ramp_reach: RAMP at count 250 | at least 405 mV | 530.8 mV | 435.1 mV | 690.0 mV | transistors |
-| ramp_start: RAMP after reset release | at most 140 mV | 106.6 mV | 95.3 mV | 129.7 mV | transistors |
-| ramp_restart: start after a full-scale ramp | at most 0.5 mV | 0.080 mV | 0.006 mV | 0.094 mV | transistors |
-| ramp_reach_mismatch: 16 samples | at least 405 mV | | 419.5 to 452.6 mV | | transistors |
-| ramp_start_mismatch: 16 samples | at most 140 mV | | | 124.7 to 134.0 mV | transistors |
-| bias_current and startup_current: settled IB_OTA | 3 to 7 uA | 5.00 uA | 4.20 uA | 6.07 uA | transistors |
+| conversion: code error at 0.39 V, START 2 us after EN | at most 1 LSB | -0.20 (code 167) | +0.10 (code 217) | +0.58 (code 117) | extracted |
+| function_tt: worst of 0.16, 0.40 and 0.15 V, 0.15 V right after 0.40 V | at most 1 LSB | 0.16 (codes 32, 173, 26) | | | extracted |
+| wakeup_bias: bias error 2 us after EN | at most 1 % | 4.5e-7 | 6.2e-7 | 2.3e-8 | schematic bias, extracted loads |
+| wakeup_ramp: ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.8e-6 | schematic bias, extracted loads |
+| startup: bias error after 10 ns, 1 us and 100 us supply ramps, worst | at most 1 % | 1.5e-7 | 4.7e-7 | 2.0e-7 | schematic bias, extracted loads |
+| pd_current: EN low, CLK running, analog part | at most 2 uA | | | 0.175 uA | extracted |
+| active_power: analog, over a conversion | at most 400 uW | 142.6 uW | 106.6 uW | 191.7 uW | extracted |
+| offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.22 to +0.27 mV | | | extracted |
+| offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.45 mV | | | extracted |
+| offset_untrimmed: sigma of 16 samples | reported | 2.14 mV | | | extracted |
+| loop_pm: integrator loop, worst of ramp and reset | at least 60 deg | 79.2 deg | 97.9 deg | 74.0 deg | extracted |
+| model_agreement: model code against transistor code | at most 1 LSB | 0 (167, 167) | 0 (217, 217) | 0 (117, 117) | model and extracted |
+| dnl: worst over the full transfer | at most 0.5 LSB | 0.37 | 0.36 | 0.33 | model |
+| inl: worst, end-point line | reported | 0.46 | 0.60 | 0.38 | model |
+| noise: input-referred | at most 0.5 mV rms | 0.34 | 0.31 | 0.40 | estimate from .noise, extracted |
+| gain_error: slope against 1 mV a count | reported | +70 % | +36 % | +125 % | extracted |
+| comparator_lag: at the corner's conversion slope, pixel column at VIN | within 0.3 count | 0.203 | 0.172 | 0.172 | extracted |
+| ramp_span and ramp_reach: RAMP at count 250 | at least 405 mV | 530.8 mV | 435.1 mV | 690.0 mV | extracted |
+| ramp_start: RAMP after reset release | at most 140 mV | 106.9 mV | 95.7 mV | 130.0 mV | extracted |
+| ramp_restart: start after a full-scale ramp | at most 0.5 mV | 0.079 mV | 0.039 mV | 0.094 mV | extracted |
+| ramp_reach_mismatch: 16 samples | at least 405 mV | | 419.5 to 452.5 mV | | extracted |
+| ramp_start_mismatch: 16 samples | at most 140 mV | | | 124.9 to 134.1 mV | extracted |
+| bias_current and startup_current: settled IB_OTA | 3 to 7 uA | 5.00 uA | 4.20 uA | 6.07 uA | schematic bias |
 | model_range: model codes at 0.15 and 0.40 V | 1 to 254 | 26, 173 | 41, 224 | 10, 121 | model |
 | logic_bench: failures over 1112 cases | none | 0 | | | RTL in Icarus |
 | logic_reset: unknown outputs after reset | none | 0 | | | RTL in Icarus |
 | flow_slack: worst setup and hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.07 ns (hold) | | | OpenROAD flow |
 | flow_routing: detailed-route violations | none | 0 | | | OpenROAD flow |
+
+The drawn cells' own rows, each on the cell alone, extracted, with its next stage as its load:
+
+| cell and row | limit | typical | slow | fast |
+|---|---|---|---|---|
+| cmp_preamp, output time constant for a 0.5 mV step, latch input stage and trim DAC as load | at most 5 ns | 2.11 ns | 2.20 ns | 2.09 ns |
+| trim_idac, worst step of the 63 codes against the mean step, into the preamp's load | at most 0.5 step | 0.017 | 0.029 | 0.124 |
+| cmp_latch, decision after the strobe for 0.2 mV at the comparator input, behind the preamp | at most 5 ns | 1.28 ns | 4.31 ns | 0.68 ns |
+| ramp_ota, integrator loop phase margin | at least 60 deg | 79.2 deg | 97.9 deg | 74.0 deg |
 
 The model's terms at each corner, from the same run:
 
@@ -102,18 +116,17 @@ The model's terms at each corner, from the same run:
 | s, slope | 1.7013 mV a count | 1.3640 mV a count | 2.2462 mV a count |
 | t_d, integrator lag | 0.77 count | 0.89 count | 0.70 count |
 | r(0), residual at the release | +1.31 mV | +1.21 mV | +1.58 mV |
-| comparator offset, trim code 0 | 0.03 mV | 0.03 mV | 0.09 mV |
-| comparator delay | 1.21 ns | 1.12 ns | 0.14 ns |
-| trim step at the input | 0.49 mV | 0.44 mV | 0.58 mV |
-| noise: comparator, ramp buffer, reset, ramp current | 0.25, 0.20, 0.03, 0.19 mV | 0.23, 0.18, 0.03, 0.16 mV | 0.28, 0.23, 0.04, 0.22 mV |
-| DNL and INL inside 0.15 to 0.40 V | 0.003, 0.40 LSB | 0.003, 0.46 LSB | 0.002, 0.37 LSB |
+| comparator offset, trim code 0 | -0.03 mV | -0.05 mV | -0.03 mV |
+| comparator delay, pixel column at VIN | 4.42 ns | 4.17 ns | 3.70 ns |
+| trim step at the input | 0.50 mV | 0.45 mV | 0.59 mV |
+| noise: comparator, ramp buffer, reset, ramp current | 0.22, 0.19, 0.03, 0.19 mV | 0.21, 0.16, 0.03, 0.16 mV | 0.25, 0.22, 0.04, 0.22 mV |
+| DNL and INL inside 0.15 to 0.40 V | 0.003, 0.40 LSB | 0.003, 0.48 LSB | 0.002, 0.37 LSB |
 
 The specification's binding rows are conversion, wake-up, power-down current, active power,
 offset after trim, loop phase margin and model agreement; DNL and noise are its stretch rows. The
 other rows are the project's own, where the binding ones cannot see a fault. The crossings of the
-supply, temperature and process ranges (ss at 0 C with 1.32 V, ff at 85 C with 1.08 V, and each
-MOS corner with the other passives) were run once outside CI by `make crossings`, and every row
-held there (figures in `doc/design_notes.md`).
+supply, temperature and process ranges are run outside CI by `make crossings` (figures in
+`doc/design_notes.md`).
 
 The noise is an estimate from .noise of the comparator and the ramp integrator, because ngspice
 has no periodic noise analysis and its devices are silent in a transient. It leaves out the
@@ -124,6 +137,21 @@ stock OpenROAD flow gives the logic as 3041 um2 of standard cells with 99.3 nW o
 kit's fast Liberty (1.32 V, -40 C), which is 0.075 uA. As an estimate, the power-down current of
 the macro is then about 0.25 uA at the fast corner. The kit has no fast view at 85 C, where the
 leakage is higher, so this stays an estimate.
+
+## Input source
+
+VIN drives only the gates of the preamp's pair. While the ramp runs, the pair's tail follows RAMP,
+and the gate charge of the VIN device moves with it, so the pin draws a current of about 90 to
+97 fF times the ramp's rate: 8.3 nA at typical, 6.6 nA at slow and 9.9 nA at fast at the crossing
+for 0.39 V (the pin's shift behind 20 kohm in the conversion bench, 0.166, 0.132 and 0.199 mV).
+A source resistance R therefore delays the decision by R times that capacitance, which adds to the
+comparator's lag. The code stays within 1 LSB of the signal at every input fraction while the lag
+is under 0.5 count, which holds for R up to about 81 kohm at typical, 88 kohm at slow and
+94 kohm at fast (the model bench's lag with 20 kohm, less 0.097, 0.097 and 0.088 count for that
+20 kohm, then 0.0049, 0.0048 and 0.0044 count a kohm). When the ramp resets at its end the pin
+dips by about 7 mV and recovers with the column's own time constant (40 ns for 20 kohm and 2 pF)
+inside the 10 reset cycles; the function bench converts 0.15 V right after 0.40 V through such a
+column.
 
 ## Transfer
 
@@ -149,7 +177,7 @@ before 2 us.
 
 Loop gain and phase of the integrator around the extracted ramp_ota at typical, in its three
 configurations (`loop` bench): ramp near its start, ramp near its top, and reset. The worst phase
-margin is 78.7 deg at typical and 73.4 deg at fast.
+margin is 79.2 deg at typical and 74.0 deg at fast.
 
 ## Offset and trim
 
@@ -157,20 +185,41 @@ margin is 78.7 deg at typical and 73.4 deg at fast.
 
 Comparator offset at typical over 16 mismatch samples (`trim` bench): before trim, with the code
 that the search of the TRIM pins found at 0.30 V, and the worst of 0.15, 0.30 and 0.40 V with that
-one code. One trim step is about 0.49 mV at the input at typical, and the range is 31 steps either
-way.
+one code. One trim step is about 0.50 mV at the input at typical, and the range is 31 steps either
+way. The untrimmed offset spans -3.7 to +3.8 mV (sigma 2.14 mV), of which the latch's own
+mismatch, seen through the preamp's gain of about 8, is up to about 2.9 mV.
 
-## Layout of ramp_ota
+## Layouts
+
+Each drawn cell passes the kit's DRC with no error, LVS matched, and the project's own LU.b and
+wide-metal script.
 
 ![ramp_ota layout](ramp_ota_layout.png)
 
-The drawn ramp_ota (`layout/ramp_ota.py`), 49.4 by 63.4 um. The input pair is one diffusion row,
-dummy A A B B B B A A dummy, and the mirror load is drawn the same way. It passes the kit's DRC
-with no error and LVS with 14 devices and 7 ports matched.
+ramp_ota (`layout/ramp_ota.py`), 49.4 by 63.4 um. The input pair is one diffusion row, dummy
+A A B B B B A A dummy, and the mirror load is drawn the same way.
+
+![cmp_preamp layout](cmp_preamp_layout.png)
+
+cmp_preamp (`layout/cmp_preamp.py`), 33.3 by 42.3 um. The input pair sits in its own n-well on
+TAIL as two rows, dummy A B dummy over dummy B A dummy, the mirror load is an ABBA row with its
+dummies on OUTN, and the two halves of the output shunt stand side by side.
+
+![trim_idac layout](trim_idac_layout.png)
+
+trim_idac (`layout/trim_idac.py`), 60.3 by 58.4 um. The 31 magnitude units, each bit
+point-symmetric about the centre unit, lie in one array between two rows of bias-diode units,
+inside a ring of dummy units.
+
+![cmp_latch layout](cmp_latch_layout.png)
+
+cmp_latch (`layout/cmp_latch.py`), 21.5 by 45.5 um. The cell is a mirror image about its clock
+line, with the StrongARM's cross-coupled core drawn by hand so that each X node carries about
+4.5 fF of wiring.
 
 ## Open items
 
 Nothing stands open: `signoff/pending` holds no row, and the run above ended SIGNOFF PASS for
-both configurations. The model and the noise figure rest on the limits that the model bench
+all five configurations. The model and the noise figure rest on the limits that the model bench
 states (no periodic noise analysis, the StrongARM's own noise left out), and the logic's leakage in
 power-down is an estimate from a Liberty view at -40 C.
