@@ -276,14 +276,6 @@ spine_ends["TAIL"].append(tail_tap_y + 0.5)
 drawing.rect("NWell", tie_left - 0.24, first.base - 0.31, tail_right + 0.24, tail_tap_y + 1.24)
 
 # spines and port labels
-for net, ends in spine_ends.items():
-    if not ends:
-        raise RuntimeError(f"spine {net} meets no track")
-    x = spine_x[net]
-    # a spine that meets one track only is still a pad, so give it the M3 area of 0.144 um2
-    low, high = min(ends), max(max(ends), min(ends) + 0.3)
-    drawing.rect(metal[3], x - HALF_WIRE, low - HALF_WIRE, x + HALF_WIRE, high + HALF_WIRE)
-    if net in PORTS:
-        drawing.pin(3, net, x, high)
+drawing.spines(spine_x, spine_ends, PORTS)
 
 drawing.write(OUTPUT)

@@ -75,6 +75,18 @@ class Drawing:
         self.rect(layer, x - half, y - half, x + half, y + half)
         self.top.shapes(layer).insert(db.DText(net, x, y))
 
+    def spines(self, spine_x, spine_ends, ports):
+        """One Metal3 spine a net, from its lowest to its highest track, with a pin at the top for a port."""
+        for net, ends in spine_ends.items():
+            if not ends:
+                raise RuntimeError(f"spine {net} meets no track")
+            x = spine_x[net]
+            # a spine that meets one track only is still a pad, so give it the M3 area of 0.144 um2
+            low, high = min(ends), max(max(ends), min(ends) + 0.3)
+            self.rect("Metal3", x - HALF_WIRE, low - HALF_WIRE, x + HALF_WIRE, high + HALF_WIRE)
+            if net in ports:
+                self.pin(3, net, x, high)
+
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)

@@ -224,13 +224,6 @@ for y in (ntap_low, ntap_high):
     spine_ends["VDD"].append(y + 0.5)
 d.rect("NWell", tie_left - 0.24, p_row.base - 0.31, right + 0.74, ntap_high + 1.24)
 
-for net, ends in spine_ends.items():
-    if not ends:
-        raise RuntimeError(f"spine {net} meets no track")
-    x = spine_x[net]
-    low, high = min(ends), max(max(ends), min(ends) + 0.3)
-    d.rect("Metal3", x - HALF_WIRE, low - HALF_WIRE, x + HALF_WIRE, high + HALF_WIRE)
-    if net in PORTS:
-        d.pin(3, net, x, high)
+d.spines(spine_x, spine_ends, PORTS)
 
 d.write(OUTPUT)
