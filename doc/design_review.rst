@@ -233,7 +233,8 @@ figures come from clean clones on one machine.
      - The function row's cases run as two whole-macro processes in one command bench,
        ``benches/function.py``: 0.40 V then 0.15 V back to back, and 0.16 V alone. ``make check``
        runs the drawn cells' configurations beside ssadc8's.
-     - ``function_tt`` (typical), and the CI time in ``doc/design_notes.md`` (CI time).
+     - ``function_tt`` (typical, 0.16 LSB), and the CI time in ``doc/design_notes.md`` (CI time): the
+       function bench took 380 s against 1,031 s.
    * - CPU for CI could not absorb the extracted comparator and three new configurations (R15).
      - budget
      - Whole-macro decks (conversion, function, the model's conversion and ramp runs) take reltol
@@ -242,7 +243,8 @@ figures come from clean clones on one machine.
        1e-3 (1.13 mV against -0.03 mV at typical). restart takes a 5 ns step limit on its
        unclocked ramp. The trim search sweeps each code about its predicted balance point and
        starts its check runs from the prediction.
-     - The CI ratio in ``doc/design_notes.md`` (CI time) and the comparison runs named there.
+     - The CI ratio in ``doc/design_notes.md`` (CI time): 5,202 against 6,927 CPU-seconds, 0.751,
+       wall 12.9 against 18.8 minutes; the comparison runs are named there.
    * - VIN through 20 kohm and 2 pF rose 0.14 to 0.97 mV above the source while the ramp ran, and
        ``crossing.py`` judged the code against the pin, which moved with the error (R18).
      - binding margin
@@ -252,8 +254,10 @@ figures come from clean clones on one machine.
        from 0.49 to 0.17 mV in the preamp bench. The conversion and function benches feed VIN
        through 20 kohm and 2 pF and judge the code against the source level. The lag routine and
        the model's ramp run see the same column, so the model's delay carries the input current.
-     - ``conversion`` and ``function_tt`` with the column, judged against the source level;
-       ``tests/test_crossing.py`` (a pin 0.6 mV above or below its source).
+     - ``conversion`` and ``function_tt`` with the column, judged against the source level
+       (-0.20, +0.10 and +0.58 LSB at typical, slow and fast; pin 0.13 to 0.20 mV above the
+       source at the crossing); ``tests/test_crossing.py`` (a pin 0.6 mV above or below its
+       source).
    * - The comparator was simulated as schematics with wire estimates.
      - binding
      - ``layout/cmp_preamp.py``, ``layout/trim_idac.py`` and ``layout/cmp_latch.py`` draw the
