@@ -151,7 +151,9 @@ Run the tests and the whole sign-off, as CI does:
 
     bash .ci/setup && make check
 
-`make bench BENCH=function CORNER=slow` runs any other bench at one corner, `make logic` runs the
+`make check` runs the configurations of the four drawn cells beside ssadc8's. `make layout` builds
+every drawn cell's GDS into `build/`, `make rules` runs the project's own rule script on them, and
+`make picture` redraws their pictures in `doc/`. `make bench BENCH=function CORNER=slow` runs any other bench at one corner, `make logic` runs the
 logic's Icarus bench into `build/logic`, and `make flow` runs the logic through the OpenROAD flow
 into `build/flow`. After `make check`, `make plots` draws the datasheet's curves from its run
 folder (`RUN=build/signoff/ssadc8`). `make crossings` runs each block's shortest bench at the four
