@@ -525,36 +525,35 @@ fails at typical and slow, as the fault `ramp_sink_half_width_model` expects.
 Each block's shortest bench ran once at the four crossings of the specification's ranges with
 `make crossings` (`signoff sim benches/crossings.toml wakeup startup restart loop lag pdcurrent
 conversion --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0`), about
-22 minutes on 8 cores, with ramp_ota extracted and the other blocks as schematics. Corners:
-ss_cold_high is ss at 1.32 V and 0 C with wcs passives, ff_hot_low is ff at 1.08 V and 85 C with
-bcs passives, ss_fast_passives is ss at 1.08 V and 0 C with bcs passives, and ff_slow_passives is
-ff at 1.32 V and 85 C with wcs passives. Every row held:
+6 minutes on 8 cores, with ramp_ota and the three comparator cells extracted and VIN behind the
+pixel column. Corners: ss_cold_high is ss at 1.32 V and 0 C with wcs passives, ff_hot_low is ff at
+1.08 V and 85 C with bcs passives, ss_fast_passives is ss at 1.08 V and 0 C with bcs passives, and
+ff_slow_passives is ff at 1.32 V and 85 C with wcs passives. Every row held:
 
 | figure (bench) | limit | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|
-| bias_err_pct (wakeup) | at most 1 % | 3.1e-7 | 9.6e-8 | 6.7e-8 | 4.4e-6 |
-| ramp_err_mv (wakeup) | at most 0.5 | 1.6e-4 | 4.8e-6 | 4.4e-8 | 3.7e-3 |
+| bias_err_pct (wakeup) | at most 1 % | 7.2e-7 | 9.8e-9 | 8.9e-8 | 4.8e-6 |
+| ramp_err_mv (wakeup) | at most 0.5 | 1.6e-4 | 4.6e-6 | 9.4e-8 | 3.7e-3 |
 | bias_ua (wakeup), IB_OTA | 3 to 7 | 4.29 | 5.99 | 5.63 | 4.54 |
-| bias_err_pct (startup), worst ramp | at most 1 % | 7.2e-7 | 2.2e-7 | 1.6e-7 | 4.3e-6 |
-| code_err_lsb (conversion), 0.39 V | at most 1 | 0.38 (code 213) | 0.21 (code 118) | 0.09 (code 134) | 0.45 (code 189) |
-| ramp_start_mv (conversion) | at most 140 | 95.7 | 129.0 | 97.5 | 127.6 |
+| bias_err_pct (startup), worst ramp | at most 1 % | 5.6e-7 | 2.1e-7 | 3.7e-8 | 4.2e-6 |
+| code_err_lsb (conversion), 0.39 V | at most 1 | 0.36 (code 213) | 0.18 (code 118) | 0.07 (code 134) | 0.47 (code 189) |
+| ramp_start_mv (conversion) | at most 140 | 96.1 | 129.3 | 97.7 | 128.0 |
 | ramp_250_mv (conversion) | at least 405 | 440.7 | 682.6 | 644.2 | 475.8 |
-| power_uw (conversion) | reported | 134.8 | 148.6 | 134.8 | 144.5 |
-| start_err_mv (restart) | at most 0.5 | 0.067 | 0.104 | 0.064 | 0.076 |
+| power_uw (conversion) | reported | 136.6 | 149.8 | 135.6 | 146.5 |
+| start_err_mv (restart) | at most 0.5 | 0.067 | 0.105 | 0.092 | 0.076 |
 | ramp_250_mv (restart) | at least 405 | 440.8 | 682.7 | 644.4 | 475.9 |
-| pm_deg (loop) | at least 60 | 76.6 | 81.3 | 107.6 | 71.1 |
-| lag_counts (lag) | within 0.3 | 0.078 | 0.078 | 0.078 | 0.016 |
-| idd_ua (pdcurrent) | at most 2 | -0.003 | 0.161 | -0.0005 | 0.174 |
+| pm_deg (loop) | at least 60 | 77.0 | 82.1 | 107.9 | 71.5 |
+| lag_counts (lag), pixel column at VIN | within 0.3 | 0.203 | 0.172 | 0.141 | 0.141 |
+| idd_ua (pdcurrent) | at most 2 | -0.003 | 0.162 | 0.004 | 0.175 |
 
 The power-down current at the two ss crossings is at the level of the solver's tolerance, a few
-nA either way. The lag runs bisect to 0.016 count. At ff_slow_passives the offset on a slow ramp is
-0.11 mV (0.079 count at 1.40 mV a count) while the lag at the conversion slope is only 0.016 count,
-so the delay taken as their difference comes out at -1.3 ns; the offset of this comparator moves
-with the ramp's rate at that corner, which we have not traced. The lag row judges the lag itself. The
-ramp's residuals from its line at the crossings (restart, mV, counts 0, 2, 5, 20, 128, 250):
-ss_cold_high +1.08, +0.007, -0.066, -0.037, +0.014, -0.025; ff_hot_low +1.49, -0.006, -0.082,
--0.062, +0.033, -0.066; ss_fast_passives +1.25, +0.002, -0.161, -0.099, +0.051, -0.091;
-ff_slow_passives +1.26, +0.055, -0.026, -0.019, +0.007, -0.014.
+nA either way. The lag runs bisect to 0.016 count. The slow-ramp offset is -0.09 to +0.15 mV at the
+crossings, so the delays come out at 1.4 to 4.5 ns; the -1.3 ns that the schematic comparator gave
+at ff_slow_passives is gone with the extracted one (3.5 ns there now). The ramp's residuals from
+its line at the crossings (restart, mV, counts 0, 2, 5, 20, 128, 250): ss_cold_high +1.08,
+-0.021, -0.068, -0.037, +0.015, -0.025; ff_hot_low +1.49, -0.043, -0.084, -0.062, +0.033, -0.065;
+ss_fast_passives +1.25, -0.017, -0.166, -0.099, +0.050, -0.091; ff_slow_passives +1.26, +0.023,
+-0.028, -0.020, +0.008, -0.014.
 
 ## CI time
 
