@@ -525,7 +525,7 @@ fails at typical and slow, as the fault `ramp_sink_half_width_model` expects.
 Each block's shortest bench ran once at the four crossings of the specification's ranges with
 `make crossings` (`signoff sim benches/crossings.toml wakeup startup restart loop lag pdcurrent
 conversion --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0`), about
-6 minutes on 8 cores, with ramp_ota and the three comparator cells extracted and VIN behind the
+4 minutes on 8 cores, with ramp_ota and the three comparator cells extracted and VIN behind the
 pixel column. Corners: ss_cold_high is ss at 1.32 V and 0 C with wcs passives, ff_hot_low is ff at
 1.08 V and 85 C with bcs passives, ss_fast_passives is ss at 1.08 V and 0 C with bcs passives, and
 ff_slow_passives is ff at 1.32 V and 85 C with wcs passives. Every row held:
