@@ -173,7 +173,7 @@ def figures(records, power=None):
         "slope_mv": first["slope_mv"],
         "gain_err_pct": 100 * (first["slope_mv"] - 1.0),
         "extrapolated": float(any(record["extended"] for record in records)),
-        "pin_shift_mv": max(record["pin_shift_mv"] for record in records),
+        "pin_shift_mv": max((record["pin_shift_mv"] for record in records), key=abs),
     }
     if power is not None:
         found["power_uw"] = 1e6 * power

@@ -72,11 +72,12 @@ def test_crossing_is_taken_at_the_source_level_not_the_pin(shift):
     assert record["pin_shift_mv"] == pytest.approx(shift * 1e3, abs=1e-6)
 
 
-def test_largest_pin_shift_in_either_order():
+@pytest.mark.parametrize("large_shift", [0.5e-3, -0.5e-3])
+def test_largest_pin_shift_in_either_order(large_shift):
     small = crossing.conversions(waveforms([(0.3, 120)], shift=0.1e-3), VDD)[0]
-    large = crossing.conversions(waveforms([(0.3, 120)], shift=0.5e-3), VDD)[0]
+    large = crossing.conversions(waveforms([(0.3, 120)], shift=large_shift), VDD)[0]
     for order in ([small, large], [large, small]):
-        assert crossing.figures(order)["pin_shift_mv"] == pytest.approx(0.5)
+        assert crossing.figures(order)["pin_shift_mv"] == pytest.approx(large_shift * 1e3)
 
 
 def test_missing_source_column_fails(tmp_path):
