@@ -35,6 +35,9 @@ RAMP_HALF_WIDTH = 2.5e-3
 LEVEL_HALF_WIDTH = 0.6e-3
 WIDE_HALF_WIDTH = 20e-3
 WIDE_STEP = 0.4e-3
+# the untrimmed run, whose latch share is not known yet, first finds its flip on a coarse ramp
+COARSE_HALF_WIDTH = 4e-3
+COARSE_STEP = 0.2e-3
 UNTRIMMED_CODE = 0
 GOOD_ENOUGH = 0.3e-3
 MAX_CHECKS = 3
@@ -416,6 +419,25 @@ def search_window(folder, header, netlist, cells, vdd, code, predicted, expected
                           RAMP_STEP, expected_dc, vin)
 
 
+def located_offset(folder, header, netlist, cells, vdd, code, predicted, expected_dc):
+    """Clocked offset of a code whose latch share is not known yet.
+
+    A coarse ramp about the DC prediction finds the flip, or a wide one beside it when it misses,
+    and a fine window about that flip gives the figure at the fine step.
+    """
+    try:
+        coarse = clocked_offset(folder, header, netlist, cells, vdd, code, predicted, COARSE_HALF_WIDTH,
+                                COARSE_STEP, expected_dc)
+        step = COARSE_STEP
+    except WindowMiss as miss:
+        center = predicted + miss.direction * (WIDE_HALF_WIDTH + COARSE_HALF_WIDTH)
+        coarse = clocked_offset(folder, header, netlist, cells, vdd, code, center, WIDE_HALF_WIDTH, WIDE_STEP,
+                                expected_dc)
+        step = WIDE_STEP
+    return search_window(folder, header, netlist, cells, vdd, code, coarse, expected_dc,
+                         half_width=max(LEVEL_HALF_WIDTH, 2 * step))
+
+
 def level_offset(folder, header, netlist, cells, vdd, code, vin, dc_at_vin, latch_share):
     """Clocked offset of the chosen code with VIN at another level of the input range.
 
@@ -466,8 +488,8 @@ def main():
     try:
         cells = standard_cells()
         dc_offsets = sweep_codes(folder, header, netlist, cells)
-        before = search_window(folder, header, netlist, cells, vdd, UNTRIMMED_CODE,
-                               dc_offsets[UNTRIMMED_CODE], dc_offsets[UNTRIMMED_CODE])
+        before = located_offset(folder, header, netlist, cells, vdd, UNTRIMMED_CODE,
+                                dc_offsets[UNTRIMMED_CODE], dc_offsets[UNTRIMMED_CODE])
         latch_share = before - dc_offsets[UNTRIMMED_CODE]
 
         measured = {UNTRIMMED_CODE: before}

@@ -413,3 +413,37 @@ def test_sweep_codes_without_untrimmed_balance_fails(monkeypatch, tmp_path):
     folder.mkdir()
     with pytest.raises(trim.TrimError, match="untrimmed code"):
         trim.sweep_codes(folder, "header.spice", "netlist.spice", "cells.spice")
+
+
+# the untrimmed run
+
+def recorded_runs(monkeypatch, flips):
+    """clocked_offset stood in by a list of outcomes; each call is recorded as (center, half width, step)."""
+    calls = []
+
+    def clocked(folder, header, netlist, cells, vdd, code, center, half_width, step, expected_dc, vin=trim.VIN):
+        calls.append((center, half_width, step))
+        outcome = flips[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(trim, "clocked_offset", clocked)
+    return calls
+
+
+def test_located_offset_refines_the_coarse_flip(monkeypatch):
+    calls = recorded_runs(monkeypatch, [2.1e-3, 2.05e-3])
+    assert trim.located_offset("run", "h", "n", "c", 1.2, 0, -0.4e-3, -0.4e-3) == 2.05e-3
+    assert calls == [(-0.4e-3, trim.COARSE_HALF_WIDTH, trim.COARSE_STEP),
+                     (2.1e-3, trim.LEVEL_HALF_WIDTH, trim.RAMP_STEP)]
+
+
+@pytest.mark.parametrize("direction", [+1, -1])
+def test_located_offset_goes_wide_when_the_coarse_ramp_misses(monkeypatch, direction):
+    miss = trim.WindowMiss("no flip", direction)
+    calls = recorded_runs(monkeypatch, [miss, direction * 9e-3, direction * 9.1e-3])
+    assert trim.located_offset("run", "h", "n", "c", 1.2, 0, 0.0, 0.0) == direction * 9.1e-3
+    assert calls[1] == (direction * (trim.WIDE_HALF_WIDTH + trim.COARSE_HALF_WIDTH), trim.WIDE_HALF_WIDTH,
+                        trim.WIDE_STEP)
+    assert calls[2] == (direction * 9e-3, 2 * trim.WIDE_STEP, trim.RAMP_STEP)
