@@ -243,8 +243,8 @@ figures come from clean clones on one machine.
        1e-3 (1.13 mV against -0.03 mV at typical). restart takes a 5 ns step limit on its
        unclocked ramp. The trim search sweeps each code about its predicted balance point and
        starts its check runs from the prediction.
-     - The CI ratio in ``doc/design_notes.md`` (CI time): 5,202 against 6,927 CPU-seconds, 0.751,
-       wall 12.9 against 18.8 minutes; the comparison runs are named there.
+     - The CI ratio in ``doc/design_notes.md`` (CI time): 5,128 against 6,927 CPU-seconds, 0.740,
+       wall 12.7 against 18.8 minutes; the comparison runs are named there.
    * - VIN through 20 kohm and 2 pF rose 0.14 to 0.97 mV above the source while the ramp ran, and
        ``crossing.py`` judged the code against the pin, which moved with the error (R18).
      - binding margin

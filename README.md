@@ -72,7 +72,7 @@ spreads over corners and is meant to be corrected digitally.
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
-`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells), 12.9 minutes
+`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells), 12.7 minutes
 on 8 cores. All five configurations ended SIGNOFF PASS, every row met and nothing in
 `signoff/pending`. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
 are their extracted layouts, and cgm_bias, ramp_int's own devices and the core's gates are
@@ -94,9 +94,9 @@ with the model's terms and the curves.
 | startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 1.5e-7 | 4.7e-7 | 2.0e-7 | 1 % |
 | pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.175 | 1.83 uA |
 | active_power (conversion) | at most 400 uW | 142.6 | 106.6 | 191.7 | 257 uW |
-| offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.22 to +0.27 | | | 1.23 mV |
-| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.45 | | | 1.05 mV |
-| offset_untrimmed (trim), sigma of 16 samples | reported | 2.14 | | | |
+| offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.24 to +0.27 | | | 1.23 mV |
+| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.37 to +0.40 | | | 1.10 mV |
+| offset_untrimmed (trim), sigma of 16 samples | reported | 2.20 | | | |
 | loop_pm (loop), extracted ramp_ota, worst of ramp and reset, in both configurations | at least 60 deg | 79.2 | 97.9 | 74.0 | 14.0 deg |
 | model_agreement (model), model code against transistors | at most 1 LSB | 0 | 0 | 0 | 1 LSB |
 | dnl (model), full transfer | at most 0.5 LSB | 0.37 | 0.36 | 0.33 | 0.13 LSB |

@@ -60,7 +60,7 @@ of a conversion aborts it without VALID, and the next conversion after EN rises 
 
 Corners: typical is tt, 1.2 V, 27 C; slow is ss MOS with wcs passives, 1.08 V, 0 C; fast is ff MOS
 with bcs passives, 1.32 V, 85 C. Every transistor figure comes from one clean-clone run of
-`.ci/run` (12.9 minutes on 8 cores), whose `make check` runs `signoff run signoff/ssadc8.toml`
+`.ci/run` (12.7 minutes on 8 cores), whose `make check` runs `signoff run signoff/ssadc8.toml`
 beside the configurations of the four drawn cells. ramp_ota, cmp_preamp, trim_idac and cmp_latch
 are their extracted layouts in every bench; cgm_bias, ramp_int's own devices and the core's gates
 are schematics with junction areas and estimated wire loads between blocks. VIN is fed through a
@@ -77,9 +77,9 @@ corner. The source column says which.
 | startup: bias error after 10 ns, 1 us and 100 us supply ramps, worst | at most 1 % | 1.5e-7 | 4.7e-7 | 2.0e-7 | schematic bias, extracted loads |
 | pd_current: EN low, CLK running, analog part | at most 2 uA | | | 0.175 uA | extracted |
 | active_power: analog, over a conversion | at most 400 uW | 142.6 uW | 106.6 uW | 191.7 uW | extracted |
-| offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.22 to +0.27 mV | | | extracted |
-| offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.32 to +0.45 mV | | | extracted |
-| offset_untrimmed: sigma of 16 samples | reported | 2.14 mV | | | extracted |
+| offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.24 to +0.27 mV | | | extracted |
+| offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.37 to +0.40 mV | | | extracted |
+| offset_untrimmed: sigma of 16 samples | reported | 2.20 mV | | | extracted |
 | loop_pm: integrator loop, worst of ramp and reset | at least 60 deg | 79.2 deg | 97.9 deg | 74.0 deg | extracted |
 | model_agreement: model code against transistor code | at most 1 LSB | 0 (167, 167) | 0 (217, 217) | 0 (117, 117) | model and extracted |
 | dnl: worst over the full transfer | at most 0.5 LSB | 0.37 | 0.36 | 0.33 | model |
@@ -186,7 +186,7 @@ margin is 79.2 deg at typical and 74.0 deg at fast.
 Comparator offset at typical over 16 mismatch samples (`trim` bench): before trim, with the code
 that the search of the TRIM pins found at 0.30 V, and the worst of 0.15, 0.30 and 0.40 V with that
 one code. One trim step is about 0.50 mV at the input at typical, and the range is 31 steps either
-way. The untrimmed offset spans -3.7 to +3.8 mV (sigma 2.14 mV), of which the latch's own
+way. The untrimmed offset spans -3.7 to +3.8 mV (sigma 2.20 mV), of which the latch's own
 mismatch, seen through the preamp's gain of about 8, is up to about 2.9 mV.
 
 ## Layouts

@@ -43,7 +43,7 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
 - **The pair's W L of 20 um2 or more did not survive the input current.** The plan sizes the
   preamp pair for matching. At 40 um2 its gate charge, which follows the ramp's tail, put 0.49 mV
   behind a 20 kohm pixel column, so the pair is 10 um2 (20/0.5 um). The untrimmed offset sigma is
-  then 2.14 mV against the plan's budget of 2 mV; the trim's range of 31 steps of about 0.5 mV
+  then 2.20 mV against the plan's budget of 2 mV; the trim's range of 31 steps of about 0.5 mV
   still covers seven sigma.
 ## cgm_bias
 
@@ -236,7 +236,7 @@ gives a lag of 0.109 count at typical and 0.078 count at fast, delays of 2.54 an
 current acts as a delay of R times about 97 fF (the pin's shift over R and the ramp's rate), so
 20 kohm adds about 1.9 ns. The rest is the extracted preamp (2.1 ns time constant against 1.6 ns
 for the schematic) and latch. The untrimmed offset sigma over 16 samples went from 1.75 to
-2.14 mV. The preamp's gain fell from about 13 to 8.3 with the shorter pair, so the latch's own
+2.20 mV. The preamp's gain fell from about 13 to 8.3 with the shorter pair, so the latch's own
 mismatch counts for more: its share of the clocked offset spans -2.8 to +2.9 mV over the 16
 samples.
 
@@ -558,32 +558,38 @@ ss_fast_passives +1.25, -0.017, -0.166, -0.099, +0.050, -0.091; ff_slow_passives
 ## CI time
 
 CI time is judged as a ratio of CPU time (user plus sys of `.ci/run`) to the previous commit's on
-the same machine, because the same commit took twice as long on one machine as on another. Both
+the same machine, because the same commit took twice as long on one machine as on another. All
 runs below are clean clones with an empty HOME on this 8-core machine.
 
 | run | wall | CPU | ratio |
 |---|---|---|---|
 | start, main at 53a0447 (comparator as schematics) | 18 min 50 s | 6,927 s | 1 |
-| end, main at 879f594 (comparator extracted, three more configurations) | 12 min 55 s | 5,202 s | 0.751 |
+| end, main at 00b2e14 (comparator extracted, three more configurations) | 12 min 40 s | 5,128 s | 0.740 |
+| the same code without the coarse untrimmed run, at 879f594 | 12 min 55 s | 5,202 s | 0.751 |
+| the same again, at 2d3a53d | 14 min 9 s | 5,764 s | 0.832 |
 
-Bench times in the end run, from its run folders (one ngspice thread a run, so wall is CPU, with
-8 cores shared):
+The machine's speed moves by about a tenth between runs: the same code at 879f594 and at 2d3a53d
+(a layout refactor in between, whose GDS KLayout's layout diff finds identical) took 5,202 and 5,764 CPU-seconds, and every
+bench slowed alike (the conversions took 741 and 829 s in all). The start figure, one run, carries
+the same uncertainty, so the ratio is good to about a tenth of itself.
+
+Bench times in the end run (00b2e14), from its run folders (one ngspice thread a run, so wall is
+about CPU, with 8 cores shared), against the start run:
 
 | bench | runs | start, each | end, each | end, all |
 |---|---|---|---|---|
-| trim, search and the two range levels | 16 samples | 106 to 326 s | 116 to 246 s | 2,411 s |
-| model, block runs beside a conversion (two processes) | 3 corners | 505 to 541 s | 286 to 335 s | 932 s |
-| conversion | 3 corners | 353 to 387 s | 243 to 254 s | 741 s |
-| function, two processes (0.40 then 0.15 V, and 0.16 V) | typical | 1,031 s, one process | 380 s | 380 s |
-| restart | 3 corners and 32 samples | 14 to 43 s | 3 to 6 s | 142 s |
-| flow, OpenROAD on two threads | once | 160 s | 99 s | 99 s |
-| startup, wakeup, loop, pdcurrent, model_range, logic | | 2 to 21 s | 4 to 19 s | 126 s |
-| cmp_preamp, trim_idac, cmp_latch and ramp_ota configurations, their benches | 3 corners each | | 5 to 30 s | 194 s |
-| faults of ssadc8 | 5 | 51 s together | 20 s together | |
+| trim, search and the two range levels | 16 samples | 106 to 326 s | 111 to 179 s | 2,149 s |
+| model, block runs beside a conversion (two processes) | 3 corners | 505 to 541 s | 254 to 302 s | 845 s |
+| conversion | 3 corners | 353 to 387 s | 258 to 274 s | 796 s |
+| function, two processes (0.40 then 0.15 V, and 0.16 V) | typical | 1,031 s, one process | 421 s | 421 s |
+| restart | 3 corners and 32 samples | 14 to 43 s | 3 to 6 s | 147 s |
+| flow, OpenROAD on two threads | once | 160 s | 94 s | 94 s |
+| startup, wakeup, loop, pdcurrent, model_range, logic | | 2 to 21 s | 5 to 24 s | 148 s |
+| cmp_preamp, trim_idac, cmp_latch and ramp_ota configurations, their benches | 3 corners each | | 5 to 30 s | 199 s |
+| faults of ssadc8 | 5 | 51 s together | 18 s together | |
 
-DRC of the four drawn cells took 13 to 24 s each, LVS and extraction about 1 s. The wall time of
-the end run is set by the ssadc8 configuration (spec 730 s), with the four small configurations
-beside it.
+DRC of the four drawn cells took 13 to 36 s each, LVS and extraction about 1 s. The wall time of
+the end run is set by the ssadc8 configuration, with the four small configurations beside it.
 
 What changed, and what each change cost or saved:
 
@@ -629,17 +635,25 @@ What changed, and what each change cost or saved:
   2.5 mV (101 strobes), with the same 0.05 mV step and the same fall-back when the flip lies
   outside. Two samples of the trim bench gave the same codes and offsets as the run before, except
   one level figure that moved by one 0.05 mV step (sample 2 at 0.40 V).
+- **The untrimmed run finds its flip on a coarse ramp first**, as the lag routine does: 0.2 mV a
+  strobe over 4 mV either side of the DC prediction (41 strobes), then the fine 0.05 mV window of
+  the check runs about that flip (25 strobes), in place of one 101-strobe window that the latch's
+  share (up to 2.9 mV) sometimes missed. Over 16 samples (`signoff sim signoff/ssadc8.toml trim
+  --corner typical --samples 16`) every sample chose the same code as before; the offsets agreed
+  within 0.001 mV or moved by one 0.05 mV step, the step over which the latch remembers its last
+  decision, except sample 3's untrimmed offset (three steps, -0.09 to +0.06 mV). offset_trimmed
+  went from -0.22 to +0.27 mV to -0.24 to +0.27 mV, offset_trimmed_range from -0.32 to +0.45 mV to
+  -0.37 to +0.40 mV.
 - **The function row runs as two processes**, 0.40 V then 0.15 V (12.8 us) beside 0.16 V alone
   (7.4 us), so the bench's wall time is that of the longer one. It adds one 2 us wake-up.
 
-A trim sample costs the nested sweep (about 35 s), the untrimmed clocked run (103 strobes, 45 to
-60 s), one or two check runs (25 strobes, about 15 s each) and two level runs (two DC sweeps, then
-25 strobes, about 20 s each). The clocked runs are what cost: every strobe is resolved through the
-StrongARM's regeneration at reltol 1e-4, about 80 time points a clock period. None of the trim or
-lag runs wakes the bias in a transient; each starts from an operating point with the bias's
-nodesets and refuses one where the bias is off. When the latch's own share of the offset lies
-outside the untrimmed run's 2.5 mV window (samples 11 and 14 of the end run, 2.87 and -2.78 mV), a
-coarse and a fine run follow, about 80 s more.
+A trim sample costs the nested sweep (about 35 s), the untrimmed run's coarse and fine ramps (41
+and 25 strobes, about 35 s together), one or two check runs (25 strobes, about 15 s each) and two
+level runs (two DC sweeps, then 25 strobes, about 20 s each). The clocked runs are what cost: every
+strobe is resolved through the StrongARM's regeneration at reltol 1e-4, about 80 time points a
+clock period, and each clocked deck first repeats the code's DC sweep to check that the mismatch
+draw is the same. None of the trim or lag runs wakes the bias in a transient; each starts from an
+operating point with the bias's nodesets and refuses one where the bias is off.
 
 ## Waveforms looked at
 
