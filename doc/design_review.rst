@@ -234,17 +234,19 @@ figures come from clean clones on one machine.
        ``benches/function.py``: 0.40 V then 0.15 V back to back, and 0.16 V alone. ``make check``
        runs the drawn cells' configurations beside ssadc8's.
      - ``function_tt`` (typical, 0.16 LSB), and the CI time in ``doc/design_notes.md`` (CI time): the
-       function bench took 380 s against 1,031 s.
+       function bench took 421 s against 1,031 s.
    * - CPU for CI could not absorb the extracted comparator and three new configurations (R15).
      - budget
      - Whole-macro decks (conversion, function, the model's conversion and ramp runs) take reltol
        1e-3, which halves them and moves the conversion figures by under a tenth of their margins
        at typical and fast. The block benches keep 1e-4, because the slow-ramp offset is wrong at
-       1e-3 (1.13 mV against -0.03 mV at typical). restart takes a 5 ns step limit on its
-       unclocked ramp. The trim search sweeps each code about its predicted balance point and
-       starts its check runs from the prediction.
+       1e-3 (1.13 mV against -0.03 mV at typical). The unclocked benches (restart, wakeup,
+       startup, the range bench's ramp) take step limits. The trim search sweeps all codes in one
+       nested DC sweep, finds the untrimmed flip on a coarse ramp first and starts its check runs
+       from the prediction, all at the same 0.05 mV fine step.
      - The CI ratio in ``doc/design_notes.md`` (CI time): 5,128 against 6,927 CPU-seconds, 0.740,
-       wall 12.7 against 18.8 minutes; the comparison runs are named there.
+       wall 12.7 against 18.8 minutes; the same code measured 0.751 and 0.832 in two other runs,
+       because the machine's speed moves by about a tenth between runs.
    * - VIN through 20 kohm and 2 pF rose 0.14 to 0.97 mV above the source while the ramp ran, and
        ``crossing.py`` judged the code against the pin, which moved with the error (R18).
      - binding margin
