@@ -8,20 +8,20 @@ KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 RTL := rtl/ssadc8_ctrl.sv rtl/ssadc8_ctrl_cosim.sv
 
-.PHONY: all rtl netlists layout picture test conversion bench logic crossings rules flow plots signoff signoff-blocks check clean
+.PHONY: all rtl netlists gates layout picture test conversion bench logic crossings rules flow plots signoff signoff-blocks check clean
 
 # cells drawn by layout/CELL.py, each with its own configuration signoff/CELL.toml
 DRAWN := ramp_ota cmp_preamp trim_idac cmp_latch
 GDS := $(DRAWN:%=build/%.gds)
 
-all: rtl netlists
+all: rtl netlists gates
 
 rtl: build/ssadc8_ctrl.vvp
 
 # typed-out netlists, compared with the committed ones by signoff's rebuilt check
-netlists: build/trim_idac.spice
+netlists: build/trim_idac.spice build/slope_idac.spice
 
-build/trim_idac.spice: spice/trim_idac.py
+build/%_idac.spice: spice/%_idac.py
 	@mkdir -p build
 	$(PYTHON) $< $@
 
@@ -29,6 +29,26 @@ build/trim_idac.spice: spice/trim_idac.py
 build/ssadc8_ctrl.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# ssadc8_ctrl on the kit's standard cells, which the power-down bench runs on transistors. The
+# typical 1.2 V view is the one the platform's synthesis maps to, and it only picks the cells: the
+# bench simulates their SPICE at its own corner.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+GATE_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATE_KIT := $(STDCELL)/spice/sg13g2_stdcell.spice
+GATES := build/ssadc8_ctrl_gates
+
+gates: $(GATES).spice
+
+# A failed run leaves no earlier netlist behind for a bench to pick up.
+$(GATES).json $(GATES).v &: rtl/ssadc8_ctrl.sv flow/synth_gates.tcl $(GATE_LIBERTY)
+	@mkdir -p build
+	rm -f $(GATES).*
+	GATE_LIBERTY=$(GATE_LIBERTY) GATE_OUT=$(GATES) yosys -q -l $(GATES).log -c flow/synth_gates.tcl
+
+$(GATES).spice: $(GATES).json flow/gate_spice.py $(GATE_KIT)
+	rm -f $@
+	$(PYTHON) flow/gate_spice.py $< $(GATE_KIT) $@
 
 # drawn cells, from their scripts; never committed
 layout: $(GDS)
@@ -50,15 +70,16 @@ plots:
 	$(PYTHON) plots/loop.py $(RUN) doc/loop.png
 	$(PYTHON) plots/trim_offsets.py $(RUN) doc/trim_offsets.png
 	$(PYTHON) plots/transfer.py $(RUN) doc/transfer.png
+	$(PYTHON) plots/slope_codes.py $(RUN) doc/slope_codes.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # one conversion at one corner, printing its code
-conversion: rtl layout
+conversion: rtl layout gates
 	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
 
-bench: rtl layout
+bench: rtl layout gates
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # logic bench in Icarus, outside signoff
@@ -68,7 +89,7 @@ logic:
 # each block's shortest bench at the crossings of the supply, temperature and process ranges;
 # outside CI, and the figures go into doc/design_notes.md
 CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
-crossings: rtl layout
+crossings: rtl layout gates
 	$(SIGNOFF) sim benches/crossings.toml wakeup startup restart loop lag pdcurrent conversion \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
@@ -80,7 +101,7 @@ rules: $(GDS)
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
-signoff: rtl netlists layout
+signoff: rtl netlists layout gates
 	$(SIGNOFF) run $(CONFIG)
 
 # the drawn cells' own configurations, two cores between them

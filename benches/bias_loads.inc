@@ -1,5 +1,6 @@
-* cgm_bias with its real loads and an ammeter in every branch; no latch, no logic
+* cgm_bias and the slope array with their real loads and an ammeter in every branch; no latch, no logic
 .include $ROOT/spice/cgm_bias.spice
+.include $ROOT/spice/slope_idac.spice
 .include $ROOT/spice/ramp_ota.spice
 .include $ROOT/spice/ramp_int.spice
 .include $ROOT/spice/cmp_preamp.spice
@@ -9,7 +10,18 @@
 Xen_inv enb en vdd 0 sg13g2_inv_1
 Xen_buf eni enb vdd 0 sg13g2_inv_2
 
-Xbias vdd 0 eni enb ota_bias cmp_bias ramp_bias trim_bias vstart cgm_bias
+Xbias vdd 0 eni enb ota_bias cmp_bias slope_bias trim_bias vstart cgm_bias
+
+* slope array on the SLOPE pins, at the design code 58 unless a deck sets slope_code again after
+* this include (the later value holds)
+.param slope_code=58
+Vs0 s0 0 {vdd*(floor(slope_code/1)-2*floor(slope_code/2))}
+Vs1 s1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
+Vs2 s2 0 {vdd*(floor(slope_code/4)-2*floor(slope_code/8))}
+Vs3 s3 0 {vdd*(floor(slope_code/8)-2*floor(slope_code/16))}
+Vs4 s4 0 {vdd*(floor(slope_code/16)-2*floor(slope_code/32))}
+Vs5 s5 0 {vdd*(floor(slope_code/32)-2*floor(slope_code/64))}
+Xslope vdd 0 slope_bias s0 s1 s2 s3 s4 s5 ramp_bias slope_idac
 
 * ammeters, positive for the design direction
 Vi_ota ota_load ota_bias 0

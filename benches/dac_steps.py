@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Step non-linearity of trim_idac over its 63 distinct codes, from the DAC bench's table."""
 
-import os
 import sys
-from pathlib import Path
 
 import wrdata
 
@@ -62,17 +60,7 @@ def figures(path):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: dac_steps.py (reads dac_steps.dat in $SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        results = figures(Path(os.environ.get("SIGNOFF_DIR", ".")) / "dac_steps.dat")
-    except DacError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.post_main(argv, "dac_steps.dat", figures, DacError)
 
 
 if __name__ == "__main__":

@@ -140,21 +140,27 @@ def fit_slope(times, ramp, release, period=CLOCK_PERIOD, counts=SLOPE_COUNTS):
 
 # decks
 
-def preamble(title, header, netlist, cells, includes=()):
+def preamble(title, header, netlist, cells, includes=(), slope=False):
+    """Supply and bias; with slope, the slope array too, for decks that run the ramp current."""
     lines = [title, f".include {header}", f".include {netlist}", f".include {cells}"]
     lines += [f".include {path}" for path in includes]
     return "\n".join(lines) + f"""
 
 VDD vdd 0 {{vdd}}
 
-{trim.BIAS_BLOCK}"""
+{trim.BIAS_BLOCK}
+{trim.SLOPE_BLOCK if slope else trim.BIAS_LOADS}"""
 
 
 BIAS_VECTORS = trim.BIAS_VECTORS
 
 
-def slope_deck(header, netlist, cells, duration):
-    return preamble("comparator lag: ramp slope", header, netlist, cells, [trim.RAMP_INT]) + f"""
+def slope_deck(header, netlist, cells, duration, code=trim.SLOPE_DESIGN_CODE, name="slope"):
+    if not 0 <= code <= 63:
+        raise LagError(f"slope code {code} outside 0 to 63")
+    return preamble("comparator lag: ramp slope", header, netlist, cells, [trim.RAMP_INT], slope=True) + f"""
+.param slope_code={code}
+
 * the real ramp, released once, with the comparator input on it
 VRST rst 0 pwl(0 {{vdd}} {RESET_TIME:.4e} {{vdd}} {RESET_TIME + CLOCK_EDGE:.4e} 0)
 XRAMP vdd 0 vstart ota_bias ramp_bias rst enb ramp ramp_int
@@ -166,7 +172,7 @@ XDAC vdd 0 trim_load 0 0 0 0 0 0 outp outn trim_idac
 .control
 set num_threads=1
 tran 1n {duration:.4e} 0 5n
-wrdata slope.dat v(ramp) {BIAS_VECTORS}
+wrdata {name}.dat v(ramp) {BIAS_VECTORS}
 echo {MARKER}
 .endc
 .end
@@ -174,8 +180,7 @@ echo {MARKER}
 
 
 def comparator_deck(header, netlist, cells, start, stop, duration, name, step):
-    return preamble("comparator lag: clocked comparator", header, netlist, cells, [trim.RAMP_INT]) + f"""
-{trim.RAMP_HELD}
+    return preamble("comparator lag: clocked comparator", header, netlist, cells) + f"""
 * clock pin and the core's clock gate
 VCLK clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})
 RCLK clk_drive clk 100
@@ -214,6 +219,11 @@ echo {MARKER}
 
 # runs
 
+def lead_strobes(slope_count):
+    """Strobes by which a ramp of slope_count volts a count starts LEAD below VIN."""
+    return math.ceil(LEAD / slope_count)
+
+
 class Bench:
     def __init__(self, folder, header, netlist, cells, vdd):
         self.folder, self.header, self.netlist, self.cells, self.vdd = folder, header, netlist, cells, vdd
@@ -226,11 +236,13 @@ class Bench:
         trim.check_bias(*table[-3:], f"{name}.dat")
         return table
 
-    def slope(self):
+    def slope(self, code=trim.SLOPE_DESIGN_CODE):
+        """Slope in V a count of the ramp at a SLOPE code; runs other than the design code's are named by their code."""
+        name = "slope" if code == trim.SLOPE_DESIGN_CODE else f"slope_{code}"
         duration = RESET_TIME + (SLOPE_COUNTS[1] + 2) * CLOCK_PERIOD
-        trim.run_ngspice(self.folder, "slope", slope_deck(self.header, self.netlist, self.cells, duration),
-                         ["slope.dat"], MARKER)
-        times, ramp, *_ = self.waveform("slope", 4, duration)
+        trim.run_ngspice(self.folder, name, slope_deck(self.header, self.netlist, self.cells, duration, code, name),
+                         [f"{name}.dat"], MARKER)
+        times, ramp, *_ = self.waveform(name, 4, duration)
         return fit_slope(times, ramp, RESET_TIME + CLOCK_EDGE / 2)
 
     def clocked(self, name, start, slope, strobes, step):
@@ -242,10 +254,13 @@ class Bench:
         times, out, *_ = self.waveform(name, 4, duration)
         return trim.decisions(times, out, strobes, self.vdd, CLOCK_PERIOD / 2)
 
-    def lag_run(self, target, slope_count):
-        """One ramp that crosses VIN target counts before strobe `lead`, as bisect_lag() wants."""
+    def lag_run(self, target, slope_count, lead_counts=None):
+        """One ramp that crosses VIN target counts before strobe `lead`, as bisect_lag() wants.
+
+        The ramp starts LEAD below VIN, or lead_counts strobes ahead of the crossing when given.
+        """
         slope = slope_count / CLOCK_PERIOD
-        lead = SKIPPED_STROBES + math.ceil(LEAD / slope_count)
+        lead = SKIPPED_STROBES + (lead_counts if lead_counts is not None else lead_strobes(slope_count))
         strobes = strobe_times(lead + AFTER_STROBES + 1)
         crossing = strobes[lead] - target * CLOCK_PERIOD
         self.runs += 1

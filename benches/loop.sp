@@ -1,5 +1,6 @@
 ramp integrator loop gain, ramp and reset configurations
 .include $ROOT/spice/cgm_bias.spice
+.include $ROOT/spice/slope_idac.spice
 .include $ROOT/spice/ramp_ota.spice
 .include $ROOT/spice/ramp_int.spice
 .include $ROOT/spice/cmp_preamp.spice
@@ -15,7 +16,9 @@ VDD VDD 0 {vdd}
 Ren VDD EN 1k
 Xen_inv ENB EN VDD 0 sg13g2_inv_1
 Xen_buf ENI ENB VDD 0 sg13g2_inv_2
-XBIAS VDD 0 ENI ENB IB_OTA IB_CMP IB_RAMP IB_TRIM VSTART cgm_bias
+XBIAS VDD 0 ENI ENB IB_OTA IB_CMP IB_SLOPE IB_TRIM VSTART cgm_bias
+* slope array at the design code 58 (SLOPE = 111010)
+XSLOPE VDD 0 IB_SLOPE 0 VDD 0 VDD VDD VDD IB_RAMP slope_idac
 VRST RST 0 {rst*vdd}
 
 * The operating point has a second solution with the bias off. These guesses from a typical wake-up

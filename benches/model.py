@@ -31,6 +31,7 @@ END_COUNTS = 257
 VIN = 0.39
 RANGE_LEVELS = (0.15, 0.40)
 RESIDUAL_COUNTS = (0, 2, 5, 20, 128, 250)
+LOW_LAG_RUNS = 4
 TRIM_CODES = (0, 31, 63)
 
 # noise band, from about 200 conversions to far past every pole
@@ -72,7 +73,7 @@ def run(folder, name, text, outputs, marker=MARKER):
 def ramp_deck(header, netlist, cells):
     fall = CLOCK_DELAY + RESET_COUNTS * CLOCK_PERIOD + RST_DELAY
     duration = CLOCK_DELAY + (RESET_COUNTS + END_COUNTS) * CLOCK_PERIOD
-    pins = "\n".join(f"Rt{bit} t{bit} 0 1k" for bit in range(6))
+    pins = "\n".join(f"Rt{bit} t{bit} 0 1k" for bit in range(6)) + "\n" + trim.SLOPE_PINS
     return f"""model: ramp with the clocked comparator on it
 .include {header}
 .include {netlist}
@@ -80,7 +81,7 @@ def ramp_deck(header, netlist, cells):
 .include {RAMP_INT}
 .include {CORE}
 
-* pins as in the conversion bench, EN high, trim code 0
+* pins as in the conversion bench, EN high, trim code 0, slope code 58
 Vdd vdd 0 {{vdd}}
 Vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})
 Rclk clk_drive clk 100
@@ -93,7 +94,7 @@ Cvin vin 0 2p
 * RST as the logic drives it: ten counts of reset, then one ramp
 Vrst rst 0 pwl(0 {{vdd}} {fall:.5e} {{vdd}} {fall + CLOCK_EDGE:.5e} 0)
 
-Xcore vdd 0 en clk vin t0 t1 t2 t3 t4 t5 rst cmp clko ssadc8_core
+Xcore vdd 0 en clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssadc8_core
 
 * The operating point has a second solution with the bias off. These guesses lead ngspice to the
 * running one, and the run is checked for it.
@@ -158,9 +159,8 @@ def read_plain_ramp(path, period=CLOCK_PERIOD):
 
 # comparator, by the lag bench's routine at this ramp's slope
 
-def measure_comparator(folder, header, netlist, cells, vdd, slope):
+def measure_comparator(bench, slope):
     """The model's Comparator (offset and delay, trim code 0) and the lag's resolution in counts."""
-    bench = lag.Bench(folder, header, netlist, cells, vdd)
     try:
         offset = bench.offset()
         low, high = lag.bisect_lag(lambda target: bench.lag_run(target, slope), CLOCK_PERIOD)
@@ -168,6 +168,47 @@ def measure_comparator(folder, header, netlist, cells, vdd, slope):
     except (lag.LagError, trim.TrimError) as error:
         raise BenchError(f"comparator: {error}") from None
     return model.Comparator(offset, delay * 1e-9 / CLOCK_PERIOD), 0.5 * (high - low)
+
+
+# slope code: the array's ends on short plain ramps, and the lag at the lowest code
+
+def measure_slope_array(bench):
+    """The model's SlopeArray from the lag routine's slope runs at the design code and at both ends."""
+    codes = (0, trim.SLOPE_DESIGN_CODE, model.SLOPE_CODES - 1)
+    try:
+        slopes = {code: bench.slope(code) for code in codes}
+    except (lag.LagError, trim.TrimError) as error:
+        raise BenchError(f"slope code: {error}") from None
+    design = slopes[trim.SLOPE_DESIGN_CODE]
+    return model.SlopeArray({code: slope / design for code, slope in slopes.items()}, trim.SLOPE_DESIGN_CODE), slopes
+
+
+def measure_low_lag(bench, slope, design_slope):
+    """The lag routine's lag (counts) and its resolution on a ramp of the lowest code's slope.
+
+    Its runs lead the crossing by as many strobes as the design slope's runs do (12 at typical),
+    not by the same 20 mV, which at under half the slope doubled their length, and they bisect
+    LOW_LAG_RUNS times: 0.06 count of resolution against a 0.3 count limit.
+    """
+    lead = lag.lead_strobes(design_slope)
+    try:
+        low, high = lag.bisect_lag(lambda target: bench.lag_run(target, slope, lead), CLOCK_PERIOD, LOW_LAG_RUNS)
+    except (lag.LagError, trim.TrimError) as error:
+        raise BenchError(f"lag at the lowest slope code: {error}") from None
+    return 0.5 * (low + high), 0.5 * (high - low)
+
+
+def slope_code_figures(array, slopes, ramp, comparator, lag_low, resolution):
+    """The measured ratios and, at the lowest code, the model's lag against the lag routine's."""
+    top = model.SLOPE_CODES - 1
+    low_ramp = array.ramp(ramp, 0)
+    return {"slope_ratio_low": array.ratio(0), "slope_ratio_high": array.ratio(top),
+            "slope_low_mv": slopes[0] * 1e3, "slope_high_mv": slopes[top] * 1e3,
+            "lag_low_counts": lag_low, "lag_low_resolution_counts": resolution,
+            "lag_low_model_counts": comparator.lag(low_ramp.slope),
+            "codes_range_low": model.codes_in_range(low_ramp, *RANGE_LEVELS),
+            "codes_range_design": model.codes_in_range(ramp, *RANGE_LEVELS),
+            "codes_range_high": model.codes_in_range(array.ramp(ramp, top), *RANGE_LEVELS)}
 
 
 def measure_trim_step(folder, header, netlist, cells, vdd):
@@ -193,7 +234,7 @@ wrdata {name}.dat onoise_spectrum inoise_spectrum"""
 
 def comparator_noise_deck(header, netlist, cells):
     first, last = RESISTOR_BAND
-    return lag.preamble("model: comparator and ramp buffer noise", header, netlist, cells, [RAMP_INT]) + f"""
+    return lag.preamble("model: comparator and ramp buffer noise", header, netlist, cells, [RAMP_INT], slope=True) + f"""
 .option sparse
 
 * the ramp integrator held in reset, its RST the input of the ramp's noise runs
@@ -240,7 +281,7 @@ echo {MARKER}
 
 
 def current_noise_deck(header, netlist, cells):
-    return lag.preamble("model: ramp current noise", header, netlist, cells, [RAMP_INT]) + f"""
+    return lag.preamble("model: ramp current noise", header, netlist, cells, [RAMP_INT], slope=True) + f"""
 .option sparse
 
 * The integrator is opened with SUM held at VSTART through an ammeter and RAMP on the same source,
@@ -443,8 +484,13 @@ def main(argv):
         else:
             run(folder, "ramp", ramp_deck(header, netlist, cells), ["ramp.dat"])
             ramp, residuals = read_ramp(folder / "ramp.dat", vdd)
-            comparator, resolution = measure_comparator(folder, header, netlist, cells, vdd, ramp.slope)
+            bench = lag.Bench(folder, header, netlist, cells, vdd)
+            comparator, resolution = measure_comparator(bench, ramp.slope)
             found |= parameter_figures(ramp, comparator, residuals, resolution)
+
+            array, slopes = measure_slope_array(bench)
+            lag_low, low_resolution = measure_low_lag(bench, slopes[0], slopes[trim.SLOPE_DESIGN_CODE])
+            found |= slope_code_figures(array, slopes, ramp, comparator, lag_low, low_resolution)
 
             step = measure_trim_step(folder, header, netlist, cells, vdd)
             comparator.trim = model.Trim(step)
@@ -462,7 +508,7 @@ def main(argv):
             process = log = None
             found |= {"code_model": predicted, "code_transistor": simulated, "crossing_transistor": count,
                       "code_err_lsb": abs(predicted - simulated)}
-    except (BenchError, model.ModelError, trim.TrimError) as error:
+    except (BenchError, model.ModelError, trim.TrimError, lag.LagError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:

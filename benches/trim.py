@@ -21,6 +21,11 @@ from pathlib import Path
 
 import wrdata
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
+import slope_idac  # noqa: E402
+
+SLOPE_DESIGN_CODE = slope_idac.DESIGN_CODE
+
 VIN = 0.3
 # the ends of the input range, judged with the code found at VIN
 RANGE_LEVELS = (0.15, 0.40)
@@ -223,6 +228,16 @@ def standard_cells():
     return path
 
 
+# SLOPE pins at the design code; a deck may set slope_code again after these lines, and the
+# later value holds
+SLOPE_PINS = f".param slope_code={SLOPE_DESIGN_CODE}\n" + """VS0 s0 0 {vdd*(floor(slope_code/1)-2*floor(slope_code/2))}
+VS1 s1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
+VS2 s2 0 {vdd*(floor(slope_code/4)-2*floor(slope_code/8))}
+VS3 s3 0 {vdd*(floor(slope_code/8)-2*floor(slope_code/16))}
+VS4 s4 0 {vdd*(floor(slope_code/16)-2*floor(slope_code/32))}
+VS5 s5 0 {vdd*(floor(slope_code/32)-2*floor(slope_code/64))}
+"""
+
 # cgm_bias behind the core's EN buffer, shared with the lag bench
 BIAS_BLOCK = """* EN buffer as in the core, EN pin tied high
 REN vdd en 1k
@@ -230,7 +245,7 @@ XEN_INV enb en vdd 0 sg13g2_inv_1
 XEN_BUF eni enb vdd 0 sg13g2_inv_2
 
 * bias with ammeters on the comparator branches
-XBIAS vdd 0 eni enb ota_bias cmp_bias ramp_bias trim_bias vstart cgm_bias
+XBIAS vdd 0 eni enb ota_bias cmp_bias slope_bias trim_bias vstart cgm_bias
 VICMP cmp_load cmp_bias 0
 VITRIM trim_load trim_bias 0
 
@@ -239,9 +254,18 @@ VITRIM trim_load trim_bias 0
 .nodeset v(xbias.gp)={vdd-0.58} v(xbias.gn)=0.2 v(xbias.sense)={vdd} v(xbias.kick)=0
 """
 
-RAMP_HELD = """* the other bias outputs drive the real ramp integrator, held in reset
-VRST rst 0 {vdd}
-XRAMP_HELD vdd 0 vstart ota_bias ramp_bias rst enb ramp_held ramp_int
+SLOPE_BLOCK = """* slope array, its output ramp_bias into the ramp integrator
+""" + SLOPE_PINS + """XSLOPE vdd 0 slope_bias s0 s1 s2 s3 s4 s5 ramp_bias slope_idac
+"""
+
+# Decks whose ramp is a source load the bias's other outputs with their first devices only: IB_OTA
+# with a copy of ramp_ota's bias diode and IB_SLOPE with one of the slope array's diode. The
+# comparator's branch is its own cascoded output and does not see them. The ramp integrator held in
+# reset (48 devices with the OTA extracted) was here before the slope array, and with it about a
+# third of the trim samples stopped once with a time step too small.
+BIAS_LOADS = f"""* first devices of the ramp integrator's and the slope array's bias inputs
+XOTA_LOAD ota_bias ota_bias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XSLOPE_DIODE slope_bias slope_bias vdd vdd sg13_lv_pmos {slope_idac.finger_device(slope_idac.DIODE_UNITS)}
 """
 
 
@@ -259,14 +283,13 @@ def deck(header, netlist, cells, code, ramp_start, ramp_stop, duration, control,
     return f"""comparator trim run
 .include {header}
 .include {netlist}
-.include {RAMP_INT}
 .include {cells}
 
 VDD vdd 0 {{vdd}}
 {sources}
 
 {BIAS_BLOCK}
-{RAMP_HELD}
+{BIAS_LOADS}
 VRAMP ramp 0 pwl(0 {ramp_start:.6f} {duration:.4e} {ramp_stop:.6f})
 RINP ramp inp 1k
 VVIN vin 0 {vin}
@@ -336,6 +359,25 @@ def tran_control(duration, name, vin=VIN):
 
 # runs
 
+# A transient of the extracted comparator now and then stops with a time step too small in a
+# steady stretch (3 to 5 of 16 trim samples, each at one instant, every node flat before it), and
+# the same deck runs through at a tighter reltol, a 0.5 ns step limit or trtol 1. Such a run is
+# rerun once at RETRY_RELTOL; a second stop fails.
+STALL = "Timestep too small"
+RETRY_RELTOL = 5e-5
+
+
+def with_option(text, option):
+    """The deck with an option line ahead of its .control block, or of .end without one."""
+    lines = text.splitlines()
+    for anchor in (".control", ".end"):
+        found = [index for index, line in enumerate(lines) if line.strip().lower() == anchor]
+        if found:
+            lines.insert(found[0], option)
+            return "\n".join(lines) + "\n"
+    raise TrimError("the deck has neither .control nor .end")
+
+
 def run_ngspice(folder, name, text, outputs, marker="trim run done"):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
@@ -343,6 +385,14 @@ def run_ngspice(folder, name, text, outputs, marker="trim run done"):
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
+    if result.returncode != 0 and STALL in log:
+        (folder / f"{name}_stalled.log").write_text(log)
+        print(f"{name}: time step too small, rerun once at reltol {RETRY_RELTOL:g}", file=sys.stderr)
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        path.write_text(with_option(text, f".option reltol={RETRY_RELTOL:g}"))
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise TrimError(f"ngspice exited with {result.returncode} on {name}")

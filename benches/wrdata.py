@@ -1,6 +1,8 @@
 """Reader for the tables that ngspice's wrdata command writes."""
 
 import math
+import os
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -82,3 +84,18 @@ def named(path, needed, short_name):
     if np.any(np.diff(table["time"]) <= 0):
         raise WrdataError(f"{Path(path).name}: time does not rise")
     return table
+
+
+def post_main(argv, data, figures, errors):
+    """A post script's main: the figures of $SIGNOFF_DIR/data, printed as `name = value`."""
+    if len(argv) != 1:
+        print(f"usage: {Path(argv[0]).name} (reads {data} in $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        results = figures(Path(os.environ.get("SIGNOFF_DIR", ".")) / data)
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -268,3 +268,67 @@ figures come from clean clones on one machine.
        on each X node); the core was redrawn by hand (4.5 fF).
      - ``preamp_tau``, ``dac_steps`` and ``latch_decision`` at every corner; fault
        ``trim_idac_unit_swap`` fails ``dac_steps`` and LVS.
+
+Fifth round
+-----------
+
+The SLOPE pins and the power-down figure with the logic were reviewed from two cases worked at the
+slow corner (R16 and R17) and from the first runs of the array and the search. Figures name their
+runs in ``doc/design_notes.md`` (Slope pins).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 35 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A search at 27 C on a 1.2 V floor leaves the supply out of its guard band: the ramp at
+       count 250 is 1.2 to 1.5 % lower at 1.08 V, so a slow part reads about 2.4 mV lower at
+       0 C and 1.08 V, where one code step is 6 mV, and a third of such parts lose 0.40 V (R16).
+     - binding
+     - The search runs at 27 C and 1.08 V, the supply with the lowest slope, with a 10 mV guard
+       for V0's fall to 0 C (8.9 to 9.1 mV on nominal parts). The trimmed code is then held at
+       0 C and 1.08 V (reach) and at 85 C and 1.32 V (start and code count) on its own ramp runs.
+     - ``slope_reach`` and ``slope_start`` at every corner, ``slope_reach_mismatch`` over 16
+       searched samples at slow.
+   * - One code cannot hold 190 codes over the operating range: at slow the range needs at least
+       1.239 mV a count cold at 1.08 V, and 190 codes allow at most 1.316 mV a count hot at
+       1.32 V, a window of 2.7 to 4.2 % that a 4 % step misses (R17).
+     - binding
+     - The target is 185 codes, and the array is linear with 47 fixed units and 63 switched, so
+       the step is 1/(47 + code) of the value: 0.95 % where the slow corner's code lands (51),
+       1.7 % at fast (11).
+     - ``slope_codes`` at every corner and ``slope_codes_mismatch`` over 16 searched samples at
+       slow; ``slope_linearity`` and ``slope_monotonic`` on the array alone, fault
+       ``slope_unit_missing``.
+   * - The plan hangs the array on cgm_bias's PMOS mirror gate. A unit there needs W/L of 1/185,
+       and at the minimum width its ratio to the wide mirror moved 15 % between corners.
+     - binding
+     - The units run from their own diode of the same 0.3/4 um finger, fed from the core through
+       a long NMOS pair of its own (the go mirror's feed put 3.3 % sigma on the slope). Code 58
+       gives the replaced mirror's current within 1 % at every corner.
+     - Every row at the design code, ``ramp_reach_mismatch`` (16 samples at slow).
+   * - The ramp sink's mirror ratio rises as its current falls (0.2453 at 1.4 uA, 0.2542 at
+       0.5 uA at tt), so the slope runs above the unit count at low codes and a prediction from
+       code 58 lands up to three codes high; one fast sample of 16 kept only 183 codes.
+     - binding margin
+     - The check run steps along the line through the two slopes it has measured, up or down,
+       and a third run confirms the code. The model carries ratios measured at both ends.
+     - ``slope_codes``; ``tests/test_slope.py`` (steps up and down, a short step down returns
+       to the checked code); the model bench's ``slope_ratio_low`` and ``slope_ratio_high``.
+   * - The comparator's lag in counts grows as the slope falls, and only the design slope was
+       held.
+     - binding margin
+     - The lag routine runs again at the slope of code 0, and the model's lag there is printed
+       beside it.
+     - ``comparator_lag_low`` at every corner.
+   * - pd_current counted the analog part only, and the logic's leakage came from a Liberty view
+       at -40 C while the row is at 85 C.
+     - binding
+     - make synthesises ``rtl/ssadc8_ctrl.sv`` into the kit's standard cells, and the
+       power-down bench runs the gate netlist on the kit's own cell SPICE, held in reset with
+       its clock gated, on its own ammeter.
+     - ``pd_current`` (whole macro on transistors at fast, 85 C); a missing or empty gate
+       netlist fails the bench.

@@ -82,6 +82,54 @@ def ramp_from_levels(levels, v0, fit=FIT_COUNTS):
     return Ramp(float(v0), float(slope), float((v0 - start) / slope), [float(value) for value in residual])
 
 
+# slope code
+
+SLOPE_CODES = 64
+
+
+@dataclass
+class SlopeArray:
+    """Ramp slope against the SLOPE code, as ratios to the slope at the design code.
+
+    ratios maps each measured code to its slope over the design code's, and the array is linear, so
+    a code in between lies on the line through its measured neighbours. The ratio is measured on
+    the transistors at each end, never taken from the unit count.
+    """
+
+    ratios: dict
+    design: int = 58
+
+    def __post_init__(self):
+        codes = sorted(self.ratios)
+        if codes[0] != 0 or codes[-1] != SLOPE_CODES - 1:
+            raise ModelError(f"slope ratios measured at {codes}, both ends 0 and {SLOPE_CODES - 1} needed")
+        if self.ratios.get(self.design) != 1.0:
+            raise ModelError(f"the design code {self.design} must have ratio 1")
+        values = [self.ratios[code] for code in codes]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ModelError("a slope ratio is not a positive number")
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise ModelError("the slope does not rise with the code")
+
+    def ratio(self, code):
+        if not (isinstance(code, int) and 0 <= code < SLOPE_CODES):
+            raise ModelError(f"slope code {code!r} outside 0 to {SLOPE_CODES - 1}")
+        codes = sorted(self.ratios)
+        return float(np.interp(code, codes, [self.ratios[point] for point in codes]))
+
+    def ramp(self, ramp, code):
+        """The ramp at another code: the slope scales by the ratio, and V0, t_d and the residual stay."""
+        return Ramp(ramp.v0, ramp.slope * self.ratio(code), ramp.delay, list(ramp.residual))
+
+
+def codes_in_range(ramp, low, high):
+    """How many codes' strobe levels lie in low to high, as a count of strobes 1 to 256."""
+    if not high > low:
+        raise ModelError(f"input range {low!r} to {high!r} is empty")
+    levels = ramp.at_strobes()
+    return int(np.count_nonzero((levels >= low) & (levels <= high)))
+
+
 # comparator and trim
 
 @dataclass

@@ -1,6 +1,6 @@
 * cgm_bias: constant-gm beta-multiplier bias with start-up, power-down clamps and V0 reference
 
-.subckt cgm_bias VDD VSS EN ENB IB_OTA IB_CMP IB_RAMP IB_TRIM VSTART
+.subckt cgm_bias VDD VSS EN ENB IB_OTA IB_CMP IB_SLOPE IB_TRIM VSTART
 
 * beta-multiplier core
 * The 1:8 NMOS pair runs in weak inversion (W/L 24 per unit at 2.3 uA), so the core current is
@@ -62,8 +62,13 @@ Xcasc_ota IB_OTA vc ota_mid VSS sg13_lv_nmos w=48u l=1u ng=16 $ twice ref_casc f
 Xcasc_cmp IB_CMP vc cmp_mid VSS sg13_lv_nmos w=48u l=1u ng=16 $ twice ref_casc for 5 uA
 Xcasc_trim IB_TRIM vc trim_mid VSS sg13_lv_nmos w=19.2u l=1u ng=6 $ 0.8 of ref_casc for 2 uA
 
-* PMOS output
-Xout_ramp IB_RAMP gp VDD VDD sg13_lv_pmos w=2.28u l=4u $ 1.3 uA for 1.70 mV per count, so count 250 clears 405 mV at slow by 3.3 sigma
+* Feed of the slope array's diode. The ramp current comes from slope_idac on IB_SLOPE, and this
+* copy's mismatch goes straight into the slope. Through ref_n and a 4-unit output (1 um by 4 um
+* fingers) the feed alone gave 3.3% sigma of the ramp current at slow, against 2% for the whole
+* slope before, so it has its own long NMOS pair: 0.8% at slow (16 samples, DC).
+Xslope_p slope_n gp VDD VDD sg13_lv_pmos w=8.52u l=8u ng=2 $ core copy of 2.45 uA, 68 um2 for matching
+Xslope_nd slope_n slope_n VSS VSS sg13_lv_nmos w=4u l=16u ng=1 $ diode, 64 um2; VGS 0.42 to 0.43 V over the corners
+Xslope_no IB_SLOPE slope_n VSS VSS sg13_lv_nmos w=4u l=16u ng=1 $ 1:1 into the array's diode, long L for output resistance without a cascode
 
 * V0 reference
 * VSTART is a core copy into R_V0, ten units of the R_B resistor, so V0 tracks n U_T ln(8) and

@@ -1,5 +1,5 @@
 * ssadc8 analog core
-.subckt ssadc8_core VDD VSS EN CLK VIN T0 T1 T2 T3 T4 T5 RST CMP CLKO
+.subckt ssadc8_core VDD VSS EN CLK VIN T0 T1 T2 T3 T4 T5 S0 S1 S2 S3 S4 S5 RST CMP CLKO
 
 * EN buffer
 Xen_inv ENB EN VDD VSS sg13g2_inv_1                $ smallest kit inverter, the pin is static
@@ -21,7 +21,8 @@ Xrst_inv RSTB RST VDD VSS sg13g2_inv_1             $ bridge input seen as a gate
 Xrst_buf RSTI RSTB VDD VSS sg13g2_inv_1            $ drives the reset switch gates of ramp_int only
 
 * bias and ramp
-Xbias VDD VSS ENI ENB IB_OTA IB_CMP IB_RAMP IB_TRIM VSTART cgm_bias
+Xbias VDD VSS ENI ENB IB_OTA IB_CMP IB_SLOPE IB_TRIM VSTART cgm_bias
+Xslope VDD VSS IB_SLOPE S0 S1 S2 S3 S4 S5 IB_RAMP slope_idac
 Xramp VDD VSS VSTART IB_OTA IB_RAMP RSTI ENB RAMP ramp_int
 
 * comparator

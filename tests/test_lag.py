@@ -189,9 +189,8 @@ def test_comparator_deck_clocks_the_latch_through_the_core_gate():
     assert ["RVIN", "vin_drive", "vin", "20000"] in lines and ["CVIN", "vin", "0", "2e-12"] in lines
     assert any(words[0] == ".nodeset" for words in lines)
     assert ["wrdata", "lag_1.dat", "v(cmp)", "v(vstart)", "i(vicmp)", "i(vitrim)"] in lines
-    assert [".include", str(lag.trim.RAMP_INT)] in lines
-    assert ["XRAMP_HELD", "vdd", "0", "vstart", "ota_bias", "ramp_bias", "rst", "enb", "ramp_held", "ramp_int"] in lines
-    assert ["VRST", "rst", "0", "{vdd}"] in lines
+    assert ["XOTA_LOAD", "ota_bias", "ota_bias", "vdd", "vdd", "sg13_lv_pmos", "w=4u", "l=1u", "ng=1"] in lines
+    assert not [words for words in lines if words[0].upper() == "XRAMP_HELD"]
 
 
 def test_slope_deck_runs_the_real_ramp():
@@ -199,7 +198,29 @@ def test_slope_deck_runs_the_real_ramp():
     lines = lines_of(text)
     assert [".include", str(lag.trim.RAMP_INT)] in lines
     assert ["XRAMP", "vdd", "0", "vstart", "ota_bias", "ramp_bias", "rst", "enb", "ramp", "ramp_int"] in lines
+    assert ["XSLOPE", "vdd", "0", "slope_bias", "s0", "s1", "s2", "s3", "s4", "s5", "ramp_bias", "slope_idac"] in lines
+    assert [".param", "slope_code=58"] in lines
     assert lag.trim.RAMP_INT.is_file()
+
+
+def test_slope_deck_at_another_code_sets_its_pins_and_output():
+    lines = lines_of(lag.slope_deck("header", "netlist", "cells", 1.4e-6, 0, "slope_0"))
+    assert lines.index([".param", "slope_code=0"]) > lines.index([".param", "slope_code=58"])
+    assert ["wrdata", "slope_0.dat", "v(ramp)", "v(vstart)", "i(vicmp)", "i(vitrim)"] in lines
+    with pytest.raises(lag.LagError):
+        lag.slope_deck("header", "netlist", "cells", 1.4e-6, 64)
+
+
+def test_comparator_deck_leaves_the_slope_array_out():
+    lines = lines_of(lag.comparator_deck("header", "netlist", "cells", 0.29, 0.31, 1e-6, "lag_1", 1))
+    assert not [words for words in lines if words[0].upper() == "XSLOPE"]
+    assert [words[:3] for words in lines if words[0].upper().startswith("XSLOPE_")] == [
+        ["XSLOPE_DIODE", "slope_bias", "slope_bias"]]
+
+
+def test_slope_deck_loads_ib_slope_with_the_array_only():
+    lines = lines_of(lag.slope_deck("header", "netlist", "cells", 1.4e-6))
+    assert not [words for words in lines if words[0].upper().startswith("XSLOPE_")]
 
 
 # whole script without a simulator
@@ -232,3 +253,34 @@ def test_main_refuses_a_ramp_run_with_the_bias_off(monkeypatch, tmp_path, capsys
     fake_run(monkeypatch, tmp_path, f"cp '{data}' slope.dat\necho 'lag run done'\nexit 0\n")
     assert lag.main() == 1
     assert "did not come up" in capsys.readouterr().err
+
+
+# lag runs on a stand-in comparator
+
+def ideal_bench(tmp_path, delay_counts):
+    bench = lag.Bench(tmp_path, "header", "netlist", "cells", 1.2)
+    bench.lengths = []
+
+    def clocked(name, start, slope, strobes, step):
+        bench.lengths.append(len(strobes))
+        return comparator(delay_counts)(start, slope, strobes)
+
+    bench.clocked = clocked
+    return bench
+
+
+def test_lag_run_leads_by_20_mv_or_by_the_counts_given(tmp_path):
+    bench = ideal_bench(tmp_path, 0.2)
+    bench.lag_run(0.0, 0.8e-3)
+    bench.lag_run(0.0, 0.8e-3, 12)
+    # 2 skipped strobes and the lead (20 mV over 0.8 mV a count is 25), the crossing's strobe and 3 after it
+    assert bench.lengths == [2 + 25 + 1 + 3, 2 + 12 + 1 + 3]
+
+
+def test_low_code_lag_takes_the_design_lead_and_four_runs(tmp_path):
+    import model as model_bench
+    bench = ideal_bench(tmp_path, 0.23)
+    lag_low, resolution = model_bench.measure_low_lag(bench, 0.79e-3, 1.71e-3)
+    assert bench.lengths == [2 + 12 + 1 + 3] * model_bench.LOW_LAG_RUNS
+    assert resolution == pytest.approx(1 / 16)
+    assert abs(lag_low - 0.23) <= resolution

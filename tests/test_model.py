@@ -90,6 +90,63 @@ def test_lag_adds_offset_over_slope_and_delay():
     assert model.Comparator(offset=-0.34e-3, delay=0.1).lag(1.7e-3) == pytest.approx(-0.1)
 
 
+# slope code
+
+ARRAY = {0: 47 / 105, 58: 1.0, 63: 110 / 105}
+
+
+def test_slope_code_scales_the_slope_at_each_end():
+    array = model.SlopeArray(dict(ARRAY))
+    ramp = ideal(0.3)
+    low, high = array.ramp(ramp, 0), array.ramp(ramp, 63)
+    assert low.slope == pytest.approx(SLOPE * 47 / 105)
+    assert high.slope == pytest.approx(SLOPE * 110 / 105)
+    assert (low.v0, low.delay) == (V0, 0.3) and (high.v0, high.delay) == (V0, 0.3)
+    assert array.ramp(ramp, 58).slope == pytest.approx(SLOPE)
+
+
+def test_slope_code_between_measured_codes_lies_on_their_line():
+    array = model.SlopeArray({0: 0.45, 58: 1.0, 63: 1.05})
+    assert array.ratio(29) == pytest.approx(0.725)
+    assert array.ratio(60) == pytest.approx(1.02)
+
+
+def test_code_count_at_each_end_of_the_array():
+    # Strobe k + 1 sits at k + 0.5 counts. At 1.7 mV a count codes 25 to 171 lie in range (147);
+    # code 63's 1.781 mV gives 24 to 164 (141); code 0's 0.761 mV starts at 57 and runs past the
+    # last strobe, so 57 to 255 (199).
+    array = model.SlopeArray(dict(ARRAY))
+    ramp = ideal()
+    assert model.codes_in_range(ramp, 0.15, 0.40) == 147
+    assert model.codes_in_range(array.ramp(ramp, 63), 0.15, 0.40) == 141
+    assert model.codes_in_range(array.ramp(ramp, 0), 0.15, 0.40) == 199
+
+
+def test_lag_at_the_lowest_code_grows_as_offset_over_slope():
+    array = model.SlopeArray(dict(ARRAY))
+    comparator = model.Comparator(offset=0.34e-3, delay=0.1)
+    assert comparator.lag(array.ramp(ideal(), 0).slope) == pytest.approx(0.2 * 105 / 47 + 0.1)
+
+
+@pytest.mark.parametrize("ratios", [{58: 1.0, 63: 1.05}, {0: 0.45, 58: 1.0}, {0: 0.45, 58: 1.1, 63: 1.05},
+                                    {0: 0.45, 63: 1.05}, {0: 1.05, 58: 1.0, 63: 0.45}, {0: -0.45, 58: 1.0, 63: 1.05},
+                                    {0: float("nan"), 58: 1.0, 63: 1.05}])
+def test_slope_array_refuses_bad_ratios(ratios):
+    with pytest.raises(model.ModelError):
+        model.SlopeArray(ratios)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 2.5])
+def test_slope_array_refuses_bad_codes(code):
+    with pytest.raises(model.ModelError):
+        model.SlopeArray(dict(ARRAY)).ratio(code)
+
+
+def test_code_count_refuses_an_empty_range():
+    with pytest.raises(model.ModelError):
+        model.codes_in_range(ideal(), 0.40, 0.15)
+
+
 def test_vectorised_codes_agree_with_the_code_rule():
     generator = np.random.default_rng(7)
     residual = generator.normal(0, 0.6 * SLOPE, model.STROBES)

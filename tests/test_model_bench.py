@@ -172,7 +172,7 @@ def test_operating_point_of_two_rows_fails(tmp_path):
 
 # conversion
 
-NETLIST_CELLS = ["ramp_ota", "cgm_bias", "cmp_preamp", "trim_idac", "cmp_latch"]
+NETLIST_CELLS = ["ramp_ota", "cgm_bias", "slope_idac", "cmp_preamp", "trim_idac", "cmp_latch"]
 
 
 def fake_netlist(path):
@@ -300,3 +300,51 @@ def test_plain_ramp_run_missing_or_garbled_fails(tmp_path):
         bench.read_plain_ramp(tmp_path / "slope.dat")
     with pytest.raises(bench.BenchError):
         bench.read_plain_ramp(CASES / "model_ramp_garbled.dat")
+
+
+# slope code
+
+class SlopeBench:
+    """Stands in for lag.Bench: a slope for each code, or an error."""
+
+    def __init__(self, slopes, error=None):
+        self.slopes, self.error, self.asked = slopes, error, []
+
+    def slope(self, code):
+        self.asked.append(code)
+        if self.error:
+            raise self.error
+        return self.slopes[code]
+
+
+def test_slope_array_ratios_are_to_the_design_code():
+    fake = SlopeBench({0: 0.8e-3, 58: 1.7e-3, 63: 1.8e-3})
+    array, slopes = bench.measure_slope_array(fake)
+    assert sorted(fake.asked) == [0, 58, 63]
+    assert array.ratio(0) == pytest.approx(0.8 / 1.7)
+    assert array.ratio(63) == pytest.approx(1.8 / 1.7)
+    assert array.ratio(58) == 1.0 and slopes[0] == 0.8e-3
+
+
+@pytest.mark.parametrize("slopes", [{0: 1.8e-3, 58: 1.7e-3, 63: 0.8e-3}, {0: 0.8e-3, 58: 1.7e-3, 63: -1.8e-3}])
+def test_slope_array_that_falls_with_the_code_fails(slopes):
+    with pytest.raises(model.ModelError):
+        bench.measure_slope_array(SlopeBench(slopes))
+
+
+def test_slope_run_that_fails_is_a_bench_error():
+    with pytest.raises(bench.BenchError):
+        bench.measure_slope_array(SlopeBench({}, bench.lag.LagError("no ramp")))
+
+
+def test_lowest_code_figures():
+    array = model.SlopeArray({0: 0.5, 58: 1.0, 63: 1.05})
+    ramp = model.Ramp(0.107, 1.7e-3)
+    comparator = model.Comparator(offset=0.17e-3, delay=0.05)
+    found = bench.slope_code_figures(array, {0: 0.85e-3, 63: 1.785e-3}, ramp, comparator, 0.27, 0.01)
+    assert found["lag_low_model_counts"] == pytest.approx(0.17 / 0.85 + 0.05)
+    assert found["lag_low_counts"] == 0.27
+    assert (found["slope_ratio_low"], found["slope_ratio_high"]) == (0.5, 1.05)
+    assert found["slope_low_mv"] == pytest.approx(0.85)
+    assert found["codes_range_design"] == 147
+    assert found["codes_range_low"] > found["codes_range_design"] > found["codes_range_high"]

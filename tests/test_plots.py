@@ -48,3 +48,31 @@ def test_printed_takes_named_figures_and_refuses_a_missing_one(tmp_path):
     assert replay.printed(log, ("offset_mv", "delay_ns")) == {"offset_mv": 0.03, "delay_ns": 1.2098}
     with pytest.raises(ValueError):
         replay.printed(log, ("offset_mv", "noise_mv_rms"))
+
+
+def slope_run(tmp_path, corner, model_text, slope_text):
+    for bench, text in (("model", model_text), ("slope", slope_text)):
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return tmp_path
+
+
+def test_slope_codes_reads_both_benches(tmp_path):
+    import slope_codes
+    run = slope_run(tmp_path, "fast", "codes_range_design = 111\nlag_counts = 0.17\n",
+                    "code = 9\ncodes_cold = 196\ncodes_hot = 188\ncodes = 188\n")
+    assert slope_codes.read_corner(run, "fast") == {"design": 111, "code": 9, "codes_cold": 196, "codes_hot": 188}
+
+
+@pytest.mark.parametrize("slope_text", ["code = 9\ncodes_cold = 196\n", "code = 9\ncodes_cold = x\ncodes_hot = 188\n"])
+def test_slope_codes_refuses_a_missing_or_garbled_figure(tmp_path, slope_text):
+    import slope_codes
+    run = slope_run(tmp_path, "slow", "codes_range_design = 183\n", slope_text)
+    with pytest.raises(ValueError):
+        slope_codes.read_corner(run, "slow")
+
+
+def test_slope_codes_fails_without_a_run(tmp_path):
+    import slope_codes
+    assert slope_codes.main(tmp_path, tmp_path / "out.png") == 1

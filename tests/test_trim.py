@@ -154,8 +154,12 @@ def test_deck_biases_comparator_from_cgm_bias():
     text = trim.deck(Path("header.spice"), Path("cells.spice"), Path("stdcell.spice"), 37, 0.29, 0.31, 1e-6, "")
     lines = [line.split() for line in text.splitlines() if line.strip()]
     assert not [words for words in lines if words[0][0].upper() == "I"]
-    assert ["XBIAS", "vdd", "0", "eni", "enb", "ota_bias", "cmp_bias", "ramp_bias", "trim_bias", "vstart",
+    assert ["XBIAS", "vdd", "0", "eni", "enb", "ota_bias", "cmp_bias", "slope_bias", "trim_bias", "vstart",
             "cgm_bias"] in lines
+    assert not [words for words in lines if words[0].upper() == "XSLOPE"]
+    # IB_SLOPE must not float: its drain node stalled the transient when it did
+    assert ["XSLOPE_DIODE", "slope_bias", "slope_bias", "vdd", "vdd", "sg13_lv_pmos", "w=59.4u", "l=4u",
+            "ng=198"] in lines
     assert ["VICMP", "cmp_load", "cmp_bias", "0"] in lines
     assert ["VITRIM", "trim_load", "trim_bias", "0"] in lines
     preamp = next(words for words in lines if words[0] == "XPRE")
@@ -277,6 +281,54 @@ def test_main_fails_when_ngspice_fails(monkeypatch, tmp_path):
     assert trim.main() == 1
 
 
+# a run that stalls with a time step too small
+
+STALLING = """n=$(cat calls 2>/dev/null || echo 0); n=$((n+1)); echo $n > calls
+if [ $n -le {stalls} ]; then echo 'doAnalyses: TRAN:  Timestep too small; time = 2.3e-07'; exit 1; fi
+echo 'trim run done'
+exit 0
+"""
+DECK = "title\n.option reltol=1e-4\nR1 a 0 1k\n.control\ntran 1n 1u\n.endc\n.end\n"
+
+
+def stalling_run(monkeypatch, tmp_path, stalls, script=STALLING):
+    fake_run(monkeypatch, tmp_path, script.format(stalls=stalls))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_a_stalled_run_is_rerun_once_at_a_tighter_reltol(monkeypatch, tmp_path):
+    folder = stalling_run(monkeypatch, tmp_path, 1)
+    trim.run_ngspice(folder, "tran_0", DECK, [])
+    assert (folder / "calls").read_text().strip() == "2"
+    lines = (folder / "tran_0.sp").read_text().splitlines()
+    assert lines.index(".option reltol=5e-05") == lines.index(".control") - 1
+    assert "Timestep too small" in (folder / "tran_0_stalled.log").read_text()
+    assert "trim run done" in (folder / "tran_0.log").read_text()
+
+
+def test_a_run_that_stalls_twice_fails(monkeypatch, tmp_path):
+    folder = stalling_run(monkeypatch, tmp_path, 2)
+    with pytest.raises(trim.TrimError, match="exited with 1"):
+        trim.run_ngspice(folder, "tran_0", DECK, [])
+    assert (folder / "calls").read_text().strip() == "2"
+
+
+def test_another_failure_is_not_rerun(monkeypatch, tmp_path):
+    script = "n=$(cat calls 2>/dev/null || echo 0); echo $((n+1)) > calls\necho 'Error: no such model'\nexit 1\n"
+    folder = stalling_run(monkeypatch, tmp_path, 0, script)
+    with pytest.raises(trim.TrimError):
+        trim.run_ngspice(folder, "tran_0", DECK, [])
+    assert (folder / "calls").read_text().strip() == "1"
+
+
+def test_option_goes_ahead_of_end_without_a_control_block():
+    assert trim.with_option("title\nR1 a 0 1k\n.end\n", ".option x=1").splitlines() == ["title", "R1 a 0 1k", ".option x=1", ".end"]
+    with pytest.raises(trim.TrimError):
+        trim.with_option("title\nR1 a 0 1k\n", ".option x=1")
+
+
 def test_main_fails_when_ngspice_writes_nothing(monkeypatch, tmp_path):
     fake_run(monkeypatch, tmp_path, "echo 'trim run done'\nexit 0\n")
     assert trim.main() == 1
@@ -326,15 +378,13 @@ def test_dc_control_sweeps_around_the_level():
     assert trim.dc_control([0]).splitlines()[0] == "alter vvin dc = 0.3"
 
 
-def test_deck_sets_the_level_and_holds_the_real_ramp_int():
+def test_deck_sets_the_level_and_loads_the_bias_outputs():
     text = trim.deck(Path("header.spice"), Path("cells.spice"), Path("stdcell.spice"), 0, 0.39, 0.41, 1e-6, "",
                      vin=0.4)
     lines = [line.split() for line in text.splitlines() if line.strip()]
     assert ["VVIN", "vin", "0", "0.4"] in lines
-    assert [".include", str(trim.RAMP_INT)] in lines
-    held = next(words for words in lines if words[0] == "XRAMP_HELD")
-    assert held[1:] == ["vdd", "0", "vstart", "ota_bias", "ramp_bias", "rst", "enb", "ramp_held", "ramp_int"]
-    assert ["VRST", "rst", "0", "{vdd}"] in lines
+    assert ["XOTA_LOAD", "ota_bias", "ota_bias", "vdd", "vdd", "sg13_lv_pmos", "w=4u", "l=1u", "ng=1"] in lines
+    assert not [words for words in lines if words[0].upper() in ("XRAMP_HELD", "XSLOPE")]
 
 
 @pytest.mark.parametrize("dc_at_vin, fails", [(1.2e-3, False), (1.5e-3, True)])

@@ -1,0 +1,11 @@
+* .subckt lines of four cells as sg13g2_stdcell.spice writes them, bodies left out; dfrbp_1 split
+* over two lines to exercise the continuation
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D
++ RESET_B VDD VSS
+.ends

@@ -18,8 +18,9 @@ ngspice through d_cosim.
         |  |  |  ib_ota   |            |       v           |
         |  |  +---------->+---------------------------+    |
         |  |  vstart      | ramp_int: ramp_ota, C_int, | ramp
-        |  +------------->| reset switch, I_ramp sink  |--+ |
-        |  ib_ramp        +----------------------------+  | |
+        |  +--slope_idac->| reset switch, I_ramp sink  |--+ |
+        |  ib_slope  ^    +----------------------------+  | |
+        |        SLOPE[5:0]                               | |
         |                                                 v v
         |  ib_cmp, ib_trim   +-------------------------------------+
         +------------------->| cmp_preamp + trim_idac + cmp_latch  |--> cmp
@@ -43,6 +44,13 @@ and the StrongARM, so the latch's kick is common mode and leaves no systematic o
 extracted. The pair is kept narrow (20/0.5 um), because its gate charge follows the ramp through the
 tail and that current flows through the source resistance at VIN.
 
+The ramp current comes from a linear array of PMOS units on the static SLOPE pins, (47 + code)
+units, which run from their own diode on a feed of their own from the core. Code 58 is the design
+slope. Because the slope follows R, C and temperature (1.36 mV a count at slow, 2.25 at fast), each
+part's code is set once at test, at 27 C and 1.08 V, to the lowest slope whose count 250 clears
+415 mV; every part then keeps at least 185 codes across 0.15 to 0.40 V from 0 C at 1.08 V to 85 C
+at 1.32 V. `doc/datasheet.md` (Setting the slope) gives the procedure.
+
 ## Pins
 
 | pin | direction | function |
@@ -53,6 +61,7 @@ tail and that current flows through the source resistance at VIN.
 | START | in | sampled on the rising edge of CLK; ignored during a conversion |
 | VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
+| SLOPE[5:0] | in | static ramp-slope trim: (47 + code)/105 of the design ramp current; code 58 (111010) is the design slope |
 | CODE[7:0] | out | last conversion result, held until the next one ends |
 | VALID | out | high from the end of a conversion until the next START is taken |
 
@@ -65,18 +74,20 @@ so strobe j is taken half a count before count edge j. The code is the count of 
 that saw RAMP below VIN, 0 when the first strobe was already high, and 255 when no strobe was. With
 a crossing at the fractional count c and a comparator lag of l counts, the code is
 ceil(c + l - 0.5), so the error against c lies between l - 0.5 and l + 0.5 LSB. For example, a
-crossing at count 174.3 with no lag gives code 174. The slope is
-about 1.70 mV per count at typical, so the gain against 1 mV per count is about +70 %. The slope
-spreads over corners and is meant to be corrected digitally.
+crossing at count 174.3 with no lag gives code 174. At SLOPE 58 the slope is about 1.71 mV per
+count at typical, so the gain against 1 mV per count is about +71 %. The SLOPE pins, set once at
+test, bring every part to about 1.25 mV per count, and the remaining gain error is meant to be
+corrected digitally.
 
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
-`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells), 12.7 minutes
-on 8 cores. All five configurations ended SIGNOFF PASS, every row met and nothing in
-`signoff/pending`. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
-are their extracted layouts, and cgm_bias, ramp_int's own devices and the core's gates are
-schematics (junction areas, and estimated wire loads between blocks). VIN is fed through a pixel
+`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells) at 4be7c4a,
+22.4 minutes on 8 cores beside a second CI run; the curves in `doc/` are from an earlier run at
+e096e13, the same code. All five configurations ended SIGNOFF PASS, every row met and nothing
+in `signoff/pending`. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
+are their extracted layouts, and cgm_bias, slope_idac, ramp_int's own devices and the core's gates
+are schematics (junction areas, and estimated wire loads between blocks). VIN is fed through a pixel
 column (20 kohm and 2 pF) in the conversion and function benches, and their code error is taken
 against the source level. The model rows come from the `model` bench, whose parameters are block
 runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. One bench at one
@@ -87,32 +98,40 @@ with the model's terms and the curves.
 
 | row (bench) | limit | typical | slow | fast | margin |
 |---|---|---|---|---|---|
-| conversion (conversion), code error at 0.39 V | at most 1 LSB | -0.20 (code 167) | +0.10 (code 217) | +0.58 (code 117) | 0.42 LSB |
-| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.16 (codes 32, 173, 26) | | | 0.84 LSB |
-| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 4.5e-7 | 6.2e-7 | 2.3e-8 | 1 % |
-| wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.8e-6 | 0.5 mV |
-| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 1.5e-7 | 4.7e-7 | 2.0e-7 | 1 % |
-| pd_current (pdcurrent), EN low, CLK at 50 MHz | at most 2 uA | | | 0.175 | 1.83 uA |
-| active_power (conversion) | at most 400 uW | 142.6 | 106.6 | 191.7 | 257 uW |
-| offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.24 to +0.27 | | | 1.23 mV |
-| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.37 to +0.40 | | | 1.10 mV |
-| offset_untrimmed (trim), sigma of 16 samples | reported | 2.20 | | | |
+| conversion (conversion), code error at 0.39 V | at most 1 LSB | -0.36 (code 166) | +0.27 (code 219) | +0.60 (code 116) | 0.40 LSB |
+| function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.21 (codes 32, 172, 26) | | | 0.79 LSB |
+| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.1e-7 | 3.1e-6 | 3.4e-7 | 1 % |
+| wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 5.9e-5 | 3.5e-4 | 2.2e-5 | 0.5 mV |
+| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 2.2e-6 | 1.3e-6 | 4.8e-7 | 1 % |
+| pd_current (pdcurrent), EN low, CLK at 50 MHz, logic on transistors | at most 2 uA | | | 1.248 (analog 0.194, logic 1.054) | 0.75 uA |
+| active_power (conversion) | at most 400 uW | 148.7 | 111.2 | 199.8 | 200 uW |
+| offset_trimmed (trim), 16 samples, VIN 0.30 V | within 1.5 mV | -0.25 to +0.29 | | | 1.21 mV |
+| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.35 to +0.39 | | | 1.11 mV |
+| offset_untrimmed (trim), sigma of 16 samples | reported | 2.56 | | | |
 | loop_pm (loop), extracted ramp_ota, worst of ramp and reset, in both configurations | at least 60 deg | 79.2 | 97.9 | 74.0 | 14.0 deg |
-| model_agreement (model), model code against transistors | at most 1 LSB | 0 | 0 | 0 | 1 LSB |
+| model_agreement (model), model code against transistors | at most 1 LSB | 1 | 0 | 0 | 0 LSB |
 | dnl (model), full transfer | at most 0.5 LSB | 0.37 | 0.36 | 0.33 | 0.13 LSB |
 | inl (model), end-point line | reported | 0.46 | 0.60 | 0.38 | |
-| noise (model), estimate from .noise | at most 0.5 mV rms | 0.34 | 0.31 | 0.40 | 0.10 mV |
+| noise (model), estimate from .noise | at most 0.5 mV rms | 0.35 | 0.32 | 0.41 | 0.09 mV |
 | comparator_lag (model, lag routine, pixel column at VIN) | within 0.3 count | 0.203 | 0.172 | 0.172 | 0.10 count |
-| gain_error (conversion), slope against 1 mV per count | reported | +70 % | +36 % | +125 % | |
-| ramp_span (conversion), RAMP at count 250 | at least 405 mV | 530.8 | 435.1 | 690.0 | 30.1 mV |
-| ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.9 | 95.7 | 130.0 | 10.0 mV |
-| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.079 | 0.039 | 0.094 | 0.41 mV |
-| ramp_reach (restart), RAMP at count 250 | at least 405 mV | 530.9 | 435.2 | 690.1 | 30.2 mV |
-| ramp_reach_mismatch (restart), 16 samples | at least 405 mV | | 419.5 to 452.5 | | 14.5 mV |
-| ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 124.9 to 134.1 | 5.9 mV |
+| comparator_lag_low (model), the same at SLOPE 0's slope, 0.06 count resolution | within 0.3 count | 0.19 | 0.19 | 0.06 | 0.11 count |
+| gain_error (conversion), slope against 1 mV per count, SLOPE 58 | reported | +71 % | +35 % | +127 % | |
+| ramp_span (conversion), RAMP at count 250, SLOPE 58 | at least 405 mV | 533.0 | 432.3 | 695.0 | 27.3 mV |
+| ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.9 | 95.6 | 130.0 | 10.0 mV |
+| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.080 | 0.039 | 0.095 | 0.41 mV |
+| ramp_reach (restart), RAMP at count 250, SLOPE 58 | at least 405 mV | 533.1 | 432.4 | 695.1 | 27.4 mV |
+| ramp_reach_mismatch (restart), 16 samples, SLOPE 58 | at least 405 mV | | 411.3 to 448.0 | | 6.3 mV |
+| ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 125.8 to 134.1 | 5.9 mV |
 | bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
 | startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
-| model_range_low and _high (model_range), codes at 0.15 and 0.40 V | 1 to 254 | 26, 173 | 41, 224 | 10, 121 | 9 codes |
+| model_range_low and _high (model_range), codes at 0.15 and 0.40 V, SLOPE 58 | 1 to 254 | 26, 172 | 41, 226 | 9, 120 | 8 codes |
+| slope_linearity (slope_array), worst of 64 codes from the end-point line | at most 0.5 step | 0.0069 | 0.0072 | 0.0096 | 0.49 step |
+| slope_monotonic (slope_array), smallest step | at least 0.5 step | 0.999 | 0.999 | 0.991 | 0.49 step |
+| slope_reach (slope), RAMP at count 250, 0 C and 1.08 V, searched code | at least 405 mV | 410.5 (code 30) | 411.4 (code 51) | 407.3 (code 11) | 2.3 mV |
+| slope_start (slope), RAMP after release, 85 C and 1.32 V | at most 140 mV | 127.7 | 125.2 | 130.2 | 9.8 mV |
+| slope_codes (slope), codes in 0.15 to 0.40 V, worse end | at least 185 | 194 | 194 | 194 | 9 codes |
+| slope_reach_mismatch (slope), 16 searched samples | at least 405 mV | | 408.3 to 412.9 | | 3.3 mV |
+| slope_codes_mismatch (slope), 16 searched samples | at least 185 | | 189 to 197 | | 4 codes |
 | logic_bench (logic), failures over 1112 cases | none | 0 | | | |
 | logic_reset (logic), unknown outputs | none | 0 | | | |
 | flow_slack (flow), worst setup and hold, slow and fast Liberty | at least 0 ns | 0.07 (hold) | | | 0.07 ns |
@@ -129,10 +148,11 @@ its load:
 | ramp_ota (loop_pm), loop phase margin | at least 60 deg | 79.2 | 97.9 | 74.0 | 14.0 deg | 49.4 by 63.4 um |
 
 Every drawn cell passes the kit's DRC with no error, LVS matched, and the project's own LU.b and
-wide-metal script (`make rules`). The logic is 3041 um2 of standard cells and leaks 99.3 nW in the
-kit's fast Liberty view. All seven planted faults are caught: five in ssadc8, one in ramp_ota's
-layout (LVS) and one in the trim DAC's array (a bit-4 unit on bit 3's drain, caught by dac_steps
-and by LVS). The crossings of the supply, temperature and process ranges are run outside CI by
+wide-metal script (`make rules`). The logic is 145 cells from Yosys (3041 um2 after the OpenROAD
+flow), and the power-down bench runs it on the kit's cell SPICE. All eight planted faults are
+caught: six in ssadc8 (one of them a unit left out of the slope array, caught by slope_linearity),
+one in ramp_ota's layout (LVS) and one in the trim DAC's array (a bit-4 unit on bit 3's drain,
+caught by dac_steps and by LVS). The crossings of the supply, temperature and process ranges are run outside CI by
 `make crossings`, and their figures are in `doc/design_notes.md`.
 
 ## Use
@@ -156,7 +176,8 @@ every drawn cell's GDS into `build/`, `make rules` runs the project's own rule s
 `make picture` redraws their pictures in `doc/`. `make bench BENCH=function CORNER=slow` runs any other bench at one corner, `make logic` runs the
 logic's Icarus bench into `build/logic`, and `make flow` runs the logic through the OpenROAD flow
 into `build/flow`. After `make check`, `make plots` draws the datasheet's curves from its run
-folder (`RUN=build/signoff/ssadc8`). `make crossings` runs each block's shortest bench at the four
+folder (`RUN=build/signoff/ssadc8`). `make gates` synthesises the logic onto the kit's standard
+cells in `build/` (the power-down bench runs it on transistors; `make signoff` builds it first). `make crossings` runs each block's shortest bench at the four
 crossings of the supply, temperature and process ranges, outside CI. The open items, each with its
 reason, stand in `signoff/pending`, which `make check` prints at the end. The datasheet is
 `doc/datasheet.md`.
@@ -165,12 +186,12 @@ reason, stand in `signoff/pending`, which `make check` prints at the end. The da
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a file; `trim_idac.spice` is typed out by `trim_idac.py` |
+| spice/ | one hand-written subcircuit a file; `trim_idac.spice` and `slope_idac.spice` are typed out by `trim_idac.py` and `slope_idac.py` |
 | rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
 | tb/ | the self-checking Icarus testbench of `ssadc8_ctrl`, fed by the model's strobe decisions |
 | model/ | the behavioural model, `ssadc8_model.py` |
-| flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports |
-| benches/ | ngspice decks, `crossing.py` (code error against the source level, pin shift and ramp figures), `function.py` (the function row's two whole-macro runs), `macro_run.py` (whole-macro decks run by the command benches), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `step_tau.py`, `dac_steps.py` and `decision.py` (the drawn comparator cells' own figures), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
+| flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports; `synth_gates.tcl` and `gate_spice.py`, which make `ssadc8_ctrl` a gate netlist on the kit's standard cells for the power-down bench |
+| benches/ | ngspice decks, `crossing.py` (code error against the source level, pin shift and ramp figures), `function.py` (the function row's two whole-macro runs), `macro_run.py` (whole-macro decks run by the command benches), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `slope.py` (the SLOPE search at each corner, as a test floor runs it), `slope_array.sp` with `slope_steps.py` (the slope array alone over its 64 codes), `step_tau.py`, `dac_steps.py` and `decision.py` (the drawn comparator cells' own figures), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
 | layout/ | `ramp_ota.py`, `cmp_preamp.py`, `trim_idac.py` and `cmp_latch.py` (one drawn cell each), `draw.py` (the drawing primitives of the comparator cells), `ramp_ota_png.py` (a cell's picture) and `rule_check.py` (LU.b and wide-metal spacing) |
 | signoff/ | the configurations of ssadc8 and of each drawn cell, the locked limits and the pending list |
 | tests/ | tests of the Python that computes figures, their cases, and the planted faults |

@@ -2,8 +2,8 @@
 
 ssadc8 is an 8-bit single-slope column ADC, built as a hard macro for an SG13G2 image-sensor
 readout. It converts 0.15 to 0.40 V in 267 cycles of a 50 MHz clock (5.34 us), runs on 1.08 to
-1.32 V from 0 to 85 C, draws about 143 uW of analog power while converting and well under a
-microampere in power-down, and is ready to convert 2 us after EN rises. It uses only sg13_lv MOS,
+1.32 V from 0 to 85 C, draws about 149 uW of analog power while converting and 1.25 uA in
+power-down at 85 C (most of it the logic's leakage), and is ready to convert 2 us after EN rises. It uses only sg13_lv MOS,
 rsil and rppd resistors and cap_cmim from the IHP SG13G2 PDK.
 
 ## Design
@@ -14,7 +14,10 @@ bias wakes in a defined way from power-down and from any supply ramp, and then d
 ramp starts from V0, a copy of the core current in ten units of R_B, so V0 is PTAT and does not
 follow the rsil sheet resistance. A two-stage Miller OTA with a triode-MOS nulling resistor
 integrates a mirrored copy of the bias current on a 4 pF cap_cmim. Its input pair is drawn as a
-common-centroid row with dummies.
+common-centroid row with dummies. The ramp current comes from a linear array of PMOS units on the
+SLOPE pins, I = (47 + code) units, which is set once at test so that every part uses about 190
+codes across the input range (Setting the slope). The array runs from its own diode, fed from the
+core through a pair of its own.
 
 The comparator is a PMOS-input preamp with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on
 that load, and a StrongARM latch behind a small PMOS stage with two equal diode loads. That stage
@@ -37,6 +40,7 @@ outputs until the next conversion ends.
 | START | in | sampled on the rising edge of CLK; ignored during a conversion |
 | VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
+| SLOPE[5:0] | in | static ramp-slope trim: the ramp current is (47 + code)/105 of the design current, 0.448 at code 0 to 1.048 at code 63; code 58 (111010) is the design slope. Set once at test (Setting the slope) |
 | CODE[7:0] | out | last conversion result, held until the next one ends |
 | VALID | out | high from the end of a conversion until the next START is taken |
 
@@ -60,40 +64,48 @@ of a conversion aborts it without VALID, and the next conversion after EN rises 
 
 Corners: typical is tt, 1.2 V, 27 C; slow is ss MOS with wcs passives, 1.08 V, 0 C; fast is ff MOS
 with bcs passives, 1.32 V, 85 C. Every transistor figure comes from one clean-clone run of
-`.ci/run` (12.7 minutes on 8 cores), whose `make check` runs `signoff run signoff/ssadc8.toml`
-beside the configurations of the four drawn cells. ramp_ota, cmp_preamp, trim_idac and cmp_latch
-are their extracted layouts in every bench; cgm_bias, ramp_int's own devices and the core's gates
-are schematics with junction areas and estimated wire loads between blocks. VIN is fed through a
+`.ci/run` at 4be7c4a (22.4 minutes on 8 cores beside a second CI run; the curves are from a run at
+e096e13, the same code), whose `make check` runs `signoff run
+signoff/ssadc8.toml` beside the configurations of the four drawn cells. ramp_ota, cmp_preamp,
+trim_idac and cmp_latch are their extracted layouts in every bench; cgm_bias, slope_idac, ramp_int's
+own devices and the core's gates are schematics with junction areas and estimated wire loads between blocks. VIN is fed through a
 pixel column, 20 kohm and 2 pF, and the code error is taken against the source level. The model
 figures come from the `model` bench of the same run, whose parameters are block runs at that
 corner. The source column says which.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| conversion: code error at 0.39 V, START 2 us after EN | at most 1 LSB | -0.20 (code 167) | +0.10 (code 217) | +0.58 (code 117) | extracted |
-| function_tt: worst of 0.16, 0.40 and 0.15 V, 0.15 V right after 0.40 V | at most 1 LSB | 0.16 (codes 32, 173, 26) | | | extracted |
-| wakeup_bias: bias error 2 us after EN | at most 1 % | 4.5e-7 | 6.2e-7 | 2.3e-8 | schematic bias, extracted loads |
-| wakeup_ramp: ramp start error 2 us after EN | at most 0.5 mV | 2.1e-5 | 1.4e-4 | 5.8e-6 | schematic bias, extracted loads |
-| startup: bias error after 10 ns, 1 us and 100 us supply ramps, worst | at most 1 % | 1.5e-7 | 4.7e-7 | 2.0e-7 | schematic bias, extracted loads |
-| pd_current: EN low, CLK running, analog part | at most 2 uA | | | 0.175 uA | extracted |
-| active_power: analog, over a conversion | at most 400 uW | 142.6 uW | 106.6 uW | 191.7 uW | extracted |
-| offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.24 to +0.27 mV | | | extracted |
-| offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.37 to +0.40 mV | | | extracted |
-| offset_untrimmed: sigma of 16 samples | reported | 2.20 mV | | | extracted |
+| conversion: code error at 0.39 V, START 2 us after EN | at most 1 LSB | -0.36 (code 166) | +0.27 (code 219) | +0.60 (code 116) | extracted |
+| function_tt: worst of 0.16, 0.40 and 0.15 V, 0.15 V right after 0.40 V | at most 1 LSB | 0.21 (codes 32, 172, 26) | | | extracted |
+| wakeup_bias: bias error 2 us after EN | at most 1 % | 1.1e-7 | 3.1e-6 | 3.4e-7 | schematic bias, extracted loads |
+| wakeup_ramp: ramp start error 2 us after EN | at most 0.5 mV | 5.9e-5 | 3.5e-4 | 2.2e-5 | schematic bias, extracted loads |
+| startup: bias error after 10 ns, 1 us and 100 us supply ramps, worst | at most 1 % | 2.2e-6 | 1.3e-6 | 4.8e-7 | schematic bias, extracted loads |
+| pd_current: EN low, CLK running, logic in reset on the kit's cells | at most 2 uA | | | 1.248 uA (analog 0.194, logic 1.054) | extracted, logic on transistors |
+| active_power: analog, over a conversion | at most 400 uW | 148.7 uW | 111.2 uW | 199.8 uW | extracted |
+| offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.25 to +0.29 mV | | | extracted |
+| offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.35 to +0.39 mV | | | extracted |
+| offset_untrimmed: sigma of 16 samples | reported | 2.56 mV | | | extracted |
 | loop_pm: integrator loop, worst of ramp and reset | at least 60 deg | 79.2 deg | 97.9 deg | 74.0 deg | extracted |
-| model_agreement: model code against transistor code | at most 1 LSB | 0 (167, 167) | 0 (217, 217) | 0 (117, 117) | model and extracted |
+| model_agreement: model code against transistor code | at most 1 LSB | 1 (167, 166) | 0 (219, 219) | 0 (116, 116) | model and extracted |
 | dnl: worst over the full transfer | at most 0.5 LSB | 0.37 | 0.36 | 0.33 | model |
 | inl: worst, end-point line | reported | 0.46 | 0.60 | 0.38 | model |
-| noise: input-referred | at most 0.5 mV rms | 0.34 | 0.31 | 0.40 | estimate from .noise, extracted |
-| gain_error: slope against 1 mV a count | reported | +70 % | +36 % | +125 % | extracted |
+| noise: input-referred | at most 0.5 mV rms | 0.35 | 0.32 | 0.41 | estimate from .noise, extracted |
+| gain_error: slope against 1 mV a count, SLOPE 58 | reported | +71 % | +35 % | +127 % | extracted |
 | comparator_lag: at the corner's conversion slope, pixel column at VIN | within 0.3 count | 0.203 | 0.172 | 0.172 | extracted |
-| ramp_span and ramp_reach: RAMP at count 250 | at least 405 mV | 530.8 mV | 435.1 mV | 690.0 mV | extracted |
-| ramp_start: RAMP after reset release | at most 140 mV | 106.9 mV | 95.7 mV | 130.0 mV | extracted |
-| ramp_restart: start after a full-scale ramp | at most 0.5 mV | 0.079 mV | 0.039 mV | 0.094 mV | extracted |
-| ramp_reach_mismatch: 16 samples | at least 405 mV | | 419.5 to 452.5 mV | | extracted |
-| ramp_start_mismatch: 16 samples | at most 140 mV | | | 124.9 to 134.1 mV | extracted |
+| comparator_lag_low: the same at SLOPE 0's slope, 0.06 count resolution | within 0.3 count | 0.19 | 0.19 | 0.06 | extracted |
+| slope_linearity: slope array, worst of 64 codes from the end-point line | at most 0.5 step | 0.0069 | 0.0072 | 0.0096 | schematic array, bias and sink |
+| slope_monotonic: smallest step of the array | at least 0.5 step | 0.999 | 0.999 | 0.991 | schematic array, bias and sink |
+| slope_reach: RAMP at count 250 at 0 C and 1.08 V, searched code | at least 405 mV | 410.5 mV (code 30) | 411.4 mV (code 51) | 407.3 mV (code 11) | schematic bias and array, extracted OTA |
+| slope_start: RAMP after release at 85 C and 1.32 V, searched code | at most 140 mV | 127.7 mV | 125.2 mV | 130.2 mV | schematic bias and array, extracted OTA |
+| slope_codes: codes in 0.15 to 0.40 V, worse of the two ends | at least 185 | 194 | 194 | 194 | schematic bias and array, extracted OTA |
+| slope_reach_mismatch and slope_codes_mismatch: 16 searched samples | at least 405 mV, 185 | | 408.3 to 412.9 mV, 189 to 197 | | schematic bias and array, extracted OTA |
+| ramp_span and ramp_reach: RAMP at count 250, SLOPE 58 | at least 405 mV | 533.0 mV | 432.3 mV | 695.0 mV | extracted |
+| ramp_start: RAMP after reset release | at most 140 mV | 106.9 mV | 95.6 mV | 130.0 mV | extracted |
+| ramp_restart: start after a full-scale ramp | at most 0.5 mV | 0.080 mV | 0.039 mV | 0.095 mV | extracted |
+| ramp_reach_mismatch: 16 samples, SLOPE 58 | at least 405 mV | | 411.3 to 448.0 mV | | extracted |
+| ramp_start_mismatch: 16 samples | at most 140 mV | | | 125.8 to 134.1 mV | extracted |
 | bias_current and startup_current: settled IB_OTA | 3 to 7 uA | 5.00 uA | 4.20 uA | 6.07 uA | schematic bias |
-| model_range: model codes at 0.15 and 0.40 V | 1 to 254 | 26, 173 | 41, 224 | 10, 121 | model |
+| model_range: model codes at 0.15 and 0.40 V, SLOPE 58 | 1 to 254 | 26, 172 | 41, 226 | 9, 120 | model |
 | logic_bench: failures over 1112 cases | none | 0 | | | RTL in Icarus |
 | logic_reset: unknown outputs after reset | none | 0 | | | RTL in Icarus |
 | flow_slack: worst setup and hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.07 ns (hold) | | | OpenROAD flow |
@@ -112,15 +124,16 @@ The model's terms at each corner, from the same run:
 
 | term | typical | slow | fast |
 |---|---|---|---|
-| V0, RAMP at the release edge | 106.85 mV | 95.38 mV | 130.07 mV |
-| s, slope | 1.7013 mV a count | 1.3640 mV a count | 2.2462 mV a count |
+| V0, RAMP at the release edge | 106.84 mV | 95.37 mV | 130.06 mV |
+| s, slope (SLOPE 58) | 1.7100 mV a count | 1.3526 mV a count | 2.2662 mV a count |
 | t_d, integrator lag | 0.77 count | 0.89 count | 0.70 count |
-| r(0), residual at the release | +1.31 mV | +1.21 mV | +1.58 mV |
-| comparator offset, trim code 0 | -0.03 mV | -0.05 mV | -0.03 mV |
-| comparator delay, pixel column at VIN | 4.42 ns | 4.17 ns | 3.70 ns |
+| r(0), residual at the release | +1.31 mV | +1.21 mV | +1.59 mV |
+| comparator offset, trim code 0 | -0.01 mV | +0.05 mV | -0.03 mV |
+| comparator delay, pixel column at VIN | 4.18 ns | 2.70 ns | 3.70 ns |
 | trim step at the input | 0.50 mV | 0.45 mV | 0.59 mV |
-| noise: comparator, ramp buffer, reset, ramp current | 0.22, 0.19, 0.03, 0.19 mV | 0.21, 0.16, 0.03, 0.16 mV | 0.25, 0.22, 0.04, 0.22 mV |
+| noise: comparator, ramp buffer, reset, ramp current | 0.22, 0.18, 0.03, 0.20 mV | 0.21, 0.16, 0.03, 0.18 mV | 0.25, 0.21, 0.04, 0.24 mV |
 | DNL and INL inside 0.15 to 0.40 V | 0.003, 0.40 LSB | 0.003, 0.48 LSB | 0.002, 0.37 LSB |
+| slope at SLOPE 0 and 63 over SLOPE 58, measured | 0.4622, 1.0446 | 0.4656, 1.0441 | 0.4655, 1.0443 |
 
 The specification's binding rows are conversion, wake-up, power-down current, active power,
 offset after trim, loop phase margin and model agreement; DNL and noise are its stretch rows. The
@@ -132,11 +145,12 @@ The noise is an estimate from .noise of the comparator and the ramp integrator, 
 has no periodic noise analysis and its devices are silent in a transient. It leaves out the
 StrongARM's own noise, and it takes the OTA's noise with the integrator held in reset.
 
-The logic is not in the power-down figure above, because d_cosim draws no supply current. The
-stock OpenROAD flow gives the logic as 3041 um2 of standard cells with 99.3 nW of leakage in the
-kit's fast Liberty (1.32 V, -40 C), which is 0.075 uA. As an estimate, the power-down current of
-the macro is then about 0.25 uA at the fast corner. The kit has no fast view at 85 C, where the
-leakage is higher, so this stays an estimate.
+The power-down figure holds the whole macro on transistors: the power-down bench runs the logic
+as a gate netlist on the kit's standard-cell SPICE (145 cells from Yosys on the typical Liberty),
+held in reset with its clock gated, on its own supply ammeter. In every other bench the logic runs
+in d_cosim, which draws no supply current, so active_power is the analog part. The OpenROAD flow's
+routed netlist adds 47 buffers and other cells; run in the same bench it drew 1.61 uA in power-down
+at fast (logic 1.41 uA), so the logic's leakage at 85 C is the part of this row to watch.
 
 ## Input source
 
@@ -153,12 +167,46 @@ dips by about 7 mV and recovers with the column's own time constant (40 ns for 2
 inside the 10 reset cycles; the function bench converts 0.15 V right after 0.40 V through such a
 column.
 
+## Setting the slope
+
+The ramp's slope follows R, C and temperature: at code 58 it is 1.36 mV a count at slow and 2.25 at
+fast, so a fast part would cover 0.15 to 0.40 V with only 111 codes. The SLOPE pins are therefore
+set once per part at test, at 27 C and 1.08 V, the supply with the lowest slope. The target is the
+lowest code whose ramp at count 250 clears 415 mV, which is 405 mV (the top of the range with the
+comparator's margin) plus a guard of 10 mV for V0's fall from 27 to 0 C (8.9 to 9.1 mV). The slope
+rises slightly when cold, so it needs no guard of its own.
+
+1. At 27 C and 1.08 V with EN high and SLOPE = 58, measure the ramp's start V0 and its slope. On a
+   tester this is two conversions of known levels (for example 0.20 and 0.40 V), the slope being
+   their difference over the difference of the codes; the bench reads RAMP directly.
+2. Predict the code from the array's ratio, (47 + code)/105, as the lowest code whose count 250
+   clears 415 mV, and set it.
+3. Check it: measure the slope again at that code. Two measured slopes give the part's own line
+   against the code, because the ramp runs slightly above the unit count at low codes (up to 3 %
+   at code 0). Step once along that line to the lowest code that clears 415 mV, up or down, and
+   confirm it with a third measurement. A step down that falls short returns to the checked code.
+
+The search costs three ramps at 27 C. With the code set, the part holds the reach at 0 C and
+1.08 V, and the start and the code count at 85 C and 1.32 V (rows slope_reach, slope_start and
+slope_codes, with the mismatch rows over 16 searched parts at slow):
+
+![codes across the input range before and after the slope search](slope_codes.png)
+
+| corner | code set | RAMP at count 250, 0 C, 1.08 V | start, 85 C, 1.32 V | codes in 0.15 to 0.40 V, worse end | codes at SLOPE 58 |
+|---|---|---|---|---|---|
+| typical | 30 | 410.5 mV | 127.7 mV | 194 | 146 |
+| slow | 51 | 411.4 mV | 125.2 mV | 194 | 185 |
+| fast | 11 | 407.3 mV | 130.2 mV | 194 | 110 |
+| slow, 16 parts | 46 to 57 | 408.3 to 412.9 mV | | 189 to 197 | |
+
 ## Transfer
 
 ![transfer, DNL and INL of the model at typical](transfer.png)
 
-The model's transfer at typical (`make plots` from the `model` bench's run). The slope is
-1.70 mV a count at typical, 1.36 at slow and 2.25 at fast, which the chip corrects digitally. The
+The model's transfer at typical at SLOPE 58 (`make plots` from the `model` bench's run). The slope
+there is 1.71 mV a count at typical, 1.35 at slow and 2.27 at fast; the SLOPE pins bring it to
+about 1.25 mV a count at test (Setting the slope), and the chip corrects the rest of the gain
+digitally. The
 worst DNL (-0.37 LSB at code 1) and INL sit below the input range, where strobe 1 sees the
 integrator's start bend about 0.7 mV above the ramp's line. Inside 0.15 to 0.40 V the DNL stays
 within 0.005 LSB.
@@ -186,7 +234,7 @@ margin is 79.2 deg at typical and 74.0 deg at fast.
 Comparator offset at typical over 16 mismatch samples (`trim` bench): before trim, with the code
 that the search of the TRIM pins found at 0.30 V, and the worst of 0.15, 0.30 and 0.40 V with that
 one code. One trim step is about 0.50 mV at the input at typical, and the range is 31 steps either
-way. The untrimmed offset spans -3.7 to +3.8 mV (sigma 2.20 mV), of which the latch's own
+way. The untrimmed offset spans -2.8 to +7.1 mV (sigma 2.56 mV), of which the latch's own
 mismatch, seen through the preamp's gain of about 8, is up to about 2.9 mV.
 
 ## Layouts

@@ -45,6 +45,10 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   behind a 20 kohm pixel column, so the pair is 10 um2 (20/0.5 um). The untrimmed offset sigma is
   then 2.20 mV against the plan's budget of 2 mV; the trim's range of 31 steps of about 0.5 mV
   still covers seven sigma.
+- **The slope array does not fit on the bias's mirror gate.** The plan puts the array's units on
+  gp. At gp's density a unit needs W/L of 1/185, and at the minimum width the narrow-width effect
+  moved its ratio to the wide mirror by 15 % between corners (Slope pins, below). The units run
+  from their own diode of the same finger, on their own feed from the core.
 ## cgm_bias
 
 1. **Power-down leaked 174 nA at typical.** The weak-inversion K device (192 um wide) leaks with
@@ -333,6 +337,187 @@ The conversion and function benches now feed VIN through 20 kohm and 2 pF and ju
 the source level (`vin_drive`), and print the pin's shift before the crossing (`pin_shift_mv`).
 `tests/test_crossing.py` holds a run whose pin stands 0.6 mV above or below its source, which must
 give the source's crossing.
+
+## Slope pins
+
+The ramp current now comes from `slope_idac`, a linear array of PMOS units on static pins
+SLOPE[5:0]: I = I_unit (47 + code), so code 0 gives 0.448 of the design current and code 63
+1.048 of it. Code 58 (105 units) is the design code, the current of the single PMOS mirror on gp
+(w=2.28 um, l=4 um) that the array replaced, and every bench that is not about the slope ties the
+pins to it. Each switched unit is its own instance (63 of them), so each draws its own mismatch.
+The 47 fixed units and the 198-finger diode are one multi-finger device each, with the unit's
+0.3 um finger, because they need no code of their own and every instance costs every whole-macro
+run. `spice/slope_idac.py` types the netlist out; signoff's rebuilt check compares it with the
+committed one.
+
+The step is 1/(47 + code) of the value, under 2 % for every code above 3. The code lands near 58
+at slow, where the step is 0.95 %, and near the bottom at fast (1.8 to 2.1 %).
+
+### Where the units sit
+
+The plan hangs the array on cgm_bias's PMOS mirror gate (gp). A unit there carries 13 nA at the
+core's density of 2.3 uA a square, so it needs W/L of 1/185, and at the kit's minimum width of
+0.15 um that is 27.6 um long. Such a unit's current against the wide mirror it replaces moved from
+1/84 at typical to 1/99 at slow and 1/74 at fast (dev run, `.op` of cgm_bias with the unit and the
+old mirror side by side into 0.5 V, each corner), so the design code would have lost 15 % of the
+slope at slow, where ramp_reach has 7 % of margin. The narrow-width effect follows the process.
+
+The array therefore runs from its own diode, whose fingers are the units' own 0.3/4 um shape, so
+the width effect drops out of the ratio. Code 58 then delivers 1.0054, 0.9910 and 1.0096 times the
+old mirror's current at typical, slow and fast (dev run, `.op`, 198 diode fingers).
+
+### The feed's mismatch
+
+The diode was first fed by a fourth NMOS output on go (four 1/4 um fingers through a cascode, as
+IB_TRIM). That feed alone put 3.3 % sigma on the ramp current at slow, against 2 % for the whole
+slope before, and ramp_reach_mismatch fell to 399.6 mV in one sample of 16 (dev run, `signoff sim
+signoff/ssadc8.toml restart --corner slow --samples 16`): the go mirror runs in moderate inversion
+with 20 um2 in its reference. The diode now has its own feed, a 68 um2 PMOS copy of the core (2.45
+uA) into a 4/16 um NMOS diode and its 1:1 copy. A DC run of the bias, the array at code 58 and the
+ramp sink's diode over 16 samples at slow (dev run, own script) gave the current's sigma as 3.84 %
+with the go feed and 2.12 % with its own; four times the feed's area (2.14 %) or units 16 um long
+(1.99 %) bought almost nothing more, because most of what is left is the core's own current, which
+V0 shares. On the restart bench the slope's sigma is 2.7 % at slow against 2.0 % before, and
+ramp_reach_mismatch reads 411.3 to 448.1 mV (was 419.5 to 452.5 mV; same command). A part that is
+trimmed does not see this spread, and the slope rows hold each sample after its own search.
+
+### Decks that leave the array out
+
+The trim search and the lag routine's clocked runs take their ramp from a source, so the array,
+about 70 devices, stays out of them. The first cut left IB_SLOPE open and ramp_int's sink unfed,
+and 3 of the 16 trim samples stopped with a time step too small at 0.37 to 0.43 us (clean-clone
+CI run at 437a4e7). Holding the array as two devices of its unit finger (its 198-finger diode and
+one 105-finger output into ramp_int) did not end it: 5 of 16 samples stopped the same way
+(`signoff sim signoff/ssadc8.toml trim --corner typical --samples 16`), each at one instant in a
+stretch where every node was flat, the EN pin's node named only because its error was largest.
+Replayed by hand, sample 4's first run stops at 230.753 ns every time, and runs through at reltol
+5e-5, with a 0.5 ns step limit, with trtol 1, with the feed's PMOS a sixteenth as wide, or without
+the ramp integrator held in reset that these decks carried as the bias's load. We have not found
+the device behind it.
+
+Those decks now load the bias's other outputs with their first devices only, a copy of ramp_ota's
+bias diode on IB_OTA and one of the array's diode on IB_SLOPE, as the comparator's branch is its
+own cascoded output and does not see them; that also takes 48 devices (the extracted OTA and
+ramp_int) out of every trim and lag run. `trim.run_ngspice`, which every command bench uses, also
+reruns a run that stops with a time step too small once at reltol 5e-5, keeps the first log as
+NAME_stalled.log and says so on stderr; a second stop fails the bench. In the CI run at e096e13
+no trim run stopped, and the model bench's slow-ramp offset run at typical stopped once and ran
+through at 5e-5 (offset -0.01 mV, against -0.03 mV at 1e-4 in the runs before), so the stops are
+not the held integrator's alone. The CI run at 4be7c4a, the same code, stopped in the same run and
+nowhere else.
+
+### The array alone
+
+`benches/slope_array.sp` runs the array on cgm_bias's IB_SLOPE into ramp_int's sink, held in
+reset, and steps all 64 codes in one DC sweep; `benches/slope_steps.py` gives the figures in steps
+of (I(63) - I(0))/63. The worst deviation from the line through codes 0 and 63 is 0.0069, 0.0072
+and 0.0096 step at typical, slow and fast, the smallest step 0.999, 0.999 and 0.991 step, and the
+design code gives 1406.6, 1171.6 and 1708.2 nA (`signoff sim signoff/ssadc8.toml slope_array
+--corner typical,slow,fast --samples 0`). Code 0 gives 0.4479 of code 58 and code 63 gives 1.0476
+at every corner, as the unit counts say. The planted fault slope_unit_missing leaves out one unit
+of bit 2 and reads 0.95 step. By unit count a missing unit of bits 0 to 5 reads 1.0, 0.98, 0.95,
+0.89, 0.76 and 0.50 step, so bit 5 would sit on the limit.
+
+### The ramp is not proportional to the array
+
+The array's current follows the unit count to 0.05 %, and the ramp does not. On the lag routine's
+short ramp runs at typical (model bench, `signoff sim signoff/ssadc8.toml model --corner typical`)
+the slope at code 0 is 0.4622 of code 58's and at code 63 1.0446, against 0.4476 and 1.0476 by
+unit count. The slope is close to a line a (47 + code) + b with b about 2.8 units at typical. The
+cause is ramp_int's sink mirror: its diode's drain (SINKREF) sits one cascode's VGS below IB_RAMP
+and follows the current, while the sink's drain sits at V0. A DC sweep of the sink alone into
+0.107 V (dev run, tt) gives a ratio of 0.2542 at 0.5 uA, 0.2501 at 0.9 uA and 0.2453 at 1.4 uA,
+with SINKREF at 97, 107 and 117 mV; at ss and ff the ratio moves 4.7 % and 3.8 % over the same
+currents. The design code's current was chosen with this mirror in place, so no row at code 58
+moved. A diode and sink four times wider, a cascode a quarter as wide or one 2 um long moved
+the ratio by 2.3 to 8.9 % over the same currents at tt, and a cascode on the sink's side has no
+room under V0.
+
+We left the mirror and made the search measure instead of assume. The first search predicted
+from the unit count alone, so at low codes it landed one to three codes high (code 13 at fast,
+where 11 clears), and one fast sample of 16 kept only 183 codes (dev run, `signoff sim
+signoff/ssadc8.toml slope --corner fast --samples 16`). The check run now steps along the line
+through the two slopes it has measured (the first run's at code 58 and its own), up when it falls
+short and down when it clears by a code or more; a third run confirms the new code, and a step
+down that falls short goes back to the checked code. The model carries the slope as ratios
+measured at codes 0 and 63, so it sees the same curve.
+
+### The search
+
+The search and its rows are in `benches/slope.py`. Each ramp run is bias, array, ramp_int and the
+preamp's input as load (bias_loads.inc), released once 100 ns after an operating point with EN
+high, 256 counts at a 10 ns step limit and reltol 1e-3 as restart.sp has. Starting from the
+operating point in place of restart.sp's 2 us wake gives the same V0 and slope (106.959 mV and
+1.67915 mV a count at typical, dev run) in four fifths of the time. The bench reads the
+temperature from every log and the supply from every waveform, and every 27 C run of a sample must
+repeat the first run's VSTART within 0.05 mV, or the sample is refused as a different draw.
+
+The guard band is 10 mV. From 27 to 0 C at 1.08 V, V0 falls 8.89 to 9.12 mV on nominal parts at
+their codes, and the slope rises 0.15 to 0.82 %, which only adds reach; over 16 samples at slow
+the fall of V0 spans 8.81 to 9.06 mV and the slope's rise 0.30 to 1.17 %. At fast a sample's slope
+can fall 0.3 % when cold, so its reach falls up to 10.1 mV, just past the guard; no fast sample
+came under 405 mV (below).
+
+| corner | code | reach at 0 C, 1.08 V | start at 85 C, 1.32 V | codes cold / hot |
+|---|---|---|---|---|
+| typical | 30 (predicted 31) | 410.49 mV | 127.69 mV | 199 / 194 |
+| slow | 51 | 411.37 mV | 125.23 mV | 197 / 194 |
+| fast | 11 (predicted 13) | 407.34 mV | 130.20 mV | 202 / 194 |
+| slow, 16 samples | 47 to 57 | 408.26 to 412.85 mV | | 189 to 197 (worse end) |
+| fast, 16 samples (not a row) | | 406.85 to 417.35 mV | | 187 to 197 (worse end) |
+
+(`signoff sim signoff/ssadc8.toml slope --corner typical,slow,fast --samples 0`, and the same with
+`--corner slow --samples 16` and `--corner fast --samples 16`, all at the line-step search.) The
+mismatch rows run at slow, where the code lands highest in the array; the fast run above was made
+once to see the thinner margin there and is not part of CI.
+
+### Lag at the lowest code
+
+The comparator's lag in counts is offset / slope + delay, so it grows as the slope falls. The model
+bench runs the lag routine again at the slope of code 0 (row comparator_lag_low) and prints the
+model's lag there, offset / slope plus the delay read at the design code. The first version's runs
+started 20 mV below VIN as the design slope's do and bisected six times; at under half the slope
+those runs were twice as long, and the six of them cost about 250 s a corner (CI run at 437a4e7).
+They now lead the crossing by as many strobes as the design slope's runs (12 at typical) and
+bisect four times, for a resolution of 0.06 count against the row's 0.3.
+
+| corner | slope at code 0 | lag routine, six runs | model then | lag routine, four runs | model now |
+|---|---|---|---|---|---|
+| typical | 0.791 mV a count | 0.141 | 0.183 | 0.19 | 0.196 |
+| slow | 0.630 mV a count | 0.172 | 0.129 | 0.19 | 0.214 |
+| fast | 1.056 mV a count | 0.109 | 0.157 | 0.06 | 0.157 |
+
+(Counts; the first columns from dev runs of `signoff sim signoff/ssadc8.toml model`, the last two
+from the CI run at e096e13, where the comparator decks no longer hold the ramp integrator and the
+slow corner's offset read +0.05 mV against -0.05 mV.) The model's lag is offset / slope + delay
+with the split read at the design slope; with offsets of 0.05 mV or less the split moves the model
+by at most 0.08 count between the two slopes, and the model misses the routine by 0.01 to 0.10
+count, within the routine's own 0.06 count at typical and slow and outside it at fast. The
+ratios of the slope at codes 0 and 63 to code 58's are 0.4622 and 1.0446 at typical, 0.4656 and
+1.0441 at slow, and 0.4655 and 1.0443 at fast.
+
+## Power-down with the logic
+
+make synthesises `rtl/ssadc8_ctrl.sv` with Yosys (`flow/synth_gates.tcl`, the platform's
+don't-use list, the typical 1.2 V Liberty, which only picks the cells) into
+`build/ssadc8_ctrl_gates.v`, and `flow/gate_spice.py` writes it as SPICE that instances the kit's
+own standard-cell subcircuits, each cell's port order taken from the kit's SPICE file. The logic is
+145 cells (33 sg13g2_dfrbpq_1, 1670 transistors, about 2616 um2). `benches/pdcurrent.sp` runs it
+in place of d_cosim, held in reset by EN on rst_n and clocked by the core's gated CLKO, on its own
+supply ammeter. signoff takes the kit's cells into the run's cells.spice once, as it does for the
+core's gates. A missing gate netlist stops signoff before the run, an empty one is refused, and a
+netlist without the subcircuit fails ngspice (checked in a scratch copy, each ending SIGNOFF FAIL
+with no figure).
+
+At the fast corner the macro draws 1.248 uA in power-down: 0.194 uA analog and 1.054 uA logic
+(`signoff sim signoff/ssadc8.toml pdcurrent --corner fast`, dev run); at typical the logic draws
+0.022 uA against 0.024 uA from the typical Liberty's leakage of the same cells. The logic's leakage
+at 85 C is fourteen times the -40 C Liberty estimate that the datasheet gave (0.075 uA). The
+flow's routed netlist has 192 cells (25 buf_1 and 9 buf_4 added) and gave 1.606 uA (logic 1.412
+uA) in a scratch copy, still under the 2 uA of the row but with 20 % left; the bench runs Yosys's
+netlist, and the flow's buffers are the first thing to watch when the logic is placed in the
+macro. The transient is 0.3 us, averaged from 0.1 to 0.3 us: windows from 0.1 to 1.2 us agree
+within 0.05 %.
 
 ## Whole circuit
 
@@ -654,6 +839,39 @@ strobe is resolved through the StrongARM's regeneration at reltol 1e-4, about 80
 clock period, and each clocked deck first repeats the code's DC sweep to check that the mismatch
 draw is the same. None of the trim or lag runs wakes the bias in a transient; each starts from an
 operating point with the bias's nodesets and refuses one where the bias is off.
+
+### Slope pins and power-down with the logic
+
+The slope array adds 72 devices to every whole-macro deck. A conversion at typical took 355 s of
+CPU with the array at code 58, 333 s at code 63 (no open bit drains) and 287 s with the array
+replaced by its diode and one 105-finger device (dev runs of the CI's conversion deck at 2883c03,
+run side by side), so the array costs about a quarter of every whole-macro run, of which a
+quarter is its open bit drains. The new benches add the slope search (3 corners and 16 searched
+samples, about 460 s), the array's DC bench and its fault (about 60 s), the lag routine at the
+lowest code (four runs a corner) and the logic on transistors in the power-down bench (about 25 s
+more).
+
+| run | wall | CPU | ratio |
+|---|---|---|---|
+| start, main at 5335b20, machine shared with three helpers | 16 min 52 s | 5,983 s | |
+| start, main at 5335b20, quiet machine | 14 min 25 s | 5,792 s | 1 |
+| 437a4e7, trim failing 3 of 16 samples (a time step too small) | 20 min 56 s | 7,520 s | 1.30 |
+| 2883c03, held ramp integrator in the comparator decks, 5 trim samples rerun | 20 min 58 s | 8,189 s | 1.41 |
+| e096e13, comparator decks without the held integrator | 20 min 6 s | 8,160 s | 1.41 |
+| start, main at 5335b20, run side by side with the next row | 21 min 36 s | 4,681 s | 1 |
+| 4be7c4a (e096e13's code and its docs), side by side with the row above | 22 min 22 s | 5,444 s | 1.16 |
+
+The same conversion deck took 1,171 s over three corners at 2883c03 and 1,367 s at e096e13, and the
+flow 117 s and 142 s, so the machine ran about a sixth slower during the e096e13 run; at the
+earlier run's speed it would have taken about 7,000 s. The trim bench went from 2,800 s at
+2883c03 to 2,423 s at e096e13 in spite of that, because its runs no longer carry the held
+integrator (48 devices) or rerun stalled runs.
+
+Because the machine's speed moved that much between runs, the last two rows are two clean clones
+started together on the same machine after a restart, each `.ci/run` with an empty HOME, so both
+saw the same load (up to 19 processes on 8 cores). Their ratio, 1.16, is the figure for the
+whole change. Both took less CPU than any earlier run of the same code, so the single runs above
+carry the machine's state of their day and are not compared with the pair.
 
 ## Waveforms looked at
 
