@@ -82,9 +82,8 @@ corrected digitally.
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
-`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells) at 4be7c4a,
-22.4 minutes on 8 cores beside a second CI run; the curves in `doc/` are from an earlier run at
-e096e13, the same code. All five configurations ended SIGNOFF PASS, every row met and nothing
+`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells) at 2edc107,
+25.3 minutes alone on 8 cores; the curves in `doc/` are `make plots` of the same run. All five configurations ended SIGNOFF PASS, every row met and nothing
 in `signoff/pending`. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
 are their extracted layouts, and cgm_bias, slope_idac, ramp_int's own devices and the core's gates
 are schematics (junction areas, and estimated wire loads between blocks). VIN is fed through a pixel

@@ -64,8 +64,8 @@ of a conversion aborts it without VALID, and the next conversion after EN rises 
 
 Corners: typical is tt, 1.2 V, 27 C; slow is ss MOS with wcs passives, 1.08 V, 0 C; fast is ff MOS
 with bcs passives, 1.32 V, 85 C. Every transistor figure comes from one clean-clone run of
-`.ci/run` at 4be7c4a (22.4 minutes on 8 cores beside a second CI run; the curves are from a run at
-e096e13, the same code), whose `make check` runs `signoff run
+`.ci/run` at 2edc107 (25.3 minutes alone on 8 cores; the curves are `make plots` of the same run),
+whose `make check` runs `signoff run
 signoff/ssadc8.toml` beside the configurations of the four drawn cells. ramp_ota, cmp_preamp,
 trim_idac and cmp_latch are their extracted layouts in every bench; cgm_bias, slope_idac, ramp_int's
 own devices and the core's gates are schematics with junction areas and estimated wire loads between blocks. VIN is fed through a

@@ -403,8 +403,8 @@ reruns a run that stops with a time step too small once at reltol 5e-5, keeps th
 NAME_stalled.log and says so on stderr; a second stop fails the bench. In the CI run at e096e13
 no trim run stopped, and the model bench's slow-ramp offset run at typical stopped once and ran
 through at 5e-5 (offset -0.01 mV, against -0.03 mV at 1e-4 in the runs before), so the stops are
-not the held integrator's alone. The CI run at 4be7c4a, the same code, stopped in the same run and
-nowhere else.
+not the held integrator's alone. The CI runs at 4be7c4a and at 2edc107, the same code, stopped in the
+same run and nowhere else.
 
 ### The array alone
 
@@ -866,6 +866,15 @@ flow 117 s and 142 s, so the machine ran about a sixth slower during the e096e13
 earlier run's speed it would have taken about 7,000 s. The trim bench went from 2,800 s at
 2883c03 to 2,423 s at e096e13 in spite of that, because its runs no longer carry the held
 integrator (48 devices) or rerun stalled runs.
+
+437a4e7, 2883c03, e096e13 and 4be7c4a name working commits of this change that are not in main's
+history: its end state, with one refactor of `benches/lag.py` that moved no figure, landed as
+2edc107. A clean clone of 2edc107 (`.ci/run`, empty HOME, alone on the machine a day after the
+pair) took 25 min 20 s and 10,688 s of CPU, with every figure of the pair's run repeated. Its
+conversions took 622 to 662 s each inside CI (about 456 s each in the e096e13 run), while the same
+conversion at typical, run alone just after, took 334 s of CPU (`signoff sim signoff/ssadc8.toml
+conversion --corner typical`; 355 s in a side-by-side dev run before). The machine slowed under a
+full load that day far more than before, so that run's CPU figure is not compared with the pair's.
 
 Because the machine's speed moved that much between runs, the last two rows are two clean clones
 started together on the same machine after a restart, each `.ci/run` with an empty HOME, so both
