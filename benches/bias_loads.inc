@@ -12,15 +12,8 @@ Xen_buf eni enb vdd 0 sg13g2_inv_2
 
 Xbias vdd 0 eni enb ota_bias cmp_bias slope_bias trim_bias vstart cgm_bias
 
-* slope array on the SLOPE pins, at the design code 58 unless a deck sets slope_code again after
-* this include (the later value holds)
-.param slope_code=58
-Vs0 s0 0 {vdd*(floor(slope_code/1)-2*floor(slope_code/2))}
-Vs1 s1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
-Vs2 s2 0 {vdd*(floor(slope_code/4)-2*floor(slope_code/8))}
-Vs3 s3 0 {vdd*(floor(slope_code/8)-2*floor(slope_code/16))}
-Vs4 s4 0 {vdd*(floor(slope_code/16)-2*floor(slope_code/32))}
-Vs5 s5 0 {vdd*(floor(slope_code/32)-2*floor(slope_code/64))}
+* slope array on the SLOPE pins
+.include $ROOT/benches/slope_pins.inc
 Xslope vdd 0 slope_bias s0 s1 s2 s3 s4 s5 ramp_bias slope_idac
 
 * ammeters, positive for the design direction

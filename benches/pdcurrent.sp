@@ -38,14 +38,7 @@ Rt3 t3 0 1k
 Rt4 t4 0 1k
 Rt5 t5 0 1k
 
-* SLOPE pins at the design code 58
-.param slope_code=58
-Vs0 s0 0 {vdd*(floor(slope_code/1)-2*floor(slope_code/2))}
-Vs1 s1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
-Vs2 s2 0 {vdd*(floor(slope_code/4)-2*floor(slope_code/8))}
-Vs3 s3 0 {vdd*(floor(slope_code/8)-2*floor(slope_code/16))}
-Vs4 s4 0 {vdd*(floor(slope_code/16)-2*floor(slope_code/32))}
-Vs5 s5 0 {vdd*(floor(slope_code/32)-2*floor(slope_code/64))}
+.include $ROOT/benches/slope_pins.inc
 
 Xcore vdd 0 en clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssadc8_core
 

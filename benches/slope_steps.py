@@ -2,12 +2,16 @@
 """Linearity and steps of slope_idac over its 64 codes, from the slope array bench's table."""
 
 import sys
+from pathlib import Path
 
 import wrdata
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
+import slope_idac  # noqa: E402
+
 NAMES = ["code", "i_ramp", "v_start"]
 CODES = list(range(64))
-DESIGN_CODE = 58
+DESIGN_CODE = slope_idac.DESIGN_CODE
 # VSTART runs at about 0.1 V; the off solution of cgm_bias leaves it near 0
 VSTART_MIN = 50e-3
 

@@ -228,15 +228,10 @@ def standard_cells():
     return path
 
 
-# SLOPE pins at the design code; a deck may set slope_code again after these lines, and the
-# later value holds
-SLOPE_PINS = f".param slope_code={SLOPE_DESIGN_CODE}\n" + """VS0 s0 0 {vdd*(floor(slope_code/1)-2*floor(slope_code/2))}
-VS1 s1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
-VS2 s2 0 {vdd*(floor(slope_code/4)-2*floor(slope_code/8))}
-VS3 s3 0 {vdd*(floor(slope_code/8)-2*floor(slope_code/16))}
-VS4 s4 0 {vdd*(floor(slope_code/16)-2*floor(slope_code/32))}
-VS5 s5 0 {vdd*(floor(slope_code/32)-2*floor(slope_code/64))}
-"""
+# SLOPE pins at the design code, from the file that the macro's decks include; a deck may set
+# slope_code again after these lines, and the later value holds
+SLOPE_PINS_FILE = Path(__file__).resolve().parent / "slope_pins.inc"
+SLOPE_PINS = f".include {SLOPE_PINS_FILE}\n"
 
 # cgm_bias behind the core's EN buffer, shared with the lag bench
 BIAS_BLOCK = """* EN buffer as in the core, EN pin tied high

@@ -205,7 +205,8 @@ def test_slope_deck_runs_the_real_ramp():
 
 def test_slope_deck_at_another_code_sets_its_pins_and_output():
     lines = lines_of(lag.slope_deck("header", "netlist", "cells", 1.4e-6, 0, "slope_0"))
-    assert lines.index([".param", "slope_code=0"]) > lines.index([".param", "slope_code=58"])
+    # the code comes after the include of the pins' default, so it holds
+    assert lines.index([".param", "slope_code=0"]) > lines.index([".include", str(lag.trim.SLOPE_PINS_FILE)])
     assert ["wrdata", "slope_0.dat", "v(ramp)", "v(vstart)", "i(vicmp)", "i(vitrim)"] in lines
     with pytest.raises(lag.LagError):
         lag.slope_deck("header", "netlist", "cells", 1.4e-6, 64)

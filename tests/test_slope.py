@@ -240,7 +240,9 @@ def test_decks_of_a_sample_differ_only_in_their_parameters(tmp_path):
                        (".param slope_code=58", ".param slope_code=31"), (".param counts=61", ".param counts=256")]
     # the bench's temperature, supply and code come after the header and bias_loads.inc
     assert first.index(".include header.spice") < first.index(".temp 27")
-    codes = [k for k, line in enumerate(first) if line.startswith(".param slope_code=")]
+    # the pins' default code comes from bias_loads.inc's include of slope_pins.inc
+    codes = [k for k, line in enumerate(first)
+             if line.startswith(".param slope_code=") or line == f".include {slope.trim.SLOPE_PINS_FILE}"]
     array = next(k for k, line in enumerate(first) if line.startswith("Xslope "))
     assert len(codes) == 2 and codes[0] < array < codes[1]
     text = "\n".join(first)
@@ -427,3 +429,12 @@ def test_main_fails_without_environment(monkeypatch):
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]:
         monkeypatch.delenv(name, raising=False)
     assert slope.main() != 0
+
+
+def test_slope_pins_file_sets_the_design_code():
+    """The SPICE decks' SLOPE pins default to the code that the Python benches call the design code."""
+    import re
+    import trim
+    text = trim.SLOPE_PINS_FILE.read_text()
+    assert re.findall(r"(?im)^\.param\s+slope_code\s*=\s*(\d+)\s*$", text) == [str(slope.slope_idac.DESIGN_CODE)]
+    assert trim.SLOPE_PINS.strip() == f".include {trim.SLOPE_PINS_FILE}"

@@ -344,7 +344,8 @@ The ramp current now comes from `slope_idac`, a linear array of PMOS units on st
 SLOPE[5:0]: I = I_unit (47 + code), so code 0 gives 0.448 of the design current and code 63
 1.048 of it. Code 58 (105 units) is the design code, the current of the single PMOS mirror on gp
 (w=2.28 um, l=4 um) that the array replaced, and every bench that is not about the slope ties the
-pins to it. Each switched unit is its own instance (63 of them), so each draws its own mismatch.
+pins to it through one file, `benches/slope_pins.inc`, which the Python benches include as well
+(a test holds its code to `slope_idac.DESIGN_CODE`). Each switched unit is its own instance (63 of them), so each draws its own mismatch.
 The 47 fixed units and the 198-finger diode are one multi-finger device each, with the unit's
 0.3 um finger, because they need no code of their own and every instance costs every whole-macro
 run. `spice/slope_idac.py` types the netlist out; signoff's rebuilt check compares it with the
@@ -930,3 +931,31 @@ With the comparator drawn (end CI run's folders, and `signoff sim` for the conve
   8.4) and settles within a few time constants of 2.1 ns.
 - dac_steps, typical: I(OUTR) - I(OUTL) falls by about 143 nA a code from code 0 to 31 and rises
   by the same from 32 to 63, with no visible step out of line.
+
+With the slope pins (the clean-clone run at 4b2ed3f; pdcurrent at fast, and wakeup, startup with a
+10 ns supply ramp, restart and loop at typical, from that run's decks rerun by hand with only a
+waveform output added, each printing the run's own figure):
+
+- slope_array, typical: the array's current rises in even steps from 630 nA at code 0 to 1473.5 nA
+  at code 63; its distance from the end-point line bows to 0.0069 step near code 29.
+- slope, typical: the first run at code 58 stops at count 61; code 31 then clears 415 mV by more
+  than a code and code 30 is set; cold at 1.08 V its ramp passes 405 mV a few counts before count
+  250 (410.5 mV there), and hot at 1.32 V it starts at 127.7 mV and climbs faster.
+- model, typical, the last lag run at code 0's slope (0.79 mV a count): the ramp source crosses
+  VIN = 0.39 V at 297.5 ns, 0.125 count before the 300 ns strobe; CMP stays low at that strobe and
+  rises at 321.4 ns, after the next one, as a lag above 0.125 count says (0.19).
+- conversion, typical: RAMP is released at about 2.3 us from 0.107 V and crosses VIN at 166.4
+  counts; the code is 166.
+- function, typical, the 0.16 V run alone: RAMP crosses VIN about 32 counts after its release, and
+  the code is 32.
+- trim, sample 8 at code 37: the latch output flips once, at about 310 ns, where the input
+  difference is -0.13 mV, as offset_after_mv = -0.132 says.
+- pdcurrent, fast: the logic's supply current is flat at 1.054 uA with no switching spikes, so the
+  logic stays in reset and unclocked; the whole macro's current is flat at 1.25 uA apart from the
+  spikes of the CLK pin's edges.
+- wakeup and startup, typical: the comparator and OTA branches overshoot to 22.3 uA, the trim
+  branch to 8.9 uA and the ramp branch to 4.6 uA on the EN or supply edge, and settle to 5.0, 2.0
+  and 1.41 uA within about 0.5 us.
+- restart, typical: a full ramp to 0.546 V, then reset brings RAMP back to the same start.
+- loop, typical: the loop gain falls through 0 dB near 10 to 12.6 MHz with the phase about -100
+  deg in the three configurations (loop_pm 79.2 deg).
