@@ -18,9 +18,10 @@ CASES_FILE = "logic_cases.txt"
 IMAGE_FILE = "logic_tb.vvp"
 LOG_FILE = "logic_tb.log"
 
-SCENARIOS = ("enable_rise", "enable_fall", "next", "busy", "hold", "abort_ramp", "abort_reset")
-ENABLES = ("enable_rise", "enable_fall")
-ABORTS = ("abort_ramp", "abort_reset")
+SCENARIOS = ("enable_rise", "enable_fall", "next", "busy", "hold", "abort_ramp", "abort_reset",
+             "test_idle", "test_ramp", "test_reset", "test_en_low", "test_enable")
+ENABLES = ("enable_rise", "enable_fall", "test_enable")
+ABORTS = ("abort_ramp", "abort_reset", "test_en_low")
 
 # sweep over the input range and past both ends of the ramp
 SWEEP_FROM = 0.05
@@ -76,6 +77,14 @@ def plan(ramp, comparator):
         make_case("enable_fall", "after_en_low_in_ramp", 0.39, ramp, comparator),
         make_case("abort_reset", "en_low_in_reset", 0.28, ramp, comparator),
         make_case("enable_rise", "after_en_low_in_reset", 0.16, ramp, comparator),
+        make_case("test_idle", "test_after_conversion", 0.22, ramp, comparator),
+        make_case("next", "start_after_test", 0.26, ramp, comparator),
+        make_case("test_ramp", "test_in_ramp", 0.35, ramp, comparator),
+        make_case("next", "start_after_test_in_ramp", 0.18, ramp, comparator),
+        make_case("test_reset", "test_in_reset", 0.24, ramp, comparator),
+        make_case("next", "start_after_test_in_reset", 0.37, ramp, comparator),
+        make_case("test_en_low", "en_low_in_test", 0.31, ramp, comparator),
+        make_case("test_enable", "en_high_in_test", 0.27, ramp, comparator),
     ]
     sweep = [make_case("next", "sweep", vin, ramp, comparator) for vin in sweep_inputs()]
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ssadc8_ctrl_cosim (
-  input  logic [3:0] in,
+  input  logic [4:0] in,
   output logic [9:0] out
 );
 
@@ -11,6 +11,7 @@ module ssadc8_ctrl_cosim (
     .rst_n (in[1]),
     .start (in[2]),
     .cmp   (in[3]),
+    .test  (in[4]),
     .rst   (out[0]),
     .code  (out[8:1]),
     .valid (out[9])

@@ -20,10 +20,18 @@ module ssadc8_ctrl_tb;
   localparam int ABORT_RAMP_EDGE = RESET_CYCLES + 128;
   localparam int ABORT_RESET_EDGE = 5;
 
+  // test mode
+  localparam int TEST_SYNC_EDGES = 2;
+  localparam int TEST_CYCLES = 40;
+  localparam int EXIT_CYCLES = 12;
+  localparam int TEST_START_EDGES = 3;
+  localparam logic [0:63] TEST_PATTERN = 64'hB4D3_0F6A_9C25_E178;
+
   // pins
   logic       clock = 1'b0;
   logic       en = 1'bx;
   logic       start = 1'bx;
+  logic       test = 1'b0;
   logic       cmp = 1'bx;
   wire        clk;
   wire        rst;
@@ -42,6 +50,7 @@ module ssadc8_ctrl_tb;
     .clk   (clk),
     .rst_n (en),
     .start (start),
+    .test  (test),
     .cmp   (cmp),
     .rst   (rst),
     .code  (code),
@@ -72,13 +81,24 @@ module ssadc8_ctrl_tb;
 
   // The ramp runs while RST is low, so strobe j is the j-th falling edge after the release, and the
   // comparator latch sees the ramp's start level on every strobe while RST is high.
+  // With TEST high both comparator inputs sit on VIN at once, whatever the logic is doing, and the
+  // decisions follow a fixed pattern that toggles and repeats.
   int strobe = 0;
+  int test_strobe = 0;
+  bit decide_high = 1'b0;
 
   always @(negedge clk) begin
     if (loaded) begin
       if (rst === 1'b0) strobe = strobe + 1;
       else              strobe = 0;
-      if (strobe == 0)             cmp <= #(LATCH_DELAY) reset_decision;
+      if (decide_high) begin
+        cmp <= #(LATCH_DELAY) 1'b1;
+      end
+      else if (test === 1'b1) begin
+        cmp <= #(LATCH_DELAY) TEST_PATTERN[test_strobe % 64];
+        test_strobe = test_strobe + 1;
+      end
+      else if (strobe == 0)        cmp <= #(LATCH_DELAY) reset_decision;
       else if (strobe <= STROBES)  cmp <= #(LATCH_DELAY) decisions[strobe];
       else                         cmp <= #(LATCH_DELAY) decisions[STROBES];
     end
@@ -153,6 +173,55 @@ module ssadc8_ctrl_tb;
     held_code = code;
   endtask
 
+  // TEST rises between two edges. For the synchroniser's two edges the outputs go on as they were,
+  // then RST stays high, CODE is held and VALID is the decision sampled on each edge.
+  task automatic enter_test(input logic want_rst, input logic want_valid, input string moment);
+    test = 1'b1;
+    for (int edge_index = 1; edge_index <= TEST_SYNC_EDGES; edge_index++) begin
+      @(posedge clock);
+      #(SAMPLE);
+      expect_outputs(want_rst, want_valid, held_code,
+                     $sformatf("at edge %0d after TEST rose %s", edge_index, moment));
+    end
+  endtask
+
+  // START pulses on some edges, all ignored
+  task automatic test_cycles(input int count);
+    logic decision;
+    for (int edge_index = 1; edge_index <= count; edge_index++) begin
+      @(posedge clock);
+      decision = cmp;
+      #(SAMPLE);
+      expect_outputs(1'b1, decision, held_code, $sformatf("at edge %0d of test mode", edge_index));
+      if (edge_index == 4 || edge_index == count / 2) pulse_start(PERIOD / 2 - SAMPLE + SKEW);
+    end
+  endtask
+
+  // TEST falls between two edges with START held high over the synchroniser's edges and the exit
+  // edge, and the decisions high. VALID falls on the exit edge all the same, and no conversion
+  // starts: the watch outlasts the reset cycles, so a START taken by mistake shows as RST falling.
+  task automatic leave_test();
+    logic decision;
+    @(negedge clock);
+    #(SKEW);
+    test = 1'b0;
+    start = 1'b1;
+    decide_high = 1'b1;
+    for (int edge_index = 1; edge_index <= TEST_SYNC_EDGES; edge_index++) begin
+      @(posedge clock);
+      decision = cmp;
+      #(SAMPLE);
+      expect_outputs(1'b1, decision, held_code, $sformatf("at edge %0d after TEST fell", edge_index));
+    end
+    fork
+      #(PERIOD * (TEST_START_EDGES - TEST_SYNC_EDGES) - SAMPLE + SKEW) start = 1'b0;
+    join_none
+    held_valid = 1'b0;
+    watch_cycles(1, "on the edge that leaves test mode");
+    decide_high = 1'b0;
+    watch_cycles(EXIT_CYCLES - 1, "after test mode");
+  endtask
+
   // stimulus file
   function automatic bit read_case();
     string      kind, name, bits;
@@ -223,6 +292,14 @@ module ssadc8_ctrl_tb;
         watch_cycles(OFF_CYCLES, "with EN low");
         return;
       end
+      if ((scenario == "test_ramp" && edge_index == ABORT_RAMP_EDGE) ||
+          (scenario == "test_reset" && edge_index == ABORT_RESET_EDGE)) begin
+        #(PERIOD / 2 - SAMPLE + SKEW);
+        enter_test(edge_index < RESET_CYCLES, 1'b0, $sformatf("in the conversion, at edge %0d", edge_index));
+        test_cycles(TEST_CYCLES);
+        leave_test();
+        return;
+      end
       if (scenario == "abort_reset" && edge_index == ABORT_RESET_EDGE) begin
         #(3 * PERIOD / 4 - SAMPLE);
         disable_logic($sformatf("at edge %0d, clock low", edge_index));
@@ -235,6 +312,22 @@ module ssadc8_ctrl_tb;
     held_code = code;
     if (scenario == "busy") watch_cycles(BUSY_AFTER, "after a START while busy");
     if (scenario == "hold") watch_cycles(HOLD_CYCLES, "while held");
+
+    // test mode after the conversion, left by TEST or by EN
+    if (scenario == "test_idle" || scenario == "test_en_low") begin
+      @(negedge clock);
+      #(SKEW);
+      enter_test(1'b1, held_valid, "after the conversion");
+      test_cycles(TEST_CYCLES);
+      if (scenario == "test_idle") begin
+        leave_test();
+      end else begin
+        @(negedge clock);
+        #(SKEW);
+        disable_logic("in test mode");
+        watch_cycles(OFF_CYCLES, "with EN low and TEST high");
+      end
+    end
   endtask
 
   task automatic run_case();
@@ -244,7 +337,27 @@ module ssadc8_ctrl_tb;
     code_failed = 1'b0;
     unknown_reported = 1'b0;
 
-    if (scenario == "enable_rise" || scenario == "enable_fall") begin
+    if (scenario == "test_enable") begin
+      // EN rises with TEST already high: test mode from the third edge, then a conversion
+      if (en !== 1'b0) begin
+        @(negedge clock);
+        #(SKEW);
+        disable_logic("before the enable");
+        watch_cycles(OFF_CYCLES, "with EN low");
+      end
+      test = 1'b1;
+      watch_cycles(OFF_CYCLES, "with EN low and TEST high");
+      @(negedge clock);
+      #(SKEW);
+      start = 1'b0;
+      en = 1'b1;
+      enter_test(1'b1, 1'b0, "with EN");
+      test_cycles(TEST_CYCLES);
+      leave_test();
+      @(negedge clock);
+      #(SKEW);
+      pulse_start(0.0);
+    end else if (scenario == "enable_rise" || scenario == "enable_fall") begin
       if (en !== 1'b0) begin
         @(negedge clock);
         #(SKEW);
@@ -258,7 +371,8 @@ module ssadc8_ctrl_tb;
       start = 1'b0;
       pulse_start(START_AFTER_EN * PERIOD);
     end else if (scenario == "next" || scenario == "busy" || scenario == "hold" ||
-                 scenario == "abort_ramp" || scenario == "abort_reset") begin
+                 scenario == "abort_ramp" || scenario == "abort_reset" || scenario == "test_idle" ||
+                 scenario == "test_ramp" || scenario == "test_reset" || scenario == "test_en_low") begin
       @(negedge clock);
       #(SKEW);
       pulse_start(0.0);

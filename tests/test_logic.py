@@ -32,6 +32,27 @@ def small_plan():
     ]
 
 
+def mode_plan():
+    """Test mode entered after a conversion, in the ramp, in reset, left by EN and entered with EN."""
+    return [
+        logic.make_case("enable_fall", "first", 0.25, RAMP, COMPARATOR),
+        logic.make_case("test_idle", "idle", 0.31, RAMP, COMPARATOR),
+        logic.make_case("test_ramp", "ramp", 0.20, RAMP, COMPARATOR),
+        logic.make_case("next", "after_ramp", 0.33, RAMP, COMPARATOR),
+        logic.make_case("test_reset", "reset", 0.17, RAMP, COMPARATOR),
+        logic.make_case("test_en_low", "en_low", 0.38, RAMP, COMPARATOR),
+        logic.make_case("test_enable", "enable", 0.29, RAMP, COMPARATOR),
+    ]
+
+
+def patched_image(tmp_path, patch):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(logic.RTL, copy / "rtl")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(FAULTS / patch)], cwd=copy, check=True)
+    return logic.compile_testbench(tmp_path, rtl=copy / "rtl" / "ssadc8_ctrl.sv")
+
+
 # cases from the model
 
 def test_typical_lag_is_the_lag_bench_figure():
@@ -88,6 +109,20 @@ def test_abort_must_be_followed_by_an_enable():
     cases[3].scenario = "next"
     with pytest.raises(logic.LogicError, match="without raising EN"):
         logic.check_plan(cases)
+
+
+def test_en_low_in_test_mode_must_be_followed_by_an_enable():
+    cases = mode_plan()
+    cases[6].scenario = "next"
+    with pytest.raises(logic.LogicError, match="without raising EN"):
+        logic.check_plan(cases)
+
+
+def test_plan_holds_every_test_mode_case():
+    scenarios = [case.scenario for case in logic.plan(RAMP, COMPARATOR)]
+    for scenario in ("test_idle", "test_ramp", "test_reset", "test_en_low", "test_enable"):
+        assert scenario in scenarios
+    assert scenarios[scenarios.index("test_en_low") + 1] == "test_enable"
 
 
 def test_first_case_must_raise_en():
@@ -177,16 +212,28 @@ def test_testbench_follows_the_decisions(tmp_path):
 
 
 def test_testbench_counts_unknown_outputs(tmp_path):
-    copy = tmp_path / "copy"
-    (copy / "rtl").mkdir(parents=True)
-    shutil.copy(logic.RTL, copy / "rtl")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(FAULTS / "code_no_reset.patch")], cwd=copy, check=True)
     cases_path = tmp_path / logic.CASES_FILE
     logic.write_cases(small_plan(), cases_path)
-    image = logic.compile_testbench(tmp_path, rtl=copy / "rtl" / "ssadc8_ctrl.sv")
+    image = patched_image(tmp_path, "code_no_reset.patch")
     failures, unknown_outputs, lines = logic.simulate(image, cases_path, 4)
     assert unknown_outputs > 0 and failures > 0
     assert any(line.startswith("UNKNOWN power_up: rst 1 code xxxxxxxx valid 0") for line in lines)
+
+
+def test_testbench_passes_test_mode(tmp_path):
+    assert logic.run(tmp_path, mode_plan()) == (0, 0, [])
+
+
+@pytest.mark.parametrize("patch, first", [
+    ("test_valid_kept.patch", "FAIL idle_310.00mV: valid 1 on the edge that leaves test mode, expected 0"),
+    ("test_one_stage.patch", "FAIL idle_310.00mV: valid 0 at edge 2 after TEST fell, expected 1"),
+])
+def test_testbench_catches_test_mode_faults(tmp_path, patch, first):
+    cases_path = tmp_path / logic.CASES_FILE
+    logic.write_cases(mode_plan(), cases_path)
+    failures, unknown_outputs, lines = logic.simulate(patched_image(tmp_path, patch), cases_path, 7)
+    assert failures > 0 and unknown_outputs == 0
+    assert lines[0] == first
 
 
 def test_testbench_rejects_missing_fields(image):
