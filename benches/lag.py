@@ -166,7 +166,8 @@ VRST rst 0 pwl(0 {{vdd}} {RESET_TIME:.4e} {{vdd}} {RESET_TIME + CLOCK_EDGE:.4e} 
 XRAMP vdd 0 vstart ota_bias ramp_bias rst enb ramp ramp_int
 Cw_ramp ramp 0 15f
 VVIN vin 0 {VIN}
-XPRE vdd 0 ramp vin outp outn cmp_load enb cmp_preamp
+XMUX vdd 0 ramp vin 0 vdd inp cmp_inmux
+XPRE vdd 0 inp vin outp outn cmp_load enb cmp_preamp
 XDAC vdd 0 trim_load 0 0 0 0 0 0 outp outn trim_idac
 
 .control
@@ -199,8 +200,10 @@ RVIN vin_drive vin {VIN_RESISTANCE:g}
 CVIN vin 0 {VIN_CAPACITANCE:g}
 Cw_vin vin 0 5f
 
-* comparator as in the core, trim at code 0
-XPRE vdd 0 ramp vin outp outn cmp_load enb cmp_preamp
+* comparator as in the core, ramp path selected, trim at code 0
+XMUX vdd 0 ramp vin 0 vdd inp cmp_inmux
+Cw_inp inp 0 1f
+XPRE vdd 0 inp vin outp outn cmp_load enb cmp_preamp
 XDAC vdd 0 trim_load 0 0 0 0 0 0 outp outn trim_idac
 XLAT vdd 0 outp outn cmp_load clkl decide cmp_latch
 XCMP_BUF cmp decide vdd 0 sg13g2_buf_1

@@ -185,7 +185,8 @@ def test_comparator_deck_clocks_the_latch_through_the_core_gate():
     assert ["XCLK_LATCH", "clkl", "clki", "enb", "vdd", "0", "sg13g2_nor2_1"] in lines
     assert ["XLAT", "vdd", "0", "outp", "outn", "cmp_load", "clkl", "decide", "cmp_latch"] in lines
     assert ["XDAC", "vdd", "0", "trim_load", "0", "0", "0", "0", "0", "0", "outp", "outn", "trim_idac"] in lines
-    assert ["XPRE", "vdd", "0", "ramp", "vin", "outp", "outn", "cmp_load", "enb", "cmp_preamp"] in lines
+    assert ["XMUX", "vdd", "0", "ramp", "vin", "0", "vdd", "inp", "cmp_inmux"] in lines
+    assert ["XPRE", "vdd", "0", "inp", "vin", "outp", "outn", "cmp_load", "enb", "cmp_preamp"] in lines
     assert ["RVIN", "vin_drive", "vin", "20000"] in lines and ["CVIN", "vin", "0", "2e-12"] in lines
     assert any(words[0] == ".nodeset" for words in lines)
     assert ["wrdata", "lag_1.dat", "v(cmp)", "v(vstart)", "i(vicmp)", "i(vitrim)"] in lines
