@@ -16,7 +16,7 @@ GDS := $(DRAWN:%=build/%.gds)
 
 all: rtl netlists gates
 
-rtl: build/ssadc8_ctrl.vvp
+rtl: build/ssadc8_ctrl.vvp build/test_mode.vvp
 
 # typed-out netlists, compared with the committed ones by signoff's rebuilt check
 netlists: build/trim_idac.spice build/slope_idac.spice
@@ -29,6 +29,13 @@ build/%_idac.spice: spice/%_idac.py
 build/ssadc8_ctrl.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# the logic with the tester's TRIM search, for the test_mode bench
+TEST_MODE := rtl/ssadc8_ctrl.sv benches/trim_search.sv benches/test_mode_cosim.sv
+
+build/test_mode.vvp: $(TEST_MODE)
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $(TEST_MODE)
 
 # ssadc8_ctrl on the kit's standard cells, which the power-down bench runs on transistors. The
 # typical 1.2 V view is the one the platform's synthesis maps to, and it only picks the cells: the
