@@ -2,6 +2,7 @@
 
 import copy
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -181,3 +182,28 @@ def test_module_without_ports_fails(tmp_path):
     assert code == 1
     assert "not a Yosys JSON netlist: KeyError 'ports'" in error
     assert out is None
+
+
+# the power-down bench against a fresh synthesis of ssadc8_ctrl
+
+PDCURRENT_PORTS = {"clk": "clko", "test": "test", "rst_n": "en", "start": "start", "cmp": "cmp", "rst": "rst",
+                   **{f"code{bit}": f"code{bit}" for bit in range(8)}, "valid": "valid", "VDD": "vdd_logic", "VSS": "0"}
+
+
+def test_power_down_bench_follows_the_synthesised_ports(tmp_path):
+    # Yosys orders the ports its own way (clk, test, rst_n, ...), and a SPICE instance is positional.
+    stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    out = tmp_path / "gates"
+    env = dict(os.environ, GATE_LIBERTY=str(stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"), GATE_OUT=str(out))
+    done = subprocess.run(["yosys", "-q", "-c", str(ROOT / "flow" / "synth_gates.tcl")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    netlist = json.loads(out.with_suffix(".json").read_text())
+    kit = (stdcell / "spice" / "sg13g2_stdcell.spice").read_text()
+    ports = gate_spice.write_spice(netlist, kit).splitlines()[2].split()[2:]
+
+    deck = (ROOT / "benches" / "pdcurrent.sp").read_text().splitlines()
+    instance = [line.split() for line in deck if line.startswith("Xlogic ")]
+    assert len(instance) == 1 and instance[0][-1] == "ssadc8_ctrl"
+    assert sorted(ports) == sorted(PDCURRENT_PORTS)
+    assert instance[0][1:-1] == [PDCURRENT_PORTS[port] for port in ports]

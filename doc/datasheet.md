@@ -37,12 +37,13 @@ outputs until the next conversion ends.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | EN | in | high to run; low is power-down and resets the logic. Must be low while VDD comes up |
 | CLK | in | 50 MHz conversion clock, gated by EN at the pin |
-| START | in | sampled on the rising edge of CLK; ignored during a conversion |
+| START | in | sampled on the rising edge of CLK; ignored during a conversion and in test mode |
+| TEST | in | static test mode pin, tie low in normal use. High with EN high holds the ramp in reset, puts both comparator inputs on VIN and the latch decision on VALID (Test mode) |
 | VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
 | SLOPE[5:0] | in | static ramp-slope trim: the ramp current is (47 + code)/105 of the design current, 0.448 at code 0 to 1.048 at code 63; code 58 (111010) is the design slope. Set once at test (Setting the slope) |
 | CODE[7:0] | out | last conversion result, held until the next one ends |
-| VALID | out | high from the end of a conversion until the next START is taken |
+| VALID | out | high from the end of a conversion until the next START is taken. In test mode, the latch decision of the strobe before each rising edge |
 
 ## Timing of a conversion
 
@@ -59,6 +60,67 @@ The code is the count of the last strobe that saw RAMP below VIN: 0 when the fir
 already high, and 255 when none was. START while a conversion runs is ignored. EN low in the middle
 of a conversion aborts it without VALID, and the next conversion after EN rises again is right
 (the logic bench checks both).
+
+## Test mode
+
+A part's comparator offset cannot be seen through CODE, where it adds to the ramp's start level,
+so the offset trim is set in test mode. TEST high with EN high switches the preamp's ramp input
+from RAMP to VIN, so both comparator inputs sit on one node, and the logic holds the ramp in reset
+and puts each latch decision out on VALID. VALID high means that the comparator reads early: with
+both inputs equal it decides that the ramp is above VIN. A larger TRIM setting makes it read
+earlier. The input select is a pair of transmission gates in front of the preamp, about 1.3 kohm at
+slow in the ramp path. In normal operation it moves the comparator's lag by less than the lag
+routine's resolution of 0.016 count (0.172 count at slow and 0.203 at typical, as without it).
+
+TEST is asynchronous to CLK. The input select follows it at once, and the logic takes it through
+its own two-stage synchroniser, like EN:
+
+| event | rising CLK edges | what happens |
+|---|---|---|
+| TEST rises, EN high | 2 to 3 after TEST | test mode starts. A conversion in progress is abandoned without VALID, RST goes high, CODE keeps the last result |
+| each edge in test mode | | VALID takes the decision of the strobe on the falling edge before it. START is ignored |
+| TEST falls | 2 to 3 after TEST | test mode ends, VALID goes low, RST stays high, CODE keeps the last result |
+| START after test mode | from the next edge | taken as usual, and the ramp is already at its start level |
+| EN falls in test mode | at once | the logic resets (RST high, VALID and CODE low), and the macro draws its power-down current whatever TEST is |
+| EN rises with TEST high | 2 to 3 after EN | test mode starts, and the decisions hold once the bias has woken, 2 us after EN |
+
+The power-down bench holds TEST high for half its run, and the row pd_current takes the larger
+of the two halves.
+
+## Trimming the comparator
+
+The TRIM pins hold a signed setting from -31 (TRIM5 high, magnitude 31) to +31 (TRIM5 low), and
+each step moves the comparator's threshold by about 0.5 mV at the input (trim step in the model's
+terms below). A test floor finds the
+lowest setting that reads early, at 27 C:
+
+1. Power the part with EN high, TEST high and START low, force VIN to 0.30 V, and wait 2 us for the
+   bias to wake.
+2. Search the settings -31 to +31 as a lower bound: keep a range from low = -31 to high = 32,
+   set TRIM to the middle, (low + high) / 2 rounded down, and take one decision. An early decision
+   sets high to the middle, a late one sets low to the middle plus one. Six decisions bring low and
+   high together, and low is the setting. A part that never reads early ends at 32 and lies
+   outside the trim range.
+3. Change TRIM just after a rising edge of CLK, let three more rising edges pass, and take the
+   decision as the majority of VALID on the next 16 (early when at least 9 read high). The first
+   VALID read comes from the strobe two and a half cycles after the change.
+4. Write the setting into TRIM and take TEST low.
+
+The search always ends on the early side: a part between two settings takes the first one that
+reads early. The comparator's delay of about 0.2 count then centres its lag. The majority of 16 is
+there because the comparator's own noise is comparable with a step. The model bench's .noise
+estimate gives the comparator 0.22 mV rms at typical (0.35 mV for the whole conversion with the
+ramp's noise, which test mode leaves out), and it leaves out the StrongARM's own noise, so we size
+the majority for 0.35 mV. Sixteen strobes narrow the band in which a decision can go either way to
+about a third of that. ngspice's devices are silent in a transient and the noise is inside the
+macro, so no bench can put it in at the pins. The benches take a single strobe a decision, and the
+majority rests on the .noise estimate.
+
+The test_mode bench runs this search on the whole macro on transistors at typical: TEST high,
+VIN at 0.30 V through 1 kohm, and a tester model (`benches/trim_search.sv`) beside the logic in
+d_cosim, which drives the TRIM pins and reads VALID on its pin on the fourth rising edge after each
+change. For the nominal part it finds code 0 (`signoff sim signoff/ssadc8.toml test_mode --corner
+typical`): setting 0 reads early and -16, -8, -4, -2 and -1 read late.
 
 ## Characteristics
 

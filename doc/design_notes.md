@@ -45,6 +45,11 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   behind a 20 kohm pixel column, so the pair is 10 um2 (20/0.5 um). The untrimmed offset sigma is
   then 2.20 mV against the plan's budget of 2 mV; the trim's range of 31 steps of about 0.5 mV
   still covers seven sigma.
+- **The input select in the ramp path costs more than a few hundred picoseconds.** The plan puts
+  a few kohm in front of 50 to 100 fF. A 3 kohm switch added 0.03 count of lag at slow, about
+  0.6 ns more than that estimate, so the ramp path is 1.3 kohm (Test mode, below).
+- **The comparator's noise in test mode is 0.22 mV rms at typical, not 0.35 mV.** 0.35 mV is the
+  whole conversion's .noise estimate with the ramp's terms (Test mode, below).
 - **The slope array does not fit on the bias's mirror gate.** The plan puts the array's units on
   gp. At gp's density a unit needs W/L of 1/185, and at the minimum width the narrow-width effect
   moved its ratio to the wide mirror by 15 % between corners (Slope pins, below). The units run
@@ -740,6 +745,82 @@ its line at the crossings (restart, mV, counts 0, 2, 5, 20, 128, 250): ss_cold_h
 -0.021, -0.068, -0.037, +0.015, -0.025; ff_hot_low +1.49, -0.043, -0.084, -0.062, +0.033, -0.065;
 ss_fast_passives +1.25, -0.017, -0.166, -0.099, +0.050, -0.091; ff_slow_passives +1.26, +0.023,
 -0.028, -0.020, +0.008, -0.014.
+
+## Test mode
+
+TEST high with EN high turns the macro into a comparator that a tester can read. In the core a
+NAND of TEST and the buffered EN drives cmp_inmux, two pairs of transmission gates that put RAMP or
+VIN on the preamp's ramp input. The logic takes TEST through its own two-stage synchroniser,
+abandons any conversion, holds RST high, ignores START and registers the latch decision into VALID
+on every rising edge, one edge after the strobe. The tester's search (`benches/trim_search.sv`,
+WAIT = 4) shares the logic's Icarus image in the test_mode bench, drives the TRIM pins behind
+1 kohm and reads VALID on its pin. The bench reads the pins and VALID back from the waveforms at
+each read edge and replays the search with `pin_search.replay`.
+
+`signoff sim signoff/ssadc8.toml test_mode --corner typical` (nominal part, VIN 0.30 V): settings
+0, -16, -8, -4, -2 and -1 read early, late, late, late, late and late, so the search ends at code 0,
+in 120 CPU-seconds. The comparator's offset at code 0 is a few hundredths of a millivolt on the
+early side (lag routine, -0.03 mV at typical), and one step is about 0.5 mV, so code 0 is the
+first setting that reads early. Between two pin changes VALID held one level on every edge.
+
+1. **Two Icarus images cannot share a run.** A deck with two d_cosim instances of
+   simulation="ivlng", even of two different images, printed "This VVP simulation has already run
+   and can not be reused" and ngspice ended with a segmentation fault (dev run of two one-gate
+   modules). The logic and the tester are therefore one image, `build/test_mode.vvp`, from the
+   bench-side wrapper `benches/test_mode_cosim.sv`.
+2. **A 1 um switch was 7.3 kohm at slow and 0.40 V.** The NMOS of a minimum transmission gate runs
+   with little overdrive at the top of the input range at 1.08 V, and around 0.55 V neither device
+   conducts well (81 kohm). With both devices at 2/0.13 um the ramp path was 3.0 kohm at 0.40 V at
+   slow, 1.0 kohm at typical and 0.6 kohm at fast, and at most 32 kohm near 0.55 V at slow, where
+   every decision inside the input range has been taken (DC runs of cmp_inmux alone at the three
+   corners).
+3. **That 3 kohm added 0.03 count of lag at slow, twice the plan's estimate.** The lag routine
+   (`signoff sim benches/crossings.toml lag --corner slow`, resolution 0.016 count) gave 0.203
+   count (delay 3.62 ns) with the 2 um switch against 0.172 count (delay 2.70 ns) on the same tree
+   with the switch lines of the lag decks taken out. The plan expects a few hundred picoseconds
+   from a few kohm into 50 to 100 fF; the pair's gate, the switch's own junctions and the wire
+   come to nearer 300 fF. The ramp path's NMOS is now 4/0.13 um (1.3 kohm at slow and 0.40 V, at
+   most 19 kohm from 0.5 V up with a 2 um PMOS), and the VIN path, which only settles a DC level in
+   test mode, 1/0.13 um. The lag at slow is then 0.172 count (delay 2.99 ns), the same bisection
+   interval as without the switch, and 0.203 count at typical (delay 4.41 ns), where the
+   clean-clone run at 2edc107 gave 0.203 without it. The conversion at slow with the 2 um
+   switch gave code 219 at a crossing of 218.73 (+0.27 LSB, as before it) in `signoff sim
+   signoff/ssadc8.toml conversion --corner slow`.
+4. **The testbench at first passed a logic that kept VALID after test mode.** With the last line
+   that clears VALID on leaving test mode taken out, every case still passed, because the last
+   decision before each exit happened to be low. The testbench now drives every decision high over
+   the synchroniser's edges and the exit edge, and the planted fault `tests/faults/test_valid_kept.patch`
+   is caught in `tests/test_logic.py`, as is `test_one_stage.patch` (test mode from the first
+   synchroniser stage).
+5. **The two planted logic faults no longer applied.** capture_late.patch and code_no_reset.patch
+   were written against the RTL without TEST, and patch refused the first. Both were remade on the
+   new RTL with the same change.
+6. **Yosys puts TEST second.** The synthesised ssadc8_ctrl's ports come out as clk, test, rst_n,
+   start, cmp, not in the RTL's order, and the power-down bench's instance follows the generated
+   subcircuit's line. The logic is now 165 cells (145 before); the flow routes it with no violation,
+   a worst setup slack of 3.36 ns (CMP to result, and EN to code) and a worst hold slack of 0.07 ns
+   (the TEST synchroniser, as the EN one) in `signoff sim signoff/ssadc8.toml flow`.
+7. **CMP was constrained 1.3 ns too early.** constraint.sdc allowed CMP 3 ns after the falling edge,
+   but the latch decides in 4.31 ns at slow (cmp_latch's row latch_decision, 0.2 mV). CMP now has
+   the row's bound of 5 ns plus 0.4 ns for its buffer and the clock gate's skew, and TEST is a false
+   path into its synchroniser.
+8. **Power-down with TEST high.** `signoff sim signoff/ssadc8.toml pdcurrent --corner fast` now runs
+   0.2 us with TEST low and 0.2 us with it high: 1.3871 and 1.3888 uA (logic 1.1871 and 1.1876 uA),
+   so TEST high adds 1.7 nA. The whole figure rose from 1.248 uA with the 20 more cells of the logic.
+9. **The first test_mode run took 365 CPU-seconds**, against about 150 expected. With CLK running
+   through the 2 us wake-up, every strobe at balance needed the StrongARM's regeneration resolved,
+   26,661 time points in all. The tester now starts CLK five periods before its search, once the
+   bias has woken, and the run takes 9,417 points and 120 CPU-seconds with the same decisions.
+10. **The first test_mode run refused a woken bias.** The check on VSTART looked at the whole run,
+    including the power-down before EN; it now looks at the search's window only.
+11. **The plan's comparator noise is the whole conversion's.** The plan sizes the 16-strobe
+    majority for about 0.35 mV rms of comparator noise; the model bench's .noise estimate gives
+    0.35 mV for the whole conversion and 0.22 mV for the comparator at typical (0.21 and 0.25 mV at
+    slow and fast), which is what test mode sees. Both leave out the StrongARM's own noise, so the
+    datasheet keeps the majority of 16 and sizes it for 0.35 mV.
+12. **The model bench's ramp deck instances ssadc8_core without TEST.** `benches/model.py` types out
+    its own instance of the core, which now has one more port, so that deck stops until a tied-low
+    TEST (node 0 after en) is added to its Xcore line.
 
 ## CI time
 
