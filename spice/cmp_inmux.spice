@@ -6,8 +6,7 @@
 XMRN RAMP SELB OUT VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ 1.3 kohm at slow and 0.40 V; at 2u (3.0 kohm) the lag at slow rose by 0.03 count
 XMRP RAMP SEL OUT VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ keeps the path under 20 kohm from 0.5 V up at slow
 
-* VIN path, on while SEL is high. It only has to settle a DC level in test mode, so it is small to
-* keep its junctions off OUT in normal mode.
-XMVN VIN SEL OUT VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ about 3 kohm at slow and 0.30 V
-XMVP VIN SELB OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ as XMRP, for a VIN forced above the input range
+* VIN path, on while SEL is high. It only has to settle a DC level in test mode.
+XMVN VIN SEL OUT VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ 1.3 kohm at slow and 0.30 V; at 1u the conversion deck's operating point failed at slow
+XMVP VIN SELB OUT VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMRP, for a VIN forced above the input range
 .ends cmp_inmux
