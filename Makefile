@@ -16,7 +16,7 @@ GDS := $(DRAWN:%=build/%.gds)
 
 all: rtl netlists gates
 
-rtl: build/ssadc8_ctrl.vvp
+rtl: build/ssadc8_ctrl.vvp build/trim_search.vvp build/offset_search.vvp
 
 # typed-out netlists, compared with the committed ones by signoff's rebuilt check
 netlists: build/trim_idac.spice build/slope_idac.spice
@@ -29,6 +29,15 @@ build/%_idac.spice: spice/%_idac.py
 build/ssadc8_ctrl.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# the tester's TRIM search and the offset search, for the trim bench
+build/trim_search.vvp: benches/lower_bound.sv benches/trim_search.sv benches/trim_search_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+build/offset_search.vvp: benches/lower_bound.sv benches/offset_search_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
 
 # ssadc8_ctrl on the kit's standard cells, which the power-down bench runs on transistors. The
 # typical 1.2 V view is the one the platform's synthesis maps to, and it only picks the cells: the

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 import crossing
+import harness
 import macro_run
-import trim
 
 BENCHES = Path(__file__).resolve().parent
 MARKER = "function run done"
@@ -28,7 +28,7 @@ def records_of(folder, name, levels, vdd):
 
 def main():
     try:
-        header, netlist, folder, vdd = trim.environment()
+        header, netlist, folder, vdd = harness.environment()
     except (KeyError, ValueError) as error:
         print(f"function: environment not set: {error}", file=sys.stderr)
         return 2
@@ -36,7 +36,7 @@ def main():
 
     started = []
     try:
-        cells = trim.standard_cells()
+        cells = harness.standard_cells()
         for name, _ in RUNS:
             text = macro_run.macro_deck(BENCHES / f"{name}.sp", header, netlist, cells, macro_run.LOGIC_IMAGE.name,
                                         MARKER, f"function: {name}")
@@ -46,7 +46,7 @@ def main():
         started = []
         records = [record for name, levels in RUNS for record in records_of(folder, name, levels, vdd)]
         found = crossing.figures(records)
-    except (macro_run.RunError, crossing.BenchError, trim.TrimError) as error:
+    except (macro_run.RunError, crossing.BenchError, harness.BenchError) as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
     finally:

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-import trim
+import harness
 import wrdata
 
 VIN = 0.39
@@ -148,17 +148,17 @@ def preamble(title, header, netlist, cells, includes=(), slope=False):
 
 VDD vdd 0 {{vdd}}
 
-{trim.BIAS_BLOCK}
-{trim.SLOPE_BLOCK if slope else trim.BIAS_LOADS}"""
+{harness.BIAS_BLOCK}
+{harness.SLOPE_BLOCK if slope else harness.BIAS_LOADS}"""
 
 
-BIAS_VECTORS = trim.BIAS_VECTORS
+BIAS_VECTORS = harness.BIAS_VECTORS
 
 
-def slope_deck(header, netlist, cells, duration, code=trim.SLOPE_DESIGN_CODE, name="slope"):
+def slope_deck(header, netlist, cells, duration, code=harness.SLOPE_DESIGN_CODE, name="slope"):
     if not 0 <= code <= 63:
         raise LagError(f"slope code {code} outside 0 to 63")
-    return preamble("comparator lag: ramp slope", header, netlist, cells, [trim.RAMP_INT], slope=True) + f"""
+    return preamble("comparator lag: ramp slope", header, netlist, cells, [harness.RAMP_INT], slope=True) + f"""
 .param slope_code={code}
 
 * the real ramp, released once, with the comparator input on it
@@ -230,17 +230,17 @@ class Bench:
         self.runs = 0
 
     def waveform(self, name, vectors, duration):
-        table = trim.table(self.folder / f"{name}.dat", vectors)
+        table = harness.table(self.folder / f"{name}.dat", vectors)
         if table[0][-1] < duration * 0.999:
             raise LagError(f"{name}.dat ends at {table[0][-1]:.4g} s, before {duration:.4g} s")
-        trim.check_bias(*table[-3:], f"{name}.dat")
+        harness.check_bias(*table[-3:], f"{name}.dat")
         return table
 
-    def slope(self, code=trim.SLOPE_DESIGN_CODE):
+    def slope(self, code=harness.SLOPE_DESIGN_CODE):
         """Slope in V a count of the ramp at a SLOPE code; runs other than the design code's are named by their code."""
-        name = "slope" if code == trim.SLOPE_DESIGN_CODE else f"slope_{code}"
+        name = "slope" if code == harness.SLOPE_DESIGN_CODE else f"slope_{code}"
         duration = RESET_TIME + (SLOPE_COUNTS[1] + 2) * CLOCK_PERIOD
-        trim.run_ngspice(self.folder, name, slope_deck(self.header, self.netlist, self.cells, duration, code, name),
+        harness.run_ngspice(self.folder, name, slope_deck(self.header, self.netlist, self.cells, duration, code, name),
                          [f"{name}.dat"], MARKER)
         times, ramp, *_ = self.waveform(name, 4, duration)
         return fit_slope(times, ramp, RESET_TIME + CLOCK_EDGE / 2)
@@ -250,9 +250,9 @@ class Bench:
         duration = strobes[-1] + CLOCK_PERIOD / 2 + 1e-9
         stop = start + slope * duration
         text = comparator_deck(self.header, self.netlist, self.cells, start, stop, duration, name, step)
-        trim.run_ngspice(self.folder, name, text, [f"{name}.dat"], MARKER)
+        harness.run_ngspice(self.folder, name, text, [f"{name}.dat"], MARKER)
         times, out, *_ = self.waveform(name, 4, duration)
-        return trim.decisions(times, out, strobes, self.vdd, CLOCK_PERIOD / 2)
+        return harness.decisions(times, out, strobes, self.vdd, CLOCK_PERIOD / 2)
 
     def lag_run(self, target, slope_count, lead_counts=None):
         """One ramp that crosses VIN target counts before strobe `lead`, as bisect_lag() wants.
@@ -275,7 +275,7 @@ class Bench:
         start = VIN + center - half_width - slope * strobes[OFFSET_LEAD]
         bits = self.clocked(name, start, slope, strobes, 1e-9)[OFFSET_LEAD:]
         inputs = [start + slope * strobe - VIN for strobe in strobes[OFFSET_LEAD:]]
-        return trim.flip_offset(inputs, bits)
+        return harness.flip_offset(inputs, bits)
 
     def offset(self):
         """Offset on slow ramps, positive when the flip comes late."""
@@ -285,20 +285,20 @@ class Bench:
 
 def main():
     try:
-        header, netlist, folder, vdd = trim.environment()
+        header, netlist, folder, vdd = harness.environment()
     except (KeyError, ValueError) as error:
         print(f"lag: environment not set: {error}", file=sys.stderr)
         return 2
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        bench = Bench(folder, header, netlist, trim.standard_cells(), vdd)
+        bench = Bench(folder, header, netlist, harness.standard_cells(), vdd)
         slope = bench.slope()
         offset = bench.offset()
         low, high = bisect_lag(lambda target: bench.lag_run(target, slope), CLOCK_PERIOD)
         lag = 0.5 * (low + high)
         delay = delay_ns(lag, offset, slope)
-    except (LagError, trim.TrimError) as error:
+    except (LagError, harness.BenchError) as error:
         print(f"lag: {error}", file=sys.stderr)
         return 1
 

@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-import trim
+import harness
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "benches" / "macro.inc"
@@ -73,8 +73,8 @@ def finish(folder, name, process, log, marker):
     if process.returncode != 0:
         raise RunError(f"ngspice exited with {process.returncode} on {name}")
     try:
-        trim.check_log((folder / f"{name}.log").read_text(), marker)
-    except trim.TrimError as error:
+        harness.check_log((folder / f"{name}.log").read_text(), marker)
+    except harness.BenchError as error:
         raise RunError(f"{name}: {error}") from None
 
 

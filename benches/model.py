@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import crossing
+import harness
 import lag
 import macro_run
 import trim
@@ -63,8 +64,8 @@ def table(path, vectors):
 
 def run(folder, name, text, outputs, marker=MARKER):
     try:
-        trim.run_ngspice(folder, name, text, outputs, marker)
-    except trim.TrimError as error:
+        harness.run_ngspice(folder, name, text, outputs, marker)
+    except harness.BenchError as error:
         raise BenchError(str(error)) from None
 
 
@@ -73,7 +74,7 @@ def run(folder, name, text, outputs, marker=MARKER):
 def ramp_deck(header, netlist, cells):
     fall = CLOCK_DELAY + RESET_COUNTS * CLOCK_PERIOD + RST_DELAY
     duration = CLOCK_DELAY + (RESET_COUNTS + END_COUNTS) * CLOCK_PERIOD
-    pins = "\n".join(f"Rt{bit} t{bit} 0 1k" for bit in range(6)) + "\n" + trim.SLOPE_PINS
+    pins = "\n".join(f"Rt{bit} t{bit} 0 1k" for bit in range(6)) + "\n" + harness.SLOPE_PINS
     return f"""model: ramp with the clocked comparator on it
 .include {header}
 .include {netlist}
@@ -119,7 +120,7 @@ def read_ramp(path, vdd, period=CLOCK_PERIOD):
     time, clk, rst, ramp, vstart = table(path, 4)
     if np.any(np.diff(time) <= 0):
         raise BenchError(f"{path.name}: time does not rise")
-    if not vstart.min() >= trim.VSTART_MIN:
+    if not vstart.min() >= harness.VSTART_MIN:
         raise BenchError(f"{path.name}: VSTART at {vstart.min() * 1e3:.4g} mV, so the bias did not come up")
     try:
         releases = crossing.release_edges(time, clk, rst, vdd / 2)
@@ -149,7 +150,7 @@ def read_plain_ramp(path, period=CLOCK_PERIOD):
     time, ramp, vstart, ib_cmp, ib_trim = table(path, 4)
     if np.any(np.diff(time) <= 0):
         raise BenchError(f"{path.name}: time does not rise")
-    trim.check_bias(list(vstart), list(ib_cmp), list(ib_trim), path.name)
+    harness.check_bias(list(vstart), list(ib_cmp), list(ib_trim), path.name)
     position = (time - (lag.RESET_TIME + lag.CLOCK_EDGE / 2)) / period
     if position[0] > 0 or position[-1] < model.strobe_positions()[-1]:
         raise BenchError(f"{path.name}: the run does not cover the release and every strobe")
@@ -165,7 +166,7 @@ def measure_comparator(bench, slope):
         offset = bench.offset()
         low, high = lag.bisect_lag(lambda target: bench.lag_run(target, slope), CLOCK_PERIOD)
         delay = lag.delay_ns(0.5 * (low + high), offset, slope)
-    except (lag.LagError, trim.TrimError) as error:
+    except (lag.LagError, harness.BenchError) as error:
         raise BenchError(f"comparator: {error}") from None
     return model.Comparator(offset, delay * 1e-9 / CLOCK_PERIOD), 0.5 * (high - low)
 
@@ -174,13 +175,13 @@ def measure_comparator(bench, slope):
 
 def measure_slope_array(bench):
     """The model's SlopeArray from the lag routine's slope runs at the design code and at both ends."""
-    codes = (0, trim.SLOPE_DESIGN_CODE, model.SLOPE_CODES - 1)
+    codes = (0, harness.SLOPE_DESIGN_CODE, model.SLOPE_CODES - 1)
     try:
         slopes = {code: bench.slope(code) for code in codes}
-    except (lag.LagError, trim.TrimError) as error:
+    except (lag.LagError, harness.BenchError) as error:
         raise BenchError(f"slope code: {error}") from None
-    design = slopes[trim.SLOPE_DESIGN_CODE]
-    return model.SlopeArray({code: slope / design for code, slope in slopes.items()}, trim.SLOPE_DESIGN_CODE), slopes
+    design = slopes[harness.SLOPE_DESIGN_CODE]
+    return model.SlopeArray({code: slope / design for code, slope in slopes.items()}, harness.SLOPE_DESIGN_CODE), slopes
 
 
 def measure_low_lag(bench, slope, design_slope):
@@ -193,7 +194,7 @@ def measure_low_lag(bench, slope, design_slope):
     lead = lag.lead_strobes(design_slope)
     try:
         low, high = lag.bisect_lag(lambda target: bench.lag_run(target, slope, lead), CLOCK_PERIOD, LOW_LAG_RUNS)
-    except (lag.LagError, trim.TrimError) as error:
+    except (lag.LagError, harness.BenchError) as error:
         raise BenchError(f"lag at the lowest slope code: {error}") from None
     return 0.5 * (low + high), 0.5 * (high - low)
 
@@ -213,12 +214,13 @@ def slope_code_figures(array, slopes, ramp, comparator, lag_low, resolution):
 
 def measure_trim_step(folder, header, netlist, cells, vdd):
     """Offset move (V) for one magnitude step with T5 set, from DC balance points at VIN."""
-    control = trim.dc_control(TRIM_CODES, vin=VIN)
-    text = trim.deck(header, netlist, cells, 0, VIN, VIN, 1e-6, control, VIN)
+    control = harness.dc_control(TRIM_CODES, vin=VIN)
+    text = trim.comparator_deck(header, netlist, cells, control, VIN, code=0, ramp=(VIN, VIN, 1e-6),
+                                title="comparator trim step")
     try:
-        trim.run_ngspice(folder, "trim_step", text, [f"dc_{code}.dat" for code in TRIM_CODES])
-        balance = {code: trim.read_sweep(folder / f"dc_{code}.dat") for code in TRIM_CODES}
-    except trim.TrimError as error:
+        harness.run_ngspice(folder, "trim_step", text, [f"dc_{code}.dat" for code in TRIM_CODES])
+        balance = {code: harness.read_sweep(folder / f"dc_{code}.dat") for code in TRIM_CODES}
+    except harness.BenchError as error:
         raise BenchError(f"trim step: {error}") from None
     return (balance[63] - balance[31]) / (2 * model.TRIM_MAGNITUDE)
 
@@ -328,8 +330,8 @@ def operating_point(path, vectors):
     if len(columns[0]) != 3:
         raise BenchError(f"{path.name}: {len(columns[0])} points, expected 3")
     try:
-        trim.check_bias(*(list(column) for column in columns[1:4]), path.name)
-    except trim.TrimError as error:
+        harness.check_bias(*(list(column) for column in columns[1:4]), path.name)
+    except harness.BenchError as error:
         raise BenchError(str(error)) from None
     return [float(column[1]) for column in columns]
 
@@ -458,7 +460,7 @@ def main(argv):
         print("usage: model.py [range]", file=sys.stderr)
         return 2
     try:
-        header, netlist, folder, vdd = trim.environment()
+        header, netlist, folder, vdd = harness.environment()
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except (KeyError, ValueError) as error:
         print(f"model: environment not set: {error}", file=sys.stderr)
@@ -468,7 +470,7 @@ def main(argv):
     process = log = None
     found = {}
     try:
-        cells = trim.standard_cells()
+        cells = harness.standard_cells()
         if mode == "full":
             process, log = start_conversion(folder, header, netlist, cells)
 
@@ -489,7 +491,7 @@ def main(argv):
             found |= parameter_figures(ramp, comparator, residuals, resolution)
 
             array, slopes = measure_slope_array(bench)
-            lag_low, low_resolution = measure_low_lag(bench, slopes[0], slopes[trim.SLOPE_DESIGN_CODE])
+            lag_low, low_resolution = measure_low_lag(bench, slopes[0], slopes[harness.SLOPE_DESIGN_CODE])
             found |= slope_code_figures(array, slopes, ramp, comparator, lag_low, low_resolution)
 
             step = measure_trim_step(folder, header, netlist, cells, vdd)
@@ -508,7 +510,7 @@ def main(argv):
             process = log = None
             found |= {"code_model": predicted, "code_transistor": simulated, "crossing_transistor": count,
                       "code_err_lsb": abs(predicted - simulated)}
-    except (BenchError, model.ModelError, trim.TrimError, lag.LagError) as error:
+    except (BenchError, model.ModelError, harness.BenchError, lag.LagError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:

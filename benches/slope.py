@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-import trim
+import harness
 import wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -297,8 +297,8 @@ class Search:
         counts = fit[1] + 1 if fit[1] < REACH_COUNT else COUNTS
         text = deck(self.header, self.netlist, self.cells, condition, code, counts)
         try:
-            trim.run_ngspice(self.folder, name, text, [OUTPUT], MARKER)
-        except trim.TrimError as error:
+            harness.run_ngspice(self.folder, name, text, [OUTPUT], MARKER)
+        except harness.BenchError as error:
             raise SlopeError(f"{name}: {error}") from None
         check_temperature((self.folder / f"{name}.log").read_text(), condition.temp)
         path = self.folder / f"{name}.dat"
@@ -379,17 +379,17 @@ def figures(found, runs):
 
 def main():
     try:
-        header, netlist, folder, _ = trim.environment()
+        header, netlist, folder, _ = harness.environment()
     except (KeyError, ValueError) as error:
         print(f"slope: environment not set: {error}", file=sys.stderr)
         return 2
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        bench = Search(folder, header, netlist, trim.standard_cells())
+        bench = Search(folder, header, netlist, harness.standard_cells())
         found, notes = search(bench.ramp)
         results = figures(found, bench.runs)
-    except (SlopeError, trim.TrimError) as error:
+    except (SlopeError, harness.BenchError) as error:
         print(f"slope: {error}", file=sys.stderr)
         return 1
 

@@ -1,8 +1,7 @@
 // Tester's search of the TRIM pins on the comparator's decisions alone.
 // A setting runs from -31 (T5 high, magnitude 31, the latest) to +31 (T5 low, magnitude 31, the
-// earliest). The search finds the lowest setting whose decision reads early (high) as a lower bound
-// in exactly six decisions, so a late part ends on the first code that reads early. Each decision
-// is read WAIT rising edges after the pins change, and a final setting of 32 means none read early.
+// earliest), and the lowest setting that reads early (high) is found in six decisions, so a late
+// part ends on the first code that reads early. none_early marks a part that never read early.
 `timescale 1ns / 1ps
 
 module trim_search #(
@@ -16,53 +15,15 @@ module trim_search #(
   output logic       none_early
 );
 
-  logic signed [6:0] low;
-  logic signed [6:0] high;
-  logic [3:0]        wait_count;
+  logic signed [6:0] setting;
 
-  function automatic logic [5:0] pins(input logic signed [6:0] setting);
-    if (setting > 7'sd31)     return 6'd31;
-    else if (setting >= 7'sd0) return 6'(setting);
-    else                      return {1'b1, 5'(-setting)};
-  endfunction
-
-  // bounds after this edge's decision
-  logic signed [6:0] next_low;
-  logic signed [6:0] next_high;
-  wire  signed [6:0] middle = (low + high) >>> 1;
-  wire  signed [6:0] next_middle = (next_low + next_high) >>> 1;
+  lower_bound #(.LOW(-31), .HIGH(32), .WAIT(WAIT), .WIDTH(7)) search (.*);
 
   always_comb begin
-    next_low  = low;
-    next_high = high;
-    if (decision) next_high = middle;
-    else          next_low  = middle + 7'sd1;
-  end
-
-  always_ff @(posedge clk or negedge run) begin
-    if (!run) begin
-      low        <= -7'sd31;
-      high       <= 7'sd32;
-      wait_count <= '0;
-      code       <= pins(7'sd0);
-      done       <= 1'b0;
-      none_early <= 1'b0;
-    end else if (!done) begin
-      if (wait_count == 4'(WAIT - 1)) begin
-        wait_count <= '0;
-        low        <= next_low;
-        high       <= next_high;
-        if (next_low >= next_high) begin
-          done       <= 1'b1;
-          code       <= pins(next_low);
-          none_early <= (next_low == 7'sd32);
-        end else begin
-          code <= pins(next_middle);
-        end
-      end else begin
-        wait_count <= wait_count + 4'd1;
-      end
-    end
+    none_early = done && setting == 7'sd32;
+    if (setting > 7'sd31)      code = 6'd31;
+    else if (setting >= 7'sd0) code = 6'(setting);
+    else                       code = {1'b1, 5'(-setting)};
   end
 
 endmodule

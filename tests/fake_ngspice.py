@@ -3,12 +3,12 @@
 import os
 import stat
 
-import trim
+import harness
 
 
 def fake_run(monkeypatch, tmp_path, script):
     """A kit holding only the standard-cell file, an ngspice that runs script, and signoff's variables."""
-    cells = tmp_path / "pdk" / trim.STANDARD_CELLS
+    cells = tmp_path / "pdk" / harness.STANDARD_CELLS
     cells.parent.mkdir(parents=True)
     cells.write_text("* standard cells\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))

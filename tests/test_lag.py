@@ -9,7 +9,7 @@ import pytest
 from fake_ngspice import fake_run
 
 import lag
-import trim
+import harness
 
 PERIOD = lag.CLOCK_PERIOD
 
@@ -168,7 +168,7 @@ def test_offset_from_slow_ramps(monkeypatch, offset):
 
 def test_offset_outside_the_coarse_window_fails(monkeypatch):
     bench = fake_bench(monkeypatch, 0.2, 6e-3)
-    with pytest.raises(trim.WindowMiss):
+    with pytest.raises(harness.WindowMiss):
         bench.offset()
 
 
@@ -196,17 +196,17 @@ def test_comparator_deck_clocks_the_latch_through_the_core_gate():
 def test_slope_deck_runs_the_real_ramp():
     text = lag.slope_deck("header", "netlist", "cells", 1.4e-6)
     lines = lines_of(text)
-    assert [".include", str(lag.trim.RAMP_INT)] in lines
+    assert [".include", str(lag.harness.RAMP_INT)] in lines
     assert ["XRAMP", "vdd", "0", "vstart", "ota_bias", "ramp_bias", "rst", "enb", "ramp", "ramp_int"] in lines
     assert ["XSLOPE", "vdd", "0", "slope_bias", "s0", "s1", "s2", "s3", "s4", "s5", "ramp_bias", "slope_idac"] in lines
     assert [".param", "slope_code=58"] in lines
-    assert lag.trim.RAMP_INT.is_file()
+    assert lag.harness.RAMP_INT.is_file()
 
 
 def test_slope_deck_at_another_code_sets_its_pins_and_output():
     lines = lines_of(lag.slope_deck("header", "netlist", "cells", 1.4e-6, 0, "slope_0"))
     # the code comes after the include of the pins' default, so it holds
-    assert lines.index([".param", "slope_code=0"]) > lines.index([".include", str(lag.trim.SLOPE_PINS_FILE)])
+    assert lines.index([".param", "slope_code=0"]) > lines.index([".include", str(lag.harness.SLOPE_PINS_FILE)])
     assert ["wrdata", "slope_0.dat", "v(ramp)", "v(vstart)", "i(vicmp)", "i(vitrim)"] in lines
     with pytest.raises(lag.LagError):
         lag.slope_deck("header", "netlist", "cells", 1.4e-6, 64)

@@ -291,7 +291,7 @@ def test_plain_ramp_run_gives_the_ramp_terms(tmp_path, delay):
 
 @pytest.mark.parametrize("change", [{"vstart": 0.02}, {"end": 4e-6}])
 def test_plain_ramp_run_with_the_bias_off_or_cut_fails(tmp_path, change):
-    with pytest.raises((bench.BenchError, bench.trim.TrimError)):
+    with pytest.raises((bench.BenchError, bench.harness.BenchError)):
         bench.read_plain_ramp(plain_ramp_run(tmp_path / "slope.dat", **change))
 
 

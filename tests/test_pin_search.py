@@ -104,8 +104,8 @@ def test_replay_rejects_a_damaged_record(damage):
 
 def test_tester_module_passes_its_testbench(tmp_path):
     image = tmp_path / "trim_search_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(ROOT / "benches" / "trim_search.sv"),
-                    str(ROOT / "tb" / "trim_search_tb.sv")], check=True)
+    sources = [ROOT / "benches" / "lower_bound.sv", ROOT / "benches" / "trim_search.sv", ROOT / "tb" / "trim_search_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)], check=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
     summary = re.search(r"summary: cases (\d+) failures (\d+)", result.stdout)
     assert summary, result.stdout

@@ -242,7 +242,7 @@ def test_decks_of_a_sample_differ_only_in_their_parameters(tmp_path):
     assert first.index(".include header.spice") < first.index(".temp 27")
     # the pins' default code comes from bias_loads.inc's include of slope_pins.inc
     codes = [k for k, line in enumerate(first)
-             if line.startswith(".param slope_code=") or line == f".include {slope.trim.SLOPE_PINS_FILE}"]
+             if line.startswith(".param slope_code=") or line == f".include {slope.harness.SLOPE_PINS_FILE}"]
     array = next(k for k, line in enumerate(first) if line.startswith("Xslope "))
     assert len(codes) == 2 and codes[0] < array < codes[1]
     text = "\n".join(first)
@@ -434,7 +434,7 @@ def test_main_fails_without_environment(monkeypatch):
 def test_slope_pins_file_sets_the_design_code():
     """The SPICE decks' SLOPE pins default to the code that the Python benches call the design code."""
     import re
-    import trim
-    text = trim.SLOPE_PINS_FILE.read_text()
+    import harness
+    text = harness.SLOPE_PINS_FILE.read_text()
     assert re.findall(r"(?im)^\.param\s+slope_code\s*=\s*(\d+)\s*$", text) == [str(slope.slope_idac.DESIGN_CODE)]
-    assert trim.SLOPE_PINS.strip() == f".include {trim.SLOPE_PINS_FILE}"
+    assert harness.SLOPE_PINS.strip() == f".include {harness.SLOPE_PINS_FILE}"
