@@ -17,6 +17,12 @@ def read_sample(path):
     return printed(path, FIGURES)
 
 
+def axis_limits(values, least=5.0, room=0.15):
+    """Symmetric offset axis (mV) that holds every value with some room and at least +-least."""
+    reach = max([least] + [abs(value) * (1 + room) for value in values])
+    return -reach, reach
+
+
 def main(run, png):
     logs = sorted((Path(run) / "spec" / "trim").glob("typical_sample_*/command.log"),
                   key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
@@ -36,7 +42,7 @@ def main(run, png):
         axis.axhline(limit, color="grey", linestyle=":")
     axis.set_xlabel("mismatch sample")
     axis.set_ylabel("offset (mV)")
-    axis.set_ylim(-4.5, 5)
+    axis.set_ylim(*axis_limits([sample[name] for sample in samples for name in FIGURES]))
     axis.legend(fontsize=7, loc="upper center", ncol=3)
     axis.grid(True, alpha=0.3)
     figure.suptitle("Comparator offset at typical (trim bench, 16 samples)")

@@ -29,6 +29,14 @@ def test_read_sample_refuses_a_missing_or_garbled_figure(tmp_path, text):
         trim_offsets.read_sample(log)
 
 
+def test_offset_axis_holds_the_largest_sample_of_either_sign():
+    low, high = trim_offsets.axis_limits([-1.2, 7.07, 0.3])
+    assert low <= -7.07 and high >= 7.07 and low == -high
+    low, high = trim_offsets.axis_limits([-7.07, 1.2])
+    assert low <= -7.07 and high >= 7.07
+    assert trim_offsets.axis_limits([0.2, -0.3]) == (-5.0, 5.0)
+
+
 def test_insert_before_end_keeps_the_last_end():
     text = "title\n.subckt a\n.ends a\nR1 a 0 1k\n.end\n"
     assert replay.insert_before_end(text, [".control", "run", ".endc"]) == \
