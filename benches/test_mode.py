@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+import harness
 import pin_search
 import trim
 import wrdata
@@ -166,8 +167,8 @@ def run(folder, text):
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}")
     try:
-        trim.check_log(log, MARKER)
-    except trim.TrimError as error:
+        harness.check_log(log, MARKER)
+    except harness.BenchError as error:
         raise BenchError(str(error)) from None
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -208,7 +209,7 @@ def read_search(table, vdd, edges=None):
     search = table["time"] >= edges[0] - WAIT * CLOCK_PERIOD
     if not search.any():
         raise BenchError(f"the run ends at {table['time'][-1] * 1e9:.1f} ns, before the search")
-    if not table["vstart"][search].min() >= trim.VSTART_MIN:
+    if not table["vstart"][search].min() >= harness.VSTART_MIN:
         raise BenchError(f"VSTART at {table['vstart'][search].min() * 1e3:.4g} mV in the search, "
                          "so the bias did not come up")
     steps = []
@@ -237,17 +238,18 @@ def found_code(steps, final_code):
 
 def main():
     try:
-        header, netlist, folder, vdd = trim.environment()
+        header, netlist, folder, vdd = harness.environment()
     except (KeyError, ValueError) as error:
         print(f"test_mode: environment not set: {error}", file=sys.stderr)
         return 2
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        cpu = run(folder, deck(header, netlist, trim.standard_cells()))
+        cells = harness.standard_cells()
+        cpu = run(folder, deck(header, netlist, cells))
         steps, final_code = read_search(read_table(folder / DATA), vdd)
         code = found_code(steps, final_code)
-    except (BenchError, trim.TrimError, pin_search.SearchError) as error:
+    except (BenchError, harness.BenchError, pin_search.SearchError) as error:
         print(f"test_mode: {error}", file=sys.stderr)
         return 1
 
@@ -256,15 +258,12 @@ def main():
     print(f"trim_setting = {pin_search.trim_setting(code)}")
     print(f"cpu_s = {cpu:.1f}")
 
-    # the cell-level search of the trim bench on the same nominal part
-    search_code = getattr(trim, "search_code", None)
-    if search_code is None:
-        print("test_mode: the trim bench has no cell-level search (trim.search_code) to compare with",
-              file=sys.stderr)
-        return 1
+    # the trim bench's cell-level search on the same nominal part, in a folder of its own
     try:
-        cell_code = search_code(folder / "cell", header, netlist, trim.standard_cells(), vdd)
-    except (trim.TrimError, pin_search.SearchError) as error:
+        cell_folder = folder / "cell"
+        cell_folder.mkdir(exist_ok=True)
+        cell_code = trim.search_code(cell_folder, header, netlist, cells, vdd)
+    except (harness.BenchError, pin_search.SearchError) as error:
         print(f"test_mode: cell-level search: {error}", file=sys.stderr)
         return 1
     print(f"cell_trim_code = {cell_code}")
