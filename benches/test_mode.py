@@ -236,6 +236,11 @@ def found_code(steps, final_code):
     return code
 
 
+def code_difference(code, cell_code):
+    """Steps between two TRIM codes, as signed settings; codes 0 and 32 are the same setting."""
+    return pin_search.trim_setting(code) - pin_search.trim_setting(cell_code)
+
+
 def main():
     try:
         header, netlist, folder, vdd = harness.environment()
@@ -267,7 +272,7 @@ def main():
         print(f"test_mode: cell-level search: {error}", file=sys.stderr)
         return 1
     print(f"cell_trim_code = {cell_code}")
-    print(f"code_difference = {pin_search.trim_setting(code) - pin_search.trim_setting(cell_code)}")
+    print(f"code_difference = {code_difference(code, cell_code)}")
     return 0
 
 

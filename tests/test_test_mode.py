@@ -134,3 +134,8 @@ def test_short_record_fails():
     with pytest.raises(test_mode.BenchError, match="does not replay"):
         test_mode.found_code(steps[:-1], final)
 
+
+
+@pytest.mark.parametrize("code, cell_code, steps", [(0, 32, 0), (44, 13, -25), (13, 44, 25), (3, 1, 2)])
+def test_code_difference_in_steps(code, cell_code, steps):
+    assert test_mode.code_difference(code, cell_code) == steps

@@ -120,7 +120,8 @@ The test_mode bench runs this search on the whole macro on transistors at typica
 VIN at 0.30 V through 1 kohm, and a tester model (`benches/trim_search.sv`) beside the logic in
 d_cosim, which drives the TRIM pins and reads VALID on its pin on the fourth rising edge after each
 change. For the nominal part it finds code 0 (`signoff sim signoff/ssadc8.toml test_mode --corner
-typical`): setting 0 reads early and -16, -8, -4, -2 and -1 read late.
+typical`): setting 0 reads early and -16, -8, -4, -2 and -1 read late. The trim bench's search on
+the comparator alone finds the same code, so the row test_mode, the difference in steps, reads 0.
 
 ## Characteristics
 

@@ -758,10 +758,13 @@ WAIT = 4) shares the logic's Icarus image in the test_mode bench, drives the TRI
 each read edge and replays the search with `pin_search.replay`.
 
 `signoff sim signoff/ssadc8.toml test_mode --corner typical` (nominal part, VIN 0.30 V): settings
-0, -16, -8, -4, -2 and -1 read early, late, late, late, late and late, so the search ends at code 0,
-in 120 CPU-seconds. The comparator's offset at code 0 is a few hundredths of a millivolt on the
-early side (lag routine, -0.03 mV at typical), and one step is about 0.5 mV, so code 0 is the
-first setting that reads early. Between two pin changes VALID held one level on every edge.
+0, -16, -8, -4, -2 and -1 read early, late, late, late, late and late, so the search ends at code 0.
+The trim bench's cell-level search (`trim.search_code`, the same switch and tester on the
+comparator alone) also finds code 0, so the row test_mode reads 0. The whole-macro run took 102
+CPU-seconds and the bench 136 in all. The comparator's offset at code 0 is a few hundredths of a
+millivolt on the early side (lag routine, -0.03 mV at typical), and one step is about 0.5 mV, so
+code 0 is the first setting that reads early. Between two pin changes VALID held one level on
+every edge.
 
 1. **Two Icarus images cannot share a run.** A deck with two d_cosim instances of
    simulation="ivlng", even of two different images, printed "This VVP simulation has already run
@@ -780,45 +783,54 @@ first setting that reads early. Between two pin changes VALID held one level on 
    with the switch lines of the lag decks taken out. The plan expects a few hundred picoseconds
    from a few kohm into 50 to 100 fF; the pair's gate, the switch's own junctions and the wire
    come to nearer 300 fF. The ramp path's NMOS is now 4/0.13 um (1.3 kohm at slow and 0.40 V, at
-   most 19 kohm from 0.5 V up with a 2 um PMOS), and the VIN path, which only settles a DC level in
-   test mode, 1/0.13 um. The lag at slow is then 0.172 count (delay 2.99 ns), the same bisection
-   interval as without the switch, and 0.203 count at typical (delay 4.41 ns), where the
-   clean-clone run at 2edc107 gave 0.203 without it. The conversion at slow with the 2 um
-   switch gave code 219 at a crossing of 218.73 (+0.27 LSB, as before it) in `signoff sim
-   signoff/ssadc8.toml conversion --corner slow`.
-4. **The testbench at first passed a logic that kept VALID after test mode.** With the last line
+   most 19 kohm from 0.5 V up with a 2 um PMOS). The lag at slow is then 0.172 count (delay
+   2.99 ns), the same bisection interval as without the switch, and 0.203 count at typical (delay
+   4.41 ns), where the clean-clone run at 2edc107 gave 0.203 without it. These two runs had the VIN
+   path at 1 um; at 2 um (note 4) the lag at slow is again 0.172 count (delay 2.99 ns). The
+   conversion at slow with the 2 um switch gave code 219 at a crossing of 218.73 (+0.27 LSB, as
+   before it) in `signoff sim signoff/ssadc8.toml conversion --corner slow`, and CONV_FINAL with
+   the final sizes.
+4. **With a 1 um VIN path the conversion deck's operating point failed at slow.** Dynamic gmin
+   stepping, true gmin stepping and source stepping all failed, and the transient's own operating
+   point stopped with a time step too small. The same deck converged at all three corners with the
+   VIN path at 2 um or 1.5 um, and with the ramp path at 2, 3 or 4 um (operating point and 20 ns of
+   the conversion deck, one run a size). Nothing in the circuit changed its solution; Newton's path
+   to it did. The VIN path is now 2/0.13 um, 1.3 kohm at slow and 0.30 V, and the operating point
+   converges at slow, typical and fast.
+5. **The testbench at first passed a logic that kept VALID after test mode.** With the last line
    that clears VALID on leaving test mode taken out, every case still passed, because the last
    decision before each exit happened to be low. The testbench now drives every decision high over
    the synchroniser's edges and the exit edge, and the planted fault `tests/faults/test_valid_kept.patch`
    is caught in `tests/test_logic.py`, as is `test_one_stage.patch` (test mode from the first
    synchroniser stage).
-5. **The two planted logic faults no longer applied.** capture_late.patch and code_no_reset.patch
+6. **The two planted logic faults no longer applied.** capture_late.patch and code_no_reset.patch
    were written against the RTL without TEST, and patch refused the first. Both were remade on the
    new RTL with the same change.
-6. **Yosys puts TEST second.** The synthesised ssadc8_ctrl's ports come out as clk, test, rst_n,
+7. **Yosys puts TEST second.** The synthesised ssadc8_ctrl's ports come out as clk, test, rst_n,
    start, cmp, not in the RTL's order, and the power-down bench's instance follows the generated
    subcircuit's line. The logic is now 165 cells (145 before); the flow routes it with no violation,
    a worst setup slack of 3.36 ns (CMP to result, and EN to code) and a worst hold slack of 0.07 ns
    (the TEST synchroniser, as the EN one) in `signoff sim signoff/ssadc8.toml flow`.
-7. **CMP was constrained 1.3 ns too early.** constraint.sdc allowed CMP 3 ns after the falling edge,
+8. **CMP was constrained 1.3 ns too early.** constraint.sdc allowed CMP 3 ns after the falling edge,
    but the latch decides in 4.31 ns at slow (cmp_latch's row latch_decision, 0.2 mV). CMP now has
    the row's bound of 5 ns plus 0.4 ns for its buffer and the clock gate's skew, and TEST is a false
    path into its synchroniser.
-8. **Power-down with TEST high.** `signoff sim signoff/ssadc8.toml pdcurrent --corner fast` now runs
+9. **Power-down with TEST high.** `signoff sim signoff/ssadc8.toml pdcurrent --corner fast` now runs
    0.2 us with TEST low and 0.2 us with it high: 1.3871 and 1.3888 uA (logic 1.1871 and 1.1876 uA),
    so TEST high adds 1.7 nA. The whole figure rose from 1.248 uA with the 20 more cells of the logic.
-9. **The first test_mode run took 365 CPU-seconds**, against about 150 expected. With CLK running
+10. **The first test_mode run took 365 CPU-seconds**, against about 150 expected. With CLK running
    through the 2 us wake-up, every strobe at balance needed the StrongARM's regeneration resolved,
    26,661 time points in all. The tester now starts CLK five periods before its search, once the
-   bias has woken, and the run takes 9,417 points and 120 CPU-seconds with the same decisions.
-10. **The first test_mode run refused a woken bias.** The check on VSTART looked at the whole run,
+   bias has woken, and the run takes 9,417 points and 91 to 120 CPU-seconds with the same
+   decisions.
+11. **The first test_mode run refused a woken bias.** The check on VSTART looked at the whole run,
     including the power-down before EN; it now looks at the search's window only.
-11. **The plan's comparator noise is the whole conversion's.** The plan sizes the 16-strobe
+12. **The plan's comparator noise is the whole conversion's.** The plan sizes the 16-strobe
     majority for about 0.35 mV rms of comparator noise; the model bench's .noise estimate gives
     0.35 mV for the whole conversion and 0.22 mV for the comparator at typical (0.21 and 0.25 mV at
     slow and fast), which is what test mode sees. Both leave out the StrongARM's own noise, so the
     datasheet keeps the majority of 16 and sizes it for 0.35 mV.
-12. **The model bench's ramp deck instances ssadc8_core without TEST.** `benches/model.py` types out
+13. **The model bench's ramp deck instances ssadc8_core without TEST.** `benches/model.py` types out
     its own instance of the core, which now has one more port, so that deck stops until a tied-low
     TEST (node 0 after en) is added to its Xcore line.
 
