@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""TRIM search through the macro's pins in test mode, on the whole macro at one corner.
+"""TRIM search through the macro's pins in test mode, held to the trim bench's search of the comparator alone.
 
-The macro runs on transistors with TEST high and VIN at 0.30 V, and the tester's search
-(benches/trim_search.sv) shares the logic's Icarus image. After the bias has woken, the search sets
-the TRIM pins and reads VALID every fourth edge, six times in one transient. The pins and VALID are
+The tester's search (benches/trim_search.sv) shares the logic's Icarus image. Its pins and VALID are
 read back from the waveforms at every read edge and the search is replayed from them.
 """
 

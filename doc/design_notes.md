@@ -788,8 +788,8 @@ every edge.
    4.41 ns), where the clean-clone run at 2edc107 gave 0.203 without it. These two runs had the VIN
    path at 1 um; at 2 um (note 4) the lag at slow is again 0.172 count (delay 2.99 ns). The
    conversion at slow with the 2 um switch gave code 219 at a crossing of 218.73 (+0.27 LSB, as
-   before it) in `signoff sim signoff/ssadc8.toml conversion --corner slow`, and CONV_FINAL with
-   the final sizes.
+   before it) in `signoff sim signoff/ssadc8.toml conversion --corner slow`, and code 219 again
+   (+0.27 LSB) with the final sizes.
 4. **With a 1 um VIN path the conversion deck's operating point failed at slow.** Dynamic gmin
    stepping, true gmin stepping and source stepping all failed, and the transient's own operating
    point stopped with a time step too small. The same deck converged at all three corners with the
