@@ -23,7 +23,7 @@ def delay_bounds(sample, end, code=trim.UNTRIMMED_CODE):
     """Bisection interval (low, high) of the delay in counts at one held end."""
     temperature, supply, slope_count = trim.HELD[end]
     held = {"temperature": temperature, "supply": supply}
-    offset = sample.offset(f"{end}_offset", LEVEL, code, 0.0, trim.COLUMN_SOURCE, **held)
+    offset = sample.offset(f"{end}_offset", LEVEL, code, 0.0, **held)
     slope = slope_count / harness.CLOCK_PERIOD
     lead = lag.SKIPPED_STROBES + LEAD_STROBES
     strobes = lag.strobe_times(lead + lag.AFTER_STROBES + 1)

@@ -26,16 +26,18 @@ HELD_LEVELS = (0.15, 0.40)
 # it on the nominal part by the lag routine, and its row holds these numbers.
 DELAY_BOUNDS = {"cold": (0.10, 0.30), "hot": (0.10, 0.30)}
 
-# TRIM search: a decision three rising edges after the pins change
-SEARCH_WAIT = 3
+# TRIM search: a decision eight rising edges after the pins change, because the trim DAC's output
+# takes about 150 ns to settle after a code step (a 3 to 4 step is 0.8 mV off at the input 50 ns on)
+SEARCH_WAIT = 8
 DECISIONS = 6
 SEARCH_START = 45e-9
 SEARCH_IMAGE = harness.ROOT / "build" / "trim_search.vvp"
 
-# offset search: the ramp input stepped about a centre, -128 to 127 steps, a decision on the edge
-# after each step; a window that misses is searched again wide about zero, then fine about the flip
+# offset search: the ramp input stepped about a centre, -128 to 126 steps (127 when none read high),
+# a decision on the edge after each step; a window that misses is searched again wide about zero,
+# then fine about the flip
 OFFSET_LOW = -128
-OFFSET_HIGH = 128
+OFFSET_HIGH = 127
 OFFSET_BITS = 9
 OFFSET_WAIT = 1
 OFFSET_DECISIONS = 8
@@ -45,7 +47,8 @@ WIDE_WINDOW = (200e-6, "wide")
 STEP_GUESS = 0.5e-3
 OFFSET_IMAGE = harness.ROOT / "build" / "offset_search.vvp"
 
-# VIN behind 1 kohm on the trim floor; the held ends see the pixel column, as the conversion does
+# VIN behind 1 kohm for the offsets, which are static; the held delay sees the pixel column, as the
+# conversion does, and its 40 ns time constant would also hold up a search's steps
 TRIM_SOURCE = (1e3, 0.0)
 COLUMN_SOURCE = (20e3, 2e-12)
 
@@ -352,8 +355,8 @@ def main():
 
         ends = []
         for end, (temperature, supply, slope_count) in HELD.items():
-            offsets = {level: sample.offset(f"{end}_{level * 1e3:.0f}mv", level, code, levels[level], COLUMN_SOURCE,
-                                            temperature, supply) for level in HELD_LEVELS}
+            offsets = {level: sample.offset(f"{end}_{level * 1e3:.0f}mv", level, code, levels[level],
+                                            temperature=temperature, supply=supply) for level in HELD_LEVELS}
             for level, (low, high) in held_lag_bounds(offsets, slope_count, DELAY_BOUNDS[end]).items():
                 figures[f"offset_{end}_{level * 1e3:.0f}mv_mv"] = offsets[level] * 1e3
                 ends += [low, high]

@@ -110,3 +110,14 @@ def test_tester_module_passes_its_testbench(tmp_path):
     summary = re.search(r"summary: cases (\d+) failures (\d+)", result.stdout)
     assert summary, result.stdout
     assert (int(summary[1]), int(summary[2])) == (11, 0), result.stdout
+
+
+def test_offset_search_passes_its_testbench(tmp_path):
+    image = tmp_path / "offset_search_tb.vvp"
+    sources = [ROOT / "benches" / "lower_bound.sv", ROOT / "benches" / "offset_search_cosim.sv",
+               ROOT / "tb" / "offset_search_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)], check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    summary = re.search(r"summary: cases (\d+) failures (\d+)", result.stdout)
+    assert summary, result.stdout
+    assert (int(summary[1]), int(summary[2])) == (10, 0), result.stdout

@@ -164,7 +164,7 @@ def test_flip_lies_half_a_step_below_the_first_high_setting():
     assert trim.flip(0.0, 25e-6, -3) == pytest.approx(-3.5 * 25e-6)
 
 
-@pytest.mark.parametrize("setting, inside", [(-128, False), (-127, True), (127, True), (128, False)])
+@pytest.mark.parametrize("setting, inside", [(-128, False), (-127, True), (126, True), (127, False)])
 def test_inside_refuses_both_ends(setting, inside):
     assert trim.inside(setting) is inside
 
@@ -188,7 +188,7 @@ def test_offset_inside_the_first_window(monkeypatch):
     assert calls == [("trimmed", 0.2e-3, 25e-6)]
 
 
-@pytest.mark.parametrize("end, wide", [(128, 40), (-128, -40)])
+@pytest.mark.parametrize("end, wide", [(127, 40), (-128, -40)])
 def test_offset_goes_wide_when_the_window_misses(monkeypatch, end, wide):
     sample, calls = scripted(monkeypatch, [end, wide, 3])
     center = (wide - 0.5) * 200e-6
@@ -197,7 +197,7 @@ def test_offset_goes_wide_when_the_window_misses(monkeypatch, end, wide):
     assert calls[1][1:] == (0.0, 200e-6) and calls[2][1] == pytest.approx(center)
 
 
-@pytest.mark.parametrize("settings", [[128, 128], [128, 40, -128]])
+@pytest.mark.parametrize("settings", [[127, 127], [127, 40, -128]])
 def test_offset_outside_every_window_fails(monkeypatch, settings):
     sample, _ = scripted(monkeypatch, settings)
     with pytest.raises(BenchError):
@@ -294,7 +294,7 @@ def test_tester_images_match_the_bench():
     assert parameter(offset, "WAIT") == trim.OFFSET_WAIT
     assert (parameter(offset, "LOW"), parameter(offset, "HIGH")) == (trim.OFFSET_LOW, trim.OFFSET_HIGH)
     assert parameter(offset, "WIDTH") == trim.OFFSET_BITS
-    assert 2 ** trim.OFFSET_DECISIONS == trim.OFFSET_HIGH - trim.OFFSET_LOW
+    assert 2 ** trim.OFFSET_DECISIONS == trim.OFFSET_HIGH - trim.OFFSET_LOW + 1
 
 
 # whole script without a simulator
