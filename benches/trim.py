@@ -24,7 +24,7 @@ HELD_LEVELS = (0.15, 0.40)
 
 # The delay at each held end, in counts, lies inside these bounds; the held_delay bench measures
 # it on the nominal part by the lag routine, and its row holds these numbers.
-DELAY_BOUNDS = {"cold": (0.10, 0.30), "hot": (0.10, 0.30)}
+DELAY_BOUNDS = {"cold": (0.15, 0.28), "hot": (0.15, 0.28)}
 
 # TRIM search: a decision eight rising edges after the pins change, because the trim DAC's output
 # takes about 150 ns to settle after a code step (a 3 to 4 step is 0.8 mV off at the input 50 ns on)
