@@ -125,6 +125,16 @@ def test_offset_search_record_replays_to_the_threshold(threshold):
     assert trim.replayed(steps, trim.OFFSET_LOW, trim.OFFSET_HIGH, threshold) == threshold
 
 
+def test_a_part_just_late_of_a_code_takes_the_next_code():
+    # 0.01 mV late of code 17 at a 0.5 mV step: the search must end on 18, the first that reads early
+    threshold = 17 + 0.01e-3 / 0.5e-3
+    times, clock, word, decision = recorded_search(threshold, -31, 32, trim.SEARCH_WAIT, trim.SEARCH_START, trim_bits)
+    steps = trim.search_steps(times, clock, word, decision, VDD, trim_setting, trim.SEARCH_START, trim.SEARCH_WAIT,
+                              trim.DECISIONS)
+    assert (17, 0) in steps
+    assert trim.replayed(steps, -31, 32, 18) == 18
+
+
 def test_a_record_read_one_edge_late_fails():
     times, clock, word, decision = recorded_search(9, -31, 32, trim.SEARCH_WAIT, trim.SEARCH_START, trim_bits)
     steps = trim.search_steps(times, clock, word, decision, VDD, trim_setting, trim.SEARCH_START + PERIOD,
