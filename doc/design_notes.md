@@ -293,6 +293,47 @@ extracted latch from the preamp and trim DAC schematics with 0.2 mV either way a
 balance point, changing sign at every strobe, and takes the worst time from the strobe's 50 % point
 to OUT's crossing of VDD/2.
 
+## Trim from the pins
+
+The trim bench (`benches/trim.py`) now finds each sample's TRIM code the way a test floor must, from
+the decisions alone. The comparator cells run as in the core, behind cgm_bias and the core's clock
+gate, with the test-mode switch (cmp_inmux) in front of the preamp. With SEL high both inputs sit
+on VIN at 0.30 V, and the tester's search (`benches/trim_search.sv` on `benches/lower_bound.sv`, in
+d_cosim) steps the TRIM pins. The search is a lower bound over the 64 signed settings (-31, T5 high
+and magnitude 31, to +31), so it takes exactly six decisions and ends on the first setting that
+reads early. `benches/pin_search.py` replays the record that the bench reads off the pins and the
+latch output at every read edge, and a record that the search could not have made fails the run.
+
+The found code's offset is then measured by a second search in d_cosim that steps the ramp input
+about VIN in 25 uV steps (-128 to 126 steps, eight decisions, one clock a decision) with the TRIM
+pins held. A window that ends on either edge is searched again wide (200 uV steps) about zero, then
+fine about that flip. The same search holds the code at 0 C, 1.08 V and at 85 C, 1.32 V with VIN at
+0.15 and 0.40 V, and each held lag is bounded by the delay's bounds in `trim.DELAY_BOUNDS` plus the
+offset over the trimmed slope (1.24 mV a count cold, 1.30 hot). The held_delay bench measures that
+delay on the nominal part at both ends by the lag routine's bisection (five runs, VIN 0.40 V behind
+the pixel column) and its rows hold the bounds.
+
+1. **The trim DAC takes about 150 ns to settle after a code step.** With a decision three edges
+   after the pins changed, as planned, sample 1 of the typical draw stopped on code 4, where its
+   offset is +0.94 mV late, because the DAC's output was still 0.8 mV (at the input) past its
+   final value 50 ns after a 3 to 4 step (a PWL step of the pins on the same deck: 12.2 mV at the
+   preamp output 25 ns on, 8.8 mV at 45 ns, 1.2 mV at 95 ns, 0.18 mV at 145 ns). The plan's one
+   strobe after two settling cycles is not enough with this DAC. The search now waits eight edges
+   a decision, and the same sample stops on code 6 at -0.16 mV.
+2. **A search of the input sees the comparator's memory of its last decision.** The same code and
+   input read a flip 0.05 mV apart when the search came from above or from below (-0.0125 and
+   -0.0625 mV on the nominal part, with one and with two edges a decision), so the offsets carry
+   about 0.05 mV of uncertainty. A slow ramp always comes from below, as a conversion does, and
+   would need about 250 strobes for the same 25 uV resolution over the window.
+3. **The first offset search could not tell its top end from none.** A range of -128 to 128 has
+   257 outcomes and took a ninth decision at the low end. The range is -128 to 127, where 127
+   also means that none read high, and `tb/offset_search_tb.sv` holds both ends.
+4. **Two Icarus images cannot run in one ngspice run.** A deck with both testers in d_cosim ended
+   in a segmentation fault, so the TRIM search and the offset search run in separate transients.
+5. **Held offsets are taken behind 1 kohm.** Behind the pixel column (20 kohm, 2 pF, 40 ns) each
+   search step would have to wait for VIN to recover. The offset is static, and the column's share
+   of the lag is in the delay, which the held_delay bench measures behind the column.
+
 ## Input current at VIN
 
 With a pixel column at VIN (a source follower on its line, 20 kohm and 2 pF) the pin sat exactly at
