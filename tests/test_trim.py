@@ -125,6 +125,16 @@ def test_offset_search_record_replays_to_the_threshold(threshold):
     assert trim.replayed(steps, trim.OFFSET_LOW, trim.OFFSET_HIGH, threshold) == threshold
 
 
+def test_a_part_just_late_of_a_code_takes_the_next_code():
+    # 0.01 mV late of code 17 at a 0.5 mV step: the search must end on 18, the first that reads early
+    threshold = 17 + 0.01e-3 / 0.5e-3
+    times, clock, word, decision = recorded_search(threshold, -31, 32, trim.SEARCH_WAIT, trim.SEARCH_START, trim_bits)
+    steps = trim.search_steps(times, clock, word, decision, VDD, trim_setting, trim.SEARCH_START, trim.SEARCH_WAIT,
+                              trim.DECISIONS)
+    assert (17, 0) in steps
+    assert trim.replayed(steps, -31, 32, 18) == 18
+
+
 def test_a_record_read_one_edge_late_fails():
     times, clock, word, decision = recorded_search(9, -31, 32, trim.SEARCH_WAIT, trim.SEARCH_START, trim_bits)
     steps = trim.search_steps(times, clock, word, decision, VDD, trim_setting, trim.SEARCH_START + PERIOD,
@@ -164,7 +174,7 @@ def test_flip_lies_half_a_step_below_the_first_high_setting():
     assert trim.flip(0.0, 25e-6, -3) == pytest.approx(-3.5 * 25e-6)
 
 
-@pytest.mark.parametrize("setting, inside", [(-128, False), (-127, True), (127, True), (128, False)])
+@pytest.mark.parametrize("setting, inside", [(-128, False), (-127, True), (126, True), (127, False)])
 def test_inside_refuses_both_ends(setting, inside):
     assert trim.inside(setting) is inside
 
@@ -188,7 +198,7 @@ def test_offset_inside_the_first_window(monkeypatch):
     assert calls == [("trimmed", 0.2e-3, 25e-6)]
 
 
-@pytest.mark.parametrize("end, wide", [(128, 40), (-128, -40)])
+@pytest.mark.parametrize("end, wide", [(127, 40), (-128, -40)])
 def test_offset_goes_wide_when_the_window_misses(monkeypatch, end, wide):
     sample, calls = scripted(monkeypatch, [end, wide, 3])
     center = (wide - 0.5) * 200e-6
@@ -197,7 +207,7 @@ def test_offset_goes_wide_when_the_window_misses(monkeypatch, end, wide):
     assert calls[1][1:] == (0.0, 200e-6) and calls[2][1] == pytest.approx(center)
 
 
-@pytest.mark.parametrize("settings", [[128, 128], [128, 40, -128]])
+@pytest.mark.parametrize("settings", [[127, 127], [127, 40, -128]])
 def test_offset_outside_every_window_fails(monkeypatch, settings):
     sample, _ = scripted(monkeypatch, settings)
     with pytest.raises(BenchError):
@@ -294,7 +304,7 @@ def test_tester_images_match_the_bench():
     assert parameter(offset, "WAIT") == trim.OFFSET_WAIT
     assert (parameter(offset, "LOW"), parameter(offset, "HIGH")) == (trim.OFFSET_LOW, trim.OFFSET_HIGH)
     assert parameter(offset, "WIDTH") == trim.OFFSET_BITS
-    assert 2 ** trim.OFFSET_DECISIONS == trim.OFFSET_HIGH - trim.OFFSET_LOW
+    assert 2 ** trim.OFFSET_DECISIONS == trim.OFFSET_HIGH - trim.OFFSET_LOW + 1
 
 
 # whole script without a simulator
