@@ -101,9 +101,10 @@ lowest setting that reads early, at 27 C:
    sets high to the middle, a late one sets low to the middle plus one. Six decisions bring low and
    high together, and low is the setting. A part that never reads early ends at 32 and lies
    outside the trim range.
-3. Change TRIM just after a rising edge of CLK, let three more rising edges pass, and take the
+3. Change TRIM just after a rising edge of CLK, let eight more rising edges pass, and take the
    decision as the majority of VALID on the next 16 (early when at least 9 read high). The first
-   VALID read comes from the strobe two and a half cycles after the change.
+   VALID read comes from the strobe seven and a half cycles after the change, because the trim
+   DAC takes about 150 ns to settle after a step.
 4. Write the setting into TRIM and take TEST low.
 
 The search always ends on the early side: a part between two settings takes the first one that
@@ -118,7 +119,7 @@ majority rests on the .noise estimate.
 
 The test_mode bench runs this search on the whole macro on transistors at typical: TEST high,
 VIN at 0.30 V through 1 kohm, and a tester model (`benches/trim_search.sv`) beside the logic in
-d_cosim, which drives the TRIM pins and reads VALID on its pin on the fourth rising edge after each
+d_cosim, which drives the TRIM pins and reads VALID on its pin on the ninth rising edge after each
 change. For the nominal part it finds code 0 (`signoff sim signoff/ssadc8.toml test_mode --corner
 typical`): setting 0 reads early and -16, -8, -4, -2 and -1 read late. The trim bench's search on
 the comparator alone finds the same code, so the row test_mode, the difference in steps, reads 0.

@@ -794,15 +794,15 @@ NAND of TEST and the buffered EN drives cmp_inmux, two pairs of transmission gat
 VIN on the preamp's ramp input. The logic takes TEST through its own two-stage synchroniser,
 abandons any conversion, holds RST high, ignores START and registers the latch decision into VALID
 on every rising edge, one edge after the strobe. The tester's search (`benches/trim_search.sv`,
-WAIT = 4) shares the logic's Icarus image in the test_mode bench, drives the TRIM pins behind
+WAIT = 9) shares the logic's Icarus image in the test_mode bench, drives the TRIM pins behind
 1 kohm and reads VALID on its pin. The bench reads the pins and VALID back from the waveforms at
 each read edge and replays the search with `pin_search.replay`.
 
 `signoff sim signoff/ssadc8.toml test_mode --corner typical` (nominal part, VIN 0.30 V): settings
 0, -16, -8, -4, -2 and -1 read early, late, late, late, late and late, so the search ends at code 0.
 The trim bench's cell-level search (`trim.search_code`, the same switch and tester on the
-comparator alone) also finds code 0, so the row test_mode reads 0. The whole-macro run took 102
-CPU-seconds and the bench 136 in all. The comparator's offset at code 0 is a few hundredths of a
+comparator alone) also finds code 0, so the row test_mode reads 0. The whole-macro run took 174
+CPU-seconds and the bench 254 in all, with another worker's runs on the machine. The comparator's offset at code 0 is a few hundredths of a
 millivolt on the early side (lag routine, -0.03 mV at typical), and one step is about 0.5 mV, so
 code 0 is the first setting that reads early. Between two pin changes VALID held one level on
 every edge.
@@ -824,7 +824,7 @@ every edge.
    with the switch lines of the lag decks taken out. The plan expects a few hundred picoseconds
    from a few kohm into 50 to 100 fF; the pair's gate, the switch's own junctions and the wire
    come to nearer 300 fF. The ramp path's NMOS is now 4/0.13 um (1.3 kohm at slow and 0.40 V, at
-   most 19 kohm from 0.5 V up with a 2 um PMOS). The lag at slow is then 0.172 count (delay
+   most 19 kohm from 0.5 V up with a 2 um PMOS, 13 kohm with the final 4 um one). The lag at slow is then 0.172 count (delay
    2.99 ns), the same bisection interval as without the switch, and 0.203 count at typical (delay
    4.41 ns), where the clean-clone run at 2edc107 gave 0.203 without it. These two runs had the VIN
    path at 1 um; at 2 um (note 4) the lag at slow is again 0.172 count (delay 2.99 ns). The
@@ -838,40 +838,56 @@ every edge.
    the conversion deck, one run a size). Nothing in the circuit changed its solution; Newton's path
    to it did. The VIN path is now 2/0.13 um, 1.3 kohm at slow and 0.30 V, and the operating point
    converges at slow, typical and fast.
-5. **The testbench at first passed a logic that kept VALID after test mode.** With the last line
+5. **With a 2 um PMOS in the ramp path function_restart stopped at typical.** The deck stopped on a
+   time step too small 41 ns after EN rose (1.25e-21 s, cause unrecorded) with the switch at 4, 2,
+   2 and 2 um. The same deck ran through at reltol 1e-4, and at 1e-3 with the ramp path's PMOS at
+   4 um, with its NMOS at 2 or 3 um, or with the VIN path at 1 um (the first 300 ns, one run a
+   size). The whole-macro decks' reltol of 1e-3 leaves them this fragile whatever the switch; we
+   took 4, 4, 2 and 2 um, whose conversion deck also finds its operating point at all three
+   corners, and the function bench then gave codes 32, 172 and 26 (0.21 LSB, as before) in
+   `signoff sim signoff/ssadc8.toml function --corner typical`.
+6. **The testbench at first passed a logic that kept VALID after test mode.** With the last line
    that clears VALID on leaving test mode taken out, every case still passed, because the last
    decision before each exit happened to be low. The testbench now drives every decision high over
    the synchroniser's edges and the exit edge, and the planted fault `tests/faults/test_valid_kept.patch`
    is caught in `tests/test_logic.py`, as is `test_one_stage.patch` (test mode from the first
    synchroniser stage).
-6. **The two planted logic faults no longer applied.** capture_late.patch and code_no_reset.patch
+7. **The two planted logic faults no longer applied.** capture_late.patch and code_no_reset.patch
    were written against the RTL without TEST, and patch refused the first. Both were remade on the
    new RTL with the same change.
-7. **Yosys puts TEST second.** The synthesised ssadc8_ctrl's ports come out as clk, test, rst_n,
+8. **Yosys puts TEST second.** The synthesised ssadc8_ctrl's ports come out as clk, test, rst_n,
    start, cmp, not in the RTL's order, and the power-down bench's instance follows the generated
    subcircuit's line. The logic is now 165 cells (145 before); the flow routes it with no violation,
    a worst setup slack of 3.36 ns (CMP to result, and EN to code) and a worst hold slack of 0.07 ns
    (the TEST synchroniser, as the EN one) in `signoff sim signoff/ssadc8.toml flow`.
-8. **CMP was constrained 1.3 ns too early.** constraint.sdc allowed CMP 3 ns after the falling edge,
+9. **CMP was constrained 1.3 ns too early.** constraint.sdc allowed CMP 3 ns after the falling edge,
    but the latch decides in 4.31 ns at slow (cmp_latch's row latch_decision, 0.2 mV). CMP now has
    the row's bound of 5 ns plus 0.4 ns for its buffer and the clock gate's skew, and TEST is a false
    path into its synchroniser.
-9. **Power-down with TEST high.** `signoff sim signoff/ssadc8.toml pdcurrent --corner fast` now runs
+10. **Power-down with TEST high.** `signoff sim signoff/ssadc8.toml pdcurrent --corner fast` now runs
    0.2 us with TEST low and 0.2 us with it high: 1.3871 and 1.3888 uA (logic 1.1871 and 1.1876 uA),
    so TEST high adds 1.7 nA. The whole figure rose from 1.248 uA with the 20 more cells of the logic.
-10. **The first test_mode run took 365 CPU-seconds**, against about 150 expected. With CLK running
+11. **The first test_mode run took 365 CPU-seconds**, against about 150 expected. With CLK running
    through the 2 us wake-up, every strobe at balance needed the StrongARM's regeneration resolved,
    26,661 time points in all. The tester now starts CLK five periods before its search, once the
-   bias has woken, and the run takes 9,417 points and 91 to 120 CPU-seconds with the same
+   bias has woken, and the run took 9,417 points and 91 to 120 CPU-seconds with the same
    decisions.
-11. **The first test_mode run refused a woken bias.** The check on VSTART looked at the whole run,
+12. **The first test_mode run refused a woken bias.** The check on VSTART looked at the whole run,
     including the power-down before EN; it now looks at the search's window only.
-12. **The plan's comparator noise is the whole conversion's.** The plan sizes the 16-strobe
+13. **Four edges a decision were too few for the trim DAC.** The plan reads VALID four edges after
+    the pins change, from the strobe 50 ns after the change, but the trim DAC's output takes about
+    150 ns to settle after a step (Trim from the pins, note 1). The nominal part's decisions lie
+    far enough from its thresholds that four and nine edges gave the same six decisions and code
+    0, but a part near a boundary would not. The tester now reads the ninth edge, so VALID comes
+    from the strobe 7.5 periods after the change, the same strobe that the trim bench's tester
+    reads on CMP at its eighth edge. The six decisions cost 30 more clocked periods, and the run
+    174 CPU-seconds.
+14. **The plan's comparator noise is the whole conversion's.** The plan sizes the 16-strobe
     majority for about 0.35 mV rms of comparator noise; the model bench's .noise estimate gives
     0.35 mV for the whole conversion and 0.22 mV for the comparator at typical (0.21 and 0.25 mV at
     slow and fast), which is what test mode sees. Both leave out the StrongARM's own noise, so the
     datasheet keeps the majority of 16 and sizes it for 0.35 mV.
-13. **The model bench's ramp deck instances ssadc8_core without TEST.** `benches/model.py` types out
+15. **The model bench's ramp deck instances ssadc8_core without TEST.** `benches/model.py` types out
     its own instance of the core, which now has one more port, so that deck stops until a tied-low
     TEST (node 0 after en) is added to its Xcore line.
 
