@@ -91,8 +91,7 @@ of the two halves.
 
 The TRIM pins hold a signed setting from -31 (TRIM5 high, magnitude 31) to +31 (TRIM5 low), and
 each step moves the comparator's threshold by about 0.5 mV at the input (trim step in the model's
-terms below). A test floor finds the
-lowest setting that reads early, at 27 C:
+terms below). A test floor finds the lowest setting that reads early, at 27 C:
 
 1. Power the part with EN high, TEST high and START low, force VIN to 0.30 V, and wait 2 us for the
    bias to wake.
