@@ -823,14 +823,13 @@ every edge.
    count (delay 3.62 ns) with the 2 um switch against 0.172 count (delay 2.70 ns) on the same tree
    with the switch lines of the lag decks taken out. The plan expects a few hundred picoseconds
    from a few kohm into 50 to 100 fF; the pair's gate, the switch's own junctions and the wire
-   come to nearer 300 fF. The ramp path's NMOS is now 4/0.13 um (1.3 kohm at slow and 0.40 V, at
-   most 19 kohm from 0.5 V up with a 2 um PMOS, 13 kohm with the final 4 um one). The lag at slow is then 0.172 count (delay
-   2.99 ns), the same bisection interval as without the switch, and 0.203 count at typical (delay
-   4.41 ns), where the clean-clone run at 2edc107 gave 0.203 without it. These two runs had the VIN
-   path at 1 um; at 2 um (note 4) the lag at slow is again 0.172 count (delay 2.99 ns). The
-   conversion at slow with the 2 um switch gave code 219 at a crossing of 218.73 (+0.27 LSB, as
-   before it) in `signoff sim signoff/ssadc8.toml conversion --corner slow`, and code 219 again
-   (+0.27 LSB) with the final sizes.
+   come to nearer 300 fF. The ramp path is now 4/0.13 um NMOS and PMOS, 1.3 kohm at slow and
+   0.40 V and at most 13 kohm from 0.5 V up, and the VIN path 2/0.13 um (notes 4 and 5). The lag
+   is then 0.172 count at slow (delay 2.99 ns), the same bisection interval as without the switch,
+   and 0.203 count at typical (delay 4.41 ns, with the ramp path's PMOS and the VIN path still at
+   2 and 1 um), where the clean-clone run at 2edc107 gave 0.203 without it. With the final sizes
+   `signoff sim signoff/ssadc8.toml conversion` gives codes 166, 219 and 116 at typical,
+   slow and fast (-0.36, +0.27 and +0.60 LSB, as at 2edc107).
 4. **With a 1 um VIN path the conversion deck's operating point failed at slow.** Dynamic gmin
    stepping, true gmin stepping and source stepping all failed, and the transient's own operating
    point stopped with a time step too small. The same deck converged at all three corners with the
