@@ -95,7 +95,7 @@ Cvin vin 0 2p
 * RST as the logic drives it: ten counts of reset, then one ramp
 Vrst rst 0 pwl(0 {{vdd}} {fall:.5e} {{vdd}} {fall + CLOCK_EDGE:.5e} 0)
 
-Xcore vdd 0 en clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssadc8_core
+Xcore vdd 0 en 0 clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssadc8_core
 
 * The operating point has a second solution with the bias off. These guesses lead ngspice to the
 * running one, and the run is checked for it.
