@@ -332,3 +332,79 @@ runs in ``doc/design_notes.md`` (Slope pins).
        its clock gated, on its own ammeter.
      - ``pd_current`` (whole macro on transistors at fast, 85 C); a missing or empty gate
        netlist fails the bench.
+
+Sixth round
+-----------
+
+The test floor's trims were reviewed from the cases R19 to R27 of the review of the test-floor plan
+and of the drawn comparator, worked on landed figures. Figures name their runs in
+``doc/design_notes.md`` (Trim from the pins, Test mode, Slope from codes and the comparator cells'
+sections).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 35 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A code found at 27 C drifts out at the temperature ends: one step is I_unit / gm of the
+       pair, the bias is flat and 1/gm of the pair rises 11.8 % from 27 to 85 C, so a 2.8 sigma
+       part read -0.93 mV hot and +0.77 mV cold (R19).
+     - margin of every trimmed part
+     - The code found at 27 C is held at 0 C, 1.08 V and at 85 C, 1.32 V on every trimmed sample,
+       and the offset to be trimmed is cut (the latch's share).
+     - ``comparator_lag_trimmed`` (16 samples, both ends, VIN 0.15 and 0.40 V).
+   * - The trim search drove the preamp's ramp input from an ideal source and read the latch,
+       handles that the part does not have (R20).
+     - binding row
+     - A TEST pin holds the ramp in reset, puts both comparator inputs on VIN through cmp_inmux and
+       brings the latch decision out on VALID. The trim bench searches the TRIM pins through the
+       same switch on the decisions alone, and the whole macro is searched once from its pins.
+     - ``offset_trimmed`` and ``offset_trimmed_range`` with the code from the pin search;
+       ``test_mode`` (whole macro at typical, code equal to the trim bench's).
+   * - The SLOPE search read RAMP, not the codes a tester reads, and half a code at each end was
+       more than the slope_reach margin at fast (R21).
+     - margin
+     - The search works from the codes of two known levels quantised as the comparator quantises
+       them, with a guard for half a code at each end, the conversion noise and V0's fall to 0 C,
+       and one whole-macro conversion at the fast corner's code confirms the code read from CODE.
+     - ``slope_reach``, ``slope_codes`` and their mismatch rows; the slope bench's CODE check.
+   * - A search on the sign alone leaves up to a whole step on the late side (R22).
+     - binding margin of trimmed parts
+     - The search is a lower bound over the signed settings and ends on the first that reads
+       early.
+     - ``comparator_lag_trimmed``; ``tests/test_trim.py`` (a part 0.01 mV late of a code ends on
+       the next), ``tests/test_pin_search.py`` and ``tb/trim_search_tb.sv``.
+   * - A 1/T trim reference over-corrects the pair by about 10 % (R23).
+     - binding margin of trimmed parts
+     - The DAC's unit current comes from a replica of the preamp pair with a small flat voltage
+       across its gates.
+     - ``trim_step_drift`` at every corner.
+   * - Six TRIM pins cannot give a 0.3 mV step and five sigma of range (R24).
+     - yield
+     - The step stays near 0.45 mV with 31 steps a side, the early-side rule centres the lag, and
+       the DAC's own non-linearity is held to 0.25 step.
+     - ``dac_steps`` (trim_idac, at most 0.25 step); ``comparator_lag_trimmed``.
+   * - The trimmed offset moved with the input level or the supply (R25).
+     - binding margin
+     - The cause was found in the comparator before the step was sized (design notes, comparator
+       cells), and every trimmed part is held at VIN 0.15 and 0.40 V at both ends.
+     - ``comparator_lag_trimmed`` at VIN 0.15 and 0.40 V.
+   * - The test-floor plan's CPU did not close (R26).
+     - CI time
+     - One decision per search step in simulation, each sample's search in one transient, offsets
+       by a search of the ramp input in d_cosim, and held lags as the delay's bounds from one
+       nominal routine a temperature end plus each sample's offset.
+     - The CPU ratio against the previous commit, measured on one machine (design notes, CI time).
+   * - The whole-macro decks' tolerance moved the comparator's decision, and the model disagreed
+       with the macro by one code at typical (R27).
+     - model agreement at its limit
+     - The whole-macro decks run at the tolerance that the lag routine uses, shown case by case.
+     - ``model_agreement``; the conversion cases in the design notes.
+   * - A decision three clocks after a code step read the old code: the trim DAC took about
+       150 ns to settle, and the search stopped a code or two on the late side.
+     - binding margin of trimmed parts
+     - The DAC settles within two clocks, and the search waits for it.
+     - ``dac_settle`` (trim_idac); ``offset_trimmed`` at or below zero on the nominal part.
