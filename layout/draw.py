@@ -92,3 +92,113 @@ class Drawing:
         self.layout.write(path)
         box = self.top.dbbox()
         print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um")
+
+
+# PCell geometry of sg13_lv MOS: contact columns 0.16 um wide, 0.11 um from each gate
+COLUMN_STEP = 0.38
+FIRST_COLUMN = 0.15
+FIRST_GATE = 0.34
+LEVEL = 0.5
+
+
+class DeviceRow:
+    """Kit MOS PCells on one base line, with S/D legs to a source channel and gate legs to a gate channel.
+
+    The source channel lies below the row and the gate channel above it. A row with flip set is mirrored
+    about its base: its devices hang below it, the source channel lies above and the gate channel below.
+    Each channel level is one net's M2 track; reach keeps the x span of the legs on each.
+    """
+
+    def __init__(self, drawing, base, source_levels, gate_levels, tallest, flip=False, x=0.0, gap=1.0):
+        self.drawing = drawing
+        self.base = base
+        self.sign = -1 if flip else 1
+        self.x = x
+        self.gap = gap
+        self.source = {net: self.y(-0.6 - LEVEL * k) for k, net in enumerate(source_levels)}
+        head_top = tallest + 0.48
+        self.gate = {net: self.y(head_top + 0.42 + LEVEL * k) for k, net in enumerate(gate_levels)}
+        self.reach = {}
+
+    def y(self, height):
+        return self.base + self.sign * height
+
+    def box(self, layer, x1, h1, x2, h2):
+        self.drawing.rect(layer, x1, self.y(h1), x2, self.y(h2))
+
+    def note(self, channel, net, x):
+        low, high = self.reach.get((channel, net), (x, x))
+        self.reach[(channel, net)] = (min(low, x), max(high, x))
+
+    def levels(self):
+        """(net, y, low x, high x) of every track that a leg reached."""
+        for (channel, net), (low, high) in self.reach.items():
+            yield net, (self.source if channel == "source" else self.gate)[net], low, high
+
+    def leg(self, x, top, net):
+        """M1 from the source channel up to a height above the base, with the via onto the track."""
+        level = self.source[net]
+        self.drawing.rect(self.drawing.metal[1], x - 0.105, level, x + 0.105, self.y(top))
+        self.drawing.via(1, x, level)
+        self.note("source", net, x)
+
+    def place(self, kind, width, length, columns, gates):
+        """One PCell of len(gates) fingers of width um; a gate of None is a dummy tied to its outer column."""
+        drawing = self.drawing
+        fingers = len(gates)
+        if len(columns) != fingers + 1:
+            raise ValueError(f"{fingers} fingers need {fingers + 1} columns, not {len(columns)}")
+        if width < 0.3 - 1e-9 or abs(width * 100 - round(width * 100)) > 1e-6:
+            raise ValueError(f"finger width {width:g} um is under 0.3 um or off the 10 nm grid")
+        pitch = length + COLUMN_STEP
+        x0 = self.x
+        drawing.pcell(kind, {"w": um(width * fingers), "l": um(length), "ng": str(fingers)}, x0, self.base,
+                      mirror=self.sign < 0)
+
+        for index, net in enumerate(columns):
+            self.leg(x0 + FIRST_COLUMN + index * pitch, min(width, 0.3), net)
+
+        head = width + 0.18
+        for index, net in enumerate(gates):
+            gx = x0 + FIRST_GATE + length / 2 + index * pitch
+            half = max(length, 0.3) / 2
+            self.box("GatPoly", gx - length / 2, 0, gx + length / 2, head)
+            self.box("GatPoly", gx - half, head, gx + half, head + 0.3)
+            self.box("Cont", gx - 0.08, head + 0.07, gx + 0.08, head + 0.23)
+            if net is None:
+                outer = index if index == 0 else index + 1
+                cx = x0 + FIRST_COLUMN + outer * pitch
+                self.box(drawing.metal[1], cx - 0.08, width - 0.3, cx + 0.08, head + 0.28)
+                self.box(drawing.metal[1], min(cx, gx) - 0.08, head + 0.02, max(cx, gx) + 0.08, head + 0.28)
+                continue
+            level = self.gate[net]
+            drawing.rect(drawing.metal[1], gx - 0.105, self.y(head + 0.02), gx + 0.105, level)
+            drawing.via(1, gx, level)
+            self.note("gate", net, gx)
+
+        right = x0 + 0.3 + fingers * pitch
+        self.x = right + self.gap
+        return right
+
+    def device(self, kind, width, length, fingers, source, drain, gate):
+        """A plain device of total width um: columns alternate source and drain, every gate on one net."""
+        columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        return self.place(kind, width / fingers, length, columns, [gate] * fingers)
+
+    def depth(self):
+        """From the base to the far edge of the furthest source track."""
+        return 0.6 + LEVEL * (len(self.source) - 1) + HALF_WIRE
+
+
+def resistor_pins(drawing, kind, params, x, y, mirror=False):
+    """Place a kit resistor PCell at (x, y), mirrored about y if asked, and return its two Metal1 pin
+    boxes: the left one first, or the lower one where they stand one above the other."""
+    cell = drawing.pcell(kind, params, x, y, mirror=mirror)
+    sign = -1 if mirror else 1
+    pins = []
+    for shape in cell.each_shape(drawing.layers["Metal1.pin"]):
+        box = shape.dbox
+        pins.append(db.DBox(box.left + x, sign * box.bottom + y, box.right + x, sign * box.top + y))
+    if len(pins) != 2:
+        raise RuntimeError(f"the {kind} PCell has {len(pins)} terminals, not 2")
+    return cell, sorted(pins, key=lambda box: (round(box.left, 3), box.bottom))

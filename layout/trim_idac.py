@@ -1,10 +1,11 @@
-"""trim_idac layout: unit array with its bias diode rows and dummy ring, switch rows below, one M3 spine a net."""
+"""trim_idac layout: unit array with its reference diode rows and dummy ring, switch rows below, the gm
+reference in a row under the switches and two over the array, one M3 spine a net."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import HALF_WIRE, Drawing, um  # noqa: E402
+from draw import HALF_WIRE, DeviceRow, Drawing, resistor_pins, um  # noqa: E402
 
 OUTPUT = globals().get("out", "build/trim_idac.gds")
 
@@ -30,6 +31,7 @@ STRIP_LOW, STRIP_HIGH = 1.18, 1.48     # poly strip over the gate ends, 0.18 abo
 STRIP_MID = 1.33
 FIRST_TRACK = 0.45                      # from a row's base down to its nearest track
 LEVEL = 0.5
+WELL_SPACE = 1.8
 
 # small devices as in spice/trim_idac.spice: kind, w, l
 SMALL = {"pmos": (0.5, 0.13), "nmos": (0.3, 0.13)}
@@ -41,7 +43,7 @@ TIE_CLEAR = 0.5
 
 # spines, left to right; the array's nets nearest the array
 SPINES = (["VSS"] + [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)] + ["OUTL", "OUTR", "SUM"]
-          + [f"D{b}" for b in range(5)] + ["IB", "VDD"])
+          + [f"D{b}" for b in range(5)] + ["REF", "NO", "DA", "DB", "GB", "GA", "RS", "IB", "VDD"])
 SPINE_PITCH = 0.5
 PORTS = ["VDD", "VSS", "IB", "T0", "T1", "T2", "T3", "T4", "T5", "OUTL", "OUTR"]
 
@@ -61,7 +63,7 @@ def grid():
 
 
 def code_net(code):
-    return "VDD" if code == DUMMY else "IB" if code == "B" else f"D{code}"
+    return "VDD" if code == DUMMY else "REF" if code == "B" else f"D{code}"
 
 
 def check_counts(rows):
@@ -196,11 +198,74 @@ for k, (row, base) in enumerate(zip(rows, bases)):
         d.rect("Cont", cx - 0.08, base + 1.25, cx + 0.08, base + 1.41)
         d.rect("Metal1", cx - 0.105, base + 1.2, cx + 0.5, base + 1.46)
         d.via(1, cx + 0.4, base + STRIP_MID)
-        note("IB", base + STRIP_MID, cx + 0.4)
+        note("REF", base + STRIP_MID, cx + 0.4)
 
 grid_right = grid_x + 9 * UNIT_PITCH - (UNIT_PITCH - 4.68)
 right = max(grid_right, periphery_right)
 ntap_high = bases[-1] + 1.0 + 0.9
+
+# ---- gm reference ----
+
+# NMOS and the gate resistors hang below the substrate tie, their sources and drains on tracks
+# between the two; the ABBA row of XNDA (A) and XNMA (B) has its dummies wholly on DA.
+REF_N_SOURCE = ["VSS", "DA", "DB", "NO", "REF", "GB", "GA"]
+REF_N_GATE = ["GB", "DA", "DB", "RS"]
+REF_TALLEST = 4.0
+n_ref = DeviceRow(d, ptap_y - TIE_CLEAR - (0.6 + LEVEL * (len(REF_N_SOURCE) - 1) + HALF_WIRE),
+                  REF_N_SOURCE, REF_N_GATE, REF_TALLEST, flip=True, x=first_device)
+n_ref.device("nmos", 4, 1, 1, "VSS", "GB", "GB")
+n_ref.place("nmos", 4, 4, ["DA", "DA", "VSS", "DB", "VSS", "DA", "DA"], [None, "DA", "DA", "DA", "DA", None])
+n_ref.device("nmos", 4, 4, 2, "DB", "VSS", "DB")
+n_ref.device("nmos", 2, 4, 1, "VSS", "NO", "DB")
+n_ref.device("nmos", 4, 1, 1, "NO", "REF", "RS")
+
+# XRD is 16 um of rppd in two legs, as Magic reads a bend back; both stand with their pins up
+RD_LENGTH, RD_BENDS, RES_W, RES_SPACE = 16.0, 1, 0.5, 0.18
+rd_leg = (RD_LENGTH - RD_BENDS * (2 * RES_W + RES_SPACE)) / (RD_BENDS + 1)
+res_y = n_ref.base - 0.6
+rd_x = n_ref.x + 0.5
+_, (ga_pin, gx_pin) = resistor_pins(d, "rppd", {"w": um(RES_W), "l": um(rd_leg), "b": str(RD_BENDS),
+                                               "ps": um(RES_SPACE)}, rd_x, res_y, mirror=True)
+rh_x = gx_pin.right + 1.5
+_, (gb_pin, gx_top) = resistor_pins(d, "rhigh", {"w": um(RES_W), "l": um(1.3), "b": "0", "ps": um(RES_SPACE)},
+                                    rh_x, res_y, mirror=True)
+d.rect("Metal1", gx_pin.left, max(gx_pin.bottom, gx_top.bottom), gx_top.right, min(gx_pin.top, gx_top.top))
+ga_x = ga_pin.center().x
+d.rect("Metal1", ga_x - 0.105, ga_pin.bottom, ga_x + 0.105, n_ref.source["GA"])
+d.via(1, ga_x, n_ref.source["GA"])
+n_ref.note("source", "GA", ga_x)
+gb_x = gb_pin.right + 0.5
+d.rect("Metal1", gb_pin.left, gb_pin.bottom, gb_x + 0.105, gb_pin.top)
+d.rect("Metal1", gb_x - 0.105, gb_pin.bottom, gb_x + 0.105, n_ref.source["GB"])
+d.via(1, gb_x, n_ref.source["GB"])
+n_ref.note("source", "GB", gb_x)
+ref_right = gb_x + 1.0
+
+# XMB0, XMF and the replica's tail in the VDD well over the array
+P_REF_SOURCE = ["VDD", "IB", "GA", "RS"]
+TAIL_FINGER = 8.0
+p_ref = DeviceRow(d, ntap_high + 1.0 + TIE_CLEAR + 0.6 + LEVEL * (len(P_REF_SOURCE) - 1) + HALF_WIRE,
+                  P_REF_SOURCE, ["IB"], TAIL_FINGER, x=first_device)
+p_ref.device("pmos", 4, 4, 1, "VDD", "IB", "IB")
+p_ref.device("pmos", 4, 4, 1, "VDD", "GA", "IB")
+p_ref_right = p_ref.device("pmos", 40, 4, 5, "VDD", "RS", "IB")
+vdd_well_top = p_ref.base + TAIL_FINGER + 0.31
+
+# replica pair in its own well on RS, one row dummy A B B A dummy (A is XMRA on GA), dummies on DA
+PAIR_SOURCE = ["DA", "RS", "DB"]
+PAIR_FINGER = 5.0
+pair_base = max(p_ref.gate["IB"] + HALF_WIRE + TIE_CLEAR + 0.6 + LEVEL * (len(PAIR_SOURCE) - 1) + HALF_WIRE,
+                vdd_well_top + WELL_SPACE + 0.31)
+pair = DeviceRow(d, pair_base, PAIR_SOURCE, ["GA", "GB"], PAIR_FINGER, x=first_device)
+pair_right = pair.place("pmos", PAIR_FINGER, 0.5, ["DA", "DA", "RS", "DB", "RS", "DA", "DA"],
+                        [None, "GA", "GB", "GB", "GA", None])
+rs_tap = pair.gate["GB"] + HALF_WIRE + TIE_CLEAR
+
+for row in (n_ref, p_ref, pair):
+    for net, level, low, high in row.levels():
+        note(net, level, low)
+        note(net, level, high)
+right = max(right, ref_right, p_ref_right, pair_right)
 
 # ---- tracks, ties, well, spines ----
 
@@ -222,7 +287,15 @@ for y in (ntap_low, ntap_high):
     d.via(1, spine_x["VDD"], y + 0.5, 0.2)
     d.via(2, spine_x["VDD"], y + 0.5)
     spine_ends["VDD"].append(y + 0.5)
-d.rect("NWell", tie_left - 0.24, p_row.base - 0.31, right + 0.74, ntap_high + 1.24)
+d.rect("NWell", tie_left - 0.24, p_row.base - 0.31, right + 0.74, vdd_well_top)
+
+# RS well and its tie over the replica pair
+rs_right = pair_right + 0.5
+d.pcell("ntap1", {"w": um(rs_right - tie_left), "l": "1u"}, tie_left, rs_tap)
+d.via(1, spine_x["RS"], rs_tap + 0.5, 0.2)
+d.via(2, spine_x["RS"], rs_tap + 0.5)
+spine_ends["RS"].append(rs_tap + 0.5)
+d.rect("NWell", tie_left - 0.24, pair.base - 0.31, rs_right + 0.24, rs_tap + 1.24)
 
 d.spines(spine_x, spine_ends, PORTS)
 
