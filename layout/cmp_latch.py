@@ -52,6 +52,7 @@ def mos(label, kind, width, length, columns, gates):
 # Rows bottom up; channel levels are listed from the row outward. A net with a mirror names a pair
 # level (left net shown) and "!NET" a level drawn once. The core between N0 and P3 is drawn by hand.
 # The input stage is drawn with XMI2 and XMD2 on the left, so that SP meets XM1's gate without a crossing.
+# In N2 the diodes and the cross-coupled pair reach SP and SN on two levels drawn once across the axis.
 ROWS = [
     dict(tie="ntap1", net="VDD", well="vdd_bottom"),
     dict(name="P0", kind="pmos", well="vdd_bottom",
@@ -72,12 +73,13 @@ ROWS = [
          bottom=["SP", "ITAIL"],
          top=["INN"]),
     dict(name="N2", kind="nmos",
-         left=[mos("XMD2", "nmos", 1, 1, ["VSS", "SP"], ["SP"])],
+         left=[mos("XMD2", "nmos", 1, 0.7, ["VSS", "SP"], ["SP"]),
+               mos("XMX2", "nmos", 0.5, 0.7, ["VSS", "SP"], ["SN"])],
          bottom=["SP", "VSS"],
-         top=["SP"]),
+         top=["!SP", "!SN"]),
     dict(tie="ptap1", net="VSS"),
     dict(name="P4", kind="pmos", well="vdd_top",
-         axis=mos("XMIT", "pmos", 2.5, 1, ["VDD", "ITAIL", "VDD"], ["IB", "IB"]),
+         axis=mos("XMIT", "pmos", 5, 1, ["VDD", "ITAIL", "VDD"], ["IB", "IB"]),
          bottom=["ITAIL", "VDD"],
          top=["IB"]),
     dict(tie="ntap1", net="VDD", well="vdd_top"),

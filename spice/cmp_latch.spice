@@ -5,12 +5,16 @@
 * Input stage. The StrongARM's kick used to land on OUTP, the preamp's high-impedance side, about ten
 * times harder than on the diode side OUTN, a systematic -0.35 mV offset (lag bench, typical). This
 * stage takes the kick on two equal diode nodes, where it is common mode, and shows the preamp only
-* the steady gates of its pair.
-XMIT ITAIL IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ 1:1 copy of the preamp's 5 uA bias diode, same L; off with it in power-down
-XMI1 SN INP ITAIL ITAIL sg13_lv_pmos w=2u l=0.3u ng=1 $ 2.5 uA, gm 39 uS; small gates load the preamp outputs by about 3 fF
+* the steady gates of its pair. The cross-coupled pair cancels half of each diode's conductance for a
+* difference and adds to it for a common-mode kick, so the stage's gain is about 2.3 (1.1 with the
+* diodes alone) and the StrongARM's own offset counts about half as much at the preamp outputs.
+XMIT ITAIL IB VDD VDD sg13_lv_pmos w=10u l=1u ng=2 $ twice the preamp's 5 uA bias diode, same L; off with it in power-down
+XMI1 SN INP ITAIL ITAIL sg13_lv_pmos w=2u l=0.3u ng=1 $ 5 uA, small gates load the preamp outputs by about 3 fF
 XMI2 SP INN ITAIL ITAIL sg13_lv_pmos w=2u l=0.3u ng=1 $ matched to XMI1
-XMD1 SN SN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ diode, gm 33 uS for a gain of 1.2; sits at 0.37 V, inside the StrongARM pair's input range
-XMD2 SP SP VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matched to XMD1
+XMD1 SN SN VSS VSS sg13_lv_nmos w=1u l=0.7u ng=1 $ diode, sits near 0.37 V, inside the StrongARM pair's input range
+XMD2 SP SP VSS VSS sg13_lv_nmos w=1u l=0.7u ng=1 $ matched to XMD1
+XMX1 SN SP VSS VSS sg13_lv_nmos w=0.5u l=0.7u ng=1 $ half of XMD's gm; more gain costs delay on the ramp
+XMX2 SP SN VSS VSS sg13_lv_nmos w=0.5u l=0.7u ng=1 $ matched to XMX1
 
 * clock inverter
 XMCP CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the tail and four reset gates in under 100 ps
