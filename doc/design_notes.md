@@ -49,6 +49,11 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   gp. At gp's density a unit needs W/L of 1/185, and at the minimum width the narrow-width effect
   moved its ratio to the wide mirror by 15 % between corners (Slope pins, below). The units run
   from their own diode of the same finger, on their own feed from the core.
+- **The trimmed offset's move with the input level is the latch share, not the tail.** The plan
+  (R25) suspects the preamp tail with about 0.1 V of headroom at slow. The tail keeps 0.18 V at the
+  slow corner at 0 C, 1.08 V and VIN 0.40 V (schematic), and its current change scales the trim step
+  and the latch share alike. What moves is the preamp's gain, 6.4 % lower at VIN 0.15 V, through which
+  the latch's own offset is referred (Trim over temperature and input level, below).
 ## cgm_bias
 
 1. **Power-down leaked 174 nA at typical.** The weak-inversion K device (192 um wide) leaks with
@@ -244,6 +249,141 @@ for the schematic) and latch. The untrimmed offset sigma over 16 samples went fr
 mismatch counts for more: its share of the clocked offset spans -2.8 to +2.9 mV over the 16
 samples.
 
+### Trim over temperature and input level
+
+A code found at 27 C, 1.2 V and VIN 0.30 V has to hold from 0 to 85 C, 1.08 to 1.32 V and VIN
+0.15 to 0.40 V. Two things moved it: the trim step and the latch's share of the offset.
+
+**What moved a trimmed part.** We held sample 12 of the typical draw (untrimmed +7.07 mV, code 14)
+at its code and moved one condition at a time. The deck was the trim bench's own (`benches/trim.py`
+deck with the sample's header, `.option seed=12`, comparator extracted, before the changes below),
+with `alterparam vdd`, `reset` and `option temp` in its control block; "DC" is the preamp's balance
+point with the trim DAC, "latch share" the clocked offset less the DC one, and the gain the slope of
+OUTP - OUTN at the balance point.
+
+| temp, VDD, VIN | DC, code 0, mV | DC, code 14, mV | step, mV | latch share, mV | clocked, mV | preamp gain |
+|---|---|---|---|---|---|---|
+| 27 C, 1.2 V, 0.30 V (the search) | 3.543 | -3.601 | 0.517 | 3.522 | -0.079 | 8.39 |
+| 27 C, 1.2 V, 0.15 V | 3.578 | -3.602 | 0.519 | 3.972 | +0.370 | 7.82 |
+| 27 C, 1.08 V, 0.30 V | 3.542 | -3.622 | 0.518 | 3.622 | -0.000 | 8.32 |
+| 0 C, 1.2 V, 0.30 V | 3.613 | -3.134 | 0.489 | 3.572 | +0.438 | 8.69 |
+| 85 C, 1.2 V, 0.30 V | 3.388 | -4.615 | 0.578 | 3.672 | -0.943 | 7.81 |
+| 0 C, 1.08 V, 0.15 V | 3.649 | -3.126 | 0.490 | 3.822 | +0.696 | 8.05 |
+| 85 C, 1.32 V, 0.40 V | 3.374 | -4.614 | 0.577 | 3.572 | -1.042 | 8.04 |
+
+Temperature moves the DC balance of the trimmed code by +0.47 mV at 0 C and -1.01 mV at 85 C, which
+is the step's drift (14 steps of 0.489 and 0.578 mV against 0.517). The input level and the supply
+leave the DC balance alone (-3.601, -3.602 and -3.622 mV) and move only the latch share: +0.45 mV
+at VIN 0.15 V and +0.10 mV at 1.08 V. So the term of R25 lives in the latch share, not in the preamp.
+
+The tail, the first suspect, is not the cause. Its current does follow the pair's source: from VIN
+0.30 to 0.15 V it rises 1.3 % and to 0.40 V it falls 1.2 % (schematic, typical, 27 C), and at the
+slow corner at 0 C, 1.08 V and VIN 0.40 V it falls 2.9 % with 0.18 V left across it. But gm of the
+pair scales the trim step and the latch share alike, so a part whose trim cancels its latch share
+keeps it cancelled; only the pair's own offset, a flat voltage, sees the change of the step, about
+0.04 mV for sample 12. The cause is the preamp's gain. Its drains sit on the NMOS load at about
+0.32 V while its source follows VIN, so at VIN 0.15 V the pair has 0.29 V across it against 0.44 V
+at 0.30 V, its output resistance falls (L is 0.5 um) and the gain drops 6.4 % (8.41 to 7.87,
+schematic, typical). The latch's own offset, referred to the input through that gain, grows by the
+same ratio, and the trim current, referred through gm alone, does not. The latch's own offset at
+its input (the latch share times the DC gain) moves as well: +2 % at 1.08 V, +5 % at 0 C and at VIN
+0.15 V, -3 % at 85 C. Every such term is a fraction of the latch share, so the fix is a smaller
+latch share (below); the preamp's gain still moves -6.4 % at VIN 0.15 V and -6.7 % at 85 C.
+
+**The step.** One step is I_unit / gm of the pair. With the unit current taken from IB_TRIM, which is
+flat to 1.4 %, the step rose 12.5 % from 27 to 85 C and fell 5.8 % at 0 C (trim_step_drift bench,
+schematic, typical). trim_idac now makes its unit current from gm itself. A replica of the pair
+(XMRA and XMRB, 10/0.5 um, 10 uA a side from a 20 uA tail, the pair's 1 uA per um) has a small
+flat voltage across its gates, IB_TRIM's copy through a resistor. Its output difference, gm_replica
+times that voltage, is taken from the two sides by an NMOS mirror and half of it feeds the units'
+reference diode. One step at the preamp input is then the voltage times gm_replica / gm_pair times
+fixed ratios, and gm_replica / gm_pair is the ratio of the two tails at any inversion level.
+
+The voltage itself had to be flat. IB_TRIM goes as U_T / R_rsil, and rsil's +3100 ppm/K leaves
++1.4 % from 27 to 85 C; through rppd (+170 ppm/K) the gate voltage rose +2.5 % hot. The resistor is
+therefore 16 um of rppd in series with 1.3 um of rhigh (-2300 ppm/K), 25.7 mV at 2 uA. The design
+went through these steps (step drift at 0 and 85 C against 27 C, worst corner, dev runs with the
+schematic and cgm_bias):
+
+| attempt | 0 C | 85 C |
+|---|---|---|
+| flat unit current (before) | -6.1 % | +13.0 % |
+| replica, rppd only, output mirror without cascode | -2.3 % | +5.3 % |
+| output mirror cascoded (its drain 0.25 V above DB had made the half 9 % large) | -1.9 % | +4.3 % |
+| rppd and rhigh in series | +0.5 % | +1.6 % |
+| gates at 0.26 V, so the replica's VDS is near the pair's | +0.4 % | +1.0 % |
+| XMB0, XMF and the replica's tail at L = 4 um | +0.5 % | +0.9 % |
+
+The last step was for the supply. With XMB0 and XMF at 1 um, the copy into the resistor followed
+VDD and the step moved -1.7 % and +1.5 % at 1.08 and 1.32 V (typical, 27 C); at 4 um it moves
+-0.5 % and +0.5 %, most of which is IB_TRIM's own change with VDD (-0.9 % and +0.7 %). The row
+`trim_step_drift` (`signoff sim signoff/ssadc8.toml step_drift --corner typical,slow,fast`, trim
+DAC, preamp and latch extracted) reads:
+
+| | typical | slow | fast |
+|---|---|---|---|
+| step at 0 C, mV | 0.453 | 0.437 | 0.463 |
+| step at 27 C, mV | 0.451 | 0.435 | 0.461 |
+| step at 85 C, mV | 0.450 | 0.434 | 0.465 |
+| drift_pct (row, at most 2) | 0.52 | 0.42 | 0.83 |
+
+The range at the slow corner is 31 steps of 0.437 mV, 13.5 mV. The replica's own offset (two
+devices of 5 um2, about 1.4 mV) adds to the 25.7 mV, so the step of a part spreads by about 5 %
+sigma, and since that offset is flat it does not move the step with temperature. The reference
+draws 24 uA more than the old bias diode (2 uA in, 2 uA through the resistor, the 20 uA tail).
+
+**The latch share.** Over 8 seeds of a deck with the latch alone between ideal inputs at 0.33 V,
+strobed at 50 MHz (dev run, typical, 27 C, 0.4 mV a strobe), the old latch's offset at its own input
+had an rms of 19 mV, which the preamp's gain of 8.4 turns into 2.3 mV at the comparator input. Its
+DC input stage alone (the StrongARM held off) gave 11 mV rms, so both halves count. Larger devices
+did little: a wider input stage with the StrongARM pair four times wider gave 15 mV, the
+StrongARM's cross-coupled pairs twice as wide on top of that 14.5 mV, and the SR latch's gates four
+times as wide left the old latch at 19 mV. What the latch's offset follows is the input stage's
+gain, because the StrongARM's part and its kick both come after it. The lag bench (`signoff sim
+benches/crossings.toml lag --corner typical --schematic`) sets the price in delay:
+
+| input stage | offset rms at the latch input, mV | delay, ns | lag, count |
+|---|---|---|---|
+| diodes 1/1 um, 5 uA (before) | 19 | 1.60 | 0.109 |
+| 4/0.3 um pair, 2/1 um diodes, 10 uA, StrongARM pair 2 um | 15.0 | 2.00 | 0.141 |
+| 2/0.3 um pair, 1/0.7 um diodes, 0.5/0.7 um cross-coupled, 10 uA (chosen) | 12.3 | 2.93 | 0.141 |
+| 2/0.3 um pair, 0.7/0.7 um diodes, 0.42/0.7 um cross-coupled, 10 uA | 10.5 | 3.32 | 0.172 |
+| 3/0.4 um pair, 1/1 um diodes, 0.6/1 um cross-coupled, 10 uA | 8.2 | 3.95 | 0.203 |
+
+The chosen stage has the cross-coupled pair at half of each diode, so for a difference it cancels
+half of the diode's conductance and the gain is 2.3 (1.1 before, DC, typical), while a common-mode
+kick sees both. A gain of 3 or more costs a delay that the comparator_lag row cannot afford. With
+the cells extracted, the model bench (`signoff sim signoff/ssadc8.toml model --corner
+typical,slow,fast`) reads comparator_lag 0.234, 0.203 and 0.203 count at typical, slow and fast
+(0.203, 0.172 and 0.172 before) and comparator_lag_low 0.19 count at each. The latch share at the
+comparator input falls from about 2.3 to 1.5 mV rms, so the terms of R25 shrink by the same 0.64.
+
+**Result.** Over 16 samples at typical (`signoff sim signoff/ssadc8.toml trim --corner typical
+--samples 16`, comparator extracted) the untrimmed offset has a sigma of 1.57 mV (2.56 mV before)
+and spans -2.24 to +2.68 mV, so no sample needs more than six steps. offset_trimmed reads -0.14 to
++0.29 mV and offset_trimmed_range -0.17 to +0.44 mV. Each sample's step lies between 0.423 and
+0.495 mV (sigma 4.7 %), the replica's own offset.
+
+Two of these samples held at their codes (the same dev-run deck as above, on the new cells):
+
+| sample, code | 27 C, 1.2 V, 0.30 V | 0 C, 1.08 V, 0.15 V | 0 C, 1.08 V, 0.40 V | 85 C, 1.32 V, 0.15 V | 85 C, 1.32 V, 0.40 V |
+|---|---|---|---|---|---|
+| 12 (+2.07 mV untrimmed), 4: clocked, mV | +0.151 | +0.204 | +0.233 | -0.127 | -0.005 |
+| 12: latch share, mV | -1.475 | -1.525 | -1.425 | -1.628 | -1.475 |
+| 14 (+2.68 mV untrimmed), 6: clocked, mV | -0.162 | -0.193 | -0.433 | +0.411 | +0.120 |
+| 14: latch share, mV | 2.522 | 2.521 | 2.322 | 3.022 | 2.722 |
+
+The step now holds (0.479 to 0.482 mV for sample 14 at every condition), and what is left is the
+latch share itself. Sample 14 is almost all latch (DC balance +0.16 mV, latch share +2.52 mV), and at
+85 C and VIN 0.15 V its latch share is 20 % larger: the gain is 6 to 7 % lower at each of the two,
+and the latch's own offset grows too. That leaves +0.57 mV against the search, +0.41 mV absolute,
+about 0.32 count at the trimmed slope. With a step that follows 1/gm, as before, this sample would
+have drifted less and a sample whose offset is the pair's would have drifted more; a trim current
+into the preamp outputs cannot follow both. This is not met: the plan budgets 0.2 mV of drift for a
+3 sigma part. Closing it needs a preamp gain that holds over temperature and input level (the pair's
+output resistance at 0.29 V across it sets the input-level part), or a latch share cut further than
+the delay allowed here.
+
 ## Comparator layouts
 
 Each comparator cell is one klayout.db script on the kit's PCells, with the primitives that the
@@ -264,7 +404,7 @@ schematic once the cell was extracted (the cell carries 18 fF on OUTP and 36 fF 
 latch's input stage (clock low) and the trim DAC at code 0 as the load, and takes the time to 63.2 %
 of the settled change, the worse edge.
 
-**trim_idac** (`layout/trim_idac.py`, 60.3 by 58.4 um). The units form a 9 by 9 array: a ring of
+**trim_idac** (`layout/trim_idac.py`, 71.3 by 93.4 um with its gm reference). The units form a 9 by 9 array: a ring of
 dummies, a row of seven bias-diode units above and below, and between them 5 by 7 magnitude places
 holding the 31 units with a dummy in each corner. Each bit is point-symmetric about the centre unit,
 which is bit 0, and the script refuses a table whose counts or centroids are off. Every unit's source
@@ -275,6 +415,14 @@ carrying 20 uA on each output, orders I(OUTR) - I(OUTL) from -31 to +31 units an
 bit switches leak about 18 nA into OUTL at code 0, as the schematic does too. The planted fault
 `trim_idac_unit_swap` wires one bit-4 unit's drain to D3 and fails the row at about 2.0 step at
 every corner (LVS refuses it too).
+The gm reference adds three rows. Its NMOS hang below the substrate tie under the switch rows, with
+XNDA and XNMA as one diffusion, dummy A B B A dummy, and the dummies wholly on DA; the gate resistor
+stands beside them, 16 um of rppd bent once (7.41 um legs, which Magic reads back as 16 um) and the
+rhigh piece. Over the array, XMB0, XMF and the replica's tail share the VDD well, and the replica pair
+has its own well on RS as one row, dummy A B B A dummy with 5 um fingers. The units' gates, once on
+IB, are on REF. With the row at 0.25 step, `dac_steps` reads 0.016, 0.030 and 0.170 step at typical,
+slow and fast (`signoff run signoff/trim_idac.toml -j 2`), the fast one again the step through zero;
+the planted fault still fails it.
 
 **cmp_latch** (`layout/cmp_latch.py`, 21.5 by 45.5 um). The cell is mirrored about its clock line
 at x = 0. The first layout placed the StrongARM as rows with spines and ran X through seven channel
@@ -292,6 +440,11 @@ through 0.7 fF and the latch repeated its last decision. The row `latch_decision
 extracted latch from the preamp and trim DAC schematics with 0.2 mV either way about the preamp's
 balance point, changing sign at every strobe, and takes the worst time from the strobe's 50 % point
 to OUT's crossing of VDD/2.
+The input stage's cross-coupled pair sits in row N2 beside the diodes, mirrored like them, and reaches
+the other side's node on one of two levels that cross the axis; the cell is now 21.5 by 48.5 um. The
+row reads 1.19, 4.34 and 0.64 ns at typical, slow and fast (`signoff run signoff/cmp_latch.toml -j
+2`), against 1.28, 4.31 and 0.68 ns before, and `preamp_tau`, whose load includes the latch's input
+stage, 2.15, 2.24 and 2.13 ns against 2.11, 2.20 and 2.09 ns.
 
 ## Input current at VIN
 
