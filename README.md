@@ -40,8 +40,8 @@ Miller OTA with a 4 pF cap_cmim, reset for ten cycles before each ramp. The comp
 pair with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on the load, and a StrongARM latch
 clocked by the gated clock. A small PMOS stage with two equal diode loads sits between the preamp
 and the StrongARM, so the latch's kick is common mode and leaves no systematic offset, and a
-100 kohm shunt across the preamp outputs keeps the comparator's delay near 2.5 ns with its layout
-extracted. The pair is kept narrow (20/0.5 um), because its gate charge follows the ramp through the
+100 kohm shunt across the preamp outputs keeps the comparator's delay between 2.7 and 4.2 ns with
+its layout extracted and VIN behind the pixel column (model bench, datasheet). The pair is kept narrow (20/0.5 um), because its gate charge follows the ramp through the
 tail and that current flows through the source resistance at VIN.
 
 The ramp current comes from a linear array of PMOS units on the static SLOPE pins, (47 + code)

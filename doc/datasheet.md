@@ -41,7 +41,7 @@ outputs until the next conversion ends.
 | VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
 | SLOPE[5:0] | in | static ramp-slope trim: the ramp current is (47 + code)/105 of the design current, 0.448 at code 0 to 1.048 at code 63; code 58 (111010) is the design slope. Set once at test (Setting the slope) |
-| CODE[7:0] | out | last conversion result, held until the next one ends |
+| CODE[7:0] | out | last conversion result, held until the next one ends; EN low clears it to 0 |
 | VALID | out | high from the end of a conversion until the next START is taken |
 
 ## Timing of a conversion
@@ -269,5 +269,6 @@ line, with the StrongARM's cross-coupled core drawn by hand so that each X node 
 
 Nothing stands open: `signoff/pending` holds no row, and the run above ended SIGNOFF PASS for
 all five configurations. The model and the noise figure rest on the limits that the model bench
-states (no periodic noise analysis, the StrongARM's own noise left out), and the logic's leakage in
-power-down is an estimate from a Liberty view at -40 C.
+states (no periodic noise analysis, the StrongARM's own noise left out). The logic's leakage in
+power-down is simulated on the kit's standard-cell transistors (1.054 uA of the 1.248 uA at fast),
+from Yosys's netlist, without the buffers that the OpenROAD flow adds.
