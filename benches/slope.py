@@ -2,6 +2,7 @@
 """SLOPE code that a test floor sets at 27 C and 1.08 V, and the ramp it gives cold and hot."""
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -9,6 +10,10 @@ from typing import NamedTuple
 
 import numpy as np
 
+import crossing
+import lag
+import macro_run
+import pin_search
 import trim
 import wrdata
 
@@ -17,7 +22,9 @@ sys.path.insert(0, str(ROOT / "spice"))
 import slope_idac  # noqa: E402
 
 BIAS_LOADS = ROOT / "benches" / "bias_loads.inc"
+CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
 MARKER = "slope run done"
+READ_MARKER = "slope read done"
 OUTPUT = "ramp.dat"
 VECTORS = "v(ramp) v(vdd) v(vstart) i(vi_ramp)"
 
@@ -27,18 +34,36 @@ RELEASE = 100e-9
 START_DELAY = 5e-9
 REACH_COUNT = 250
 FIT_COUNTS = (20, 250)
-# Fitted over counts 20 to 60, the line misses RAMP at count 250 by 0.24 mV at typical, a
-# twentieth of a code step, and the check run measures the code anyway.
-PREDICT_COUNTS = (20, 60)
 INPUT_RANGE = (0.15, 0.40)
 
+# the tester's two inputs, the ends of the input range
+LEVELS = INPUT_RANGE
 TARGET = 0.405
-# From 27 to 0 C at 1.08 V, V0 falls 8.9 to 9.1 mV on nominal parts at the three corners, at their
-# trimmed codes, and the slope rises 0.15 to 0.8%, which only adds reach. The guard covers the
-# worst fall of V0 with 0.9 mV to spare and takes no credit for the slope. Over mismatch at fast
-# the slope can fall 0.3% cold, and the reach then falls up to 10.1 mV, just past the guard.
-GUARD = 0.010
-MAX_TRIM_RUNS = 3
+# Reach lost from 27 to 0 C at 1.08 V on the set code: 8.9 to 9.1 mV on nominal parts at the three
+# corners, and up to 10.1 mV on a fast sample, whose slope can fall 0.3 % when cold.
+COLD_LOSS = 10.5e-3
+# conversion noise at the input (model bench, fast), one conversion a level, covered to 3 sigma
+NOISE = 0.41e-3
+NOISE_SIGMAS = 3
+# The comparator_lag rows hold the lag within 0.3 count. A comparator that decides early reads a
+# code below the crossing, so the reach bound takes the lag at -0.3.
+LAG_LIMIT = 0.3
+SLOPE_CODES = 64
+# a lower-bound search over 64 codes tests six of them
+MAX_TRIM_RUNS = 6
+
+# Lag runs: the comparator alone on an ideal ramp at 27 C and 1.08 V, at the slope near which every
+# searched code lands (1.24 to 1.30 mV a count at the three corners).
+TEST_SLOPE = 1.25e-3
+LAG_RUNS = 4
+# 8 strobes (160 ns) lead the crossing, against the design slope's 12 and the lag routine's 16 at
+# this slope; the preamp settles in a few of its 2 ns time constants.
+LAG_LEAD = 8
+# Lag at test of the nominal comparator (trim code 0), which a mismatch sample takes in place of a
+# routine of its own: the part is trimmed before its slope is set, and a sample's untrimmed offset
+# would put counts of lag on it. Each is the middle of [0.125, 0.25) from the nominal run of this
+# bench at its corner, which measures it again for the row slope_lag_held.
+HELD_LAG = {"typical": 0.1875, "slow": 0.1875, "fast": 0.1875}
 
 # bias running: VSTART is about 0.1 V, and the array gives 0.5 uA or more at code 0
 VSTART_MIN = 50e-3
@@ -72,64 +97,80 @@ class Ramp(NamedTuple):
     reach: float
     levels: list
     vstart: float = math.nan
+    crossings: tuple = ()
 
 
 # codes
 
 def check_code(code):
-    if not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < SLOPE_CODES:
         raise SlopeError(f"slope code {code!r} outside 0 to 63")
     return int(code)
 
 
-def reach_at(code, slope, reach, at_code):
-    """RAMP at count 250 for a code, from the slope (V a count) and reach measured at at_code.
+def code_read(count, lag_counts):
+    """The code that a conversion returns for an input that the ramp crosses at `count`.
 
-    The slope is taken to go with the array's unit count, and the start level not to move. The
-    ramp runs faster than that below the design code (2.6% at code 13 at fast), because the ramp
-    sink's mirror ratio rises as its current falls, so a prediction from code 58 lands a code or
-    a few high, never low. The check run's line corrects it.
+    The comparator quantises as ceil(c + l - 0.5) for a lag of l counts, from 0 to 255. A ramp that
+    never reaches the input in the run (count inf) reads 255.
     """
-    check_code(code)
-    check_code(at_code)
-    if not slope > 0:
-        raise SlopeError("the slope must be positive")
-    scale = slope_idac.ratio(code) / slope_idac.ratio(at_code)
-    return reach + REACH_COUNT * slope * (scale - 1)
+    if math.isnan(count) or not math.isfinite(lag_counts):
+        raise SlopeError(f"crossing {count!r} or lag {lag_counts!r} is not a number")
+    if count == math.inf:
+        return COUNTS - 1
+    if count == -math.inf:
+        return 0
+    return min(COUNTS - 1, max(0, math.ceil(count + lag_counts - 0.5)))
 
 
-def lowest_code(slope, reach, at_code, needed):
-    """The lowest code whose predicted reach clears needed, and whether any code does.
+def check_codes(codes):
+    """Codes of the two levels as read, refused when they can't give a slope."""
+    if len(codes) != 2 or not all(isinstance(code, (int, np.integer)) and 0 <= code < COUNTS for code in codes):
+        raise SlopeError(f"codes {codes!r} are not two codes from 0 to 255")
+    low, high = codes
+    if low == 0:
+        raise SlopeError(f"code 0 at {LEVELS[0]:g} V, so the ramp starts above the input range")
+    if high <= low:
+        raise SlopeError(f"code {high} at {LEVELS[1]:g} V is not above code {low} at {LEVELS[0]:g} V")
+    return int(low), int(high)
 
-    Where even code 63 falls short, (63, False) is returned.
+
+def reach_read(codes, levels=LEVELS):
+    """RAMP at count 250 on the line through the two codes, as a tester reads it."""
+    low, high = check_codes(codes)
+    return levels[1] + (levels[1] - levels[0]) / (high - low) * (REACH_COUNT - high)
+
+
+def reach_bound(codes, levels=LEVELS):
+    """The lowest RAMP at count 250 that the two codes allow.
+
+    A code n says that the crossing plus the lag lies in (n - 0.5, n + 0.5]. The ramp reaches least
+    when it crosses the top level as late as that allows, with the lag at -LAG_LIMIT, on the
+    flattest slope, a code wider than read. Past count 250 the steepest slope is the worst.
     """
-    for code in range(64):
-        if reach_at(code, slope, reach, at_code) >= needed:
-            return code, True
-    return 63, False
+    low, high = check_codes(codes)
+    later = REACH_COUNT - (high + 0.5 + LAG_LIMIT)
+    span = high - low + (1 if later >= 0 else -1)
+    if span <= 0:
+        raise SlopeError(f"codes {low} and {high} are too close to give a slope")
+    return levels[1] + (levels[1] - levels[0]) / span * later
 
 
-def line_reach(code, first, check):
-    """RAMP at count 250 for a code, on the line through the slopes that the first and the check runs measured."""
-    check_code(code)
-    if check.code == first.code:
-        return reach_at(code, check.slope, check.reach, check.code)
-    per_code = (check.slope - first.slope) / (check.code - first.code)
-    if not per_code > 0:
-        raise SlopeError(f"the slope does not rise from code {min(first.code, check.code)} "
-                         f"to code {max(first.code, check.code)}")
-    return check.reach + REACH_COUNT * per_code * (code - check.code)
+def noise_allowance(codes):
+    """NOISE_SIGMAS times the spread that one conversion's noise at each level puts on reach_read()."""
+    low, high = check_codes(codes)
+    beyond = (REACH_COUNT - high) / (high - low)
+    return NOISE_SIGMAS * NOISE * math.hypot(1 + beyond, beyond)
 
 
-def step_code(first, check, needed):
-    """The code after the check run: the lowest code whose reach on the two runs' line clears needed.
+def clears(codes, needed=TARGET + COLD_LOSS):
+    """The tester's test of a SLOPE code: the reach that its two codes allow, less the noise, clears needed.
 
-    It steps up when the check falls short, and down when the check clears by more than a code.
+    A ramp that does not reach the top level by count 255 fails, since it reaches less at count 250.
     """
-    for code in range(64):
-        if line_reach(code, first, check) >= needed:
-            return code, True
-    return 63, False
+    if len(codes) == 2 and codes[1] == COUNTS - 1:
+        return False
+    return reach_bound(codes) - noise_allowance(codes) >= needed
 
 
 # waveforms
@@ -213,15 +254,35 @@ def same_part(first, other):
                          f"{first.vstart * 1e3:.4f} mV at code {first.code}, so the mismatch draws differ")
 
 
-def ramp_figures(times, ramp, code, condition, fit=FIT_COUNTS, vstart=None):
-    """Start level, line and, for a whole ramp, reach and strobe levels of one run."""
+def crossing_count(times, ramp, value, release=RELEASE, period=PERIOD):
+    """Count from the release at which RAMP first reaches value, interpolated between samples.
+
+    A ramp already at value when released gives 0, and one that never reaches it in the run inf.
+    """
+    times, ramp = np.asarray(times, float), np.asarray(ramp, float)
+    after = times >= release
+    if after.sum() < 2:
+        raise SlopeError("the run ends at the release")
+    times, ramp = times[after], ramp[after]
+    if ramp[0] >= value:
+        return 0.0
+    above = np.nonzero(ramp >= value)[0]
+    if not len(above):
+        return math.inf
+    k = above[0]
+    when = times[k - 1] + (value - ramp[k - 1]) / (ramp[k] - ramp[k - 1]) * (times[k] - times[k - 1])
+    return float((when - release) / period)
+
+
+def ramp_figures(times, ramp, code, condition, vstart=None):
+    """Start level, line, reach, strobe levels and the crossings of LEVELS of one run."""
     held = level(times, vstart, RELEASE) if vstart is not None else math.nan
     start = level(times, ramp, RELEASE + START_DELAY)
-    slope, intercept = line_fit(times, ramp, *fit)
-    whole = fit[1] >= REACH_COUNT
-    reach = level(times, ramp, RELEASE + REACH_COUNT * PERIOD) if whole else math.nan
-    levels = strobe_levels(times, ramp) if whole else []
-    return Ramp(code, condition, start, slope, intercept, reach, levels, held)
+    slope, intercept = line_fit(times, ramp, *FIT_COUNTS)
+    reach = level(times, ramp, RELEASE + REACH_COUNT * PERIOD)
+    levels = strobe_levels(times, ramp)
+    crossings = tuple(crossing_count(times, ramp, value) for value in LEVELS)
+    return Ramp(code, condition, start, slope, intercept, reach, levels, held, crossings)
 
 
 # decks
@@ -281,21 +342,28 @@ echo {MARKER}
 
 # runs
 
+def test_header(folder, header, condition=TRIM):
+    """signoff's header with the test floor's temperature and supply after it, for the decks that
+    take no condition of their own."""
+    path = folder / f"header_{condition.name}.spice"
+    path.write_text(f".include {header}\n.temp {condition.temp:g}\n.param vdd={condition.vdd:g}\n")
+    return path
+
+
 class Search:
     def __init__(self, folder, header, netlist, cells):
         self.folder, self.header, self.netlist, self.cells = folder, header, netlist, cells
         self.runs = 0
         self.trim_runs = 0
 
-    def ramp(self, condition, code, fit=FIT_COUNTS):
+    def ramp(self, condition, code):
         if condition == TRIM:
             if self.trim_runs >= MAX_TRIM_RUNS:
                 raise SlopeError(f"more than {MAX_TRIM_RUNS} runs at 27 C")
             self.trim_runs += 1
         self.runs += 1
         name = f"{self.runs}_{condition.name}_{code}"
-        counts = fit[1] + 1 if fit[1] < REACH_COUNT else COUNTS
-        text = deck(self.header, self.netlist, self.cells, condition, code, counts)
+        text = deck(self.header, self.netlist, self.cells, condition, code, COUNTS)
         try:
             trim.run_ngspice(self.folder, name, text, [OUTPUT], MARKER)
         except trim.TrimError as error:
@@ -309,60 +377,81 @@ class Search:
             times, ramp, vdd, vstart, ib_ramp = wrdata.read(path, 4).columns
         except wrdata.WrdataError as error:
             raise SlopeError(f"{name}: {error}") from None
-        end = RELEASE + (counts + 0.5) * PERIOD
+        end = RELEASE + (COUNTS + 0.5) * PERIOD
         if times[-1] < end:
             raise SlopeError(f"{name}.dat ends at {times[-1] * 1e9:.1f} ns, before {end * 1e9:.1f} ns")
         check_supply(vdd, condition.vdd)
         check_bias(times, vstart, ib_ramp)
-        return ramp_figures(times, ramp, code, condition, fit, vstart)
+        return ramp_figures(times, ramp, code, condition, vstart)
+
+    def lag(self):
+        """The lag routine's lag (counts) and resolution for the nominal comparator at 27 C and 1.08 V."""
+        bench = lag.Bench(self.folder, test_header(self.folder, self.header), self.netlist, self.cells, TRIM.vdd)
+        try:
+            low, high = lag.bisect_lag(lambda target: bench.lag_run(target, TEST_SLOPE, LAG_LEAD), PERIOD, LAG_RUNS)
+        except (lag.LagError, trim.TrimError) as error:
+            raise SlopeError(f"lag at test: {error}") from None
+        for run in range(1, bench.runs + 1):
+            check_temperature((self.folder / f"lag_{run}.log").read_text(), TRIM.temp)
+        return 0.5 * (low + high), 0.5 * (high - low)
 
 
-def search(run, needed=TARGET + GUARD, known=slope_idac.DESIGN_CODE):
+def tester_codes(ramp, lag_counts):
+    """The codes that conversions of the two levels return on this ramp."""
+    if len(ramp.crossings) != len(LEVELS):
+        raise SlopeError(f"the run at code {ramp.code} has {len(ramp.crossings)} crossings, expected {len(LEVELS)}")
+    return tuple(code_read(count, lag_counts) for count in ramp.crossings)
+
+
+def search(run, lag_counts, needed=TARGET + COLD_LOSS):
     """The code that the test floor sets, with the runs that found it and the cold and hot runs.
 
-    run(condition, code, fit) returns a Ramp. Notes for the log go in the returned list.
+    The tester's search is a lower bound over the 64 codes on clears(), one 27 C ramp run a code
+    tried. run(condition, code) returns a Ramp. Notes for the log go in the returned list.
     """
+    tested = {}
+
+    def test(code):
+        ramp = run(TRIM, code)
+        if tested:
+            same_part(next(iter(tested.values())), ramp)
+        tested[code] = ramp
+        return clears(tester_codes(ramp, lag_counts), needed)
+
     notes = []
-    first = run(TRIM, known, PREDICT_COUNTS)
-    predicted, cleared = lowest_code(first.slope, first.intercept + REACH_COUNT * first.slope, known, needed)
-    if not cleared:
-        notes.append(f"even code 63 is predicted short of {needed * 1e3:.1f} mV at 27 C, so 63 is set")
-    check = run(TRIM, predicted, FIT_COUNTS)
-    same_part(first, check)
-    code, cleared = step_code(first, check, needed)
-    trimmed = check
-    if code != predicted:
-        stepped = run(TRIM, code, FIT_COUNTS)
-        same_part(first, stepped)
-        if code > predicted or stepped.reach >= needed:
-            trimmed = stepped
-        else:
-            # a step down that falls short goes back to the checked code, which cleared
-            notes.append(f"code {code} reaches {stepped.reach * 1e3:.2f} mV at 27 C, short of "
-                         f"{needed * 1e3:.1f} mV, so the checked code {predicted} stays")
-            code = predicted
-    if not cleared:
-        notes.append(f"code {predicted} reaches {check.reach * 1e3:.2f} mV at 27 C and even code 63 is "
-                     f"short of {needed * 1e3:.1f} mV, so 63 is set")
-    cold = run(COLD, code, FIT_COUNTS)
-    hot = run(HOT, code, FIT_COUNTS)
-    return {"first": first, "predicted": predicted, "check": check, "trimmed": trimmed, "cold": cold,
-            "hot": hot, "code": code}, notes
+    code = pin_search.first_passing(test, 0, SLOPE_CODES)
+    if code == SLOPE_CODES:
+        code = SLOPE_CODES - 1
+        notes.append(f"no code's reads clear {needed * 1e3:.1f} mV, so {code} is set")
+    if code not in tested:
+        raise SlopeError(f"the search ended on code {code}, which it never tried")
+    trimmed = tested[code]
+    cold = run(COLD, code)
+    hot = run(HOT, code)
+    return {"code": code, "tested": sorted(tested), "trimmed": trimmed, "cold": cold, "hot": hot,
+            "codes": tester_codes(trimmed, lag_counts)}, notes
 
 
 def figures(found, runs):
-    first, trimmed, cold, hot = found["first"], found["trimmed"], found["cold"], found["hot"]
+    trimmed, cold, hot = found["trimmed"], found["cold"], found["hot"]
     codes_cold = codes_in_range(cold.levels)
     codes_hot = codes_in_range(hot.levels)
+    low_code, high_code = found["codes"]
     return {
         "code": found["code"],
-        "code_predicted": found["predicted"],
         "reach_mv": 1e3 * cold.reach,
         "start_mv": 1e3 * hot.start,
         "codes": worst_codes(codes_cold, codes_hot),
         "codes_cold": codes_cold,
         "codes_hot": codes_hot,
-        "slope_known_mv": 1e3 * first.slope,
+        "code_low": low_code,
+        "code_high": high_code,
+        "crossing_low": trimmed.crossings[0],
+        "crossing_high": trimmed.crossings[1],
+        "reach_read_mv": 1e3 * reach_read(found["codes"]),
+        "reach_bound_mv": 1e3 * reach_bound(found["codes"]),
+        "noise_allowance_mv": 1e3 * noise_allowance(found["codes"]),
+        "needed_mv": 1e3 * (TARGET + COLD_LOSS),
         "slope_trim_mv": 1e3 * trimmed.slope,
         "slope_cold_mv": 1e3 * cold.slope,
         "slope_hot_mv": 1e3 * hot.slope,
@@ -372,24 +461,99 @@ def figures(found, runs):
         "v0_drift_mv": 1e3 * (cold.start - trimmed.start),
         "slope_drift_pct": 100 * (cold.slope / trimmed.slope - 1),
         "reach_drift_mv": 1e3 * (cold.reach - trimmed.reach),
-        "guard_mv": 1e3 * GUARD,
+        "tested": len(found["tested"]),
         "runs": runs,
     }
 
 
-def main():
+def lag_at_test(bench, seed, corner):
+    """Lag for the tester's codes: measured on a nominal run, held for a mismatch sample."""
+    if seed:
+        held = HELD_LAG.get(corner, math.nan)
+        if not math.isfinite(held):
+            raise SlopeError(f"no held lag at test for corner {corner!r}, which a mismatch sample needs")
+        return held, {"lag_counts": held}
+    measured, resolution = bench.lag()
+    found = {"lag_counts": measured, "lag_resolution_counts": resolution}
+    if math.isfinite(HELD_LAG.get(corner, math.nan)):
+        found["lag_held_err_counts"] = abs(measured - HELD_LAG[corner])
+    return measured, found
+
+
+# the code that the part returns at the set code
+
+def read_deck(header, netlist, cells, code, value):
+    """benches/conversion.sp on the bench's netlist at the test floor's condition, SLOPE code and input."""
+    check_code(code)
+    try:
+        text = macro_run.macro_deck(CONVERSION_DECK, header, netlist, cells, macro_run.LOGIC_IMAGE.name,
+                                    READ_MARKER, "slope: conversion at the set code")
+    except macro_run.RunError as error:
+        raise SlopeError(str(error)) from None
+    text, count = re.subn(r"(?m)^(\.param .*\bvin_level=)\S+", rf"\g<1>{value:g}", text)
+    lines = text.splitlines()
+    tran = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if count != 1 or len(tran) != 1:
+        raise SlopeError("conversion.sp no longer has one vin_level parameter and one .tran line")
+    lines.insert(tran[0], f".param slope_code={code}")
+    return "\n".join(lines) + "\n"
+
+
+def read_code(folder, header, netlist, cells, code, value):
+    """Code and crossing count of one whole-macro conversion of value at the test floor's condition."""
+    text = read_deck(test_header(folder, header), netlist, cells, code, value)
+    process = log = None
+    try:
+        process, log = macro_run.start(folder, "read", text, ["conversion.dat"])
+        macro_run.finish(folder, "read", process, log, READ_MARKER)
+        process = log = None
+        check_temperature((folder / "read.log").read_text(), TRIM.temp)
+        records = crossing.conversions(crossing.read_table(folder / "conversion.dat"), TRIM.vdd)
+    except (macro_run.RunError, crossing.BenchError) as error:
+        raise SlopeError(f"read: {error}") from None
+    finally:
+        macro_run.stop(process, log)
+    if len(records) != 1:
+        raise SlopeError(f"read: {len(records)} conversions, expected one")
+    return records[0]["code"], records[0]["count"]
+
+
+def read_figures(found, lag_counts, code, count):
+    """The code read from CODE at the top level against the one that the search took for it."""
+    searched = found["codes"][1]
+    return {"code": found["code"], "code_search": searched, "code_read": code,
+            "code_read_err": abs(code - searched), "crossing_search": found["trimmed"].crossings[1],
+            "crossing_read": count, "crossing_diff": count - found["trimmed"].crossings[1],
+            "lag_counts": lag_counts}
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else "search"
+    if mode not in ("search", "read") or len(argv) > 2:
+        print("usage: slope.py [read]", file=sys.stderr)
+        return 2
     try:
         header, netlist, folder, _ = trim.environment()
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         print(f"slope: environment not set: {error}", file=sys.stderr)
         return 2
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        bench = Search(folder, header, netlist, trim.standard_cells())
-        found, notes = search(bench.ramp)
-        results = figures(found, bench.runs)
-    except (SlopeError, trim.TrimError) as error:
+        cells = trim.standard_cells()
+        bench = Search(folder, header, netlist, cells)
+        if mode == "read" and seed:
+            raise SlopeError("the read runs the nominal part only")
+        lag_counts, results = lag_at_test(bench, seed, corner)
+        found, notes = search(bench.ramp, lag_counts)
+        if mode == "read":
+            code, count = read_code(folder, header, netlist, cells, found["code"], LEVELS[1])
+            results = read_figures(found, lag_counts, code, count)
+        else:
+            results |= figures(found, bench.runs)
+    except (SlopeError, trim.TrimError, pin_search.SearchError) as error:
         print(f"slope: {error}", file=sys.stderr)
         return 1
 
@@ -401,4 +565,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from fake_ngspice import fake_run
+import test_crossing
 
 import slope
 
@@ -26,7 +27,7 @@ def ideal_ramp(start, per_count, counts=slope.COUNTS, step=5e-9):
     return times, start + per_count * np.maximum(0.0, times - RELEASE) / PERIOD
 
 
-# codes and prediction
+# codes as a tester reads them
 
 @pytest.mark.parametrize("code", [-1, 64, 2.0, "5"])
 def test_check_code_refuses_outside_codes(code):
@@ -34,82 +35,85 @@ def test_check_code_refuses_outside_codes(code):
         slope.check_code(code)
 
 
-def test_reach_at_scales_the_ramp_by_unit_count():
-    # at code 58 the ramp adds 0.4 V over 250 counts; code 35 has 82 of its 105 units
-    assert slope.reach_at(35, 1.6e-3, 0.505, 58) == pytest.approx(0.105 + 0.4 * 82 / 105, abs=1e-9)
-    assert slope.reach_at(58, 1.6e-3, 0.505, 58) == pytest.approx(0.505, abs=1e-12)
-    assert slope.reach_at(63, 1.2e-3, 0.41, 35) == pytest.approx(0.41 + 0.3 * 28 / 82, abs=1e-9)
+@pytest.mark.parametrize("count, lag, code", [
+    (100.3, 0.1, 100), (100.6, 0.1, 101), (100.6, -0.2, 100), (100.4, 0.1, 100), (100.2, 0.3, 100),
+    (100.0, 0.0, 100), (99.2, 0.25, 99), (0.1, 0.1, 0), (254.9, 0.2, 255), (300.0, 0.1, 255),
+    (math.inf, 0.1, 255), (-math.inf, 0.1, 0)])
+def test_code_read_quantises_as_the_comparator(count, lag, code):
+    # ceil(c + l - 0.5): a late comparator (positive lag) reads high sooner, a strobe after the crossing
+    assert slope.code_read(count, lag) == code
 
 
-def test_lowest_code_known_answer():
-    # 0.105 + 0.4 (47 + c) / 105 >= 0.415 first holds at c = 35 (34.4 by the line)
-    assert slope.lowest_code(1.6e-3, 0.505, 58, 0.415) == (35, True)
-    assert slope.lowest_code(0.8e-3, 0.305, 58, 0.415) == (63, False)
-    assert slope.lowest_code(3.2e-3, 0.905, 58, 0.415) == (0, True)
-    assert slope.lowest_code(2.0e-3, 0.605, 58, 0.415) == (19, True)
-
-
-def test_lowest_code_short_even_at_63():
-    assert slope.lowest_code(1.0e-3, 0.35, 58, 0.415) == (63, False)
-
-
-def measured(code, per_count, reach=math.nan):
-    return slope.Ramp(code, slope.TRIM, 0.105, per_count, 0.105, reach, [], 0.104)
-
-
-# The first run at code 58 and a check at code 35, 23 codes apart. With slopes 1.6 and 1.37 mV a
-# count the line moves 10 uV a count a code, so 2.5 mV at count 250.
-FIRST = measured(58, 1.6e-3)
-
-
-def test_step_code_keeps_a_code_that_clears_by_less_than_a_code():
-    assert slope.step_code(FIRST, measured(35, 1.37e-3, 0.4174), 0.415) == (35, True)
-    assert slope.step_code(FIRST, measured(35, 1.37e-3, 0.415), 0.415) == (35, True)
-
-
-def test_step_code_steps_up_by_the_line():
-    # 5 mV short is two codes, 3 mV two (2.5 mV a code) and 2 mV one
-    assert slope.step_code(FIRST, measured(35, 1.37e-3, 0.410), 0.415) == (37, True)
-    assert slope.step_code(FIRST, measured(35, 1.37e-3, 0.412), 0.415) == (37, True)
-    assert slope.step_code(FIRST, measured(35, 1.37e-3, 0.413), 0.415) == (36, True)
-
-
-def test_step_code_steps_down_by_the_line():
-    # 10.5 mV over is four codes; a steeper check line (20 uV a count a code, 5 mV a code) two
-    assert slope.step_code(FIRST, measured(35, 1.37e-3, 0.4255), 0.415) == (31, True)
-    assert slope.step_code(FIRST, measured(35, 1.14e-3, 0.4255), 0.415) == (33, True)
-
-
-def test_step_code_in_either_order_of_codes():
-    # a first run below the check's code gives the same line
-    first = measured(20, 1.14e-3)
-    assert slope.step_code(first, measured(43, 1.37e-3, 0.410), 0.415) == (45, True)
-
-
-def test_step_code_stops_at_63():
-    assert slope.step_code(FIRST, measured(62, 1.64e-3, 0.380), 0.415) == (63, False)
-
-
-def test_step_code_refuses_a_line_that_falls():
+@pytest.mark.parametrize("count, lag", [(math.nan, 0.1), (100.0, math.nan), (100.0, math.inf)])
+def test_code_read_refuses_what_is_not_a_number(count, lag):
     with pytest.raises(slope.SlopeError):
-        slope.step_code(FIRST, measured(35, 1.7e-3, 0.410), 0.415)
+        slope.code_read(count, lag)
 
 
-def test_step_code_at_the_known_code_uses_the_unit_count():
-    # 250 x 1.6 mV / 105 units = 3.81 mV a code
-    assert slope.step_code(FIRST, measured(58, 1.6e-3, 0.410), 0.415) == (60, True)
+# A ramp from 0.105 V at 1.25 mV a count crosses 0.15 V at count 36 and 0.40 V at count 236, and
+# reaches 0.4175 V at count 250.
+CODES = (36, 236)
 
 
-def test_reach_at_refuses_a_flat_ramp_or_bad_code():
+def test_reach_read_on_the_line_through_the_codes():
+    assert slope.reach_read(CODES) == pytest.approx(0.4175, abs=1e-9)
+    assert slope.reach_read((20, 220)) == pytest.approx(0.4375, abs=1e-9)
+
+
+def test_reach_bound_takes_half_a_code_at_each_end_and_an_early_lag():
+    # 0.25 V over 201 counts, from count 236.8 on: 0.40 + 13.2 x 0.25 / 201
+    assert slope.reach_bound(CODES) == pytest.approx(0.40 + 13.2 * 0.25 / 201, abs=1e-9)
+    assert slope.reach_read(CODES) - slope.reach_bound(CODES) == pytest.approx(1.0821e-3, abs=1e-6)
+
+
+def test_reach_bound_past_count_250_takes_the_steepest_slope():
+    # the top level read at code 252: from count 252.8 back to 250 on 0.25 V over 198 counts
+    assert slope.reach_bound((53, 252)) == pytest.approx(0.40 - 2.8 * 0.25 / 198, abs=1e-9)
+
+
+def test_noise_allowance_known_answer():
+    beyond = 14 / 200
+    assert slope.noise_allowance(CODES) == pytest.approx(3 * 0.41e-3 * math.hypot(1 + beyond, beyond), rel=1e-9)
+    assert 1.3e-3 < slope.noise_allowance(CODES) < 1.35e-3
+
+
+@pytest.mark.parametrize("codes", [(0, 200), (200, 200), (201, 200), (36,), (36, 256), (36, 236.0), ("36", 236)])
+def test_codes_that_give_no_slope_are_refused(codes):
     with pytest.raises(slope.SlopeError):
-        slope.reach_at(35, 0.0, 0.5, 58)
+        slope.reach_bound(codes)
     with pytest.raises(slope.SlopeError):
-        slope.reach_at(35, 1e-3, 0.5, 64)
+        slope.noise_allowance(codes)
 
 
-def test_guard_and_target():
+def test_clears_against_the_guard():
+    # bound 416.42 mV less 1.33 mV of noise clears 415.0 mV, not 415.2 mV
+    assert slope.clears(CODES, 0.4150)
+    assert not slope.clears(CODES, 0.4152)
+    # the lower code at the top level is the steeper ramp
+    assert slope.clears((36, 235), 0.4152)
+
+
+def test_clears_fails_a_ramp_that_never_reaches_the_top_level():
+    assert not slope.clears((120, 255), 0.2)
+
+
+def test_guard_covers_the_cold_loss_the_codes_and_the_noise():
     assert slope.TARGET == pytest.approx(0.405)
-    assert 0.009 <= slope.GUARD <= 0.015
+    assert slope.COLD_LOSS >= 10.1e-3
+    # at 1.25 mV a count the guard over the line read from the codes is about 12.8 mV
+    guard = slope.reach_read(CODES) - slope.reach_bound(CODES) + slope.noise_allowance(CODES) + slope.COLD_LOSS
+    assert 12.5e-3 < guard < 13.5e-3
+
+
+def measured(code, crossings, vstart=0.104):
+    return slope.Ramp(code, slope.TRIM, 0.105, 1.25e-3, 0.105, 0.4175, [], vstart, crossings)
+
+
+def test_tester_codes_from_a_ramp():
+    assert slope.tester_codes(measured(30, (35.7, 235.6)), 0.15) == (36, 236)
+    assert slope.tester_codes(measured(30, (35.7, math.inf)), 0.15) == (36, 255)
+    with pytest.raises(slope.SlopeError):
+        slope.tester_codes(measured(30, (35.7,)), 0.15)
 
 
 # waveform figures
@@ -188,11 +192,33 @@ def test_ramp_figures_of_a_whole_ramp():
     assert len(found.levels) == 256
 
 
-def test_ramp_figures_of_a_short_ramp_have_no_reach():
+def test_ramp_figures_need_the_whole_ramp():
     times, ramp = ideal_ramp(0.1, 1.6e-3, counts=61)
-    found = slope.ramp_figures(times, ramp, 58, slope.TRIM, slope.PREDICT_COUNTS)
-    assert found.slope == pytest.approx(1.6e-3, rel=1e-9)
-    assert math.isnan(found.reach) and found.levels == []
+    with pytest.raises(slope.SlopeError):
+        slope.ramp_figures(times, ramp, 58, slope.TRIM)
+
+
+def test_ramp_figures_give_the_crossings_of_both_levels():
+    times, ramp = ideal_ramp(0.105, 1.25e-3)
+    found = slope.ramp_figures(times, ramp, 30, slope.TRIM)
+    assert found.crossings == pytest.approx((36.0, 236.0), abs=1e-6)
+
+
+def test_crossing_count_known_answer():
+    # 0.30 V at (0.30 - 0.1) / 1.25 mV = 160 counts after the release, between two 5 ns samples
+    times, ramp = ideal_ramp(0.1, 1.25e-3)
+    assert slope.crossing_count(times, ramp, 0.30) == pytest.approx(160.0, abs=1e-6)
+    assert slope.crossing_count(times, ramp, 0.30013) == pytest.approx(160.104, abs=1e-6)
+    # the count runs from the release, not from the start of the run
+    assert slope.crossing_count(times, ramp, 0.30, release=80e-9) == pytest.approx(161.0, abs=1e-6)
+
+
+def test_crossing_count_of_a_level_out_of_reach_or_below_the_start():
+    times, ramp = ideal_ramp(0.1, 1.25e-3)
+    assert slope.crossing_count(times, ramp, 0.50) == math.inf
+    assert slope.crossing_count(times, ramp, 0.05) == 0.0
+    with pytest.raises(slope.SlopeError):
+        slope.crossing_count(times[:10], ramp[:10], 0.3)
 
 
 # run checks
@@ -265,69 +291,53 @@ def test_conditions():
 
 # the search on a stand-in for the runs
 
-def stand_in(reaches, slopes=None, vstarts=None):
-    """A run() that gives the listed reach at 27 C for each code asked, and records the calls."""
+def stand_in(scale=1.0, vstarts=None):
+    """A run() whose ramp leaves 0.105 V at 1.6 mV a count times scale at code 58, going with the
+    unit count, and records the calls."""
     calls = []
 
-    def run(condition, code, fit):
-        calls.append((condition.name, code, fit))
-        per_count = (slopes or {}).get(code, 1.6e-3 * (47 + code) / 105)
-        reach = reaches.get((condition.name, code), 0.105 + 250 * per_count)
-        whole = fit[1] >= 250
-        return slope.Ramp(code, condition, 0.105, per_count, reach - 250 * per_count,
-                          reach if whole else math.nan, [], (vstarts or {}).get(code, 0.104))
+    def run(condition, code):
+        calls.append((condition.name, code))
+        per_count = scale * 1.6e-3 * (47 + code) / 105
+        crossings = tuple((value - 0.105) / per_count for value in slope.LEVELS)
+        crossings = tuple(count if count <= 256 else math.inf for count in crossings)
+        return slope.Ramp(code, condition, 0.105, per_count, 0.105, 0.105 + 250 * per_count, [],
+                          (vstarts or {}).get(code, 0.104), crossings)
 
     return run, calls
 
 
-def test_search_runs_in_order_without_a_step():
-    run, calls = stand_in({})
-    found, notes = slope.search(run)
-    assert found["code"] == found["predicted"] == 35
-    assert calls == [("trim", 58, slope.PREDICT_COUNTS), ("trim", 35, slope.FIT_COUNTS),
-                     ("cold", 35, slope.FIT_COUNTS), ("hot", 35, slope.FIT_COUNTS)]
-    assert notes == []
+def test_search_sets_the_first_code_that_clears():
+    # Code 36 (1.265 mV a count) reads 36 and 233, a bound of 419.1 mV with the noise taken off;
+    # code 35 reads 36 and 236, 415.1 mV, short of 415.5 mV.
+    run, calls = stand_in()
+    found, notes = slope.search(run, 0.15)
+    assert found["code"] == 36 and found["codes"] == (36, 233) and notes == []
+    assert calls == [("trim", 32), ("trim", 48), ("trim", 40), ("trim", 36), ("trim", 34), ("trim", 35),
+                     ("cold", 36), ("hot", 36)]
+    assert found["trimmed"].code == 36 and found["tested"] == [32, 34, 35, 36, 40, 48]
 
 
-def test_search_steps_once_and_measures_the_stepped_code():
-    run, calls = stand_in({("trim", 35): 0.4125}, {35: 1.2e-3})
-    found, _ = slope.search(run)
-    # 2.5 mV short at 250 x 0.4 mV / 23 codes = 4.35 mV a code
-    assert (found["predicted"], found["code"]) == (35, 36)
-    assert [call[:2] for call in calls] == [("trim", 58), ("trim", 35), ("trim", 36), ("cold", 36), ("hot", 36)]
-    assert found["trimmed"].code == 36
-
-
-def test_search_steps_down_when_the_check_clears_by_codes():
-    # the check at 35 is 10 mV over at 4.35 mV a code, so code 33, which the third run confirms
-    run, calls = stand_in({("trim", 35): 0.425, ("trim", 33): 0.4161}, {35: 1.2e-3})
-    found, notes = slope.search(run)
-    assert (found["predicted"], found["code"]) == (35, 33)
-    assert [call[:2] for call in calls] == [("trim", 58), ("trim", 35), ("trim", 33), ("cold", 33), ("hot", 33)]
-    assert found["trimmed"].code == 33 and notes == []
-
-
-def test_search_keeps_the_checked_code_when_the_step_down_falls_short():
-    run, calls = stand_in({("trim", 35): 0.425, ("trim", 33): 0.4145}, {35: 1.2e-3})
-    found, notes = slope.search(run)
-    assert found["code"] == 35 and found["trimmed"].code == 35
-    assert [call[:2] for call in calls][-2:] == [("cold", 35), ("hot", 35)]
-    assert len(notes) == 1 and "35 stays" in notes[0]
+@pytest.mark.parametrize("scale", [0.75, 0.9, 1.0, 1.3, 1.8])
+def test_search_agrees_with_every_code_tried(scale):
+    run, _ = stand_in(scale)
+    found, _ = slope.search(run, 0.15)
+    every = [code for code in range(64) if slope.clears(slope.tester_codes(run(slope.TRIM, code), 0.15))]
+    assert found["code"] == every[0]
 
 
 def test_search_sets_63_when_nothing_clears():
-    run, calls = stand_in({("trim", 63): 0.39}, {58: 0.9e-3, 63: 0.95e-3})
-    found, notes = slope.search(run)
+    run, calls = stand_in(0.6)
+    found, notes = slope.search(run, 0.15)
     assert found["code"] == 63
-    assert len(notes) == 2 and all("63" in note for note in notes)
-    assert sum(1 for call in calls if call[0] == "trim") <= slope.MAX_TRIM_RUNS
+    assert len(notes) == 1 and "63 is set" in notes[0]
+    assert [call for call in calls if call[0] == "trim"] == [("trim", code) for code in (32, 48, 56, 60, 62, 63)]
 
 
-@pytest.mark.parametrize("reaches, vstarts", [({}, {35: 0.1041}), ({("trim", 35): 0.4125}, {36: 0.1039})])
-def test_search_refuses_a_new_mismatch_draw(reaches, vstarts):
-    run, _ = stand_in(reaches, {35: 1.2e-3}, vstarts)
+def test_search_refuses_a_new_mismatch_draw():
+    run, _ = stand_in(vstarts={48: 0.1041})
     with pytest.raises(slope.SlopeError, match="draws differ"):
-        slope.search(run)
+        slope.search(run, 0.15)
 
 
 def test_same_part_allows_solver_noise():
@@ -339,20 +349,48 @@ def test_same_part_allows_solver_noise():
         slope.same_part(first, first._replace(code=35, vstart=math.nan))
 
 
-def test_search_refuses_a_known_code_out_of_range():
-    run, _ = stand_in({})
+@pytest.mark.parametrize("seed, corner", [("3", "slow"), ("3", "typical"), ("", "slow")])
+def test_lag_at_test_held_for_samples_and_measured_otherwise(monkeypatch, seed, corner):
+    monkeypatch.setattr(slope, "HELD_LAG", {"slow": 0.12, "typical": 0.10})
+
+    class Bench:
+        def lag(self):
+            return 0.16, 0.0625
+
+    value, found = slope.lag_at_test(Bench(), seed, corner)
+    if seed:
+        assert value == slope.HELD_LAG[corner] and found == {"lag_counts": value}
+    else:
+        assert value == 0.16
+        assert found == {"lag_counts": 0.16, "lag_resolution_counts": 0.0625,
+                         "lag_held_err_counts": pytest.approx(0.04)}
+
+
+@pytest.mark.parametrize("held", [{}, {"slow": math.nan}])
+def test_lag_at_test_refuses_a_sample_without_a_held_lag(monkeypatch, held):
+    monkeypatch.setattr(slope, "HELD_LAG", held)
     with pytest.raises(slope.SlopeError):
-        slope.search(run, known=64)
+        slope.lag_at_test(None, "3", "slow")
+
+
+def test_held_lags_are_given_for_the_three_corners():
+    assert set(slope.HELD_LAG) == {"typical", "slow", "fast"}
+    assert all(0 < value < slope.LAG_LIMIT for value in slope.HELD_LAG.values())
 
 
 # the whole bench on a fake ngspice
 
-def fake(monkeypatch, tmp_path, faults="", extra=0, tempco=1e-4):
+def fake(monkeypatch, tmp_path, faults="", extra=0, tempco=1e-4, lag=0.15, seed="", corner="typical"):
     fake_run(monkeypatch, tmp_path, f"exec '{sys.executable}' '{FAKE}' \"$@\"\n")
     (tmp_path / "netlist.spice").write_text(".subckt cgm_bias VDD VSS\n.ends\n")
     monkeypatch.setenv("FAKE_SLOPE", faults)
     monkeypatch.setenv("FAKE_EXTRA", str(extra))
     monkeypatch.setenv("FAKE_TEMPCO", str(tempco))
+    monkeypatch.setenv("FAKE_LAG", str(lag))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setattr(slope.macro_run, "LOGIC_IMAGE", tmp_path / "ssadc8_ctrl.vvp")
+    (tmp_path / "ssadc8_ctrl.vvp").write_text("image\n")
 
 
 def printed(text):
@@ -368,17 +406,25 @@ def expected_codes(start, per_count):
 
 def test_main_known_answer(monkeypatch, tmp_path, capsys):
     fake(monkeypatch, tmp_path)
-    assert slope.main() == 0
+    assert slope.main(["slope.py"]) == 0
     found = printed(capsys.readouterr().out)
-    assert found["code"] == found["code_predicted"] == 35
-    assert found["runs"] == 4
+    # as the stand-in: code 36 reads 36 and 233, code 35 falls short
+    assert found["code"] == 36
+    assert (found["code_low"], found["code_high"]) == (36, 233)
+    assert found["tested"] == 6 and found["runs"] == 8
+    assert found["lag_counts"] == pytest.approx(0.15, abs=found["lag_resolution_counts"])
+    assert found["lag_resolution_counts"] == pytest.approx(0.0625)
 
     # the fake: 1.6 mV a count at code 58, 27 C, 1.08 V; +1e-4/K and +5%/V; V0 0.105 V +0.33 mV/K +20 mV/V
-    at_code = 1.6e-3 * 82 / 105
+    at_code = 1.6e-3 * 83 / 105
     cold = at_code * (1 - 27e-4)
     hot = at_code * (1 + 58e-4) * (1 + 0.05 * 0.24)
     cold_start = 0.105 - 27 * 0.33e-3
     hot_start = 0.105 + 58 * 0.33e-3 + 0.02 * 0.24
+    assert found["crossing_high"] == pytest.approx((0.40 - 0.105) / at_code, abs=1e-3)
+    assert found["reach_trim_mv"] == pytest.approx(1e3 * (0.105 + 250 * at_code), abs=1e-3)
+    assert found["reach_read_mv"] == pytest.approx(1e3 * (0.40 + 0.25 / 197 * 17), abs=1e-3)
+    assert found["needed_mv"] == pytest.approx(415.5)
     assert found["reach_mv"] == pytest.approx(1e3 * (cold_start + 250 * cold), abs=1e-3)
     assert found["start_mv"] == pytest.approx(1e3 * (hot_start + 0.25 * hot), abs=1e-3)
     assert found["codes_cold"] == expected_codes(cold_start, cold)
@@ -386,26 +432,36 @@ def test_main_known_answer(monkeypatch, tmp_path, capsys):
     assert found["codes"] == found["codes_hot"] < found["codes_cold"]
     assert found["slope_cold_mv"] == pytest.approx(1e3 * cold, rel=1e-5)
     assert found["slope_hot_mv"] == pytest.approx(1e3 * hot, rel=1e-5)
-    assert found["slope_known_mv"] == pytest.approx(1.6, rel=1e-5)
     assert found["v0_drift_mv"] == pytest.approx(-27 * 0.33 + 0.25 * 1e3 * (cold - at_code), abs=1e-3)
+    names = sorted(path.name for path in (tmp_path / "run").glob("[0-9]*.sp"))
+    assert names == ["1_trim_32.sp", "2_trim_48.sp", "3_trim_40.sp", "4_trim_36.sp", "5_trim_34.sp",
+                     "6_trim_35.sp", "7_cold_36.sp", "8_hot_36.sp"]
 
 
 def test_main_takes_the_cold_codes_when_they_are_fewer(monkeypatch, tmp_path, capsys):
     fake(monkeypatch, tmp_path, tempco=-3e-3)
-    assert slope.main() == 0
+    assert slope.main(["slope.py"]) == 0
     found = printed(capsys.readouterr().out)
     assert found["codes"] == found["codes_cold"] < found["codes_hot"]
 
 
-def test_main_steps_when_the_check_falls_short(monkeypatch, tmp_path, capsys):
-    # three units fewer than the count says: code 35 reaches 414.8 mV, short of 415
-    fake(monkeypatch, tmp_path, extra=-3)
-    assert slope.main() == 0
+def test_main_a_ramp_slower_than_the_count_sets_a_higher_code(monkeypatch, tmp_path, capsys):
+    # Six units fewer than the count says: code 36 (1.244 mV a count) reads 36 and 237, a bound of
+    # 413.8 mV with the noise taken off, and code 37 (1.261 mV) reads 36 and 234, 417.8 mV.
+    fake(monkeypatch, tmp_path, extra=-6)
+    assert slope.main(["slope.py"]) == 0
     found = printed(capsys.readouterr().out)
-    assert (found["code_predicted"], found["code"], found["runs"]) == (35, 36, 5)
-    assert found["reach_trim_mv"] >= 1e3 * (slope.TARGET + slope.GUARD)
-    names = sorted(path.name for path in (tmp_path / "run").glob("*.sp"))
-    assert names == ["1_trim_58.sp", "2_trim_35.sp", "3_trim_36.sp", "4_cold_36.sp", "5_hot_36.sp"]
+    assert found["code"] == 37 and (found["code_low"], found["code_high"]) == (36, 234)
+    assert found["reach_bound_mv"] - found["noise_allowance_mv"] >= found["needed_mv"]
+
+
+def test_main_a_sample_takes_the_held_lag_and_runs_no_lag_routine(monkeypatch, tmp_path, capsys):
+    fake(monkeypatch, tmp_path, seed="4", corner="slow")
+    monkeypatch.setattr(slope, "HELD_LAG", {"slow": 0.2})
+    assert slope.main(["slope.py"]) == 0
+    found = printed(capsys.readouterr().out)
+    assert found["lag_counts"] == 0.2 and "lag_resolution_counts" not in found
+    assert not list((tmp_path / "run").glob("lag_*.sp"))
 
 
 @pytest.mark.parametrize("faults, message", [
@@ -418,17 +474,81 @@ def test_main_steps_when_the_check_falls_short(monkeypatch, tmp_path, capsys):
     ("no_temp", "no analysis temperature"),
     ("wrong_vdd", "VDD is not held"),
     ("no_marker", "before the run finished"),
+    ("lag_no_data", "lag at test"),
 ])
 def test_main_fails_on_a_bad_run(monkeypatch, tmp_path, capsys, faults, message):
     fake(monkeypatch, tmp_path, faults)
-    assert slope.main() == 1
+    assert slope.main(["slope.py"]) == 1
     assert message in capsys.readouterr().err
 
 
 def test_main_fails_without_environment(monkeypatch):
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]:
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
         monkeypatch.delenv(name, raising=False)
-    assert slope.main() != 0
+    assert slope.main(["slope.py"]) != 0
+
+
+def test_main_refuses_an_unknown_mode():
+    assert slope.main(["slope.py", "reads"]) == 2
+    assert slope.main(["slope.py", "read", "again"]) == 2
+
+
+# the code read from the whole macro
+
+def conversion_run(tmp_path, code, per_count=1.6e-3 * 83 / 105, lag=0.1):
+    """A whole-macro conversion of 0.40 V on the set code's ramp, returning `code`."""
+    path = tmp_path / "read_case.dat"
+    test_crossing.write(path, test_crossing.waveforms([(0.40, code)], v0=0.105, slope=per_count, lag=lag))
+    return path
+
+
+@pytest.mark.parametrize("code, error", [(233, 0), (234, 1), (232, 1)])
+def test_main_read_compares_the_code_from_code_with_the_search(monkeypatch, tmp_path, capsys, code, error):
+    fake(monkeypatch, tmp_path, corner="fast")
+    monkeypatch.setenv("FAKE_CONVERSION", str(conversion_run(tmp_path, code)))
+    assert slope.main(["slope.py", "read"]) == 0
+    found = printed(capsys.readouterr().out)
+    assert (found["code"], found["code_search"], found["code_read"]) == (36, 233, code)
+    assert found["code_read_err"] == error
+    # the conversion's count runs from the CLK edge, 0.1 count before this ramp leaves
+    assert found["crossing_read"] == pytest.approx((0.40 - 0.105) / (1.6e-3 * 83 / 105) + 0.1, abs=0.02)
+    assert found["crossing_diff"] == pytest.approx(0.1, abs=0.02)
+    text = (tmp_path / "run" / "read.sp").read_text()
+    assert ".param slope_code=36" in text and "vin_level=0.4 " in text
+    assert text.index(".param slope_code=36") > text.index("slope_pins.inc")
+
+
+def test_main_read_refuses_a_sample(monkeypatch, tmp_path, capsys):
+    fake(monkeypatch, tmp_path, seed="2", corner="fast")
+    assert slope.main(["slope.py", "read"]) == 1
+    assert "nominal" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content", ["", "garbled"])
+def test_main_read_fails_on_a_missing_or_garbled_conversion(monkeypatch, tmp_path, capsys, content):
+    fake(monkeypatch, tmp_path, corner="fast")
+    path = tmp_path / "read_case.dat"
+    if content:
+        path.write_text(conversion_run(tmp_path, 233).read_text().replace("e-", "x-", 40))
+    else:
+        path.write_text("")
+    monkeypatch.setenv("FAKE_CONVERSION", str(path))
+    assert slope.main(["slope.py", "read"]) == 1
+    assert "read:" in capsys.readouterr().err
+
+
+def test_read_deck_sets_the_condition_code_and_input(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cmp_latch A B\n.ends cmp_latch\n")
+    header = slope.test_header(tmp_path, tmp_path / "header.spice")
+    text = slope.read_deck(header, netlist, "cells.spice", 11, 0.40)
+    assert f".include {header}" in text and "cmp_latch.spice" not in text
+    assert header.read_text().splitlines()[1:] == [".temp 27", ".param vdd=1.08"]
+    assert ".param vin_level=0.4 " in text and ".param vdd=" not in text
+    assert text.splitlines().index(".param slope_code=11") + 1 == \
+        next(k for k, line in enumerate(text.splitlines()) if line.startswith(".tran"))
+    with pytest.raises(slope.SlopeError):
+        slope.read_deck(header, netlist, "cells.spice", 64, 0.40)
 
 
 def test_slope_pins_file_sets_the_design_code():
