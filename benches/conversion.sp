@@ -9,13 +9,14 @@ ssadc8 conversion: START at EN + 2.00 us, VIN = 0.39 V DC
 Vstart start_drive 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd} {tstart+20n} {vdd} {tstart+20.1n} 0)
 Vvin vin_drive 0 {vin_level}
 
-* Whole-macro runs take reltol 1e-3, which halves their time and moves the conversion figures by
-* under a tenth of their margins (design notes, CI time). The block benches keep 1e-4.
-.option reltol=1e-3
+* The run takes the configuration's reltol (1e-4), as the block benches do. The logic's XSPICE
+* devices make ngspice cut trtol from 7 to 1 for the whole circuit, which costs a third of the time
+* points and moves no code, so xtrtol puts the default back (design notes, Whole-macro tolerance).
 .tran 1n {tend}
 
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk rst xcore.ramp vin vin_drive valid code0 code1 code2 code3 code4 code5 code6 code7 vdd#branch

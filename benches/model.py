@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Behavioural model from block runs at one corner, held to a whole-circuit conversion."""
+"""Behavioural model at one corner, its ramp from a whole-circuit conversion and its comparator from
+block runs, held to that conversion's code."""
 
 import math
 import os
@@ -19,12 +20,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import ssadc8_model as model  # noqa: E402
 
 CLOCK_PERIOD = 20e-9
-CLOCK_DELAY = 10e-9
-CLOCK_EDGE = 100e-12
-RESET_COUNTS = 10
-# The logic's bridges drop RST 1.3 ns after the release edge (conversion bench, typical), and the
-# ramp run drives it the same way so that t_d matches.
-RST_DELAY = 1.3e-9
 END_COUNTS = 257
 
 # the conversion row's case, and the ends of the input range
@@ -43,7 +38,6 @@ RESISTOR_BAND = (1e3, 1e6)
 RESISTOR_RATIO = (0.8, 1.25)
 
 RAMP_INT = ROOT / "spice" / "ramp_int.spice"
-CORE = ROOT / "spice" / "ssadc8_core.spice"
 CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
 MARKER = "model run done"
 
@@ -68,65 +62,18 @@ def run(folder, name, text, outputs, marker=MARKER):
         raise BenchError(str(error)) from None
 
 
-# ramp run
-
-def ramp_deck(header, netlist, cells):
-    fall = CLOCK_DELAY + RESET_COUNTS * CLOCK_PERIOD + RST_DELAY
-    duration = CLOCK_DELAY + (RESET_COUNTS + END_COUNTS) * CLOCK_PERIOD
-    pins = "\n".join(f"Rt{bit} t{bit} 0 1k" for bit in range(6)) + "\n" + trim.SLOPE_PINS
-    return f"""model: ramp with the clocked comparator on it
-.include {header}
-.include {netlist}
-.include {cells}
-.include {RAMP_INT}
-.include {CORE}
-
-* pins as in the conversion bench, EN high, trim code 0, slope code 58
-Vdd vdd 0 {{vdd}}
-Vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})
-Rclk clk_drive clk 100
-Ren vdd en 1k
-Vvin vin_drive 0 {VIN}
-Rvin vin_drive vin 20k
-Cvin vin 0 2p
-{pins}
-
-* RST as the logic drives it: ten counts of reset, then one ramp
-Vrst rst 0 pwl(0 {{vdd}} {fall:.5e} {{vdd}} {fall + CLOCK_EDGE:.5e} 0)
-
-Xcore vdd 0 en clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssadc8_core
-
-* The operating point has a second solution with the bias off. These guesses lead ngspice to the
-* running one, and the run is checked for it.
-.nodeset v(xcore.xbias.gp)={{vdd-0.58}} v(xcore.xbias.gn)=0.2 v(xcore.xbias.sense)={{vdd}} v(xcore.xbias.kick)=0
-
-* a whole-macro ramp, so reltol 1e-3 as in the conversion bench
-.option reltol=1e-3
-
-.control
-set num_threads=1
-save clk rst xcore.ramp xcore.vstart
-tran 1n {duration:.5e}
-wrdata ramp.dat v(clk) v(rst) v(xcore.ramp) v(xcore.vstart)
-echo {MARKER}
-.endc
-.end
-"""
-
+# ramp terms, from the conversion's own RAMP
 
 def read_ramp(path, vdd, period=CLOCK_PERIOD):
-    """The model's Ramp and the residuals {count: V} of a ramp run."""
-    time, clk, rst, ramp, vstart = table(path, 4)
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{path.name}: time does not rise")
-    if not vstart.min() >= trim.VSTART_MIN:
-        raise BenchError(f"{path.name}: VSTART at {vstart.min() * 1e3:.4g} mV, so the bias did not come up")
+    """The model's Ramp and the residuals {count: V} of the conversion's waveform."""
     try:
-        releases = crossing.release_edges(time, clk, rst, vdd / 2)
+        table = crossing.read_table(path)
+        releases = crossing.release_edges(table["time"], table["clk"], table["rst"], vdd / 2)
     except crossing.BenchError as error:
         raise BenchError(f"{path.name}: {error}") from None
     if len(releases) != 1:
         raise BenchError(f"{path.name}: RST was released {len(releases)} times, expected once")
+    time, ramp = table["time"], table["ramp"]
     position = (time - releases[0][0]) / period
     strobes = model.strobe_positions()
     if position[0] > 0 or position[-1] < max(strobes[-1], *RESIDUAL_COUNTS):
@@ -160,7 +107,12 @@ def read_plain_ramp(path, period=CLOCK_PERIOD):
 # comparator, by the lag bench's routine at this ramp's slope
 
 def measure_comparator(bench, slope):
-    """The model's Comparator (offset and delay, trim code 0) and the lag's resolution in counts."""
+    """The model's Comparator (offset and delay, trim code 0) and the lag's resolution in counts.
+
+    The lag runs take the slope of the lag routine's own short ramp at the design code, since the
+    conversion that gives the model's ramp ends last. The delay is what is left of the lag once the
+    offset is taken out at that slope, and the model puts the offset back at the conversion's slope.
+    """
     try:
         offset = bench.offset()
         low, high = lag.bisect_lag(lambda target: bench.lag_run(target, slope), CLOCK_PERIOD)
@@ -395,12 +347,14 @@ def start_conversion(folder, header, netlist, cells):
 
 
 def finish_conversion(folder, process, log, vdd):
-    """The transistors' code and crossing count, once the conversion has ended."""
+    """The transistors' code and crossing count, and the model's ramp, once the conversion has ended."""
     try:
         macro_run.finish(folder, "conversion", process, log, MARKER)
     except macro_run.RunError as error:
         raise BenchError(str(error)) from None
-    return read_conversion(folder / "conversion.dat", vdd)
+    path = folder / "conversion.dat"
+    code, count = read_conversion(path, vdd)
+    return (code, count, *read_ramp(path, vdd))
 
 
 def read_conversion(path, vdd):
@@ -415,7 +369,7 @@ def read_conversion(path, vdd):
 
 # figures
 
-def parameter_figures(ramp, comparator, residuals, resolution):
+def parameter_figures(ramp, comparator, residuals, resolution, lag_slope):
     found = {
         "v0_mv": ramp.v0 * 1e3,
         "slope_mv": ramp.slope * 1e3,
@@ -424,6 +378,7 @@ def parameter_figures(ramp, comparator, residuals, resolution):
         "delay_ns": comparator.delay * CLOCK_PERIOD * 1e9,
         "lag_counts": comparator.lag(ramp.slope),
         "lag_resolution_counts": resolution,
+        "lag_slope_mv": lag_slope * 1e3,
     }
     found |= {f"residual_{count}_mv": value * 1e3 for count, value in residuals.items()}
     return found
@@ -482,30 +437,29 @@ def main(argv):
             for level in RANGE_LEVELS:
                 found[f"code_{level * 1e3:.0f}mv"] = model.code(ramp, model.Comparator(), level)
         else:
-            run(folder, "ramp", ramp_deck(header, netlist, cells), ["ramp.dat"])
-            ramp, residuals = read_ramp(folder / "ramp.dat", vdd)
             bench = lag.Bench(folder, header, netlist, cells, vdd)
-            comparator, resolution = measure_comparator(bench, ramp.slope)
-            found |= parameter_figures(ramp, comparator, residuals, resolution)
-
             array, slopes = measure_slope_array(bench)
-            lag_low, low_resolution = measure_low_lag(bench, slopes[0], slopes[trim.SLOPE_DESIGN_CODE])
-            found |= slope_code_figures(array, slopes, ramp, comparator, lag_low, low_resolution)
+            design_slope = slopes[trim.SLOPE_DESIGN_CODE]
+            comparator, resolution = measure_comparator(bench, design_slope)
+            lag_low, low_resolution = measure_low_lag(bench, slopes[0], design_slope)
 
             step = measure_trim_step(folder, header, netlist, cells, vdd)
             comparator.trim = model.Trim(step)
-            found |= {"trim_step_mv": step * 1e3, "trim_range_mv": comparator.trim.range * 1e3}
 
             run(folder, "noise_comparator", comparator_noise_deck(header, netlist, cells),
                 [f"noise_{name}.dat" for name in ("op", "comparator", "buffer", "reset", "rppd", "rsil")])
             run(folder, "noise_current", current_noise_deck(header, netlist, cells),
                 ["noise_sink_op.dat", "noise_current.dat"])
+
+            simulated, count, ramp, residuals = finish_conversion(folder, process, log, vdd)
+            process = log = None
+            found |= parameter_figures(ramp, comparator, residuals, resolution, design_slope)
+            found |= slope_code_figures(array, slopes, ramp, comparator, lag_low, low_resolution)
+            found |= {"trim_step_mv": step * 1e3, "trim_range_mv": comparator.trim.range * 1e3}
             found |= noise_figures(*read_noise(folder, ramp.slope, temperature))
             found |= transfer_figures(ramp, comparator)
 
             predicted = model.code(ramp, comparator, VIN)
-            simulated, count = finish_conversion(folder, process, log, vdd)
-            process = log = None
             found |= {"code_model": predicted, "code_transistor": simulated, "crossing_transistor": count,
                       "code_err_lsb": abs(predicted - simulated)}
     except (BenchError, model.ModelError, trim.TrimError, lag.LagError) as error:

@@ -13,9 +13,8 @@ Ren en_drive en 1k
 Vrst rst_drive 0 PWL(0 {vdd} {trelease} {vdd} {trelease+100p} 0 {trelease+256*tper} 0 {trelease+256*tper+100p} {vdd} {tsecond} {vdd} {tsecond+100p} 0)
 Rrst rst_drive rst 1k
 
-* The ramp is smooth and unclocked, so a 10 ns step limit and reltol 1e-3 hold every figure to
-* within a tenth of its margin at an eighth of the time points (design notes, CI time).
-.option reltol=1e-3
+* The ramp is smooth and unclocked, so a 10 ns step limit holds every figure to within a tenth of
+* its margin at an eighth of the time points (design notes, CI time).
 .tran 1n {tsecond+100n} 0 10n
 .save v(ramp) v(rst)
 

@@ -32,6 +32,9 @@ PERIOD = 20e-9
 COUNTS = 256
 RELEASE = 100e-9
 START_DELAY = 5e-9
+# In the macro the logic's bridges drop RST 1.3 ns after the CLK edge from which the strobes count
+# (model bench, typical), so a ramp run's crossing is that much later counted from the edge.
+RST_DELAY = 1.3e-9
 REACH_COUNT = 250
 FIT_COUNTS = (20, 250)
 INPUT_RANGE = (0.15, 0.40)
@@ -195,8 +198,9 @@ def strobe_times(release=RELEASE, period=PERIOD, codes=COUNTS):
     """The latch strobes on the falling CLK edge, half a count after each count edge, so code k's
     strobe comes k + 0.5 counts after the release.
 
-    Counts run from RST's fall here, as in restart.sp. In the macro RST falls a few hundred ps
-    after the CLK edge that crossing.py counts from, about a hundredth of a count.
+    Counts run from RST's fall here, as in restart.sp. In the macro RST falls RST_DELAY after the
+    CLK edge that the strobes and crossing.py count from, so these strobes sit 0.065 count late,
+    which moves a code count by one at most.
     """
     return [release + (code + 0.5) * period for code in range(codes)]
 
@@ -326,8 +330,7 @@ REN en_drive en 1k
 VRST rst_drive 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 100e-12:.4e} 0)
 RRST rst_drive rst 1k
 
-* The ramp is smooth and unclocked, so it takes restart.sp's 10 ns step limit and reltol 1e-3.
-.option reltol=1e-3
+* The ramp is smooth and unclocked, so it takes restart.sp's 10 ns step limit.
 .tran 1n {{{RELEASE:.4e}+(counts+0.6)*{PERIOD:.4e}}} 0 10n
 .save {VECTORS}
 
@@ -396,11 +399,16 @@ class Search:
         return 0.5 * (low + high), 0.5 * (high - low)
 
 
-def tester_codes(ramp, lag_counts):
-    """The codes that conversions of the two levels return on this ramp."""
+def edge_counts(ramp):
+    """The run's crossings of LEVELS counted from the release edge, as the macro counts them."""
     if len(ramp.crossings) != len(LEVELS):
         raise SlopeError(f"the run at code {ramp.code} has {len(ramp.crossings)} crossings, expected {len(LEVELS)}")
-    return tuple(code_read(count, lag_counts) for count in ramp.crossings)
+    return tuple(count + RST_DELAY / PERIOD for count in ramp.crossings)
+
+
+def tester_codes(ramp, lag_counts):
+    """The codes that conversions of the two levels return on this ramp."""
+    return tuple(code_read(count, lag_counts) for count in edge_counts(ramp))
 
 
 def search(run, lag_counts, needed=TARGET + COLD_LOSS):
@@ -446,8 +454,8 @@ def figures(found, runs):
         "codes_hot": codes_hot,
         "code_low": low_code,
         "code_high": high_code,
-        "crossing_low": trimmed.crossings[0],
-        "crossing_high": trimmed.crossings[1],
+        "crossing_low": edge_counts(trimmed)[0],
+        "crossing_high": edge_counts(trimmed)[1],
         "reach_read_mv": 1e3 * reach_read(found["codes"]),
         "reach_bound_mv": 1e3 * reach_bound(found["codes"]),
         "noise_allowance_mv": 1e3 * noise_allowance(found["codes"]),
@@ -521,10 +529,10 @@ def read_code(folder, header, netlist, cells, code, value):
 def read_figures(found, lag_counts, code, count):
     """The code read from CODE at the top level against the one that the search took for it."""
     searched = found["codes"][1]
+    edge = edge_counts(found["trimmed"])[1]
     return {"code": found["code"], "code_search": searched, "code_read": code,
-            "code_read_err": abs(code - searched), "crossing_search": found["trimmed"].crossings[1],
-            "crossing_read": count, "crossing_diff": count - found["trimmed"].crossings[1],
-            "lag_counts": lag_counts}
+            "code_read_err": abs(code - searched), "crossing_search": edge, "crossing_read": count,
+            "crossing_diff": count - edge, "lag_counts": lag_counts}
 
 
 def main(argv):

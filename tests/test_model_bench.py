@@ -24,58 +24,33 @@ def write_pairs(path, x, *columns):
     return path
 
 
-# ramp run
+# the model's ramp, from the conversion's waveform
 
-def ramp_run(path, v0=0.107, slope=1.7e-3, delay=0.73, settle=1.5, end=5.36e-6, vstart=0.105, releases=1):
-    """A ramp run on a 1 ns grid released at RELEASE; the ramp leaves V0 and lags by `delay` counts."""
-    step = np.arange(int(round(end / 1e-9)))
-    time = step * 1e-9
-    clk = np.where((step >= 10) & ((step - 10) % 20 < 10), VDD, 0.0)
-    rst = np.where(time < RELEASE + 2e-9, VDD, 0.0)
-    if releases == 2:
-        rst = np.where((time > 3e-6) & (time < 3.1e-6), VDD, rst)
-    position = (time - RELEASE) / PERIOD
-    ramp = np.where(position <= 0, v0,
-                    v0 + slope * (position - delay) + slope * delay * np.exp(-np.clip(position, 0, None) / settle))
-    return write_pairs(path, time, clk, rst, ramp, np.full(time.size, vstart))
-
-
-@pytest.mark.parametrize("delay", [0.73, -0.3])
-def test_ramp_run_gives_the_ramp_terms(tmp_path, delay):
-    # The release lies half a sample between two points of the 1 ns grid, which leaves V0 up to
-    # 0.015 count of ramp off.
-    found, residuals = bench.read_ramp(ramp_run(tmp_path / "ramp.dat", delay=delay), VDD)
-    assert found.v0 == pytest.approx(0.107, abs=3e-5)
-    assert found.slope == pytest.approx(1.7e-3, rel=1e-4)
-    assert found.delay == pytest.approx(delay, abs=0.015)
-    assert residuals[0] == pytest.approx(1.7e-3 * delay, abs=3e-5)
+@pytest.mark.parametrize("delay", [0.4, 0.9])
+def test_ramp_from_the_conversion_gives_the_ramp_terms(tmp_path, delay):
+    # the ramp leaves V0 = 0.12 V `delay` counts after the release edge, at 1.5 mV a count
+    path = tmp_path / "conversion.dat"
+    test_crossing.write(path, test_crossing.waveforms([(0.39, 180)], lag=delay))
+    found, residuals = bench.read_ramp(path, VDD)
+    assert found.slope == pytest.approx(1.5e-3, rel=1e-4)
+    assert found.v0 == pytest.approx(0.12, abs=3e-5)
+    assert found.delay == pytest.approx(delay, abs=0.01)
+    assert residuals[0] == pytest.approx(1.5e-3 * delay, abs=2e-5)
     assert residuals[20] == pytest.approx(0.0, abs=1e-6)
-    assert found.residual[0] == pytest.approx(1.7e-3 * delay * math.exp(-0.5 / 1.5), abs=5e-6)
+    assert residuals[250] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_ramp_run_missing_fails(tmp_path):
+@pytest.mark.parametrize("name", ["crossing_cut.dat", "crossing_garbled.dat", "missing.dat"])
+def test_ramp_from_a_cut_garbled_or_missing_conversion_fails(name):
     with pytest.raises(bench.BenchError):
-        bench.read_ramp(tmp_path / "ramp.dat", VDD)
+        bench.read_ramp(CASES / name, VDD)
 
 
-def test_ramp_run_garbled_fails():
-    with pytest.raises(bench.BenchError):
-        bench.read_ramp(CASES / "model_ramp_garbled.dat", VDD)
-
-
-def test_ramp_run_cut_before_the_last_strobe_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="does not cover"):
-        bench.read_ramp(ramp_run(tmp_path / "ramp.dat", end=4e-6), VDD)
-
-
-def test_ramp_run_with_the_bias_off_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="did not come up"):
-        bench.read_ramp(ramp_run(tmp_path / "ramp.dat", vstart=0.02), VDD)
-
-
-def test_ramp_run_released_twice_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="2 times"):
-        bench.read_ramp(ramp_run(tmp_path / "ramp.dat", releases=2), VDD)
+def test_ramp_from_two_conversions_fails(tmp_path):
+    path = tmp_path / "conversion.dat"
+    test_crossing.write(path, test_crossing.waveforms([(0.39, 180), (0.2, 54)]))
+    with pytest.raises(bench.BenchError, match="released 2 times"):
+        bench.read_ramp(path, VDD)
 
 
 # noise
@@ -185,7 +160,7 @@ def test_conversion_deck_takes_the_cells_from_the_netlist(tmp_path):
     lines = [line.strip() for line in text.splitlines()]
     includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
     assert includes[:3] == ["header.spice", str(tmp_path / "cells.spice"), "stdcells.spice"]
-    assert str(bench.RAMP_INT) in includes and str(bench.CORE) in includes
+    assert str(bench.RAMP_INT) in includes and str(bench.ROOT / "spice" / "ssadc8_core.spice") in includes
     assert not any(include.endswith(f"/{name}.spice") for include in includes for name in NETLIST_CELLS)
     assert not any(line.lower().startswith(".param vdd") for line in lines)
     assert any('sim_args=["./ssadc8_ctrl.vvp"]' in line for line in lines)

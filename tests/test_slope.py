@@ -110,7 +110,10 @@ def measured(code, crossings, vstart=0.104):
 
 
 def test_tester_codes_from_a_ramp():
+    # crossings 0.065 count later from the release edge: 35.415 and 235.315 with the lag
     assert slope.tester_codes(measured(30, (35.7, 235.6)), 0.15) == (36, 236)
+    assert slope.tester_codes(measured(30, (35.28, 235.28)), 0.15) == (35, 235)
+    assert slope.tester_codes(measured(30, (35.29, 235.29)), 0.15) == (36, 236)
     assert slope.tester_codes(measured(30, (35.7, math.inf)), 0.15) == (36, 255)
     with pytest.raises(slope.SlopeError):
         slope.tester_codes(measured(30, (35.7,)), 0.15)
@@ -421,7 +424,8 @@ def test_main_known_answer(monkeypatch, tmp_path, capsys):
     hot = at_code * (1 + 58e-4) * (1 + 0.05 * 0.24)
     cold_start = 0.105 - 27 * 0.33e-3
     hot_start = 0.105 + 58 * 0.33e-3 + 0.02 * 0.24
-    assert found["crossing_high"] == pytest.approx((0.40 - 0.105) / at_code, abs=1e-3)
+    # counted from the release edge, 1.3 ns before RST falls
+    assert found["crossing_high"] == pytest.approx((0.40 - 0.105) / at_code + 0.065, abs=1e-3)
     assert found["reach_trim_mv"] == pytest.approx(1e3 * (0.105 + 250 * at_code), abs=1e-3)
     assert found["reach_read_mv"] == pytest.approx(1e3 * (0.40 + 0.25 / 197 * 17), abs=1e-3)
     assert found["needed_mv"] == pytest.approx(415.5)
@@ -510,9 +514,9 @@ def test_main_read_compares_the_code_from_code_with_the_search(monkeypatch, tmp_
     found = printed(capsys.readouterr().out)
     assert (found["code"], found["code_search"], found["code_read"]) == (36, 233, code)
     assert found["code_read_err"] == error
-    # the conversion's count runs from the CLK edge, 0.1 count before this ramp leaves
+    # the conversion's ramp leaves 0.1 count after the CLK edge, the search's 0.065 count
     assert found["crossing_read"] == pytest.approx((0.40 - 0.105) / (1.6e-3 * 83 / 105) + 0.1, abs=0.02)
-    assert found["crossing_diff"] == pytest.approx(0.1, abs=0.02)
+    assert found["crossing_diff"] == pytest.approx(0.035, abs=0.02)
     text = (tmp_path / "run" / "read.sp").read_text()
     assert ".param slope_code=36" in text and "vin_level=0.4 " in text
     assert text.index(".param slope_code=36") > text.index("slope_pins.inc")

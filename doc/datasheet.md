@@ -171,33 +171,48 @@ column.
 
 The ramp's slope follows R, C and temperature: at code 58 it is 1.36 mV a count at slow and 2.25 at
 fast, so a fast part would cover 0.15 to 0.40 V with only 111 codes. The SLOPE pins are therefore
-set once per part at test, at 27 C and 1.08 V, the supply with the lowest slope. The target is the
-lowest code whose ramp at count 250 clears 415 mV, which is 405 mV (the top of the range with the
-comparator's margin) plus a guard of 10 mV for V0's fall from 27 to 0 C (8.9 to 9.1 mV). The slope
-rises slightly when cold, so it needs no guard of its own.
+set once per part at test, at 27 C and 1.08 V, the supply with the lowest slope, after TRIM. The
+tester reads only CODE, so the search works from the codes of two known inputs.
 
-1. At 27 C and 1.08 V with EN high and SLOPE = 58, measure the ramp's start V0 and its slope. On a
-   tester this is two conversions of known levels (for example 0.20 and 0.40 V), the slope being
-   their difference over the difference of the codes; the bench reads RAMP directly.
-2. Predict the code from the array's ratio, (47 + code)/105, as the lowest code whose count 250
-   clears 415 mV, and set it.
-3. Check it: measure the slope again at that code. Two measured slopes give the part's own line
-   against the code, because the ramp runs slightly above the unit count at low codes (up to 3 %
-   at code 0). Step once along that line to the lowest code that clears 415 mV, up or down, and
-   confirm it with a third measurement. A step down that falls short returns to the checked code.
+A SLOPE code passes when the two codes it gives, n1 at 0.15 V and n2 at 0.40 V, prove that RAMP at
+count 250 clears 415.5 mV: 405 mV (the top of the range with the comparator's margin) and 10.5 mV
+for the reach that a part loses from 27 to 0 C (8.9 to 9.1 mV on nominal parts, up to 10.1 mV on a
+mismatched fast part). A code n means that the ramp crossed its input between n - 0.5 and n + 0.5
+counts, plus the comparator's lag, so the lowest reach that the codes allow is
 
-The search costs three ramps at 27 C. With the code set, the part holds the reach at 0 C and
-1.08 V, and the start and the code count at 85 C and 1.32 V (rows slope_reach, slope_start and
-slope_codes, with the mismatch rows over 16 searched parts at slow):
+    R = 0.40 V + 0.25 V / (n2 - n1 + 1) x (250 - n2 - 0.8)
+
+which takes the top crossing half a code late, the slope a code flatter and the lag at -0.3 count,
+the comparator_lag rows' bound. One conversion's noise (0.41 mV rms) moves R by about 0.44 mV rms,
+so a code passes when R less 1.34 mV (three sigma) clears 415.5 mV.
+
+1. At 27 C and 1.08 V with EN high and TRIM set, search the SLOPE code as a lower bound over 0 to
+   63: try the middle of the codes left, and keep the lower half when it passes, the upper half
+   when it fails. Six tries settle the code.
+2. At each code tried, convert 0.15 V and 0.40 V once each and read n1 and n2 from CODE. A code
+   whose n2 is 255 fails.
+3. Set the code that the search ends on. If no code passes, set 63.
+
+For example, at typical code 31 reads 35 and 233, so R = 0.40 + 0.25 / 199 x 16.2 = 420.35 mV, and
+419.01 mV clears 415.5 mV; code 30 fails, so 31 is set. Its ramp reaches 422.1 mV at count 250 at
+27 C and 414.4 mV at 0 C. The search costs twelve conversions. The slope bench quantises the
+crossings of a ramp run at each code as the comparator does, with the lag routine's lag at 27 C
+and 1.08 V (0.19 count), and the slope_read row converts 0.40 V on the whole macro at the fast
+corner's code to show that CODE gives the code that the search used. With the code set, the part
+holds the reach at 0 C and 1.08 V, and the start and the code count at 85 C and 1.32 V (rows
+slope_reach, slope_start and slope_codes, with the mismatch rows over 16 searched parts at slow):
 
 ![codes across the input range before and after the slope search](slope_codes.png)
 
 | corner | code set | RAMP at count 250, 0 C, 1.08 V | start, 85 C, 1.32 V | codes in 0.15 to 0.40 V, worse end | codes at SLOPE 58 |
 |---|---|---|---|---|---|
-| typical | 30 | 410.5 mV | 127.7 mV | 194 | 146 |
-| slow | 51 | 411.4 mV | 125.2 mV | 194 | 185 |
-| fast | 11 | 407.3 mV | 130.2 mV | 194 | 110 |
-| slow, 16 parts | 46 to 57 | 408.3 to 412.9 mV | | 189 to 197 | |
+| typical | 31 | 414.4 mV | 127.7 mV | 191 | 146 |
+| slow | 52 | 414.4 mV | 125.2 mV | 192 | 185 |
+| fast | 12 | 412.5 mV | 130.2 mV | 190 | 110 |
+| slow, 16 parts | 47 to 58 | 411.3 to 417.0 mV | | 188 to 195 | |
+
+(`signoff sim signoff/ssadc8.toml slope --corner C --samples 0`, and `--corner slow --samples 16`,
+on the search from codes; the column at SLOPE 58 is the model bench's.)
 
 ## Transfer
 

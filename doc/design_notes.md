@@ -453,7 +453,8 @@ operating point in place of restart.sp's 2 us wake gives the same V0 and slope (
 temperature from every log and the supply from every waveform, and every 27 C run of a sample must
 repeat the first run's VSTART within 0.05 mV, or the sample is refused as a different draw.
 
-The guard band is 10 mV. From 27 to 0 C at 1.08 V, V0 falls 8.89 to 9.12 mV on nominal parts at
+This search and its 10 mV guard were replaced by the search from codes (Slope from codes, below);
+the figures here are the line-step search's. The guard band is 10 mV. From 27 to 0 C at 1.08 V, V0 falls 8.89 to 9.12 mV on nominal parts at
 their codes, and the slope rises 0.15 to 0.82 %, which only adds reach; over 16 samples at slow
 the fall of V0 spans 8.81 to 9.06 mV and the slope's rise 0.30 to 1.17 %. At fast a sample's slope
 can fall 0.3 % when cold, so its reach falls up to 10.1 mV, just past the guard; no fast sample
@@ -471,6 +472,62 @@ came under 405 mV (below).
 `--corner slow --samples 16` and `--corner fast --samples 16`, all at the line-step search.) The
 mismatch rows run at slow, where the code lands highest in the array; the fast run above was made
 once to see the thinner margin there and is not part of CI.
+
+### Slope from codes
+
+On the part RAMP is internal, and a tester reads CODE. The search above read RAMP at count 250
+directly, so it now works from the codes of two known inputs, 0.15 and 0.40 V (the ends of the input
+range), one conversion of each at every SLOPE code it tries. A conversion's code is
+ceil(c + l - 0.5) for a crossing at c counts and a lag of l counts, so a code n says that c + l lies
+in (n - 0.5, n + 0.5]. The test of a code takes the lowest reach at count 250 that its two codes
+n1 and n2 allow: the 0.40 V crossing half a code late with the lag at -0.3 count (the
+comparator_lag rows' bound, since an early comparator reads a code below the crossing), on a slope a
+code flatter than read,
+
+    R = 0.40 V + 0.25 V / (n2 - n1 + 1) x (250 - n2 - 0.8)
+
+One conversion's noise (0.41 mV rms at the input, the model bench's noise row at fast) moves the
+reach read from the two codes by 0.41 mV x sqrt((1 + a/d)^2 + (a/d)^2), with a = 250 - n2 and
+d = n2 - n1, about 0.45 mV rms. A code passes when R less three of those clears 405 mV plus 10.5 mV
+for the reach lost from 27 to 0 C (below). At typical, for example, code 31 reads 35 and 233, so
+R = 420.35 mV and 419.01 mV clears 415.5 mV, while code 30 fails. Above the reach on the line
+through the two codes (421.46 mV here, against 422.14 mV on RAMP) the test keeps 10.5 + 1.34 +
+1.11 = 12.95 mV over 405 mV, where the search on RAMP kept 10 mV.
+
+The search is a plain lower bound over codes 0 to 63 on that test, `first_passing` of
+`benches/pin_search.py`, six tries. The test is not strictly monotone where it changes, because the
+quantisation can read a code's reach up to a code's worth (3 to 4 mV) below its neighbour's, but
+every code that a lower-bound search ends on has passed, so the set code always holds the guard; at
+worst the search sets a code above the lowest that passes. In the bench each tried code is one 27 C,
+1.08 V ramp run as before, whose crossings of 0.15 and 0.40 V are quantised with the lag at test.
+That lag comes from the lag routine of `benches/lag.py` on the nominal comparator at 27 C and 1.08 V,
+on an ideal ramp of 1.25 mV a count (where every searched code lands), four bisection runs with 8
+strobes of lead: 0.1875 count (the middle of [0.125, 0.25)) at all three corners. The mismatch
+samples take that value, held in `slope.HELD_LAG`, because the part's TRIM is set before its slope,
+the sample decks hold no comparator, and a sample's untrimmed offset would put counts of lag on it;
+the nominal run at each corner measures it again (row slope_lag_held, at most 0.15 count).
+
+The reach lost from 27 to 0 C at 1.08 V on the set code is 7.8, 6.2 and 8.6 mV on the nominal parts
+at typical, slow and fast (V0 falls 9.0, 8.9 and 9.1 mV, the slope rises 0.37, 0.82 and 0.15 %),
+5.0 to 7.9 mV over 16 samples at slow and 7.5 to 9.8 mV over 16 at fast, where a sample's slope
+can fall 0.25 % when cold. The 10.5 mV allowance covers the 10.1 mV of the line-step search's fast
+samples with 0.4 mV to spare.
+
+| corner | code (line-step search) | reach at 0 C, 1.08 V | start at 85 C, 1.32 V | codes cold / hot | codes read at 0.15, 0.40 V |
+|---|---|---|---|---|---|
+| typical | 31 (30) | 414.37 mV | 127.70 mV | 197 / 191 | 35, 233 |
+| slow | 52 (51) | 414.38 mV | 125.23 mV | 195 / 192 | 37, 234 |
+| fast | 12 (11) | 412.48 mV | 130.21 mV | 199 / 190 | 34, 233 |
+| slow, 16 samples | 47 to 58 | 411.26 to 417.02 mV | 120.59 to 129.03 mV | 188 to 195 (worse end) | |
+| fast, 16 samples (not a row) | 10 to 15 | 408.87 to 416.01 mV | 125.56 to 133.79 mV | 187 to 194 (worse end) | |
+
+(`signoff sim -j 1 signoff/ssadc8.toml slope --corner C --samples 0`, and `--corner slow
+--samples 16` and `--corner fast --samples 16`.) Every code is one higher than the line-step
+search's, and the reach at 0 C gains 3 to 5 mV, at the cost of one to three codes across the input
+range. A nominal run costs about 110 s of CPU (the four lag runs about 70 s, eight ramp runs about
+5 s each), a sample about 40 s (eight ramp runs), against five ramp runs before.
+
+SLOPE_READ_PLACEHOLDER
 
 ### Lag at the lowest code
 
