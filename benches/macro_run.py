@@ -51,14 +51,15 @@ def macro_deck(deck, header, netlist, cells, image, marker, title):
     return text
 
 
-def start(folder, name, text, outputs):
-    """Write NAME.sp into the run folder and start it; the logic's image is linked in beside it."""
-    if not LOGIC_IMAGE.is_file():
-        raise RunError(f"missing {LOGIC_IMAGE.relative_to(ROOT)}: run make rtl")
-    # ngspice lowers the case of sim_args, so the image is linked into the run folder
-    link = folder / LOGIC_IMAGE.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(LOGIC_IMAGE)
+def start(folder, name, text, outputs, logic=True):
+    """Write NAME.sp into the run folder and start it; with logic, the logic's image is linked in beside it."""
+    if logic:
+        if not LOGIC_IMAGE.is_file():
+            raise RunError(f"missing {LOGIC_IMAGE.relative_to(ROOT)}: run make rtl")
+        # ngspice lowers the case of sim_args, so the image is linked into the run folder
+        link = folder / LOGIC_IMAGE.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(LOGIC_IMAGE)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(text)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural model at one corner, its ramp from a whole-circuit conversion and its comparator from
-block runs, held to that conversion's code."""
+"""Behavioural model from block runs at one corner, held to the code of the core's own comparator."""
 
 import math
 import os
@@ -20,6 +19,12 @@ sys.path.insert(0, str(ROOT / "model"))
 import ssadc8_model as model  # noqa: E402
 
 CLOCK_PERIOD = 20e-9
+CLOCK_DELAY = 10e-9
+CLOCK_EDGE = 100e-12
+RESET_COUNTS = 10
+# The logic's bridges drop RST 1.3 ns after the release edge (conversion bench, typical), and the
+# ramp run drives it the same way so that t_d matches.
+RST_DELAY = 1.3e-9
 END_COUNTS = 257
 
 # the conversion row's case, and the ends of the input range
@@ -38,12 +43,12 @@ RESISTOR_BAND = (1e3, 1e6)
 RESISTOR_RATIO = (0.8, 1.25)
 
 RAMP_INT = ROOT / "spice" / "ramp_int.spice"
-CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
+CORE = ROOT / "spice" / "ssadc8_core.spice"
 MARKER = "model run done"
 
 
 class BenchError(Exception):
-    """A block run or the conversion that gives no usable figure."""
+    """A block run or the ramp run that gives no usable figure."""
 
 
 def table(path, vectors):
@@ -62,27 +67,92 @@ def run(folder, name, text, outputs, marker=MARKER):
         raise BenchError(str(error)) from None
 
 
-# ramp terms, from the conversion's own RAMP
+# ramp run: the core on the conversion bench's pins, without the logic
+
+def ramp_deck(header, netlist, cells):
+    fall = CLOCK_DELAY + RESET_COUNTS * CLOCK_PERIOD + RST_DELAY
+    duration = CLOCK_DELAY + (RESET_COUNTS + END_COUNTS) * CLOCK_PERIOD
+    pins = "\n".join(f"Rt{bit} t{bit} 0 1k" for bit in range(6)) + "\n" + trim.SLOPE_PINS
+    return f"""model: ramp with the clocked comparator on it
+.include {header}
+.include {netlist}
+.include {cells}
+.include {RAMP_INT}
+.include {CORE}
+
+* pins as in the conversion bench, EN high, trim code 0, slope code 58
+Vdd vdd 0 {{vdd}}
+Vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})
+Rclk clk_drive clk 100
+Ren vdd en 1k
+Vvin vin_drive 0 {VIN}
+Rvin vin_drive vin 20k
+Cvin vin 0 2p
+{pins}
+
+* RST as the logic drives it: ten counts of reset, then one ramp
+Vrst rst 0 pwl(0 {{vdd}} {fall:.5e} {{vdd}} {fall + CLOCK_EDGE:.5e} 0)
+
+Xcore vdd 0 en clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssadc8_core
+
+* The operating point has a second solution with the bias off. These guesses lead ngspice to the
+* running one, and the run is checked for it.
+.nodeset v(xcore.xbias.gp)={{vdd-0.58}} v(xcore.xbias.gn)=0.2 v(xcore.xbias.sense)={{vdd}} v(xcore.xbias.kick)=0
+
+.control
+set num_threads=1
+save clk rst xcore.ramp xcore.vstart cmp
+tran 1n {duration:.5e}
+wrdata ramp.dat v(clk) v(rst) v(xcore.ramp) v(xcore.vstart) v(cmp)
+echo {MARKER}
+.endc
+.end
+"""
+
+
+def strobe_code(position, cmp, vdd):
+    """The code that the logic makes of the comparator's decisions.
+
+    The logic samples CMP on count edge j for strobe j, and the code is one less than the first
+    strobe that reads high, 255 when none does.
+    """
+    edges = np.arange(1, model.STROBES + 1, dtype=float)
+    if position[0] > edges[0] or position[-1] < edges[-1]:
+        raise BenchError("the run does not cover every count edge")
+    levels = np.interp(edges, position, cmp)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise BenchError("CMP lies between logic levels at a count edge")
+    high = np.nonzero(levels > 0.5 * vdd)[0]
+    return int(high[0]) if len(high) else model.CODES - 1
+
 
 def read_ramp(path, vdd, period=CLOCK_PERIOD):
-    """The model's Ramp and the residuals {count: V} of the conversion's waveform."""
+    """The model's Ramp, the residuals {count: V}, and the comparator's code and crossing count of a ramp run."""
+    time, clk, rst, ramp, vstart, cmp = table(path, 5)
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{path.name}: time does not rise")
+    if not vstart.min() >= trim.VSTART_MIN:
+        raise BenchError(f"{path.name}: VSTART at {vstart.min() * 1e3:.4g} mV, so the bias did not come up")
     try:
-        table = crossing.read_table(path)
-        releases = crossing.release_edges(table["time"], table["clk"], table["rst"], vdd / 2)
+        releases = crossing.release_edges(time, clk, rst, vdd / 2)
     except crossing.BenchError as error:
         raise BenchError(f"{path.name}: {error}") from None
     if len(releases) != 1:
         raise BenchError(f"{path.name}: RST was released {len(releases)} times, expected once")
-    time, ramp = table["time"], table["ramp"]
     position = (time - releases[0][0]) / period
     strobes = model.strobe_positions()
-    if position[0] > 0 or position[-1] < max(strobes[-1], *RESIDUAL_COUNTS):
+    if position[0] > 0 or position[-1] < max(model.STROBES, *RESIDUAL_COUNTS):
         raise BenchError(f"{path.name}: the run does not cover the release and every strobe")
 
     levels = np.interp(strobes, position, ramp)
     found = model.ramp_from_levels(levels, float(np.interp(0.0, position, ramp)))
     residuals = {count: float(np.interp(count, position, ramp) - found.line(count)) for count in RESIDUAL_COUNTS}
-    return found, residuals
+    try:
+        code = strobe_code(position, cmp, vdd)
+    except BenchError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    count, _ = crossing.crossing_count(time, ramp, np.full(time.size, VIN), releases[0][0], period)
+    return found, residuals, code, count
 
 
 # the short ramp run of the range bench: bias and ramp_int alone, no clock
@@ -110,8 +180,8 @@ def measure_comparator(bench, slope):
     """The model's Comparator (offset and delay, trim code 0) and the lag's resolution in counts.
 
     The lag runs take the slope of the lag routine's own short ramp at the design code, since the
-    conversion that gives the model's ramp ends last. The delay is what is left of the lag once the
-    offset is taken out at that slope, and the model puts the offset back at the conversion's slope.
+    ramp run ends last. The delay is what is left of the lag once the offset is taken out at that
+    slope, and the model puts the offset back at the ramp run's slope.
     """
     try:
         offset = bench.offset()
@@ -326,45 +396,23 @@ def read_noise(folder, slope, temperature, period=CLOCK_PERIOD):
     return noise, capacitance, ratios
 
 
-# whole-circuit conversion
+# the ramp run beside the block runs
 
-def conversion_deck(header, netlist, cells, image):
-    """benches/conversion.sp as signoff runs it, on this bench's netlist."""
+def start_ramp(folder, header, netlist, cells):
+    """Start the ramp run as a second ngspice process."""
     try:
-        return macro_run.macro_deck(CONVERSION_DECK, header, netlist, cells, image, MARKER,
-                                    "model: whole-circuit conversion")
+        return macro_run.start(folder, "ramp", ramp_deck(header, netlist, cells), ["ramp.dat"], logic=False)
     except macro_run.RunError as error:
         raise BenchError(str(error)) from None
 
 
-def start_conversion(folder, header, netlist, cells):
-    """Start the conversion deck as a second ngspice process."""
+def finish_ramp(folder, process, log, vdd):
+    """read_ramp() of the ramp run, once it has ended."""
     try:
-        text = conversion_deck(header, netlist, cells, macro_run.LOGIC_IMAGE.name)
-        return macro_run.start(folder, "conversion", text, ["conversion.dat"])
+        macro_run.finish(folder, "ramp", process, log, MARKER)
     except macro_run.RunError as error:
         raise BenchError(str(error)) from None
-
-
-def finish_conversion(folder, process, log, vdd):
-    """The transistors' code and crossing count, and the model's ramp, once the conversion has ended."""
-    try:
-        macro_run.finish(folder, "conversion", process, log, MARKER)
-    except macro_run.RunError as error:
-        raise BenchError(str(error)) from None
-    path = folder / "conversion.dat"
-    code, count = read_conversion(path, vdd)
-    return (code, count, *read_ramp(path, vdd))
-
-
-def read_conversion(path, vdd):
-    try:
-        records = crossing.conversions(crossing.read_table(path), vdd)
-    except crossing.BenchError as error:
-        raise BenchError(f"{path.name}: {error}") from None
-    if len(records) != 1:
-        raise BenchError(f"{path.name}: {len(records)} conversions, expected one")
-    return records[0]["code"], records[0]["count"]
+    return read_ramp(folder / "ramp.dat", vdd)
 
 
 # figures
@@ -425,7 +473,7 @@ def main(argv):
     try:
         cells = trim.standard_cells()
         if mode == "full":
-            process, log = start_conversion(folder, header, netlist, cells)
+            process, log = start_ramp(folder, header, netlist, cells)
 
         if mode == "range":
             # The comparator's lag (under 0.1 count at every corner on the lag bench) is left out,
@@ -451,7 +499,7 @@ def main(argv):
             run(folder, "noise_current", current_noise_deck(header, netlist, cells),
                 ["noise_sink_op.dat", "noise_current.dat"])
 
-            simulated, count, ramp, residuals = finish_conversion(folder, process, log, vdd)
+            ramp, residuals, simulated, count = finish_ramp(folder, process, log, vdd)
             process = log = None
             found |= parameter_figures(ramp, comparator, residuals, resolution, design_slope)
             found |= slope_code_figures(array, slopes, ramp, comparator, lag_low, low_resolution)

@@ -24,7 +24,7 @@ def main(run, png):
     try:
         figures = printed(folder / "command.log", ("offset_mv", "delay_ns"))
         vdd = float((folder / "header.spice").read_text().split(".param vdd=")[1].split()[0])
-        ramp, _ = bench.read_ramp(folder / "conversion.dat", vdd)
+        ramp, *_ = bench.read_ramp(folder / "ramp.dat", vdd)
         comparator = model.Comparator(figures["offset_mv"] * 1e-3, figures["delay_ns"] * 1e-9 / PERIOD)
         levels = model.transition_levels(ramp, comparator)
         linearity = model.linearity(levels)

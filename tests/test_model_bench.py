@@ -8,7 +8,6 @@ import pytest
 import model as bench
 import ssadc8_model as model
 import fake_ngspice
-import test_crossing
 from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
@@ -24,34 +23,83 @@ def write_pairs(path, x, *columns):
     return path
 
 
-# the model's ramp, from the conversion's waveform
+# ramp run
 
-@pytest.mark.parametrize("delay", [0.4, 0.9])
-def test_ramp_from_the_conversion_gives_the_ramp_terms(tmp_path, delay):
-    # the ramp leaves V0 = 0.12 V `delay` counts after the release edge, at 1.5 mV a count
-    path = tmp_path / "conversion.dat"
-    test_crossing.write(path, test_crossing.waveforms([(0.39, 180)], lag=delay))
-    found, residuals = bench.read_ramp(path, VDD)
-    assert found.slope == pytest.approx(1.5e-3, rel=1e-4)
-    assert found.v0 == pytest.approx(0.12, abs=3e-5)
-    assert found.delay == pytest.approx(delay, abs=0.01)
-    assert residuals[0] == pytest.approx(1.5e-3 * delay, abs=2e-5)
+def ramp_run(path, v0=0.107, slope=1.7e-3, delay=0.73, settle=1.5, end=5.36e-6, vstart=0.105, releases=1,
+             first_high=168, cmp_level=VDD):
+    """A ramp run on a 1 ns grid released at RELEASE; the ramp leaves V0 and lags by `delay` counts,
+    and CMP reads high from count edge first_high on (None: never)."""
+    step = np.arange(int(round(end / 1e-9)))
+    time = step * 1e-9
+    clk = np.where((step >= 10) & ((step - 10) % 20 < 10), VDD, 0.0)
+    rst = np.where(time < RELEASE + 2e-9, VDD, 0.0)
+    if releases == 2:
+        rst = np.where((time > 3e-6) & (time < 3.1e-6), VDD, rst)
+    position = (time - RELEASE) / PERIOD
+    ramp = np.where(position <= 0, v0,
+                    v0 + slope * (position - delay) + slope * delay * np.exp(-np.clip(position, 0, None) / settle))
+    # the latch decides a few ns after its strobe, half a count before the edge
+    cmp = np.zeros(time.size) if first_high is None else np.where(position >= first_high - 0.4, cmp_level, 0.0)
+    return write_pairs(path, time, clk, rst, ramp, np.full(time.size, vstart), cmp)
+
+
+@pytest.mark.parametrize("delay", [0.73, -0.3])
+def test_ramp_run_gives_the_ramp_terms(tmp_path, delay):
+    # The release lies half a sample between two points of the 1 ns grid, which leaves V0 up to
+    # 0.015 count of ramp off.
+    found, residuals, _, count = bench.read_ramp(ramp_run(tmp_path / "ramp.dat", delay=delay), VDD)
+    assert found.v0 == pytest.approx(0.107, abs=3e-5)
+    assert found.slope == pytest.approx(1.7e-3, rel=1e-4)
+    assert found.delay == pytest.approx(delay, abs=0.015)
+    assert residuals[0] == pytest.approx(1.7e-3 * delay, abs=3e-5)
     assert residuals[20] == pytest.approx(0.0, abs=1e-6)
-    assert residuals[250] == pytest.approx(0.0, abs=1e-6)
+    assert found.residual[0] == pytest.approx(1.7e-3 * delay * math.exp(-0.5 / 1.5), abs=5e-6)
+    # 0.39 V at (0.39 - 0.107) / 1.7 mV + delay counts after the release edge
+    assert count == pytest.approx((0.39 - 0.107) / 1.7e-3 + delay, abs=0.01)
 
 
-@pytest.mark.parametrize("name", ["crossing_cut.dat", "crossing_garbled.dat", "missing.dat"])
-def test_ramp_from_a_cut_garbled_or_missing_conversion_fails(name):
+@pytest.mark.parametrize("first_high, code", [(168, 167), (1, 0), (256, 255), (None, 255), (40, 39)])
+def test_ramp_run_gives_the_code_of_the_comparators_decisions(tmp_path, first_high, code):
+    # strobe j's decision is read on count edge j, and the code is one less than the first high one
+    _, _, found, _ = bench.read_ramp(ramp_run(tmp_path / "ramp.dat", first_high=first_high), VDD)
+    assert found == code
+
+
+def test_ramp_run_with_cmp_between_logic_levels_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="between logic levels"):
+        bench.read_ramp(ramp_run(tmp_path / "ramp.dat", cmp_level=0.5 * VDD), VDD)
+
+
+def test_ramp_run_missing_fails(tmp_path):
     with pytest.raises(bench.BenchError):
-        bench.read_ramp(CASES / name, VDD)
+        bench.read_ramp(tmp_path / "ramp.dat", VDD)
 
 
-def test_ramp_from_two_conversions_fails(tmp_path):
-    path = tmp_path / "conversion.dat"
-    test_crossing.write(path, test_crossing.waveforms([(0.39, 180), (0.2, 54)]))
-    with pytest.raises(bench.BenchError, match="released 2 times"):
+@pytest.mark.parametrize("case", ["old", "new"])
+def test_ramp_run_garbled_fails(tmp_path, case):
+    path = CASES / "model_ramp_garbled.dat"
+    if case == "new":
+        text = ramp_run(tmp_path / "ramp.dat").read_text().splitlines()
+        text[3000] = text[3000].replace("e", "x", 2)
+        path = tmp_path / "garbled.dat"
+        path.write_text("\n".join(text) + "\n")
+    with pytest.raises(bench.BenchError):
         bench.read_ramp(path, VDD)
 
+
+def test_ramp_run_cut_before_the_last_strobe_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.read_ramp(ramp_run(tmp_path / "ramp.dat", end=4e-6), VDD)
+
+
+def test_ramp_run_with_the_bias_off_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="did not come up"):
+        bench.read_ramp(ramp_run(tmp_path / "ramp.dat", vstart=0.02), VDD)
+
+
+def test_ramp_run_released_twice_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="2 times"):
+        bench.read_ramp(ramp_run(tmp_path / "ramp.dat", releases=2), VDD)
 
 # noise
 
@@ -145,7 +193,7 @@ def test_operating_point_of_two_rows_fails(tmp_path):
         bench.operating_point(path, 5)
 
 
-# conversion
+# ramp deck
 
 NETLIST_CELLS = ["ramp_ota", "cgm_bias", "slope_idac", "cmp_preamp", "trim_idac", "cmp_latch"]
 
@@ -155,48 +203,18 @@ def fake_netlist(path):
     return path
 
 
-def test_conversion_deck_takes_the_cells_from_the_netlist(tmp_path):
-    text = bench.conversion_deck("header.spice", fake_netlist(tmp_path / "cells.spice"), "stdcells.spice", "ssadc8_ctrl.vvp")
+def test_ramp_deck_runs_the_core_without_the_logic(tmp_path):
+    text = bench.ramp_deck("header.spice", fake_netlist(tmp_path / "cells.spice"), "stdcells.spice")
     lines = [line.strip() for line in text.splitlines()]
     includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
     assert includes[:3] == ["header.spice", str(tmp_path / "cells.spice"), "stdcells.spice"]
-    assert str(bench.RAMP_INT) in includes and str(bench.ROOT / "spice" / "ssadc8_core.spice") in includes
-    assert not any(include.endswith(f"/{name}.spice") for include in includes for name in NETLIST_CELLS)
-    assert not any(line.lower().startswith(".param vdd") for line in lines)
-    assert any('sim_args=["./ssadc8_ctrl.vvp"]' in line for line in lines)
+    assert str(bench.RAMP_INT) in includes and str(bench.CORE) in includes
+    assert any(line.startswith("Xcore ") and line.endswith("rst cmp clko ssadc8_core") for line in lines)
+    # the configuration's reltol, and no XSPICE device, so ngspice keeps trtol at 7
+    assert not any(line.lower().startswith(".option") for line in lines)
+    assert not any(line.lower().startswith("a") for line in lines)
+    assert "wrdata ramp.dat v(clk) v(rst) v(xcore.ramp) v(xcore.vstart) v(cmp)" in lines
     assert lines.index(f"echo {bench.MARKER}") == lines.index(".endc") - 1
-    assert "set num_threads=1" in lines
-    assert any(line.startswith("Xcore ") for line in lines) and any(line.startswith("Vvin ") for line in lines)
-    assert "$ROOT" not in text
-
-
-def test_conversion_deck_keeps_a_cell_the_netlist_lacks(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cgm_bias A B\n.ends cgm_bias\n")
-    text = bench.conversion_deck("header.spice", netlist, "stdcells.spice", "ssadc8_ctrl.vvp")
-    assert f".include {bench.ROOT}/spice/cmp_latch.spice" in text
-    assert f".include {bench.ROOT}/spice/cgm_bias.spice" not in text
-
-
-def test_conversion_code_and_crossing(tmp_path):
-    path = tmp_path / "conversion.dat"
-    test_crossing.write(path, test_crossing.waveforms([(0.39, 180)]))
-    code, count = bench.read_conversion(path, VDD)
-    assert code == 180
-    assert count == pytest.approx((0.39 - 0.12) / 1.5e-3 + 0.4, abs=0.02)
-
-
-def test_conversion_with_two_codes_fails(tmp_path):
-    path = tmp_path / "conversion.dat"
-    test_crossing.write(path, test_crossing.waveforms([(0.39, 180), (0.2, 54)]))
-    with pytest.raises(bench.BenchError, match="2 conversions"):
-        bench.read_conversion(path, VDD)
-
-
-@pytest.mark.parametrize("name", ["crossing_cut.dat", "crossing_garbled.dat", "missing.dat"])
-def test_conversion_cut_garbled_or_missing_fails(name):
-    with pytest.raises(bench.BenchError):
-        bench.read_conversion(CASES / name, VDD)
 
 
 # whole script without a simulator
