@@ -58,15 +58,15 @@ MAX_TRIM_RUNS = 6
 # Lag runs: the comparator alone on an ideal ramp at 27 C and 1.08 V, at the slope near which every
 # searched code lands (1.24 to 1.30 mV a count at the three corners).
 TEST_SLOPE = 1.25e-3
-LAG_RUNS = 4
+LAG_RUNS = 6
 # 8 strobes (160 ns) lead the crossing, against the design slope's 12 and the lag routine's 16 at
 # this slope; the preamp settles in a few of its 2 ns time constants.
 LAG_LEAD = 8
 # Lag at test of the nominal comparator (trim code 0), which a mismatch sample takes in place of a
 # routine of its own: the part is trimmed before its slope is set, and a sample's untrimmed offset
-# would put counts of lag on it. Each is the middle of [0.125, 0.25) from the nominal run of this
+# would put counts of lag on it. Each is the middle of [0.164, 0.180) from the nominal run of this
 # bench at its corner, which measures it again for the row slope_lag_held.
-HELD_LAG = {"typical": 0.1875, "slow": 0.1875, "fast": 0.1875}
+HELD_LAG = {"typical": 0.171875, "slow": 0.171875, "fast": 0.171875}
 
 # bias running: VSTART is about 0.1 V, and the array gives 0.5 uA or more at code 0
 VSTART_MIN = 50e-3

@@ -416,7 +416,7 @@ def test_main_known_answer(monkeypatch, tmp_path, capsys):
     assert (found["code_low"], found["code_high"]) == (36, 233)
     assert found["tested"] == 6 and found["runs"] == 8
     assert found["lag_counts"] == pytest.approx(0.15, abs=found["lag_resolution_counts"])
-    assert found["lag_resolution_counts"] == pytest.approx(0.0625)
+    assert found["lag_resolution_counts"] == pytest.approx(1 / 64)
 
     # the fake: 1.6 mV a count at code 58, 27 C, 1.08 V; +1e-4/K and +5%/V; V0 0.105 V +0.33 mV/K +20 mV/V
     at_code = 1.6e-3 * 83 / 105

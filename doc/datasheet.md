@@ -197,7 +197,7 @@ For example, at typical code 31 reads 35 and 233, so R = 0.40 + 0.25 / 199 x 16.
 419.01 mV clears 415.5 mV; code 30 fails, so 31 is set. Its ramp reaches 422.1 mV at count 250 at
 27 C and 414.4 mV at 0 C. The search costs twelve conversions. The slope bench quantises the
 crossings of a ramp run at each code as the comparator does, with the lag routine's lag at 27 C
-and 1.08 V (0.19 count), and the slope_read row converts 0.40 V on the whole macro at the fast
+and 1.08 V (0.17 count), and the slope_read row converts 0.40 V on the whole macro at the fast
 corner's code to show that CODE gives the code that the search used. With the code set, the part
 holds the reach at 0 C and 1.08 V, and the start and the code count at 85 C and 1.32 V (rows
 slope_reach, slope_start and slope_codes, with the mismatch rows over 16 searched parts at slow):

@@ -499,13 +499,15 @@ The search is a plain lower bound over codes 0 to 63 on that test, `first_passin
 quantisation can read a code's reach up to a code's worth (3 to 4 mV) below its neighbour's, but
 every code that a lower-bound search ends on has passed, so the set code always holds the guard; at
 worst the search sets a code above the lowest that passes. In the bench each tried code is one 27 C,
-1.08 V ramp run as before, whose crossings of 0.15 and 0.40 V are quantised with the lag at test.
-That lag comes from the lag routine of `benches/lag.py` on the nominal comparator at 27 C and 1.08 V,
-on an ideal ramp of 1.25 mV a count (where every searched code lands), four bisection runs with 8
-strobes of lead: 0.1875 count (the middle of [0.125, 0.25)) at all three corners. The mismatch
-samples take that value, held in `slope.HELD_LAG`, because the part's TRIM is set before its slope,
-the sample decks hold no comparator, and a sample's untrimmed offset would put counts of lag on it;
-the nominal run at each corner measures it again (row slope_lag_held, at most 0.15 count).
+1.08 V ramp run as before, whose crossings of 0.15 and 0.40 V are counted from the release edge and
+quantised with the lag at test. The lag comes from the lag routine of `benches/lag.py` on the
+nominal comparator at 27 C and 1.08 V, on an ideal ramp of 1.25 mV a count (where every searched
+code lands), six bisection runs with 8 strobes of lead: 0.1719 count (the middle of
+[0.164, 0.180)) at all three corners. The mismatch samples take that value, held in
+`slope.HELD_LAG`, because the part's TRIM is set before its slope, the sample decks hold no
+comparator, and a sample's untrimmed offset would put counts of lag on it. The nominal run at each
+corner measures it again (row slope_lag_held, at most 0.15 count; 0.016 count at each corner, the
+routine's resolution).
 
 The reach lost from 27 to 0 C at 1.08 V on the set code is 7.8, 6.2 and 8.6 mV on the nominal parts
 at typical, slow and fast (V0 falls 9.0, 8.9 and 9.1 mV, the slope rises 0.37, 0.82 and 0.15 %),
@@ -515,19 +517,31 @@ samples with 0.4 mV to spare.
 
 | corner | code (line-step search) | reach at 0 C, 1.08 V | start at 85 C, 1.32 V | codes cold / hot | codes read at 0.15, 0.40 V |
 |---|---|---|---|---|---|
-| typical | 31 (30) | 414.37 mV | 127.70 mV | 197 / 191 | 35, 233 |
-| slow | 52 (51) | 414.38 mV | 125.23 mV | 195 / 192 | 37, 234 |
-| fast | 12 (11) | 412.48 mV | 130.21 mV | 199 / 190 | 34, 233 |
-| slow, 16 samples | 47 to 58 | 411.26 to 417.02 mV | 120.59 to 129.03 mV | 188 to 195 (worse end) | |
+| typical | 31 (30) | 414.37 mV | 127.55 mV | 197 / 191 | 35, 233 |
+| slow | 52 (51) | 414.38 mV | 125.10 mV | 195 / 192 | 37, 234 |
+| fast | 12 (11) | 412.48 mV | 130.04 mV | 199 / 190 | 34, 233 |
+| slow, 16 samples | 47 to 58 | 411.26 to 417.02 mV | 120.46 to 128.90 mV | 188 to 195 (worse end) | |
 | fast, 16 samples (not a row) | 10 to 15 | 408.87 to 416.01 mV | 125.56 to 133.79 mV | 187 to 194 (worse end) | |
 
-(`signoff sim -j 1 signoff/ssadc8.toml slope --corner C --samples 0`, and `--corner slow
---samples 16` and `--corner fast --samples 16`.) Every code is one higher than the line-step
+(`signoff sim -j 1 signoff/ssadc8.toml slope --corner C --samples 0`, and the same with `--corner
+slow --samples 16`. The fast samples come from the first version of the bench, with four lag runs
+(0.1875 count), crossings counted from RST's fall and the ramp runs at reltol 1e-3, which gave the
+same nominal codes and figures within 0.2 mV.) Every code is one higher than the line-step
 search's, and the reach at 0 C gains 3 to 5 mV, at the cost of one to three codes across the input
-range. A nominal run costs about 110 s of CPU (the four lag runs about 70 s, eight ramp runs about
+range. A nominal run costs about 140 s of CPU (the six lag runs about 100 s, eight ramp runs about
 5 s each), a sample about 40 s (eight ramp runs), against five ramp runs before.
 
-SLOPE_READ_PLACEHOLDER
+The row slope_read converts 0.40 V once on the whole macro (`benches/conversion.sp` at 27 C and
+1.08 V, on the code that the search set) at the fast corner, where the code lands lowest in the
+array and the ramp runs furthest from the unit count. The code on CODE must be the one that the
+search took for that level. The first version counted the ramp run's crossings from RST's fall, but
+the logic counts from the CLK edge and its bridges drop RST 1.3 ns (0.065 count) later, so the
+search's crossing of 0.40 V (233.24) stood 0.076 count before the macro's (233.31); with a lag of
+0.1875 count both read 233, the search's at 232.93 and so by 0.07 count only. The bench now adds
+those 1.3 ns (`slope.RST_DELAY`), and the lag's four bisection runs became six, because 0.06 count
+of resolution could put a code on either side of a boundary that the crossing came within 0.07 count
+of. Now the search reads 233.30 against the macro's 233.31 (0.011 count), both codes are 233
+SLOPE_READ_FIGURES
 
 ### Lag at the lowest code
 
@@ -601,6 +615,61 @@ within 0.05 %.
    Icarus image already used. The whole-circuit benches now compute their figures in
    `benches/crossing.py` from the written waveforms and have no `.meas` lines.
 
+## Whole-macro tolerance
+
+The whole-macro decks (conversion, the function bench's two runs, the model bench's conversion and
+ramp run) ran at reltol 1e-3 from the time the comparator was a schematic, against 1e-4 in the
+block benches. With the drawn comparator that moved the decision. At typical the conversion read
+code 166 at a crossing of 166.36 (-0.36 LSB) at 1e-3, and 167 (+0.64 LSB) at 1e-4 and 1e-5, so 1e-3
+moved the comparator's decision by at least 0.06 count, and the model, whose lag routine runs at
+1e-4, read 167: model_agreement stood at its limit of 1.
+
+Two tolerances are at work. Newton's iteration stops once every node moves by less than
+reltol |V| + vntol, which at 1e-3 is 0.39 mV on RAMP and VIN and about 0.6 mV on the preamp's
+outputs, while the decision at typical turns on 0.1 mV (0.06 count at 1.71 mV a count). The time
+step is set by the truncation error, whose tolerance is trtol times the same relative one. Because
+the logic runs as XSPICE devices (its bridges and d_cosim), ngspice cuts trtol from 7 to 1 for the
+whole circuit (log line "Reducing trtol to 1 for xspice 'A' devices"), so these decks took seven
+times the block benches' care over the time step. `set xtrtol=7` in the deck's control block puts
+the default back ("Override trtol to 7"). At reltol 1e-4 with trtol 7 the decks take 40,000
+accepted and 10,000 to 13,000 rejected time points, against 70,000 to 73,000 and 25,000 to 28,000
+at 1e-4 with trtol 1, and every code and crossing agrees with 1e-4:
+
+| deck | corner | setting | code | crossing | code error | CPU | time points, accepted / rejected |
+|---|---|---|---|---|---|---|---|
+| conversion | typical | reltol 1e-3, trtol 1 (before) | 166 | 166.36 | -0.358 | 469 s | |
+| conversion | typical | reltol 1e-4, trtol 1 | 167 | 166.360 | +0.6402 | 931 s | 71,578 / 26,071 |
+| conversion | typical | reltol 1e-4, trtol 1, KLU | 167 | 166.360 | +0.6401 | 851 s | |
+| conversion | typical | reltol 2e-4, trtol 1 | 167 | 166.360 | +0.6403 | 709 s | 57,533 / 19,192 |
+| conversion | typical | reltol 1e-4, trtol 7 (now) | 167 | 166.358 | +0.6416 | 446 s | 39,721 / 11,051 |
+| conversion | slow | reltol 1e-3, trtol 1 (before) | 219 | 218.73 | +0.2732 | 497 s | |
+| conversion | slow | reltol 1e-4, trtol 1 | 219 | 218.728 | +0.2721 | 784 s | 73,415 / 28,080 |
+| conversion | slow | reltol 1e-4, trtol 7 (now) | 219 | 218.727 | +0.2731 | 435 s | 40,107 / 13,136 |
+| conversion | fast | reltol 1e-3, trtol 1 (before) | 116 | 115.40 | +0.5977 | 415 s | |
+| conversion | fast | reltol 1e-4, trtol 1 | 116 | 115.403 | +0.5969 | 737 s | 69,770 / 25,321 |
+| conversion | fast | reltol 1e-4, trtol 7 (now) | 116 | 115.403 | +0.5971 | 457 s | 39,117 / 10,501 |
+FUNCTION_ROWS_PLACEHOLDER
+
+The rows before come from `signoff sim signoff/ssadc8.toml conversion --corner C` at 9366a78's
+decks; the others are the same run decks copied, with only the option line changed and `rusage all`
+added, run alone with `ngspice -b`. CPU is user time from `/usr/bin/time -v` on this 8-core machine
+shared with three other workers' runs, so it moves by a tenth or so from run to run; the time
+points do not. The typical case is the hard one, with c + l - 0.5 only 0.06 count above a code
+boundary, and so is fast (about 0.08 count); every setting at 1e-4 or 2e-4 reads the same code
+there. The whole-macro decks now take the configuration's reltol (1e-4) with `set xtrtol=7`, which
+costs about what 1e-3 with trtol 1 did.
+
+The unclocked ramp decks, restart.sp and the slope bench's ramp runs, have no XSPICE device and a
+10 ns step limit, which sets their time points. They took reltol 1e-3 too and now take the
+configuration's 1e-4. A slope ramp run at fast (code 12, 27 C) gave the same crossings of 0.15 and
+0.40 V to 1e-5 count and the same reach at count 250 to 0.01 uV, with the start level 5 ns after
+the release 0.16 mV lower (108.07 against 108.23 mV), in 4.5 s against 5.3 s. The restart bench
+at typical with its 16 samples moved start_mv by 0.15 mV (107.25 to 107.10 mV) and nothing else
+beyond 0.003 mV, in 111 s against 101 s of CPU (`signoff sim -j 1 signoff/ssadc8.toml restart
+--corner typical`, before and after).
+
+MODEL_PLACEHOLDER
+
 ## ssadc8_ctrl through the OpenROAD flow
 
 The logic goes through the stock OpenROAD flow for ihp-sg13g2 (`make flow`, or the flow bench in
@@ -671,13 +740,19 @@ the conversion bench) after ten counts of reset, and one 256-count ramp follows 
 The clocked comparator sits on RAMP as in the core, so the clock's kicks are in r(n). Each residual
 is taken at its strobe instant, before that strobe's own kick. With r(n) at every strobe the model
 gives back the simulated ramp exactly at the strobes, and V0 and t_d only describe it. The offset
-and delay come from `benches/lag.py`'s routine at the slope of this ramp. For example, at typical
-the ramp crosses 0.39 V at count 167.2, and with a lag of 0.078 count the code is
-ceil(167.2 + 0.078 - 0.5) = 167.
+and delay come from `benches/lag.py`'s routine at the slope of the routine's own short ramp at the
+design code (1.711 against the ramp run's 1.710 mV a count at typical), so that the ramp run can go
+on beside the block runs as a second ngspice process.
 
-The same bench runs `benches/conversion.sp` on the bench's netlist as a second ngspice process while
-the block runs go on, and reads its code as `benches/crossing.py` does. That keeps the bench near
-8 minutes a corner on two cores.
+The same run gives the transistors' code. The logic samples CMP on count edge j for strobe j and
+takes one less than the first strobe that reads high as the code, and the bench reads CMP on the
+run's count edges the same way. For example, at typical the ramp crosses 0.39 V at count 166.36,
+and with a lag of 0.203 count the model's code is ceil(166.36 + 0.203 - 0.5) = 167, and so is the
+comparator's. Until this change the bench ran `benches/conversion.sp` for the transistors' code, a
+repeat of the conversion bench's run at each corner. That run and the ramp run are the same circuit
+on the same pins, less the logic's counter and the 2 us wake from power-down, after which the bias
+has settled to parts per million (wakeup rows). The ramp run alone now serves both (CI time), and
+the conversion bench holds the code on CODE at every corner.
 
 ### DNL and INL
 
