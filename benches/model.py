@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural model from block runs at one corner, held to a whole-circuit conversion."""
+"""Behavioural model from block runs at one corner, held to the code of the core's own comparator."""
 
 import math
 import os
@@ -45,12 +45,11 @@ RESISTOR_RATIO = (0.8, 1.25)
 
 RAMP_INT = ROOT / "spice" / "ramp_int.spice"
 CORE = ROOT / "spice" / "ssadc8_core.spice"
-CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
 MARKER = "model run done"
 
 
 class BenchError(Exception):
-    """A block run or the conversion that gives no usable figure."""
+    """A block run or the ramp run that gives no usable figure."""
 
 
 def table(path, vectors):
@@ -69,7 +68,7 @@ def run(folder, name, text, outputs, marker=MARKER):
         raise BenchError(str(error)) from None
 
 
-# ramp run
+# ramp run: the core on the conversion bench's pins, without the logic
 
 def ramp_deck(header, netlist, cells):
     fall = CLOCK_DELAY + RESET_COUNTS * CLOCK_PERIOD + RST_DELAY
@@ -101,23 +100,36 @@ Xcore vdd 0 en 0 clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssadc8
 * running one, and the run is checked for it.
 .nodeset v(xcore.xbias.gp)={{vdd-0.58}} v(xcore.xbias.gn)=0.2 v(xcore.xbias.sense)={{vdd}} v(xcore.xbias.kick)=0
 
-* a whole-macro ramp, so reltol 1e-3 as in the conversion bench
-.option reltol=1e-3
-
 .control
 set num_threads=1
-save clk rst xcore.ramp xcore.vstart
+save clk rst xcore.ramp xcore.vstart cmp
 tran 1n {duration:.5e}
-wrdata ramp.dat v(clk) v(rst) v(xcore.ramp) v(xcore.vstart)
+wrdata ramp.dat v(clk) v(rst) v(xcore.ramp) v(xcore.vstart) v(cmp)
 echo {MARKER}
 .endc
 .end
 """
 
 
+def strobe_code(position, cmp, vdd):
+    """The code that the logic makes of the comparator's decisions.
+
+    The logic samples CMP on count edge j for strobe j, and the code is one less than the first
+    strobe that reads high, 255 when none does.
+    """
+    edges = np.arange(1, model.STROBES + 1, dtype=float)
+    if position[0] > edges[0] or position[-1] < edges[-1]:
+        raise BenchError("the run does not cover every count edge")
+    levels = np.interp(edges, position, cmp)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise BenchError("CMP lies between logic levels at a count edge")
+    high = np.nonzero(levels > 0.5 * vdd)[0]
+    return int(high[0]) if len(high) else model.CODES - 1
+
+
 def read_ramp(path, vdd, period=CLOCK_PERIOD):
-    """The model's Ramp and the residuals {count: V} of a ramp run."""
-    time, clk, rst, ramp, vstart = table(path, 4)
+    """The model's Ramp, the residuals {count: V}, and the comparator's code and crossing count of a ramp run."""
+    time, clk, rst, ramp, vstart, cmp = table(path, 5)
     if np.any(np.diff(time) <= 0):
         raise BenchError(f"{path.name}: time does not rise")
     if not vstart.min() >= harness.VSTART_MIN:
@@ -130,13 +142,18 @@ def read_ramp(path, vdd, period=CLOCK_PERIOD):
         raise BenchError(f"{path.name}: RST was released {len(releases)} times, expected once")
     position = (time - releases[0][0]) / period
     strobes = model.strobe_positions()
-    if position[0] > 0 or position[-1] < max(strobes[-1], *RESIDUAL_COUNTS):
+    if position[0] > 0 or position[-1] < max(model.STROBES, *RESIDUAL_COUNTS):
         raise BenchError(f"{path.name}: the run does not cover the release and every strobe")
 
     levels = np.interp(strobes, position, ramp)
     found = model.ramp_from_levels(levels, float(np.interp(0.0, position, ramp)))
     residuals = {count: float(np.interp(count, position, ramp) - found.line(count)) for count in RESIDUAL_COUNTS}
-    return found, residuals
+    try:
+        code = strobe_code(position, cmp, vdd)
+    except BenchError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    count, _ = crossing.crossing_count(time, ramp, np.full(time.size, VIN), releases[0][0], period)
+    return found, residuals, code, count
 
 
 # the short ramp run of the range bench: bias and ramp_int alone, no clock
@@ -161,7 +178,12 @@ def read_plain_ramp(path, period=CLOCK_PERIOD):
 # comparator, by the lag bench's routine at this ramp's slope
 
 def measure_comparator(bench, slope):
-    """The model's Comparator (offset and delay, trim code 0) and the lag's resolution in counts."""
+    """The model's Comparator (offset and delay, trim code 0) and the lag's resolution in counts.
+
+    The lag runs take the slope of the lag routine's own short ramp at the design code, since the
+    ramp run ends last. The delay is what is left of the lag once the offset is taken out at that
+    slope, and the model puts the offset back at the ramp run's slope.
+    """
     try:
         offset = bench.offset()
         low, high = lag.bisect_lag(lambda target: bench.lag_run(target, slope), CLOCK_PERIOD)
@@ -376,48 +398,28 @@ def read_noise(folder, slope, temperature, period=CLOCK_PERIOD):
     return noise, capacitance, ratios
 
 
-# whole-circuit conversion
+# the ramp run beside the block runs
 
-def conversion_deck(header, netlist, cells, image):
-    """benches/conversion.sp as signoff runs it, on this bench's netlist."""
+def start_ramp(folder, header, netlist, cells):
+    """Start the ramp run as a second ngspice process."""
     try:
-        return macro_run.macro_deck(CONVERSION_DECK, header, netlist, cells, image, MARKER,
-                                    "model: whole-circuit conversion")
+        return macro_run.start(folder, "ramp", ramp_deck(header, netlist, cells), ["ramp.dat"], logic=False)
     except macro_run.RunError as error:
         raise BenchError(str(error)) from None
 
 
-def start_conversion(folder, header, netlist, cells):
-    """Start the conversion deck as a second ngspice process."""
+def finish_ramp(folder, process, log, vdd):
+    """read_ramp() of the ramp run, once it has ended."""
     try:
-        text = conversion_deck(header, netlist, cells, macro_run.LOGIC_IMAGE.name)
-        return macro_run.start(folder, "conversion", text, ["conversion.dat"])
+        macro_run.finish(folder, "ramp", process, log, MARKER)
     except macro_run.RunError as error:
         raise BenchError(str(error)) from None
-
-
-def finish_conversion(folder, process, log, vdd):
-    """The transistors' code and crossing count, once the conversion has ended."""
-    try:
-        macro_run.finish(folder, "conversion", process, log, MARKER)
-    except macro_run.RunError as error:
-        raise BenchError(str(error)) from None
-    return read_conversion(folder / "conversion.dat", vdd)
-
-
-def read_conversion(path, vdd):
-    try:
-        records = crossing.conversions(crossing.read_table(path), vdd)
-    except crossing.BenchError as error:
-        raise BenchError(f"{path.name}: {error}") from None
-    if len(records) != 1:
-        raise BenchError(f"{path.name}: {len(records)} conversions, expected one")
-    return records[0]["code"], records[0]["count"]
+    return read_ramp(folder / "ramp.dat", vdd)
 
 
 # figures
 
-def parameter_figures(ramp, comparator, residuals, resolution):
+def parameter_figures(ramp, comparator, residuals, resolution, lag_slope):
     found = {
         "v0_mv": ramp.v0 * 1e3,
         "slope_mv": ramp.slope * 1e3,
@@ -426,6 +428,7 @@ def parameter_figures(ramp, comparator, residuals, resolution):
         "delay_ns": comparator.delay * CLOCK_PERIOD * 1e9,
         "lag_counts": comparator.lag(ramp.slope),
         "lag_resolution_counts": resolution,
+        "lag_slope_mv": lag_slope * 1e3,
     }
     found |= {f"residual_{count}_mv": value * 1e3 for count, value in residuals.items()}
     return found
@@ -472,7 +475,7 @@ def main(argv):
     try:
         cells = harness.standard_cells()
         if mode == "full":
-            process, log = start_conversion(folder, header, netlist, cells)
+            process, log = start_ramp(folder, header, netlist, cells)
 
         if mode == "range":
             # The comparator's lag (under 0.1 count at every corner on the lag bench) is left out,
@@ -484,30 +487,29 @@ def main(argv):
             for level in RANGE_LEVELS:
                 found[f"code_{level * 1e3:.0f}mv"] = model.code(ramp, model.Comparator(), level)
         else:
-            run(folder, "ramp", ramp_deck(header, netlist, cells), ["ramp.dat"])
-            ramp, residuals = read_ramp(folder / "ramp.dat", vdd)
             bench = lag.Bench(folder, header, netlist, cells, vdd)
-            comparator, resolution = measure_comparator(bench, ramp.slope)
-            found |= parameter_figures(ramp, comparator, residuals, resolution)
-
             array, slopes = measure_slope_array(bench)
-            lag_low, low_resolution = measure_low_lag(bench, slopes[0], slopes[harness.SLOPE_DESIGN_CODE])
-            found |= slope_code_figures(array, slopes, ramp, comparator, lag_low, low_resolution)
+            design_slope = slopes[harness.SLOPE_DESIGN_CODE]
+            comparator, resolution = measure_comparator(bench, design_slope)
+            lag_low, low_resolution = measure_low_lag(bench, slopes[0], design_slope)
 
             step = measure_trim_step(folder, header, netlist, cells, vdd)
             comparator.trim = model.Trim(step)
-            found |= {"trim_step_mv": step * 1e3, "trim_range_mv": comparator.trim.range * 1e3}
 
             run(folder, "noise_comparator", comparator_noise_deck(header, netlist, cells),
                 [f"noise_{name}.dat" for name in ("op", "comparator", "buffer", "reset", "rppd", "rsil")])
             run(folder, "noise_current", current_noise_deck(header, netlist, cells),
                 ["noise_sink_op.dat", "noise_current.dat"])
+
+            ramp, residuals, simulated, count = finish_ramp(folder, process, log, vdd)
+            process = log = None
+            found |= parameter_figures(ramp, comparator, residuals, resolution, design_slope)
+            found |= slope_code_figures(array, slopes, ramp, comparator, lag_low, low_resolution)
+            found |= {"trim_step_mv": step * 1e3, "trim_range_mv": comparator.trim.range * 1e3}
             found |= noise_figures(*read_noise(folder, ramp.slope, temperature))
             found |= transfer_figures(ramp, comparator)
 
             predicted = model.code(ramp, comparator, VIN)
-            simulated, count = finish_conversion(folder, process, log, vdd)
-            process = log = None
             found |= {"code_model": predicted, "code_transistor": simulated, "crossing_transistor": count,
                       "code_err_lsb": abs(predicted - simulated)}
     except (BenchError, model.ModelError, harness.BenchError, lag.LagError) as error:
