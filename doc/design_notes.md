@@ -45,6 +45,11 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   behind a 20 kohm pixel column, so the pair is 10 um2 (20/0.5 um). The untrimmed offset sigma is
   then 2.20 mV against the plan's budget of 2 mV; the trim's range of 31 steps of about 0.5 mV
   still covers seven sigma.
+- **The input select in the ramp path costs more than a few hundred picoseconds.** The plan puts
+  a few kohm in front of 50 to 100 fF. A 3 kohm switch added 0.03 count of lag at slow, about
+  0.6 ns more than that estimate, so the ramp path is 1.3 kohm (Test mode, below).
+- **The comparator's noise in test mode is 0.22 mV rms at typical, not 0.35 mV.** 0.35 mV is the
+  whole conversion's .noise estimate with the ramp's terms (Test mode, below).
 - **The slope array does not fit on the bias's mirror gate.** The plan puts the array's units on
   gp. At gp's density a unit needs W/L of 1/185, and at the minimum width the narrow-width effect
   moved its ratio to the wide mirror by 15 % between corners (Slope pins, below). The units run
@@ -292,6 +297,47 @@ through 0.7 fF and the latch repeated its last decision. The row `latch_decision
 extracted latch from the preamp and trim DAC schematics with 0.2 mV either way about the preamp's
 balance point, changing sign at every strobe, and takes the worst time from the strobe's 50 % point
 to OUT's crossing of VDD/2.
+
+## Trim from the pins
+
+The trim bench (`benches/trim.py`) now finds each sample's TRIM code the way a test floor must, from
+the decisions alone. The comparator cells run as in the core, behind cgm_bias and the core's clock
+gate, with the test-mode switch (cmp_inmux) in front of the preamp. With SEL high both inputs sit
+on VIN at 0.30 V, and the tester's search (`benches/trim_search.sv` on `benches/lower_bound.sv`, in
+d_cosim) steps the TRIM pins. The search is a lower bound over the 64 signed settings (-31, T5 high
+and magnitude 31, to +31), so it takes exactly six decisions and ends on the first setting that
+reads early. `benches/pin_search.py` replays the record that the bench reads off the pins and the
+latch output at every read edge, and a record that the search could not have made fails the run.
+
+The found code's offset is then measured by a second search in d_cosim that steps the ramp input
+about VIN in 25 uV steps (-128 to 126 steps, eight decisions, one clock a decision) with the TRIM
+pins held. A window that ends on either edge is searched again wide (200 uV steps) about zero, then
+fine about that flip. The same search holds the code at 0 C, 1.08 V and at 85 C, 1.32 V with VIN at
+0.15 and 0.40 V, and each held lag is bounded by the delay's bounds in `trim.DELAY_BOUNDS` plus the
+offset over the trimmed slope (1.24 mV a count cold, 1.30 hot). The held_delay bench measures that
+delay on the nominal part at both ends by the lag routine's bisection (five runs, VIN 0.40 V behind
+the pixel column) and its rows hold the bounds.
+
+1. **The trim DAC takes about 150 ns to settle after a code step.** With a decision three edges
+   after the pins changed, as planned, sample 1 of the typical draw stopped on code 4, where its
+   offset is +0.94 mV late, because the DAC's output was still 0.8 mV (at the input) past its
+   final value 50 ns after a 3 to 4 step (a PWL step of the pins on the same deck: 12.2 mV at the
+   preamp output 25 ns on, 8.8 mV at 45 ns, 1.2 mV at 95 ns, 0.18 mV at 145 ns). The plan's one
+   strobe after two settling cycles is not enough with this DAC. The search now waits eight edges
+   a decision, and the same sample stops on code 6 at -0.16 mV.
+2. **A search of the input sees the comparator's memory of its last decision.** The same code and
+   input read a flip 0.05 mV apart when the search came from above or from below (-0.0125 and
+   -0.0625 mV on the nominal part, with one and with two edges a decision), so the offsets carry
+   about 0.05 mV of uncertainty. A slow ramp always comes from below, as a conversion does, and
+   would need about 250 strobes for the same 25 uV resolution over the window.
+3. **The first offset search could not tell its top end from none.** A range of -128 to 128 has
+   257 outcomes and took a ninth decision at the low end. The range is -128 to 127, where 127
+   also means that none read high, and `tb/offset_search_tb.sv` holds both ends.
+4. **Two Icarus images cannot run in one ngspice run.** A deck with both testers in d_cosim ended
+   in a segmentation fault, so the TRIM search and the offset search run in separate transients.
+5. **Held offsets are taken behind 1 kohm.** Behind the pixel column (20 kohm, 2 pF, 40 ns) each
+   search step would have to wait for VIN to recover. The offset is static, and the column's share
+   of the lag is in the delay, which the held_delay bench measures behind the column.
 
 ## Input current at VIN
 
@@ -740,6 +786,109 @@ its line at the crossings (restart, mV, counts 0, 2, 5, 20, 128, 250): ss_cold_h
 -0.021, -0.068, -0.037, +0.015, -0.025; ff_hot_low +1.49, -0.043, -0.084, -0.062, +0.033, -0.065;
 ss_fast_passives +1.25, -0.017, -0.166, -0.099, +0.050, -0.091; ff_slow_passives +1.26, +0.023,
 -0.028, -0.020, +0.008, -0.014.
+
+## Test mode
+
+TEST high with EN high turns the macro into a comparator that a tester can read. In the core a
+NAND of TEST and the buffered EN drives cmp_inmux, two pairs of transmission gates that put RAMP or
+VIN on the preamp's ramp input. The logic takes TEST through its own two-stage synchroniser,
+abandons any conversion, holds RST high, ignores START and registers the latch decision into VALID
+on every rising edge, one edge after the strobe. The tester's search (`benches/trim_search.sv`,
+WAIT = 9) shares the logic's Icarus image in the test_mode bench, drives the TRIM pins behind
+1 kohm and reads VALID on its pin. The bench reads the pins and VALID back from the waveforms at
+each read edge and replays the search with `pin_search.replay`.
+
+`signoff sim signoff/ssadc8.toml test_mode --corner typical` (nominal part, VIN 0.30 V): settings
+0, -16, -8, -4, -2 and -1 read early, late, late, late, late and late, so the search ends at code 0.
+The trim bench's cell-level search (`trim.search_code`, the same switch and tester on the
+comparator alone) also finds code 0, so the row test_mode reads 0. The whole-macro run took 174
+CPU-seconds and the bench 254 in all, with another worker's runs on the machine. The comparator's offset at code 0 is a few hundredths of a
+millivolt on the early side (lag routine, -0.03 mV at typical), and one step is about 0.5 mV, so
+code 0 is the first setting that reads early. Between two pin changes VALID held one level on
+every edge.
+
+1. **Two Icarus images cannot share a run.** A deck with two d_cosim instances of
+   simulation="ivlng", even of two different images, printed "This VVP simulation has already run
+   and can not be reused" and ngspice ended with a segmentation fault (dev run of two one-gate
+   modules). The logic and the tester are therefore one image, `build/test_mode.vvp`, from the
+   bench-side wrapper `benches/test_mode_cosim.sv`.
+2. **A 1 um switch was 7.3 kohm at slow and 0.40 V.** The NMOS of a minimum transmission gate runs
+   with little overdrive at the top of the input range at 1.08 V, and around 0.55 V neither device
+   conducts well (81 kohm). With both devices at 2/0.13 um the ramp path was 3.0 kohm at 0.40 V at
+   slow, 1.0 kohm at typical and 0.6 kohm at fast, and at most 32 kohm near 0.55 V at slow, where
+   every decision inside the input range has been taken (DC runs of cmp_inmux alone at the three
+   corners).
+3. **That 3 kohm added 0.03 count of lag at slow, twice the plan's estimate.** The lag routine
+   (`signoff sim benches/crossings.toml lag --corner slow`, resolution 0.016 count) gave 0.203
+   count (delay 3.62 ns) with the 2 um switch against 0.172 count (delay 2.70 ns) on the same tree
+   with the switch lines of the lag decks taken out. The plan expects a few hundred picoseconds
+   from a few kohm into 50 to 100 fF; the pair's gate, the switch's own junctions and the wire
+   come to nearer 300 fF. The ramp path is now 4/0.13 um NMOS and PMOS, 1.3 kohm at slow and
+   0.40 V and at most 13 kohm from 0.5 V up, and the VIN path 2/0.13 um (notes 4 and 5). The lag
+   is then 0.172 count at slow (delay 2.99 ns), the same bisection interval as without the switch,
+   and 0.203 count at typical (delay 4.41 ns, with the ramp path's PMOS and the VIN path still at
+   2 and 1 um), where the clean-clone run at 2edc107 gave 0.203 without it. With the final sizes
+   `signoff sim signoff/ssadc8.toml conversion` gives codes 166, 219 and 116 at typical,
+   slow and fast (-0.36, +0.27 and +0.60 LSB, as at 2edc107).
+4. **With a 1 um VIN path the conversion deck's operating point failed at slow.** Dynamic gmin
+   stepping, true gmin stepping and source stepping all failed, and the transient's own operating
+   point stopped with a time step too small. The same deck converged at all three corners with the
+   VIN path at 2 um or 1.5 um, and with the ramp path at 2, 3 or 4 um (operating point and 20 ns of
+   the conversion deck, one run a size). Nothing in the circuit changed its solution; Newton's path
+   to it did. The VIN path is now 2/0.13 um, 1.3 kohm at slow and 0.30 V, and the operating point
+   converges at slow, typical and fast.
+5. **With a 2 um PMOS in the ramp path function_restart stopped at typical.** The deck stopped on a
+   time step too small 41 ns after EN rose (1.25e-21 s, cause unrecorded) with the switch at 4, 2,
+   2 and 2 um. The same deck ran through at reltol 1e-4, and at 1e-3 with the ramp path's PMOS at
+   4 um, with its NMOS at 2 or 3 um, or with the VIN path at 1 um (the first 300 ns, one run a
+   size). The whole-macro decks' reltol of 1e-3 leaves them this fragile whatever the switch; we
+   took 4, 4, 2 and 2 um, whose conversion deck also finds its operating point at all three
+   corners, and the function bench then gave codes 32, 172 and 26 (0.21 LSB, as before) in
+   `signoff sim signoff/ssadc8.toml function --corner typical`.
+6. **The testbench at first passed a logic that kept VALID after test mode.** With the last line
+   that clears VALID on leaving test mode taken out, every case still passed, because the last
+   decision before each exit happened to be low. The testbench now drives every decision high over
+   the synchroniser's edges and the exit edge, and the planted fault `tests/faults/test_valid_kept.patch`
+   is caught in `tests/test_logic.py`, as is `test_one_stage.patch` (test mode from the first
+   synchroniser stage).
+7. **The two planted logic faults no longer applied.** capture_late.patch and code_no_reset.patch
+   were written against the RTL without TEST, and patch refused the first. Both were remade on the
+   new RTL with the same change.
+8. **Yosys puts TEST second.** The synthesised ssadc8_ctrl's ports come out as clk, test, rst_n,
+   start, cmp, not in the RTL's order, and the power-down bench's instance follows the generated
+   subcircuit's line. The logic is now 165 cells (145 before); the flow routes it with no violation,
+   a worst setup slack of 3.36 ns (CMP to result, and EN to code) and a worst hold slack of 0.07 ns
+   (the TEST synchroniser, as the EN one) in `signoff sim signoff/ssadc8.toml flow`.
+9. **CMP was constrained 1.3 ns too early.** constraint.sdc allowed CMP 3 ns after the falling edge,
+   but the latch decides in 4.31 ns at slow (cmp_latch's row latch_decision, 0.2 mV). CMP now has
+   the row's bound of 5 ns plus 0.4 ns for its buffer and the clock gate's skew, and TEST is a false
+   path into its synchroniser.
+10. **Power-down with TEST high.** `signoff sim signoff/ssadc8.toml pdcurrent --corner fast` now runs
+   0.2 us with TEST low and 0.2 us with it high: 1.3871 and 1.3888 uA (logic 1.1871 and 1.1876 uA),
+   so TEST high adds 1.7 nA. The whole figure rose from 1.248 uA with the 20 more cells of the logic.
+11. **The first test_mode run took 365 CPU-seconds**, against about 150 expected. With CLK running
+   through the 2 us wake-up, every strobe at balance needed the StrongARM's regeneration resolved,
+   26,661 time points in all. The tester now starts CLK five periods before its search, once the
+   bias has woken, and the run took 9,417 points and 91 to 120 CPU-seconds with the same
+   decisions.
+12. **The first test_mode run refused a woken bias.** The check on VSTART looked at the whole run,
+    including the power-down before EN; it now looks at the search's window only.
+13. **Four edges a decision were too few for the trim DAC.** The plan reads VALID four edges after
+    the pins change, from the strobe 50 ns after the change, but the trim DAC's output takes about
+    150 ns to settle after a step (Trim from the pins, note 1). The nominal part's decisions lie
+    far enough from its thresholds that four and nine edges gave the same six decisions and code
+    0, but a part near a boundary would not. The tester now reads the ninth edge, so VALID comes
+    from the strobe 7.5 periods after the change, the same strobe that the trim bench's tester
+    reads on CMP at its eighth edge. The six decisions cost 30 more clocked periods, and the run
+    174 CPU-seconds.
+14. **The plan's comparator noise is the whole conversion's.** The plan sizes the 16-strobe
+    majority for about 0.35 mV rms of comparator noise; the model bench's .noise estimate gives
+    0.35 mV for the whole conversion and 0.22 mV for the comparator at typical (0.21 and 0.25 mV at
+    slow and fast), which is what test mode sees. Both leave out the StrongARM's own noise, so the
+    datasheet keeps the majority of 16 and sizes it for 0.35 mV.
+15. **The model bench's ramp deck instances ssadc8_core without TEST.** `benches/model.py` types out
+    its own instance of the core, which now has one more port, so that deck stops until a tied-low
+    TEST (node 0 after en) is added to its Xcore line.
 
 ## CI time
 
