@@ -1,5 +1,5 @@
-"""trim_idac layout: unit array with its reference diode rows and dummy ring, switch rows below, the gm
-reference in a row under the switches and two over the array, one M3 spine a net."""
+"""trim_idac layout: unit array with its reference diode rows and dummy ring, cascode and switch rows
+below, the gm reference in a row under the switches and two over the array, one M3 spine a net."""
 
 import os
 import sys
@@ -33,25 +33,31 @@ FIRST_TRACK = 0.45                      # from a row's base down to its nearest 
 LEVEL = 0.5
 WELL_SPACE = 1.8
 
-# small devices as in spice/trim_idac.spice: kind, w, l
-SMALL = {"pmos": (0.5, 0.13), "nmos": (0.3, 0.13)}
-COLUMN_STEP = 0.38
-FIRST_COLUMN = 0.15
-FIRST_GATE = 0.34
-DEVICE_GAP = 1.0
 TIE_CLEAR = 0.5
 
 # spines, left to right; the array's nets nearest the array
-SPINES = (["VSS"] + [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)] + ["OUTL", "OUTR", "SUM"]
-          + [f"D{b}" for b in range(5)] + ["REF", "NO", "DA", "DB", "GB", "GA", "RS", "IB", "VDD"])
+BITS = range(5)
+SPINES = (["VSS", "OUTL", "OUTR", "SUM"] + [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)]
+          + [f"C{b}" for b in BITS] + ["VC"] + [f"D{b}" for b in BITS] + ["NO", "DA", "DB", "GB", "GA", "RS", "IB", "REF", "VDD"])
 SPINE_PITCH = 0.5
 PORTS = ["VDD", "VSS", "IB", "T0", "T1", "T2", "T3", "T4", "T5", "OUTL", "OUTR"]
 
 # periphery channels, nearest the devices first
-P_BOTTOM = ["VDD"] + [f"TB{b}" for b in range(6)] + ["SUM"] + [f"D{b}" for b in range(5)] + ["OUTL", "OUTR"]
-P_TOP = [f"TB{b}" for b in range(6)] + [f"T{b}" for b in range(6)]
-N_TOP = [f"T{b}" for b in range(6)]
-N_BOTTOM = ["VSS"] + [f"TB{b}" for b in range(6)]
+P_BOTTOM = ["VDD"] + [f"TB{b}" for b in range(6)] + [f"C{b}" for b in BITS] + [f"D{b}" for b in BITS]
+P_TOP = [f"T{b}" for b in range(6)] + ["VC"]
+N_BOTTOM = ["VSS"] + [f"TB{b}" for b in range(6)] + ["SUM", "OUTL", "OUTR"] + [f"C{b}" for b in BITS]
+N_TOP = [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)]
+
+# cascode and switches of bit b as in spice/trim_idac.py: a quarter um a unit, at least 0.5 um, in
+# fingers of at most 2 um; the cascode 0.5 um long
+CASCODE_L = 0.5
+
+
+def switch_size(bit):
+    """(finger width, fingers) of bit b's cascode and switches."""
+    width = max(0.5, 0.25 * 2 ** bit)
+    fingers = max(1, 2 ** bit // 8)
+    return width / fingers, fingers
 
 
 def grid():
@@ -98,59 +104,38 @@ def leg(x, top, net, level):
     note(net, level, x)
 
 
-# ---- periphery rows (as in ramp_ota.py) ----
-
-class Row:
-    """Small devices on one base line, S/D legs down to the bottom channel, gate legs up to the top one."""
-
-    def __init__(self, base, bottom, top_levels, tallest, x):
-        self.base = base
-        self.x = x
-        self.bottom = {net: base - 0.6 - LEVEL * k for k, net in enumerate(bottom)}
-        head_top = base + tallest + 0.48
-        self.top = {net: head_top + 0.42 + LEVEL * k for k, net in enumerate(top_levels)}
-
-    def device(self, kind, source, drain, gate):
-        width, length = SMALL[kind]
-        pitch = length + COLUMN_STEP
-        x0, y0 = self.x, self.base
-        d.pcell(kind, {"w": um(width), "l": um(length), "ng": "1"}, x0, y0)
-        for index, net in enumerate([source, drain]):
-            leg(x0 + FIRST_COLUMN + index * pitch, y0 + min(width, 0.3), net, self.bottom[net])
-        head = y0 + width + 0.18
-        gx = x0 + FIRST_GATE + length / 2
-        half = max(length, 0.3) / 2
-        d.rect("GatPoly", gx - length / 2, y0, gx + length / 2, head)
-        d.rect("GatPoly", gx - half, head, gx + half, head + 0.3)
-        d.rect("Cont", gx - 0.08, head + 0.07, gx + 0.08, head + 0.23)
-        level = self.top[gate]
-        d.rect("Metal1", gx - 0.105, head + 0.02, gx + 0.105, level)
-        d.via(1, gx, level)
-        note(gate, level, gx)
-        right = x0 + 0.3 + pitch
-        self.x = right + DEVICE_GAP
-        return right
-
+# ---- periphery rows ----
 
 def depth(levels):
     return 0.6 + LEVEL * (len(levels) - 1) + HALF_WIRE
+
+
+def top_edge(row):
+    return max(row.gate.values()) + HALF_WIRE
 
 
 spine_x = {net: k * SPINE_PITCH for k, net in enumerate(SPINES)}
 first_device = spine_x[SPINES[-1]] + 1.5
 
 ptap_y = 0.0
-n_row = Row(ptap_y + 1.0 + TIE_CLEAR + depth(N_BOTTOM), N_BOTTOM, N_TOP, SMALL["nmos"][0], first_device)
-p_row = Row(max(n_row.top.values()) + HALF_WIRE + TIE_CLEAR + depth(P_BOTTOM), P_BOTTOM, P_TOP,
-            SMALL["pmos"][0], first_device)
+n_row = DeviceRow(d, ptap_y + 1.0 + TIE_CLEAR + depth(N_BOTTOM), N_BOTTOM, N_TOP, 2.0, x=first_device)
 for bit in range(6):
-    n_row.device("nmos", "VSS", f"TB{bit}", f"T{bit}")
-    p_row.device("pmos", "VDD", f"TB{bit}", f"T{bit}")
-for bit in range(5):
-    p_row.device("pmos", f"D{bit}", "SUM", f"TB{bit}")
-p_row.device("pmos", "SUM", "OUTL", "T5")
-periphery_right = p_row.device("pmos", "SUM", "OUTR", "TB5")
-ntap_low = max(p_row.top.values()) + HALF_WIRE + TIE_CLEAR
+    n_row.device("nmos", 0.3, 0.13, 1, "VSS", f"TB{bit}", f"T{bit}")
+for bit in BITS:
+    finger, fingers = switch_size(bit)
+    n_row.device("nmos", finger * fingers, 0.13, fingers, f"C{bit}", "SUM", f"T{bit}")
+    n_row.device("nmos", finger * fingers, 0.13, fingers, f"C{bit}", "VSS", f"TB{bit}")
+n_row.device("nmos", 1.0, 0.13, 1, "SUM", "OUTL", "TB5")
+n_right = n_row.device("nmos", 1.0, 0.13, 1, "SUM", "OUTR", "T5")
+
+p_row = DeviceRow(d, top_edge(n_row) + TIE_CLEAR + depth(P_BOTTOM), P_BOTTOM, P_TOP, 2.0, x=first_device)
+for bit in range(6):
+    p_row.device("pmos", 0.5, 0.13, 1, "VDD", f"TB{bit}", f"T{bit}")
+for bit in BITS:
+    finger, fingers = switch_size(bit)
+    periphery_right = p_row.device("pmos", finger * fingers, CASCODE_L, fingers, f"D{bit}", f"C{bit}", "VC")
+periphery_right = max(periphery_right, n_right)
+ntap_low = top_edge(p_row) + TIE_CLEAR
 
 # ---- unit array ----
 
@@ -208,8 +193,8 @@ ntap_high = bases[-1] + 1.0 + 0.9
 
 # NMOS and the gate resistors hang below the substrate tie, their sources and drains on tracks
 # between the two; the ABBA row of XNDA (A) and XNMA (B) has its dummies wholly on DA.
-REF_N_SOURCE = ["VSS", "DA", "DB", "NO", "REF", "GB", "GA"]
-REF_N_GATE = ["GB", "DA", "DB", "RS"]
+REF_N_SOURCE = ["VSS", "DA", "DB", "NO", "REF", "GB", "GA", "VC", "VDD"]
+REF_N_GATE = ["GB", "DA", "DB", "RS", "REF"]
 REF_TALLEST = 4.0
 n_ref = DeviceRow(d, ptap_y - TIE_CLEAR - (0.6 + LEVEL * (len(REF_N_SOURCE) - 1) + HALF_WIRE),
                   REF_N_SOURCE, REF_N_GATE, REF_TALLEST, flip=True, x=first_device)
@@ -218,6 +203,8 @@ n_ref.place("nmos", 4, 4, ["DA", "DA", "VSS", "DB", "VSS", "DA", "DA"], [None, "
 n_ref.device("nmos", 4, 4, 2, "DB", "VSS", "DB")
 n_ref.device("nmos", 2, 4, 1, "VSS", "NO", "DB")
 n_ref.device("nmos", 4, 1, 1, "NO", "REF", "RS")
+n_ref.device("nmos", 2, 1, 1, "VDD", "VC", "REF")
+n_ref.device("nmos", 0.8, 4, 1, "VC", "VSS", "DA")
 
 # XRD is 16 um of rppd in two legs, as Magic reads a bend back; both stand with their pins up
 RD_LENGTH, RD_BENDS, RES_W, RES_SPACE = 16.0, 1, 0.5, 0.18
@@ -261,7 +248,7 @@ pair_right = pair.place("pmos", PAIR_FINGER, 0.5, ["DA", "DA", "RS", "DB", "RS",
                         [None, "GA", "GB", "GB", "GA", None])
 rs_tap = pair.gate["GB"] + HALF_WIRE + TIE_CLEAR
 
-for row in (n_ref, p_ref, pair):
+for row in (n_row, p_row, n_ref, p_ref, pair):
     for net, level, low, high in row.levels():
         note(net, level, low)
         note(net, level, high)

@@ -9,6 +9,15 @@ MAGNITUDE_BITS = 5
 DIODE_UNITS = 14
 
 
+def switch_width(bit):
+    """Cascode and switch width of a bit (um): a quarter um a unit, at least 0.5 um.
+
+    At slow the switch's gate stands only about 0.65 V over the output, so a narrower bit-4 switch
+    saturates and leaves its cascode's drain to settle on the bit current alone.
+    """
+    return max(0.5, 0.25 * 2 ** bit)
+
+
 def reference():
     """The gm reference: a replica of the preamp pair with a small flat voltage across its gates.
 
@@ -40,6 +49,10 @@ def reference():
         "",
         "* reference diode of the units",
         f"XMB REF REF VDD VDD sg13_lv_pmos w={DIODE_UNITS}u l=4u ng={DIODE_UNITS} $ {DIODE_UNITS} unit fingers",
+        "",
+        "* cascode gate, a gate-source drop under REF",
+        "XNF VDD REF VC VSS sg13_lv_nmos w=2u l=1u ng=1 $ follower",
+        "XNS VC DA VSS VSS sg13_lv_nmos w=0.8u l=4u ng=1 $ 1 uA, a tenth of XNDA",
     ]
 
 
@@ -59,12 +72,16 @@ def netlist():
         lines += ["", f"* bit {bit}, {2 ** bit} units"]
         for unit in range(2 ** bit):
             lines.append(f"XMU{bit}_{unit} D{bit} REF VDD VDD sg13_lv_pmos {UNIT} $ unit source, long L for matching")
-        lines.append(f"XMS{bit} SUM TB{bit} D{bit} VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bit switch, carries at most 2.3 uA")
+        width = switch_width(bit)
+        fingers = max(1, 2 ** bit // 8)
+        lines.append(f"XMC{bit} C{bit} VC D{bit} VDD sg13_lv_pmos w={width:g}u l=0.5u ng={fingers} $ cascode")
+        lines.append(f"XMS{bit} SUM T{bit} C{bit} VSS sg13_lv_nmos w={width:g}u l=0.13u ng={fingers} $ to the output for T{bit} high")
+        lines.append(f"XMD{bit} C{bit} TB{bit} VSS VSS sg13_lv_nmos w={width:g}u l=0.13u ng={fingers} $ to ground for T{bit} low, matched to XMS{bit}")
     lines += [
         "",
         "* sign switches",
-        "XMSL OUTL T5 SUM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ on for T5 low, small drain on the preamp output",
-        "XMSR OUTR TB5 SUM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ on for T5 high, matched to XMSL",
+        "XMSL OUTL TB5 SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ on for T5 low",
+        "XMSR OUTR T5 SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ on for T5 high, matched to XMSL",
         ".ends trim_idac",
     ]
     return "\n".join(lines) + "\n"
