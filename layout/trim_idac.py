@@ -37,15 +37,18 @@ TIE_CLEAR = 0.5
 
 # spines, left to right; the array's nets nearest the array
 BITS = range(5)
-SPINES = (["VSS", "OUTL", "OUTR", "SUM"] + [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)]
-          + [f"C{b}" for b in BITS] + ["VC"] + [f"D{b}" for b in BITS] + ["NO", "DA", "DB", "GB", "GA", "RS", "IB", "REF", "VDD"])
+# A None leaves a free place. A kick on VC or on a cascode's source (D) takes tens of ns to leave the
+# small bits, so both keep a place clear of the switched nets (C, T, TB) and of each other.
+SPINES = (["VSS", "OUTL", "OUTR", "SUM", None] + [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)]
+          + [f"C{b}" for b in BITS] + [None, "VC", None] + sum(([f"D{b}", None] for b in BITS), [])
+          + ["NO", "DA", "DB", "GB", "GA", "RS", "IB", "REF", "VDD"])
 SPINE_PITCH = 0.5
 PORTS = ["VDD", "VSS", "IB", "T0", "T1", "T2", "T3", "T4", "T5", "OUTL", "OUTR"]
 
 # periphery channels, nearest the devices first
-P_BOTTOM = ["VDD"] + [f"TB{b}" for b in range(6)] + [f"C{b}" for b in BITS] + [f"D{b}" for b in BITS]
-P_TOP = [f"T{b}" for b in range(6)] + ["VC"]
-N_BOTTOM = ["VSS"] + [f"TB{b}" for b in range(6)] + ["SUM", "OUTL", "OUTR"] + [f"C{b}" for b in BITS]
+P_BOTTOM = [f"D{b}" for b in BITS] + ["VDD"] + [f"TB{b}" for b in range(6)] + [f"C{b}" for b in BITS]
+P_TOP = ["VC", None] + [f"T{b}" for b in range(6)]
+N_BOTTOM = ["VSS"] + [f"TB{b}" for b in range(6)] + [f"C{b}" for b in BITS] + [None, "SUM", "OUTL", "OUTR"]
 N_TOP = [f"T{b}" for b in range(6)] + [f"TB{b}" for b in range(6)]
 
 # cascode and switches of bit b as in spice/trim_idac.py: a quarter um a unit, at least 0.5 um, in
@@ -114,7 +117,7 @@ def top_edge(row):
     return max(row.gate.values()) + HALF_WIRE
 
 
-spine_x = {net: k * SPINE_PITCH for k, net in enumerate(SPINES)}
+spine_x = {net: k * SPINE_PITCH for k, net in enumerate(SPINES) if net}
 first_device = spine_x[SPINES[-1]] + 1.5
 
 ptap_y = 0.0
@@ -193,7 +196,7 @@ ntap_high = bases[-1] + 1.0 + 0.9
 
 # NMOS and the gate resistors hang below the substrate tie, their sources and drains on tracks
 # between the two; the ABBA row of XNDA (A) and XNMA (B) has its dummies wholly on DA.
-REF_N_SOURCE = ["VSS", "DA", "DB", "NO", "REF", "GB", "GA", "VC", "VDD"]
+REF_N_SOURCE = ["VSS", "DA", "DB", "NO", "REF", "GB", "GA", "VDD", None, "VC"]
 REF_N_GATE = ["GB", "DA", "DB", "RS", "REF"]
 REF_TALLEST = 4.0
 n_ref = DeviceRow(d, ptap_y - TIE_CLEAR - (0.6 + LEVEL * (len(REF_N_SOURCE) - 1) + HALF_WIRE),
@@ -256,7 +259,7 @@ right = max(right, ref_right, p_ref_right, pair_right)
 
 # ---- tracks, ties, well, spines ----
 
-spine_ends = {net: [] for net in SPINES}
+spine_ends = {net: [] for net in spine_x}
 for (net, level), (low, high) in reach.items():
     low = min(low, spine_x[net])
     d.via(2, spine_x[net], level)
