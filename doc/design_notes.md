@@ -249,6 +249,62 @@ for the schematic) and latch. The untrimmed offset sigma over 16 samples went fr
 mismatch counts for more: its share of the clocked offset spans -2.8 to +2.9 mV over the 16
 samples.
 
+### trim_idac settling
+
+The trim DAC now steers its units. Every unit conducts all the time, and each bit's units feed one
+PMOS cascode (gate VC, a quarter um a unit, at least 0.5 um, 0.5 um long) whose drain C goes either
+to SUM through an NMOS switch on T, or to ground through a matched NMOS switch on the bit's
+inverted pin. SUM reaches OUTL or OUTR through NMOS sign switches (1/0.13 um). VC sits a
+gate-source drop under REF, from an NMOS follower with 1 uA drawn by a tenth-size copy of the
+replica's XNDA. The reference node REF then carries the same load at every code, and the unit drains
+stay put behind the cascodes.
+
+The row `dac_settle` (`benches/dac_settle.sp`, `benches/dac_settle.py`) steps the pins through 21
+code changes, 300 ns each, with the DAC loaded as in `dac_steps`. The sequence holds 15 to 16 and
+back on both sides, 0 to 31, 31 to 0, 31 to 63 and back, 1 to 0 to 33 to 0, 3 to 4 and 2 to 1. Each
+step's final value is the mean over the last 20 ns of its code, and the figure is the worst time from
+the pins' change until I(OUTR) - I(OUTL) stays within 0.1 step of that value. A code whose output
+still moves by more than 0.02 step in its last 100 ns fails the run.
+
+1. **The series-switched DAC dumped its switch charge on REF.** A bit switched off let its drain
+   node rise to VDD, and a bit switched on pulled it back down, kicking REF through the units'
+   gate-drain capacitance. REF is the bias diode's node, and a kick on it dies away with a time
+   constant of about 60 ns (schematic, typical). On the settle bench 0 to 31 was still 0.46 step
+   off 150 ns after the step, and 0 to 15 still moved in the last 100 ns of its hold, so the run
+   refused it.
+2. **Plain steering left the drains moving.** With each bit steered by two PMOS switches and no
+   cascode, a unit's drain still moved by 0.1 to 0.2 V between the output path and the ground path,
+   and the 0 to 31 step settled in 88 ns at typical and 105 ns at fast (schematic, `signoff sim
+   signoff/trim_idac.toml dac_settle --corner typical,slow,fast --schematic`, 77 ns at slow). The
+   cascodes took the worst step to 6.4, 17.1 and 6.9 ns.
+3. **The extracted DAC was slow on the small steps.** A PMOS ground switch holds C at its own
+   gate-source voltage, so after a bit turned off its C node, kicked low by the gate edge, rose on
+   the bit current alone for about 40 ns, and its wiring coupled that ramp into the neighbouring C
+   nodes and the output. 2 to 1 took 35 ns at typical and 38 ns at fast. An NMOS ground switch pulls C
+   down at once. A 0.5 um NMOS output switch then saturated for bit 4 at slow, where its gate stands
+   only 0.65 V over SUM, and 63 to 31 took 53.6 ns; the switches now scale with the bit (0.5, 0.5, 1,
+   2 and 4 um).
+4. **VC and the cascode sources caught the C edges through the wiring.** The extracted DAC still
+   took 30 to 34 ns. C4's track lay next to D0's (4.4 fF), VC's next to C4, T5 and GA, and each bit's
+   source node D is slow to recover at 0.13 to 2 uA. The spines and channels now keep a free place
+   between VC, the D nodes and the switched nets, and VC lies away from the replica's gates.
+
+Figures on the extracted DAC (`signoff run signoff/trim_idac.toml -j 2`):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| dac_settle, ns (at most 40) | 14.0 (0 to 31) | 19.5 (63 to 31) | 15.0 (0 to 31) |
+| dac_steps, step (at most 0.25) | 0.004 | 0.003 | 0.108 (0 to +1) |
+| mean step, nA | 128.1 | 151.0 | 102.2 |
+
+The trim step at the preamp input is 0.446 mV at typical and drifts by at most 0.57, 0.55 and
+0.66 % at typical, slow and fast (`signoff sim signoff/ssadc8.toml step_drift --corner
+typical,slow,fast`, all cells extracted). The pin search with eight edges a decision (`signoff sim
+signoff/ssadc8.toml trim --corner typical --samples 2 -j 2`) ended sample 1 on code 0 at
+-0.16 mV and sample 2 on code 4 at -0.04 mV (2.01 mV before the trim), both on the early side. The
+power-down current at fast is 1.57 uA (`signoff sim signoff/ssadc8.toml pdcurrent --corner fast`), of which 0.38 uA is
+analog. The units' 4.0 uA and the follower's 1 uA now flow at every code (typical).
+
 ## Comparator layouts
 
 Each comparator cell is one klayout.db script on the kit's PCells, with the primitives that the
@@ -269,15 +325,16 @@ schematic once the cell was extracted (the cell carries 18 fF on OUTP and 36 fF 
 latch's input stage (clock low) and the trim DAC at code 0 as the load, and takes the time to 63.2 %
 of the settled change, the worse edge.
 
-**trim_idac** (`layout/trim_idac.py`, 60.3 by 58.4 um). The units form a 9 by 9 array: a ring of
+**trim_idac** (`layout/trim_idac.py`, 86.7 by 104.6 um with the gm reference rows). The units form a 9 by 9 array: a ring of
 dummies, a row of seven bias-diode units above and below, and between them 5 by 7 magnitude places
 holding the 31 units with a dummy in each corner. Each bit is point-symmetric about the centre unit,
 which is bit 0, and the script refuses a table whose counts or centroids are off. Every unit's source
 goes to its row's VDD track and its drain to its bit's track; a dummy has every terminal on VDD. The
 row `dac_steps` runs the 63 distinct codes by alter into a copy of the preamp's NMOS diode load
 carrying 20 uA on each output, orders I(OUTR) - I(OUTL) from -31 to +31 units and takes the worst
-|step / mean step - 1|. The worst step at fast (85 C) is the one through zero, because the five off
-bit switches leak about 18 nA into OUTL at code 0, as the schematic does too. The planted fault
+|step / mean step - 1|. The worst step at fast (85 C) is the one through zero, because the off
+output switches leak out of the output at code 0 (0.11 step with the steered DAC of
+"trim_idac settling" above). The planted fault
 `trim_idac_unit_swap` wires one bit-4 unit's drain to D3 and fails the row at about 2.0 step at
 every corner (LVS refuses it too).
 
