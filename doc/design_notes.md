@@ -288,6 +288,12 @@ still moves by more than 0.02 step in its last 100 ns fails the run.
    took 30 to 34 ns. C4's track lay next to D0's (4.4 fF), VC's next to C4, T5 and GA, and each bit's
    source node D is slow to recover at 0.13 to 2 uA. The spines and channels now keep a free place
    between VC, the D nodes and the switched nets, and VC lies away from the replica's gates.
+5. **A dump diode cut the leak but not at code 31.** The off output switches stand with their gate
+   and source at 0 V and leak out of the output at 85 C, 0.11 step through zero at fast. Dumping
+   into an NMOS diode (2.8/1.5 um, the preamp load's density at 4 uA) instead of ground put their
+   gate under their source and gave 0.034 step at fast, and 3 to 4 ns settling on the schematic.
+   Extracted, though, every step to code 31 took 47 to 63 ns, because the diode node loses all its
+   current there and sinks slowly, so the dump stays on ground.
 
 Figures on the extracted DAC (`signoff run signoff/trim_idac.toml -j 2`):
 
@@ -297,11 +303,16 @@ Figures on the extracted DAC (`signoff run signoff/trim_idac.toml -j 2`):
 | dac_steps, step (at most 0.25) | 0.004 | 0.003 | 0.108 (0 to +1) |
 | mean step, nA | 128.1 | 151.0 | 102.2 |
 
+Every step settles within one 20 ns clock, so the plan's two settling cycles before a decision are
+enough for the DAC.
+
 The trim step at the preamp input is 0.446 mV at typical and drifts by at most 0.57, 0.55 and
 0.66 % at typical, slow and fast (`signoff sim signoff/ssadc8.toml step_drift --corner
 typical,slow,fast`, all cells extracted). The pin search with eight edges a decision (`signoff sim
 signoff/ssadc8.toml trim --corner typical --samples 2 -j 2`) ended sample 1 on code 0 at
--0.16 mV and sample 2 on code 4 at -0.04 mV (2.01 mV before the trim), both on the early side. The
+-0.16 mV and sample 2 on code 5 at -0.11 mV (2.01 mV before the trim), both on the early side.
+With the wiring of note 4 before its change, sample 2 ended on code 4 at -0.04 mV; its steps in the
+clocked comparator were then 0.51 mV against 0.43 mV now. The
 power-down current at fast is 1.57 uA (`signoff sim signoff/ssadc8.toml pdcurrent --corner fast`), of which 0.38 uA is
 analog. The units' 4.0 uA and the follower's 1 uA now flow at every code (typical).
 
