@@ -476,11 +476,7 @@ schematic once the cell was extracted (the cell carries 18 fF on OUTP and 36 fF 
 latch's input stage (clock low) and the trim DAC at code 0 as the load, and takes the time to 63.2 %
 of the settled change, the worse edge.
 
-<<<<<<< HEAD
-**trim_idac** (`layout/trim_idac.py`, 71.3 by 93.4 um with its gm reference). The units form a 9 by 9 array: a ring of
-=======
 **trim_idac** (`layout/trim_idac.py`, 86.7 by 104.6 um with the gm reference rows). The units form a 9 by 9 array: a ring of
->>>>>>> dacsettle
 dummies, a row of seven bias-diode units above and below, and between them 5 by 7 magnitude places
 holding the 31 units with a dummy in each corner. Each bit is point-symmetric about the centre unit,
 which is bit 0, and the script refuses a table whose counts or centroids are off. Every unit's source
