@@ -32,8 +32,8 @@ WAKE_TIME = 2e-6
 # Strobes at balance are what cost in this run, and the logic needs only three edges to take TEST.
 FIRST_EDGE = 5
 CLOCK_START = EN_TIME + WAKE_TIME - FIRST_EDGE * CLOCK_PERIOD
-# the strobe 7.5 periods after the pins change, as in the trim bench's search, is read one edge later
-WAIT = 9
+# the strobe 2.5 periods after the pins change, as in the trim bench's search, is read one edge later
+WAIT = 4
 DECISIONS = 6
 # read edge k (1 to 6) is edge FIRST_EDGE + WAIT k, and the levels are read READ_AHEAD before it
 READ_AHEAD = 2e-9

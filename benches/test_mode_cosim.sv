@@ -18,9 +18,9 @@ module test_mode_cosim (
     .valid (out[9])
   );
 
-  // The trim DAC takes about 150 ns to settle, as in the trim bench, whose tester reads CMP on the
-  // eighth edge after the pins change. VALID is one edge later than CMP.
-  trim_search #(.WAIT(9)) search (
+  // The trim bench's tester reads CMP on the third edge after the pins change, and VALID is one
+  // edge later than CMP.
+  trim_search #(.WAIT(4)) search (
     .clk        (in[5]),
     .run        (in[6]),
     .decision   (in[7]),

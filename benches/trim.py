@@ -26,9 +26,8 @@ HELD_LEVELS = (0.15, 0.40)
 # it on the nominal part by the lag routine, and its row holds these numbers.
 DELAY_BOUNDS = {"cold": (0.15, 0.28), "hot": (0.15, 0.28)}
 
-# TRIM search: a decision eight rising edges after the pins change, because the trim DAC's output
-# takes about 150 ns to settle after a code step (a 3 to 4 step is 0.8 mV off at the input 50 ns on)
-SEARCH_WAIT = 8
+# TRIM search: a decision three rising edges after the pins change, from the strobe 2.5 periods on
+SEARCH_WAIT = 3
 DECISIONS = 6
 SEARCH_START = 45e-9
 SEARCH_IMAGE = harness.ROOT / "build" / "trim_search.vvp"

@@ -6,7 +6,7 @@ module trim_search_cosim (
   output logic [7:0] out
 );
 
-  trim_search #(.WAIT(8)) search (
+  trim_search #(.WAIT(3)) search (
     .clk        (in[0]),
     .run        (in[1]),
     .decision   (in[2]),

@@ -389,8 +389,12 @@ sections).
      - ``dac_steps`` (trim_idac, at most 0.25 step); ``comparator_lag_trimmed``.
    * - The trimmed offset moved with the input level or the supply (R25).
      - binding margin
-     - The cause was found in the comparator before the step was sized (design notes, comparator
-       cells), and every trimmed part is held at VIN 0.15 and 0.40 V at both ends.
+     - The cause is the preamp's gain, which falls 6.4 % at VIN 0.15 V and so scales up the
+       latch's share; the tail's current moves the step and the latch share alike. The latch's
+       share was cut (cross-coupled load in its input stage), and every trimmed part is held at
+       VIN 0.15 and 0.40 V at both ends. A part whose offset is mostly the latch's still moves
+       up to 0.57 mV at the corners against the plan's 0.2 mV (design notes, Trim over
+       temperature and input level).
      - ``comparator_lag_trimmed`` at VIN 0.15 and 0.40 V.
    * - The test-floor plan's CPU did not close (R26).
      - CI time
@@ -406,5 +410,7 @@ sections).
    * - A decision three clocks after a code step read the old code: the trim DAC took about
        150 ns to settle, and the search stopped a code or two on the late side.
      - binding margin of trimmed parts
-     - The DAC settles within two clocks, and the search waits for it.
+     - The DAC steers every unit between its output and ground behind a cascode a bit, so its
+       reference carries the same load at every code, and it settles within one clock. Both
+       testers read the strobe 2.5 clocks after a step.
      - ``dac_settle`` (trim_idac); ``offset_trimmed`` at or below zero on the nominal part.

@@ -27,9 +27,9 @@ def test_read_edges_known_answer():
     assert test_mode.run_time() == pytest.approx(2.0e-6 + 5 * 20e-9 + 5e-9)
     edges = test_mode.read_edges()
     assert len(edges) == 6
-    assert edges[0] == pytest.approx(2.0e-6 + 14 * 20e-9)
+    assert edges[0] == pytest.approx(2.0e-6 + 9 * 20e-9)
     assert edges[0] - 2 * 20e-9 > test_mode.EN_TIME + test_mode.WAKE_TIME
-    assert np.diff(edges) == pytest.approx([180e-9] * 5)
+    assert np.diff(edges) == pytest.approx([80e-9] * 5)
     assert test_mode.duration() > edges[-1] + test_mode.SETTLE_AFTER
 
 

@@ -100,10 +100,10 @@ terms below). A test floor finds the lowest setting that reads early, at 27 C:
    sets high to the middle, a late one sets low to the middle plus one. Six decisions bring low and
    high together, and low is the setting. A part that never reads early ends at 32 and lies
    outside the trim range.
-3. Change TRIM just after a rising edge of CLK, let eight more rising edges pass, and take the
+3. Change TRIM just after a rising edge of CLK, let three more rising edges pass, and take the
    decision as the majority of VALID on the next 16 (early when at least 9 read high). The first
-   VALID read comes from the strobe seven and a half cycles after the change, because the trim
-   DAC takes about 150 ns to settle after a step.
+   VALID read comes from the strobe two and a half cycles after the change, and the trim DAC
+   settles within one cycle of a step.
 4. Write the setting into TRIM and take TEST low.
 
 The search always ends on the early side: a part between two settings takes the first one that

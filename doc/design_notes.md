@@ -544,8 +544,9 @@ the pixel column) and its rows hold the bounds.
    offset is +0.94 mV late, because the DAC's output was still 0.8 mV (at the input) past its
    final value 50 ns after a 3 to 4 step (a PWL step of the pins on the same deck: 12.2 mV at the
    preamp output 25 ns on, 8.8 mV at 45 ns, 1.2 mV at 95 ns, 0.18 mV at 145 ns). The plan's one
-   strobe after two settling cycles is not enough with this DAC. The search now waits eight edges
-   a decision, and the same sample stops on code 6 at -0.16 mV.
+   strobe after two settling cycles is not enough with this DAC. With eight edges a decision the
+   same sample stopped on code 6 at -0.16 mV. The DAC now steers its units and settles within one
+   clock (trim_idac settling), and the search is back at three edges a decision.
 2. **A search of the input sees the comparator's memory of its last decision.** The same code and
    input read a flip 0.05 mV apart when the search came from above or from below (-0.0125 and
    -0.0625 mV on the nominal part, with one and with two edges a decision), so the offsets carry
@@ -1147,7 +1148,7 @@ NAND of TEST and the buffered EN drives cmp_inmux, two pairs of transmission gat
 VIN on the preamp's ramp input. The logic takes TEST through its own two-stage synchroniser,
 abandons any conversion, holds RST high, ignores START and registers the latch decision into VALID
 on every rising edge, one edge after the strobe. The tester's search (`benches/trim_search.sv`,
-WAIT = 9) shares the logic's Icarus image in the test_mode bench, drives the TRIM pins behind
+WAIT = 4) shares the logic's Icarus image in the test_mode bench, drives the TRIM pins behind
 1 kohm and reads VALID on its pin. The bench reads the pins and VALID back from the waveforms at
 each read edge and replays the search with `pin_search.replay`.
 
@@ -1233,7 +1234,9 @@ every edge.
     0, but a part near a boundary would not. The tester now reads the ninth edge, so VALID comes
     from the strobe 7.5 periods after the change, the same strobe that the trim bench's tester
     reads on CMP at its eighth edge. The six decisions cost 30 more clocked periods, and the run
-    174 CPU-seconds.
+    174 CPU-seconds. Once the trim DAC steered its units and settled within a clock (trim_idac
+    settling), both testers went back to reading the strobe 2.5 periods after the change: the
+    fourth edge here and the third in the trim bench.
 14. **The plan's comparator noise is the whole conversion's.** The plan sizes the 16-strobe
     majority for about 0.35 mV rms of comparator noise; the model bench's .noise estimate gives
     0.35 mV for the whole conversion and 0.22 mV for the comparator at typical (0.21 and 0.25 mV at
