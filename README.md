@@ -57,13 +57,14 @@ at 1.32 V. `doc/datasheet.md` (Setting the slope) gives the procedure.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | EN | in | high to run; low is power-down and resets the logic. Must be low while VDD comes up |
+| TEST | in | static; high with EN high is test mode: the ramp held in reset, both comparator inputs on VIN, START ignored and VALID the latch decision of each cycle. Low for conversions |
 | CLK | in | 50 MHz conversion clock, gated by EN at the pin |
 | START | in | sampled on the rising edge of CLK; ignored during a conversion |
 | VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
 | SLOPE[5:0] | in | static ramp-slope trim: (47 + code)/105 of the design ramp current; code 58 (111010) is the design slope |
-| CODE[7:0] | out | last conversion result, held until the next one ends |
-| VALID | out | high from the end of a conversion until the next START is taken |
+| CODE[7:0] | out | last conversion result, held until the next one ends; EN low clears it to 0 |
+| VALID | out | high from the end of a conversion until the next START is taken; in test mode the latch decision |
 
 ## Conversion
 
@@ -187,10 +188,10 @@ reason, stand in `signoff/pending`, which `make check` prints at the end. The da
 |---|---|
 | spice/ | one hand-written subcircuit a file; `trim_idac.spice` and `slope_idac.spice` are typed out by `trim_idac.py` and `slope_idac.py` |
 | rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
-| tb/ | the self-checking Icarus testbench of `ssadc8_ctrl`, fed by the model's strobe decisions |
+| tb/ | the self-checking Icarus testbenches of `ssadc8_ctrl`, fed by the model's strobe decisions, and of the testers' searches |
 | model/ | the behavioural model, `ssadc8_model.py` |
 | flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports; `synth_gates.tcl` and `gate_spice.py`, which make `ssadc8_ctrl` a gate netlist on the kit's standard cells for the power-down bench |
-| benches/ | ngspice decks, `crossing.py` (code error against the source level, pin shift and ramp figures), `function.py` (the function row's two whole-macro runs), `macro_run.py` (whole-macro decks run by the command benches), `trim.py` (trim search), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `slope.py` (the SLOPE search at each corner, as a test floor runs it), `slope_array.sp` with `slope_steps.py` (the slope array alone over its 64 codes), `step_tau.py`, `dac_steps.py` and `decision.py` (the drawn comparator cells' own figures), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
+| benches/ | ngspice decks, `crossing.py` (code error against the source level, pin shift and ramp figures), `function.py` (the function row's two whole-macro runs), `macro_run.py` (whole-macro decks run by the command benches), `harness.py` (what the comparator and ramp benches share: running ngspice, the bias block, pin sources, clocked decisions), `trim.py` (the TRIM search from the pins and the trimmed offsets, held at both temperature ends), `held_delay.py` (the comparator's delay at those ends), `trim_search.sv`, `lower_bound.sv` and `pin_search.py` (the tester's lower-bound search of a pin code, in d_cosim and in Python), `test_mode.py` (the search through the macro's pins), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `slope.py` (the SLOPE search at each corner, as a test floor runs it), `slope_array.sp` with `slope_steps.py` (the slope array alone over its 64 codes), `step_tau.py`, `dac_steps.py`, `dac_settle.py` and `decision.py` (the drawn comparator cells' own figures), `step_drift.py` (the trim step over temperature), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
 | layout/ | `ramp_ota.py`, `cmp_preamp.py`, `trim_idac.py` and `cmp_latch.py` (one drawn cell each), `draw.py` (the drawing primitives of the comparator cells), `ramp_ota_png.py` (a cell's picture) and `rule_check.py` (LU.b and wide-metal spacing) |
 | signoff/ | the configurations of ssadc8 and of each drawn cell, the locked limits and the pending list |
 | tests/ | tests of the Python that computes figures, their cases, and the planted faults |
