@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""SLOPE code that a test floor sets at 27 C and 1.08 V, and the ramp it gives cold and hot."""
+"""SLOPE code that a test floor sets at 27 C and 1.08 V from the codes it reads, and the ramp it
+gives cold and hot."""
 
 import math
 import os
@@ -51,7 +52,7 @@ NOISE_SIGMAS = 3
 # The comparator_lag rows hold the lag within 0.3 count. A comparator that decides early reads a
 # code below the crossing, so the reach bound takes the lag at -0.3.
 LAG_LIMIT = 0.3
-SLOPE_CODES = 64
+SLOPE_CODES = 2 ** slope_idac.BITS
 # a lower-bound search over 64 codes tests six of them
 MAX_TRIM_RUNS = 6
 

@@ -486,7 +486,9 @@ code flatter than read,
 
     R = 0.40 V + 0.25 V / (n2 - n1 + 1) x (250 - n2 - 0.8)
 
-One conversion's noise (0.41 mV rms at the input, the model bench's noise row at fast) moves the
+The -0.3 count also holds a trimmed part: the TRIM search is to leave -0.56 to +0.11 mV (one step plus
+the DAC's non-linearity, on the early side), -0.45 to +0.09 count at 1.25 mV a count, and with the
+0.17 count of delay at test the lag lies within -0.28 to +0.26 count. One conversion's noise (0.41 mV rms at the input, the model bench's noise row at fast) moves the
 reach read from the two codes by 0.41 mV x sqrt((1 + a/d)^2 + (a/d)^2), with a = 250 - n2 and
 d = n2 - n1, about 0.45 mV rms. A code passes when R less three of those clears 405 mV plus 10.5 mV
 for the reach lost from 27 to 0 C (below). At typical, for example, code 31 reads 35 and 233, so
@@ -541,7 +543,11 @@ search's crossing of 0.40 V (233.24) stood 0.076 count before the macro's (233.3
 those 1.3 ns (`slope.RST_DELAY`), and the lag's four bisection runs became six, because 0.06 count
 of resolution could put a code on either side of a boundary that the crossing came within 0.07 count
 of. Now the search reads 233.30 against the macro's 233.31 (0.011 count), both codes are 233
-SLOPE_READ_FIGURES
+(232.97 with the lag against the boundary at 233), and the code read is 233 (`signoff sim -j 1
+signoff/ssadc8.toml slope_read --corner fast`, 505 s of CPU, of which the conversion takes about
+400 s). The 0.40 V code sits only 0.03 count from its boundary there, so the row is a sharp check:
+the lag at test, the 1.3 ns and the ramp run's crossing must together agree with the macro to within
+that for the two codes to agree.
 
 ### Lag at the lowest code
 
@@ -620,8 +626,8 @@ within 0.05 %.
 The whole-macro decks (conversion, the function bench's two runs, the model bench's conversion and
 ramp run) ran at reltol 1e-3 from the time the comparator was a schematic, against 1e-4 in the
 block benches. With the drawn comparator that moved the decision. At typical the conversion read
-code 166 at a crossing of 166.36 (-0.36 LSB) at 1e-3, and 167 (+0.64 LSB) at 1e-4 and 1e-5, so 1e-3
-moved the comparator's decision by at least 0.06 count, and the model, whose lag routine runs at
+code 166 at a crossing of 166.36 (-0.36 LSB) at 1e-3, and 167 (+0.64 LSB) at 1e-4 and, in the
+design review's run, at 1e-5, so 1e-3 moved the comparator's decision by at least 0.06 count, and the model, whose lag routine runs at
 1e-4, read 167: model_agreement stood at its limit of 1.
 
 Two tolerances are at work. Newton's iteration stops once every node moves by less than
@@ -648,27 +654,46 @@ at 1e-4 with trtol 1, and every code and crossing agrees with 1e-4:
 | conversion | fast | reltol 1e-3, trtol 1 (before) | 116 | 115.40 | +0.5977 | 415 s | |
 | conversion | fast | reltol 1e-4, trtol 1 | 116 | 115.403 | +0.5969 | 737 s | 69,770 / 25,321 |
 | conversion | fast | reltol 1e-4, trtol 7 (now) | 116 | 115.403 | +0.5971 | 457 s | 39,117 / 10,501 |
-FUNCTION_ROWS_PLACEHOLDER
+| function_single | typical | reltol 1e-3, trtol 1 (before) | 32 | 31.878 | +0.1217 | 303 s | 35,529 / 9,242 |
+| function_single | typical | reltol 1e-4, trtol 1 | 32 | 31.880 | +0.1197 | 665 s | 71,028 / 25,849 |
+| function_single | typical | reltol 1e-4, trtol 7 (now) | 32 | 31.879 | +0.1211 | 390 s | 39,708 / 10,990 |
+| function_restart, 0.40 then 0.15 V | typical | reltol 1e-3, trtol 1 (before) | 172, 26 | 172.206, 26.037 | -0.2064, -0.0368 | 579 s | 61,435 / 16,064 |
+| function_restart | typical | reltol 1e-4, trtol 1 | 172, 26 | 172.208, 26.039 | -0.2081, -0.0390 | 1,179 s | 123,715 / 45,171 |
+| function_restart | typical | reltol 1e-4, trtol 7 (now) | 172, 26 | 172.207, 26.038 | -0.2070, -0.0375 | 674 s | 68,963 / 19,039 |
 
-The rows before come from `signoff sim signoff/ssadc8.toml conversion --corner C` at 9366a78's
-decks; the others are the same run decks copied, with only the option line changed and `rusage all`
-added, run alone with `ngspice -b`. CPU is user time from `/usr/bin/time -v` on this 8-core machine
-shared with three other workers' runs, so it moves by a tenth or so from run to run; the time
-points do not. The typical case is the hard one, with c + l - 0.5 only 0.06 count above a code
+The conversion rows before come from `signoff sim signoff/ssadc8.toml conversion --corner C` at
+9366a78's decks; the others are the same run decks copied, with only the option lines changed and
+`rusage all` added, run alone with `ngspice -b`. The function decks are the function bench's, as
+`benches/function.py` writes them at typical, with the same changes. CPU is user time from
+`/usr/bin/time -v` on this 8-core machine shared with three other workers' runs, so it moves by a
+tenth or so from run to run; the time points do not. The typical case is the hard one, with c + l - 0.5 only 0.06 count above a code
 boundary, and so is fast (about 0.08 count); every setting at 1e-4 or 2e-4 reads the same code
 there. The whole-macro decks now take the configuration's reltol (1e-4) with `set xtrtol=7`, which
-costs about what 1e-3 with trtol 1 did.
+takes about a tenth more time points than 1e-3 with trtol 1 did (50,698 against 44,771 for
+function_single) and half those of 1e-4 with trtol 1.
 
 The unclocked ramp decks, restart.sp and the slope bench's ramp runs, have no XSPICE device and a
 10 ns step limit, which sets their time points. They took reltol 1e-3 too and now take the
 configuration's 1e-4. A slope ramp run at fast (code 12, 27 C) gave the same crossings of 0.15 and
-0.40 V to 1e-5 count and the same reach at count 250 to 0.01 uV, with the start level 5 ns after
+0.40 V to 1e-5 count and the same reach at count 250 to 0.02 uV, with the start level 5 ns after
 the release 0.16 mV lower (108.07 against 108.23 mV), in 4.5 s against 5.3 s. The restart bench
 at typical with its 16 samples moved start_mv by 0.15 mV (107.25 to 107.10 mV) and nothing else
 beyond 0.003 mV, in 111 s against 101 s of CPU (`signoff sim -j 1 signoff/ssadc8.toml restart
 --corner typical`, before and after).
 
-MODEL_PLACEHOLDER
+The model bench now takes its ramp terms and the transistors' code from one core run without the
+logic (Behavioural model), which has no XSPICE device and takes the configuration's reltol, so it
+runs at reltol 1e-4 and trtol 7 like the whole-macro decks. model_agreement is back to 0 at every
+corner:
+
+| corner | model's code | comparator's code | crossing | lag |
+|---|---|---|---|---|
+| typical | 167 | 167 | 166.358 | 0.203 count |
+| slow | 219 | 219 | 218.728 | 0.172 count |
+| fast | 116 | 116 | 115.405 | 0.172 count |
+
+(`signoff sim -j 1 signoff/ssadc8.toml model --corner typical`, and `--corner slow,fast`.) The
+crossings agree with the conversion bench's to 0.002 count at each corner (table above).
 
 ## ssadc8_ctrl through the OpenROAD flow
 
@@ -1014,6 +1039,49 @@ started together on the same machine after a restart, each `.ci/run` with an emp
 saw the same load (up to 19 processes on 8 cores). Their ratio, 1.16, is the figure for the
 whole change. Both took less CPU than any earlier run of the same code, so the single runs above
 carry the machine's state of their day and are not compared with the pair.
+
+### Slope from codes, whole-macro tolerance and the model's core run
+
+signoff judges each bench on its own printed figures, and benches share no results, so one run a
+corner cannot serve both the conversion bench's rows and the model bench's: the model bench needs a
+transistor code of its own. The cut is inside the model bench instead. It ran a ramp run of the
+core for its ramp terms and a full conversion for the transistors' code, a repeat of the conversion
+bench's run; one core run now gives both (Behavioural model). Every row, corner, sample and fault
+stays.
+
+CPU of each deck, user time of one run from `/usr/bin/time -v` (runs of this machine shared with
+three other workers, good to about a tenth):
+
+| deck | corner | before (9366a78's settings) | now |
+|---|---|---|---|
+| conversion.sp | typical | 469 s (reltol 1e-3, trtol 1) | 446 s (reltol 1e-4, trtol 7) |
+| conversion.sp | slow | 497 s | 435 s |
+| conversion.sp | fast | 415 s | 457 s |
+| function_single.sp | typical | 303 s | 390 s |
+| function_restart.sp | typical | 579 s | 674 s |
+| model bench's conversion | each corner | as conversion.sp | none |
+| model bench's ramp run | typical | 133 s (reltol 1e-3, trtol 7) | 266 s (reltol 1e-4, trtol 7) |
+| model bench, whole | typical | about 830 s (conversion, ramp run, block runs) | 553 s |
+| slope bench, nominal | three corners | five ramp runs a corner | 414 s together |
+| slope bench, sample | slow, 16 | five ramp runs a sample | 703 s with the slow nominal run |
+| slope_read | fast | none | 505 s |
+| restart.sp | typical and 16 samples | 101 s | 111 s |
+
+The model bench saves about 280 s a corner (about 840 s in all). The tolerance change adds about
+140 s over the five whole-macro runs (the conversions 43 s less, the function bench 182 s more),
+the restart bench about 15 s, and the slope benches about 1,020 s: the slope bench goes from about
+460 s (3 corners and 16 samples, CI run at e096e13) to about 980 s (the lag runs at test, six ramp
+runs at 27 C in place of three), and slope_read is new at 505 s. That is about 340 s more, 3 % of
+the 10,688 s of the clean-clone CI run at 2edc107, inside the 1.2 that this work may take. The whole
+CI has not been run on this change.
+
+The longest single ngspice run is function_restart.sp (0.40 then 0.15 V, 12.8 us after a 2 us
+wake), 674 s of CPU here. signoff ends a bench's run after 30 minutes, and under load (two CI runs
+side by side on 6 cores) this run took 26 minutes at 9366a78. On a 2-core machine of half this
+one's speed, with two runs to a core, it would take about four times its CPU here, 45 minutes. The
+run is not split, because the row's case is the restart inside it; the function bench gets
+`minutes = 90` instead, and the conversion bench, the model bench and slope_read, whose longest runs
+take about 460 s here, get 60.
 
 ## Waveforms looked at
 
