@@ -174,7 +174,7 @@ def read_plain_ramp(path, period=CLOCK_PERIOD):
     return model.ramp_from_levels(levels, float(np.interp(0.0, position, ramp)))
 
 
-# comparator, by the lag bench's routine at this ramp's slope
+# comparator, by the lag bench's routine
 
 def measure_comparator(bench, slope):
     """The model's Comparator (offset and delay, trim code 0) and the lag's resolution in counts.

@@ -176,14 +176,14 @@ tester reads only CODE, so the search works from the codes of two known inputs.
 
 A SLOPE code passes when the two codes it gives, n1 at 0.15 V and n2 at 0.40 V, prove that RAMP at
 count 250 clears 415.5 mV: 405 mV (the top of the range with the comparator's margin) and 10.5 mV
-for the reach that a part loses from 27 to 0 C (8.9 to 9.1 mV on nominal parts, up to 10.1 mV on a
+for the reach that a part loses from 27 to 0 C (6.2 to 8.6 mV on nominal parts, up to 10.1 mV on a
 mismatched fast part). A code n means that the ramp crossed its input between n - 0.5 and n + 0.5
 counts, plus the comparator's lag, so the lowest reach that the codes allow is
 
     R = 0.40 V + 0.25 V / (n2 - n1 + 1) x (250 - n2 - 0.8)
 
 which takes the top crossing half a code late, the slope a code flatter and the lag at -0.3 count,
-the comparator_lag rows' bound. One conversion's noise (0.41 mV rms) moves R by about 0.44 mV rms,
+the comparator_lag rows' bound. One conversion's noise (0.41 mV rms) moves R by about 0.45 mV rms,
 so a code passes when R less 1.34 mV (three sigma) clears 415.5 mV.
 
 1. At 27 C and 1.08 V with EN high and TRIM set, search the SLOPE code as a lower bound over 0 to
@@ -206,9 +206,9 @@ slope_reach, slope_start and slope_codes, with the mismatch rows over 16 searche
 
 | corner | code set | RAMP at count 250, 0 C, 1.08 V | start, 85 C, 1.32 V | codes in 0.15 to 0.40 V, worse end | codes at SLOPE 58 |
 |---|---|---|---|---|---|
-| typical | 31 | 414.4 mV | 127.7 mV | 191 | 146 |
-| slow | 52 | 414.4 mV | 125.2 mV | 192 | 185 |
-| fast | 12 | 412.5 mV | 130.2 mV | 190 | 110 |
+| typical | 31 | 414.4 mV | 127.6 mV | 191 | 146 |
+| slow | 52 | 414.4 mV | 125.1 mV | 192 | 185 |
+| fast | 12 | 412.5 mV | 130.0 mV | 190 | 110 |
 | slow, 16 parts | 47 to 58 | 411.3 to 417.0 mV | | 188 to 195 | |
 
 (`signoff sim signoff/ssadc8.toml slope --corner C --samples 0`, and `--corner slow --samples 16`,

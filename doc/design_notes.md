@@ -941,10 +941,11 @@ What changed, and what each change cost or saved:
   every terminal on VDD) against 45 devices in the schematic, the preamp 32 against 15. The trim
   bench went from 2,808 to 3,858 s in the first run with the comparator extracted.
 - **Whole-macro decks run at reltol 1e-3** (conversion, function, the model's conversion and its
-  ramp run), with the block benches at 1e-4. A conversion at typical took 463 s at 1e-4 and 233 s
-  at 1e-3 (`signoff sim signoff/ssadc8.toml conversion --corner typical,fast -D reltol=1e-4`
-  against the same at the default 1e-3 in the deck, preamp and trim DAC extracted, latch as
-  schematic). The figures moved by far less than a tenth of their margins:
+  ramp run), with the block benches at 1e-4 (replaced since, Whole-macro tolerance). A conversion
+  at typical took 463 s at 1e-4 and 233 s at 1e-3
+  (`signoff sim signoff/ssadc8.toml conversion --corner typical,fast -D reltol=1e-4` against the
+  same at the default 1e-3 in the deck, preamp and trim DAC extracted, latch as schematic). The
+  figures moved by far less than a tenth of their margins:
 
   | figure | typical, 1e-4 | typical, 1e-3 | fast, 1e-4 | fast, 1e-3 | margin |
   |---|---|---|---|---|---|
