@@ -523,12 +523,11 @@ samples with 0.4 mV to spare.
 | slow | 52 (51) | 414.38 mV | 125.10 mV | 195 / 192 | 37, 234 |
 | fast | 12 (11) | 412.48 mV | 130.04 mV | 199 / 190 | 34, 233 |
 | slow, 16 samples | 47 to 58 | 411.26 to 417.02 mV | 120.46 to 128.90 mV | 188 to 195 (worse end) | |
-| fast, 16 samples (not a row) | 10 to 15 | 408.87 to 416.01 mV | 125.56 to 133.79 mV | 187 to 194 (worse end) | |
+| fast, 16 samples (not a row) | 10 to 15 | 408.87 to 416.01 mV | 125.41 to 133.62 mV | 187 to 194 (worse end) | |
 
 (`signoff sim -j 1 signoff/ssadc8.toml slope --corner C --samples 0`, and the same with `--corner
-slow --samples 16`. The fast samples come from the first version of the bench, with four lag runs
-(0.1875 count), crossings counted from RST's fall and the ramp runs at reltol 1e-3, which gave the
-same nominal codes and figures within 0.2 mV.) Every code is one higher than the line-step
+slow --samples 16` and `--corner fast --samples 16`; the fast samples were run once to see the
+thinner margin there and are not part of CI.) Every code is one higher than the line-step
 search's, and the reach at 0 C gains 3 to 5 mV, at the cost of one to three codes across the input
 range. A nominal run costs about 140 s of CPU (the six lag runs about 100 s, eight ramp runs about
 5 s each), a sample about 40 s (eight ramp runs), against five ramp runs before.
