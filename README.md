@@ -48,7 +48,7 @@ The ramp current comes from a linear array of PMOS units on the static SLOPE pin
 units, which run from their own diode on a feed of their own from the core. Code 58 is the design
 slope. Because the slope follows R, C and temperature (1.36 mV a count at slow, 2.25 at fast), each
 part's code is set once at test, at 27 C and 1.08 V, to the lowest slope whose count 250 clears
-415 mV; every part then keeps at least 185 codes across 0.15 to 0.40 V from 0 C at 1.08 V to 85 C
+415.5 mV on the bound that the codes of 0.15 and 0.40 V allow; every part then keeps at least 185 codes across 0.15 to 0.40 V from 0 C at 1.08 V to 85 C
 at 1.32 V. `doc/datasheet.md` (Setting the slope) gives the procedure.
 
 ## Pins

@@ -20,15 +20,18 @@ codes across the input range (Setting the slope). The array runs from its own di
 core through a pair of its own.
 
 The comparator is a PMOS-input preamp with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on
-that load, and a StrongARM latch behind a small PMOS stage with two equal diode loads. That stage
-takes the latch's kick as common mode, and a 100 kohm shunt across the preamp outputs keeps the
-comparator's delay near 2.5 ns. The preamp pair is a two-row common centroid with dummies, its
-mirror load an ABBA row, the trim DAC's 31 units one array with each bit spread about its centre,
-and the latch a mirror image about its clock line. The OTA and the three comparator cells are
+that load, and a StrongARM latch behind a small PMOS stage with a cross-coupled load. That stage
+takes the latch's kick as common mode and lifts the gain ahead of the latch, and a 100 kohm shunt
+across the preamp outputs keeps the comparator's delay at 2.7 to 4.2 ns with the pixel column at
+VIN. The trim DAC steers its units between the output and ground, and its unit current comes from a
+replica of the preamp pair, so one step holds over temperature. A test-mode switch (cmp_inmux) puts
+RAMP or VIN on the preamp's ramp input. The preamp pair is a two-row common centroid with dummies,
+its mirror load an ABBA row, the trim DAC's 31 units one array with each bit spread about its
+centre, and the latch a mirror image about its clock line. The OTA and the three comparator cells are
 drawn, and every figure below simulates their extracted layouts. The latch strobes on the falling clock edge, half a count before
 each count edge, so the code error lies between l - 0.5 and l + 0.5 LSB for a comparator lag of l
 counts. The counter and sequencer (`rtl/ssadc8_ctrl.sv`) run on the gated clock and hold their
-outputs until the next conversion ends.
+outputs until the next conversion ends, and EN low clears them.
 
 ## Pins
 
