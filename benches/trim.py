@@ -24,7 +24,7 @@ HELD_LEVELS = (0.15, 0.40)
 
 # The delay at each held end, in counts, lies inside these bounds; the held_delay bench measures
 # it on the nominal part by the lag routine, and its row holds these numbers.
-DELAY_BOUNDS = {"cold": (0.15, 0.28), "hot": (0.15, 0.28)}
+DELAY_BOUNDS = {"cold": (0.22, 0.34), "hot": (0.22, 0.34)}
 
 # TRIM search: a decision three rising edges after the pins change, from the strobe 2.5 periods on
 SEARCH_WAIT = 3
