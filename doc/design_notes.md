@@ -330,7 +330,10 @@ DAC, preamp and latch extracted) reads:
 The range at the slow corner is 31 steps of 0.437 mV, 13.5 mV. The replica's own offset (two
 devices of 5 um2, about 1.4 mV) adds to the 25.7 mV, so the step of a part spreads by about 5 %
 sigma, and since that offset is flat it does not move the step with temperature. The reference
-draws 24 uA more than the old bias diode (2 uA in, 2 uA through the resistor, the 20 uA tail).
+draws 24 uA more than the old bias diode (2 uA in, 2 uA through the resistor, the 20 uA tail). With the
+latch's input stage at 10 uA, active_power reads 182.2 uW at typical (148.7 before, `signoff sim
+signoff/ssadc8.toml conversion --corner typical`, code 167 at a crossing of 166.36 as before) and
+pd_current 1.39 uA at fast (1.25 before, `pdcurrent --corner fast`).
 
 **The latch share.** Over 8 seeds of a deck with the latch alone between ideal inputs at 0.33 V,
 strobed at 50 MHz (dev run, typical, 27 C, 0.4 mV a strobe), the old latch's offset at its own input
