@@ -130,11 +130,6 @@ def interpolate(times, values, time):
     return values[k - 1] + (values[k] - values[k - 1]) * (time - t0) / (t1 - t0)
 
 
-def clock_edges(count, delay=CLOCK_DELAY, period=CLOCK_PERIOD):
-    """Start times of the first `count` rising CLK edges."""
-    return [delay + k * period for k in range(count)]
-
-
 def decisions(times, out, edges, vdd, settle):
     """OUT level (0 or 1) read `settle` seconds after each rising edge."""
     bits = []

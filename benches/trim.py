@@ -40,8 +40,8 @@ OFFSET_HIGH = 127
 OFFSET_BITS = 9
 OFFSET_WAIT = 1
 OFFSET_DECISIONS = 8
-FINE_WINDOW = (25e-6, "fine")
-WIDE_WINDOW = (200e-6, "wide")
+FINE_STEP = 25e-6
+WIDE_STEP = 200e-6
 # the untrimmed offset is first looked for where the found setting puts it
 STEP_GUESS = 0.5e-3
 OFFSET_IMAGE = harness.ROOT / "build" / "offset_search.vvp"
@@ -120,7 +120,7 @@ def replayed(steps, low, high, final):
 # decks
 
 def comparator_deck(header, netlist, cells, control, vin, source=TRIM_SOURCE, code=None, test_mode=False,
-                    ramp=None, window=(0.0, FINE_WINDOW[0]), temperature=None, supply=None,
+                    ramp=None, window=(0.0, FINE_STEP), temperature=None, supply=None,
                     title="comparator trim run"):
     """The comparator as in the core, biased by cgm_bias and clocked through the core's clock gate.
 
@@ -277,14 +277,14 @@ class Sample:
         fine one about its flip follow.
         """
         held = (source, temperature, supply)
-        step = FINE_WINDOW[0]
+        step = FINE_STEP
         setting = self.window(name, vin, code, guess, step, *held)
         if inside(setting):
             return flip(guess, step, setting)
-        wide = self.window(f"{name}_{WIDE_WINDOW[1]}", vin, code, 0.0, WIDE_WINDOW[0], *held)
+        wide = self.window(f"{name}_wide", vin, code, 0.0, WIDE_STEP, *held)
         if not inside(wide):
-            raise BenchError(f"{name}: the offset lies outside +-{OFFSET_HIGH * WIDE_WINDOW[0] * 1e3:.1f} mV")
-        center = flip(0.0, WIDE_WINDOW[0], wide)
+            raise BenchError(f"{name}: the offset lies outside +-{OFFSET_HIGH * WIDE_STEP * 1e3:.1f} mV")
+        center = flip(0.0, WIDE_STEP, wide)
         setting = self.window(f"{name}_again", vin, code, center, step, *held)
         if not inside(setting):
             raise BenchError(f"{name}: the fine search about the wide one's flip missed it")

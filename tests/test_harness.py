@@ -146,10 +146,6 @@ def test_interpolate_and_range():
         harness.interpolate([0.0, 1.0], [0.0, 1.0], 1.5)
 
 
-def test_clock_edges():
-    assert harness.clock_edges(3, delay=10e-9, period=20e-9) == pytest.approx([10e-9, 30e-9, 50e-9])
-
-
 def test_decisions_read_after_each_edge():
     vdd = 1.2
     times = [0.0, 25e-9, 26e-9, 45e-9, 46e-9, 80e-9]
