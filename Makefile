@@ -44,21 +44,28 @@ build/test_mode.vvp: rtl/ssadc8_ctrl.sv benches/lower_bound.sv benches/trim_sear
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 
-# ssadc8_ctrl on the kit's standard cells, which the power-down bench runs on transistors. The
-# typical 1.2 V view is the one the platform's synthesis maps to, and it only picks the cells: the
+# ssadc8_ctrl as the OpenROAD flow routes it, on the kit's standard cells, which the power-down
+# bench runs on transistors. The typical 1.2 V Liberty only gives the cells' pin directions: the
 # bench simulates their SPICE at its own corner.
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 GATE_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 GATE_KIT := $(STDCELL)/spice/sg13g2_stdcell.spice
-GATES := build/ssadc8_ctrl_gates
+FLOW_SOURCES := rtl/ssadc8_ctrl.sv flow/run_flow.py flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
+	flow/fastroute.tcl flow/fill_before_route.tcl
+FLOW_FINAL := build/flow/results/ihp-sg13g2/ssadc8_ctrl/base/6_final.v
+GATES := build/ssadc8_ctrl_routed
 
 gates: $(GATES).spice
 
-# A failed run leaves no earlier netlist behind for a bench to pick up.
-$(GATES).json $(GATES).v &: rtl/ssadc8_ctrl.sv flow/synth_gates.tcl $(GATE_LIBERTY)
-	@mkdir -p build
+# A failed run leaves no earlier netlist behind for a bench to pick up: the flow empties its own
+# folders first.
+$(FLOW_FINAL): $(FLOW_SOURCES)
 	rm -f $(GATES).*
-	GATE_LIBERTY=$(GATE_LIBERTY) GATE_OUT=$(GATES) yosys -q -l $(GATES).log -c flow/synth_gates.tcl
+	$(PYTHON) flow/run_flow.py build/flow
+
+$(GATES).json: $(FLOW_FINAL) flow/routed_json.tcl $(GATE_LIBERTY)
+	rm -f $(GATES).*
+	GATE_LIBERTY=$(GATE_LIBERTY) ROUTED_V=$< GATE_OUT=$(GATES) yosys -q -l $(GATES).log -c flow/routed_json.tcl
 
 $(GATES).spice: $(GATES).json flow/gate_spice.py $(GATE_KIT)
 	rm -f $@
