@@ -59,6 +59,11 @@ Xcore vdd 0 en test clk vin t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 s5 rst cmp clko ssa
 * follow the subcircuit's line in the routed netlist, which make writes in name order
 Xlogic clko cmp code0 code1 code2 code3 code4 code5 code6 code7 rst en start test valid vdd_logic 0 ssadc8_ctrl
 
+* At the ss crossings the operating point of some settings ended in NaN through every stepping
+* method. A 1e13 ohm shunt on each node lets it converge, and it adds about 0.2 nA at 1.32 V over
+* the deck's nodes.
+.option rshunt=1e13
+
 .save vdd#branch vlogic#branch s0 s1 s2 s3 s4 s5 t0_drive t1_drive t2_drive t3_drive t4_drive t5_drive vin_drive start_drive
 
 * Ten clock periods from 0.1 us agree with a 0.2 to 1.2 us window within 0.05% at fast, in a quarter

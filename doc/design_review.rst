@@ -414,3 +414,7 @@ sections).
        reference carries the same load at every code, and it settles within one clock. Both
        testers read the strobe 2.5 clocks after a step.
      - ``dac_settle`` (trim_idac); ``offset_trimmed`` at or below zero on the nominal part.
+   * - With the flow's routed logic the macro drew 2.005 uA in power-down at fast.
+     - binding
+     - Clock tree of buf_1, and IB_TRIM clamped to VDD in power-down: 1.727 uA.
+     - ``pd_current`` on the routed netlist, four pin settings.

@@ -22,6 +22,9 @@ export MAKE_TRACKS      = $(DESIGN_DIR)/make_tracks.tcl
 # The cells' fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# At 50 MHz a buf_1 drives a cluster's clock pins in time, and leaks 6 nA at fast and 85 C against
+# 21 nA for the buf_4 that the flow picks on its own, which sets the macro's power-down current.
+export CTS_BUF_LIST     = sg13g2_buf_1
 
 # routing
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl

@@ -43,6 +43,10 @@ Xclamp_gn gn ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ core NMOS gates to VSS
 Xclamp_go go ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ output NMOS gates to VSS
 Xclamp_vc vc ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ cascode gates to VSS
 
+* The trim DAC's diode line has no clamp of its own. Left floating it sits about 0.17 V under VDD at
+* fast and 85 C, where the DAC's 40 um replica tail leaks 0.17 uA.
+Xclamp_trim IB_TRIM EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ trim DAC's bias line to VDD
+
 * core_n2 and its cascode sit only tens of mV above threshold at 85 C, so with their gates at VSS
 * they still leak about 0.2 uA from gp. The series switch opens that path in power-down.
 Xswitch_n2 gp EN casc_drain VSS sg13_lv_nmos w=1u l=0.13u $ small drop at 2.3 uA, little leakage when off

@@ -36,28 +36,25 @@ def run(tmp_path, case, edit=None):
 
 # known answers
 
-def test_worst_setting_first_with_test_half_larger(tmp_path):
-    # SLOPE 0 leaves SLOPE5 low as well as SLOPE0, and the 0.5 uA step comes after TEST rises.
-    figures, output = run(tmp_path, "pdcurrent_pull_up.sp")
-    assert figures["idd_design_ua"] == pytest.approx(5.052571, abs=1e-4)
-    assert figures["idd_slope0_ua"] == pytest.approx(5.712571, abs=1e-4)
-    assert figures["idd_mixed_ua"] == pytest.approx(3.84, abs=1e-4)
-    assert figures["idd_slope63_ua"] == pytest.approx(3.028571, abs=1e-4)
-    assert figures["idd_ua"] == pytest.approx(5.712571, abs=1e-4), output
-    assert figures["idd_logic_ua"] == pytest.approx(1.82, abs=1e-4)
-    assert figures["idd_analog_ua"] == pytest.approx(3.892571, abs=1e-4)
+# pull_up: SLOPE 0 leaves SLOPE5 low as well as SLOPE0, and the 0.5 uA step comes after TEST rises.
+# pull_down: SLOPE 63 with TRIM -31 holds every pin high, and the 0.5 uA step ends when TEST rises.
+KNOWN = {
+    "pdcurrent_pull_up.sp": {
+        "idd_design_ua": 5.052571, "idd_slope0_ua": 5.712571, "idd_mixed_ua": 3.84, "idd_slope63_ua": 3.028571,
+        "idd_ua": 5.712571, "idd_logic_ua": 1.82, "idd_analog_ua": 3.892571,
+    },
+    "pdcurrent_pull_down.sp": {
+        "idd_design_ua": 2.78, "idd_slope0_ua": 2.12, "idd_mixed_ua": 3.992571, "idd_slope63_ua": 4.804,
+        "idd_ua": 4.804, "idd_logic_ua": 1.82, "idd_analog_ua": 2.984,
+    },
+}
 
 
-def test_worst_setting_last_with_test_half_smaller(tmp_path):
-    # SLOPE 63 with TRIM -31 holds every pin high, and the 0.5 uA step ends when TEST rises.
-    figures, output = run(tmp_path, "pdcurrent_pull_down.sp")
-    assert figures["idd_design_ua"] == pytest.approx(2.78, abs=1e-4)
-    assert figures["idd_slope0_ua"] == pytest.approx(2.12, abs=1e-4)
-    assert figures["idd_mixed_ua"] == pytest.approx(3.992571, abs=1e-4)
-    assert figures["idd_slope63_ua"] == pytest.approx(4.804, abs=1e-4)
-    assert figures["idd_ua"] == pytest.approx(4.804, abs=1e-4), output
-    assert figures["idd_logic_ua"] == pytest.approx(1.82, abs=1e-4)
-    assert figures["idd_analog_ua"] == pytest.approx(2.984, abs=1e-4)
+@pytest.mark.parametrize("case", sorted(KNOWN))
+def test_worst_setting_and_half(tmp_path, case):
+    figures, output = run(tmp_path, case)
+    for name, value in KNOWN[case].items():
+        assert figures.get(name) == pytest.approx(value, abs=1e-4), f"{name}\n{output}"
 
 
 # failures

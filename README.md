@@ -88,7 +88,9 @@ The figures below are from one clean-clone run of `.ci/run` (`make check`, which
 PASS. ssadc8 failed three groups of rows there, mended after the run (design notes, CI time): the
 slope bench's nominal runs gave no value (their deck missed cmp_inmux), so the slope rows marked
 (dev) carry `signoff sim` figures from the slope branch's own runs; held_delay read past bounds
-since widened; and comparator_lag_trimmed stands in `signoff/pending`. The curves in `doc/` are
+since widened; and comparator_lag_trimmed stands in `signoff/pending`. The pd_current and
+flow_slack rows marked (dev) come from the power-down fix after that run: `signoff sim
+signoff/ssadc8.toml pdcurrent --corner fast`, and the flow run of `make gates`. The curves in `doc/` are
 from the run at 2edc107 and were not drawn again. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
 are their extracted layouts, and cgm_bias, slope_idac, ramp_int's own devices and the core's gates
 are schematics (junction areas, and estimated wire loads between blocks). VIN is fed through a pixel
@@ -107,7 +109,7 @@ with the model's terms and the curves.
 | wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.1e-7 | 3.1e-6 | 3.4e-7 | 1 % |
 | wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 5.9e-5 | 3.5e-4 | 2.2e-5 | 0.5 mV |
 | startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 2.2e-6 | 1.3e-6 | 4.8e-7 | 1 % |
-| pd_current (pdcurrent), EN low, CLK at 50 MHz, logic on transistors, worse of TEST low and high | at most 2 uA | | | 1.569 (analog 0.380, logic 1.188) | 0.43 uA |
+| pd_current (pdcurrent), EN low, CLK at 50 MHz, routed logic on transistors, worst of four pin settings with TEST low and high (dev) | at most 2 uA | | | 1.727 (analog 0.233, logic 1.494) | 0.27 uA |
 | active_power (conversion), typical only | at most 400 uW | 187.8 | | | 212 uW |
 | offset_trimmed (trim), 16 samples, VIN 0.30 V, code from the pin search | within 1.5 mV | -0.34 to +0.01 | | | 1.16 mV |
 | offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.375 to +0.025 | | | 1.13 mV |
@@ -143,7 +145,7 @@ with the model's terms and the curves.
 | slope_codes_mismatch (slope), 16 searched samples | at least 185 | | 188 to 195 | | 3 codes |
 | logic_bench (logic), failures over 1112 cases | none | 0 | | | |
 | logic_reset (logic), unknown outputs | none | 0 | | | |
-| flow_slack (flow), worst setup and hold, slow and fast Liberty | at least 0 ns | 0.07 (hold) | | | 0.07 ns |
+| flow_slack (flow), worst setup and hold, slow and fast Liberty (dev) | at least 0 ns | 0.08 (hold) | | | 0.08 ns |
 | flow_routing (flow), detailed-route violations | none | 0 | | | |
 
 Each drawn cell has one row of its own, judged on the cell alone, extracted, with its next stage as
@@ -158,8 +160,8 @@ its load:
 | ramp_ota (loop_pm), loop phase margin | at least 60 deg | 79.2 | 97.9 | 74.0 | 14.0 deg | 49.4 by 63.4 um |
 
 Every drawn cell passes the kit's DRC with no error, LVS matched, and the project's own LU.b and
-wide-metal script (`make rules`). The logic is 145 cells from Yosys (3041 um2 after the OpenROAD
-flow), and the power-down bench runs it on the kit's cell SPICE. All eight planted faults are
+wide-metal script (`make rules`). The logic is 196 cells (3271 um2) after the OpenROAD
+flow, and the power-down bench runs that routed netlist on the kit's cell SPICE. All eight planted faults are
 caught: six in ssadc8 (one of them a unit left out of the slope array, caught by slope_linearity),
 one in ramp_ota's layout (LVS) and one in the trim DAC's array (a bit-4 unit on bit 3's drain,
 caught by dac_steps and by LVS). The crossings of the supply, temperature and process ranges are run outside CI by
@@ -186,8 +188,9 @@ every drawn cell's GDS into `build/`, `make rules` runs the project's own rule s
 `make picture` redraws their pictures in `doc/`. `make bench BENCH=function CORNER=slow` runs any other bench at one corner, `make logic` runs the
 logic's Icarus bench into `build/logic`, and `make flow` runs the logic through the OpenROAD flow
 into `build/flow`. After `make check`, `make plots` draws the datasheet's curves from its run
-folder (`RUN=build/signoff/ssadc8`). `make gates` synthesises the logic onto the kit's standard
-cells in `build/` (the power-down bench runs it on transistors; `make signoff` builds it first). `make crossings` runs each block's shortest bench at the four
+folder (`RUN=build/signoff/ssadc8`). `make gates` runs the logic through the OpenROAD flow into
+`build/flow` and writes its routed netlist as SPICE on the kit's standard cells in `build/` (the
+power-down bench runs it on transistors; `make signoff` builds it first). `make crossings` runs each block's shortest bench at the four
 crossings of the supply, temperature and process ranges, outside CI. The open items, each with its
 reason, stand in `signoff/pending`, which `make check` prints at the end. The datasheet is
 `doc/datasheet.md`.
@@ -200,7 +203,7 @@ reason, stand in `signoff/pending`, which `make check` prints at the end. The da
 | rtl/ | `ssadc8_ctrl` and its d_cosim wrapper |
 | tb/ | the self-checking Icarus testbenches of `ssadc8_ctrl`, fed by the model's strobe decisions, and of the testers' searches |
 | model/ | the behavioural model, `ssadc8_model.py` |
-| flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports; `synth_gates.tcl` and `gate_spice.py`, which make `ssadc8_ctrl` a gate netlist on the kit's standard cells for the power-down bench |
+| flow/ | the OpenROAD flow's configuration and constraints for `ssadc8_ctrl`, and `run_flow.py`, which runs it and reads its reports; `routed_json.tcl` and `gate_spice.py`, which write the flow's routed `ssadc8_ctrl` as SPICE on the kit's standard cells for the power-down bench |
 | benches/ | ngspice decks, `crossing.py` (code error against the source level, pin shift and ramp figures), `function.py` (the function row's two whole-macro runs), `macro_run.py` (whole-macro decks run by the command benches), `harness.py` (what the comparator and ramp benches share: running ngspice, the bias block, pin sources, clocked decisions), `trim.py` (the TRIM search from the pins and the trimmed offsets, held at both temperature ends), `held_delay.py` (the comparator's delay at those ends), `trim_search.sv`, `lower_bound.sv` and `pin_search.py` (the tester's lower-bound search of a pin code, in d_cosim and in Python), `test_mode.py` (the search through the macro's pins), `lag.py` (comparator lag at the conversion slope, the routine that the model bench runs), `model.py` (the model's block runs and its conversion), `logic.py` (the logic bench), `slope.py` (the SLOPE search at each corner, as a test floor runs it), `slope_array.sp` with `slope_steps.py` (the slope array alone over its 64 codes), `step_tau.py`, `dac_steps.py`, `dac_settle.py` and `decision.py` (the drawn comparator cells' own figures), `step_drift.py` (the trim step over temperature), `wrdata.py` (reader of ngspice's wrdata tables), and `crossings.toml` (the four range crossings for `make crossings`) |
 | layout/ | `ramp_ota.py`, `cmp_preamp.py`, `trim_idac.py` and `cmp_latch.py` (one drawn cell each), `draw.py` (the drawing primitives of the comparator cells), `ramp_ota_png.py` (a cell's picture) and `rule_check.py` (LU.b and wide-metal spacing) |
 | signoff/ | the configurations of ssadc8 and of each drawn cell, the locked limits and the pending list |

@@ -2,7 +2,7 @@
 
 ssadc8 is an 8-bit single-slope column ADC, built as a hard macro for an SG13G2 image-sensor
 readout. It converts 0.15 to 0.40 V in 267 cycles of a 50 MHz clock (5.34 us), runs on 1.08 to
-1.32 V from 0 to 85 C, draws about 149 uW of analog power while converting and 1.25 uA in
+1.32 V from 0 to 85 C, draws about 149 uW of analog power while converting and 1.73 uA in
 power-down at 85 C (most of it the logic's leakage), and is ready to convert 2 us after EN rises. It uses only sg13_lv MOS,
 rsil and rppd resistors and cap_cmim from the IHP SG13G2 PDK.
 
@@ -146,7 +146,7 @@ corner. The source column says which.
 | wakeup_bias: bias error 2 us after EN | at most 1 % | 1.1e-7 | 3.1e-6 | 3.4e-7 | schematic bias, extracted loads |
 | wakeup_ramp: ramp start error 2 us after EN | at most 0.5 mV | 5.9e-5 | 3.5e-4 | 2.2e-5 | schematic bias, extracted loads |
 | startup: bias error after 10 ns, 1 us and 100 us supply ramps, worst | at most 1 % | 2.2e-6 | 1.3e-6 | 4.8e-7 | schematic bias, extracted loads |
-| pd_current: EN low, CLK running, logic in reset on the kit's cells | at most 2 uA | | | 1.248 uA (analog 0.194, logic 1.054) | extracted, logic on transistors |
+| pd_current: EN low, CLK running, routed logic in reset on the kit's cells, worst of four pin settings | at most 2 uA | | | 1.727 uA (analog 0.233, logic 1.494) | extracted, routed logic on transistors |
 | active_power: analog, over a conversion | at most 400 uW | 148.7 uW | 111.2 uW | 199.8 uW | extracted |
 | offset_trimmed: 16 mismatch samples, VIN 0.30 V | within 1.5 mV | -0.25 to +0.29 mV | | | extracted |
 | offset_trimmed_range: the same code at 0.15, 0.30, 0.40 V | within 1.5 mV | -0.35 to +0.39 mV | | | extracted |
@@ -212,11 +212,13 @@ has no periodic noise analysis and its devices are silent in a transient. It lea
 StrongARM's own noise, and it takes the OTA's noise with the integrator held in reset.
 
 The power-down figure holds the whole macro on transistors: the power-down bench runs the logic
-as a gate netlist on the kit's standard-cell SPICE (145 cells from Yosys on the typical Liberty),
-held in reset with its clock gated, on its own supply ammeter. In every other bench the logic runs
-in d_cosim, which draws no supply current, so active_power is the analog part. The OpenROAD flow's
-routed netlist adds 47 buffers and other cells; run in the same bench it drew 1.61 uA in power-down
-at fast (logic 1.41 uA), so the logic's leakage at 85 C is the part of this row to watch.
+as the OpenROAD flow routes it (196 cells) on the kit's standard-cell SPICE, held in reset with its
+clock gated, on its own supply ammeter, at four static pin settings (SLOPE 58, SLOPE 0, SLOPE 21
+with TRIM +31 at VIN 0.40 V and START high, SLOPE 63 with TRIM -31), each with TEST low and high.
+The settings lie within 0.01 uA of each other, and the logic's leakage, 1.49 uA at fast, is most
+of the row. The figure is from `signoff sim signoff/ssadc8.toml pdcurrent --corner fast`, run
+after the run above on the current circuits. In every other bench the logic runs in d_cosim,
+which draws no supply current, so active_power is the analog part.
 
 ## Input source
 

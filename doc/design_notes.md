@@ -59,6 +59,10 @@ gave them. "dev run" means a plain ngspice deck in a scratch folder at the kit c
   slow corner at 0 C, 1.08 V and VIN 0.40 V (schematic), and its current change scales the trim step
   and the latch share alike. What moves is the preamp's gain, 6.4 % lower at VIN 0.15 V, through which
   the latch's own offset is referred (Trim over temperature and input level, below).
+- **Power-down is the logic's leakage, not the analog part's and the clock pin's.** The plan budgets
+  0.2 uA of leakage plus the clock pin's load at fast. The routed logic alone draws 1.49 uA at fast
+  and 85 C, and the analog part with the clock gate 0.23 uA (Power-down with the logic, below).
+
 ## cgm_bias
 
 1. **Power-down leaked 174 nA at typical.** The weak-inversion K device (192 um wide) leaks with
@@ -846,26 +850,87 @@ ratios of the slope at codes 0 and 63 to code 58's are 0.4622 and 1.0446 at typi
 
 ## Power-down with the logic
 
-make synthesises `rtl/ssadc8_ctrl.sv` with Yosys (`flow/synth_gates.tcl`, the platform's
-don't-use list, the typical 1.2 V Liberty, which only picks the cells) into
-`build/ssadc8_ctrl_gates.v`, and `flow/gate_spice.py` writes it as SPICE that instances the kit's
-own standard-cell subcircuits, each cell's port order taken from the kit's SPICE file. The logic is
-145 cells (33 sg13g2_dfrbpq_1, 1670 transistors, about 2616 um2). `benches/pdcurrent.sp` runs it
-in place of d_cosim, held in reset by EN on rst_n and clocked by the core's gated CLKO, on its own
-supply ammeter. signoff takes the kit's cells into the run's cells.spice once, as it does for the
-core's gates. A missing gate netlist stops signoff before the run, an empty one is refused, and a
-netlist without the subcircuit fails ngspice (checked in a scratch copy, each ending SIGNOFF FAIL
-with no figure).
+The power-down bench runs the logic as the OpenROAD flow routes it. make runs the flow
+(`flow/run_flow.py`, into `build/flow`), reads its final netlist `6_final.v` into Yosys with the
+typical Liberty's cells as black boxes (`flow/routed_json.tcl`), and `flow/gate_spice.py` writes it
+as SPICE that instances the kit's own standard-cell subcircuits, each cell's port order taken from
+the kit's SPICE file and the subcircuit's ports in name order. The black boxes carry each pin's
+direction, because the clock tree's four load inverters leave their outputs open. The routed logic
+is 196 cells: 36 sg13g2_dfrbpq_1, 35 buf_1 (the clock tree's nine, the port buffers and the
+placer's), one delay cell for hold and the flow's own synthesis of the rest. `benches/pdcurrent.sp` runs it in
+place of d_cosim, held in reset by EN on rst_n and clocked by the core's gated CLKO, on its own
+supply ammeter. A missing netlist stops signoff before the run (SIGNOFF ERROR, no figure) and a
+netlist cut off after 100 lines fails ngspice, so the row gets no value (both checked by hand with
+`signoff sim signoff/ssadc8.toml pdcurrent --corner fast`).
 
-At the fast corner the macro draws 1.248 uA in power-down: 0.194 uA analog and 1.054 uA logic
-(`signoff sim signoff/ssadc8.toml pdcurrent --corner fast`, dev run); at typical the logic draws
-0.022 uA against 0.024 uA from the typical Liberty's leakage of the same cells. The logic's leakage
-at 85 C is fourteen times the -40 C Liberty estimate that the datasheet gave (0.075 uA). The
-flow's routed netlist has 192 cells (25 buf_1 and 9 buf_4 added) and gave 1.606 uA (logic 1.412
-uA) in a scratch copy, still under the 2 uA of the row but with 20 % left; the bench runs Yosys's
-netlist, and the flow's buffers are the first thing to watch when the logic is placed in the
-macro. The transient is 0.3 us, averaged from 0.1 to 0.3 us: windows from 0.1 to 1.2 us agree
-within 0.05 %.
+The bench runs four static pin settings, each a transient from its own operating point, because
+nodes that float in power-down settle only through leakage: SLOPE 58, SLOPE 0, SLOPE 21 with
+TRIM +31 at VIN 0.40 V and START high, and SLOPE 63 with TRIM -31, VIN behind 20 kohm and 2 pF.
+TEST is low for the first half of each run and high for the second, and each half is averaged over
+ten clock periods. The loop reads every pin back from its node and prints idd_ua, the worst
+setting's larger half, only when all four were measured (`tests/test_pdcurrent.py` runs the loop on
+resistor stand-ins with the worst first and last). The deck sets rshunt to 1e13 ohm, because at
+the two ss crossings the operating point of some settings ended in NaN through gmin and source
+stepping and the transient operating point. gmin at 1e-15 and the KLU solver converged too, but
+took three times as long or more at ss_cold_high. The shunts add 0.2 nA at fast (1.72724 against
+1.72702 uA).
+
+At fast (`signoff sim signoff/ssadc8.toml pdcurrent --corner fast`, dev run):
+
+| setting | total | analog | logic |
+|---|---|---|---|
+| SLOPE 58, TRIM 0 | 1.719 uA | 0.225 uA | 1.494 uA |
+| SLOPE 0, TRIM 0 | 1.717 uA | 0.223 uA | 1.494 uA |
+| SLOPE 21, TRIM +31, VIN 0.40 V, START high | 1.723 uA | 0.231 uA | 1.492 uA |
+| SLOPE 63, TRIM -31 | 1.727 uA | 0.233 uA | 1.494 uA |
+
+TEST high moves each figure by about 0.001 uA. The logic's leakage is most of the row: the 36
+flip-flops draw 0.71 uA, about 20 nA each at 85 C, and the 35 buf_1 0.22 uA. At typical the logic
+drew 0.022 uA against 0.024 uA from the typical Liberty's leakage of the same cells (Yosys's own
+netlist, an earlier run), and at 85 C it leaks about fourteen times the -40 C Liberty estimate.
+
+### Routed logic over the limit
+
+Until this change the bench ran Yosys's own netlist (`make gates` then synthesised the RTL with
+`flow/synth_gates.tcl`), 165 cells with none of the flow's buffers. With the flow's routed netlist
+in the same deck, at 6b455a6's circuits and flow, the row read 2.0054 uA at fast against 2 uA:
+
+| setting | total | analog | logic |
+|---|---|---|---|
+| SLOPE 58, TRIM 0 | 1.997 uA | 0.381 uA | 1.615 uA |
+| SLOPE 0, TRIM 0 | 1.995 uA | 0.380 uA | 1.615 uA |
+| SLOPE 21, TRIM +31, VIN 0.40 V, START high | 2.003 uA | 0.387 uA | 1.616 uA |
+| SLOPE 63, TRIM -31 | 2.005 uA | 0.390 uA | 1.615 uA |
+
+Two things had grown since the datasheet's 1.248 uA. The flow adds 0.43 uA of leakage to Yosys's
+netlist: its clock tree was nine buf_4 (21 nA each at fast and 85 C against 6 nA for a buf_1),
+with four load inverters, port buffers and placement buffers. And the analog part had doubled from
+0.194 uA, because the trim DAC, redrawn with its gm reference, leaked 0.20 uA on its own. An
+ammeter on each block's supply in a scratch copy of the bench at fast (SLOPE 58, TRIM 0) showed
+it: trim_idac 0.201 uA, ramp_int and cmp_preamp 0.039 uA each, cmp_latch 0.019 uA, slope_idac
+0.016 uA, cgm_bias 0.014 uA. trim_idac has no enable. Its bias line IB_TRIM floated about 0.17 V
+under VDD, pulled down by the leakage of cgm_bias's off cascode, so the replica pair's 40 um tail
+XMRT stood slightly on.
+
+Attempts, each the same scratch deck at fast with the flow run in a scratch folder:
+
+1. `CTS_BUF_LIST = sg13g2_buf_1`: the clock tree is nine buf_1, and the logic falls from 1.615 to
+   1.494 uA. The flow still closes, with a worst hold slack of 0.08 ns and setup slack of 3.36 ns.
+   Kept.
+2. Also `ABC_AREA = 1`: the flow's synthesis trades the mux2 cells for 56 nand2, and the logic
+   falls only to 1.475 uA, with more cells. Left out.
+3. Also `DONT_BUFFER_PORTS = 1`: the logic falls to 1.399 uA, but CODE and VALID would leave the
+   macro straight from the flip-flops. Left out, because the clamp below gives the margin
+   without it.
+4. A PMOS clamp in cgm_bias (Xclamp_trim, 0.5/0.13 um, gate on EN) holds IB_TRIM at VDD in
+   power-down. trim_idac falls from 0.202 to 0.032 uA and cgm_bias rises from 0.014 to 0.026 uA,
+   0.157 uA less in all (schematic cgm_bias and trim_idac alone at fast). Kept. The clamp is off
+   while the macro runs, with its gate at VDD. cgm_bias is the block with the power-down clamps,
+   and the DAC's drawn cell stays as it is.
+
+With 1 and 4 the row reads 1.727 uA (table above), 0.27 uA under the limit. The wake-up bench at
+slow read a bias error of 2.3e-6 % with the clamp (3.1e-6 % before; `signoff sim
+signoff/ssadc8.toml wakeup --corner slow`).
 
 ## Whole circuit
 
@@ -977,12 +1042,15 @@ with a 5 % early and late derate in `flow/constraint.sdc`.
 |---|---|---|
 | clk | 20 ns, 0.2 ns setup and 0.05 ns hold uncertainty | 50 MHz conversion clock |
 | start | 0.2 to 4 ns after the rising edge | driven from outside on the same clock |
-| cmp | 0.5 to 3 ns after the falling edge | the latch strobes on the falling edge and its output settles about 1.3 ns later |
+| cmp | 0.5 to 5.4 ns after the falling edge | the latch strobes on the falling edge and decides within 5 ns (row latch_decision), and 0.4 ns covers the CMP buffer and the clock gate's skew |
 | rst_n | at most 5 ns, no hold check | EN is asynchronous and is released through the two-stage synchroniser |
+| test | false path | static, and released through its own synchroniser |
 | rst, code, valid | 4 ns budget, 10 fF load | next stage in the core or outside the macro |
 
-Every input is driven by a sg13g2_buf_4. Three settings differ from the platform's defaults. The
-clock tree keeps eight sinks a cluster because the cells' fanout limit of 8 binds the tree too.
+Every input is driven by a sg13g2_buf_4. Four settings differ from the platform's defaults. The
+clock tree keeps eight sinks a cluster because the cells' fanout limit of 8 binds the tree too,
+and it is built of buf_1, because the flow's own choice of buf_4 leaks 15 nA more a buffer at 85 C
+(Power-down with the logic).
 The routing tracks sit on the cells' own 0.48 um by 0.42 um grid, and the global router gets a
 layer adjustment of 0.3. The fillers are plain sg13g2_fill_1 and sg13g2_fill_2 cells placed just
 before detailed routing, so the router's violation count covers them. Decap cells are left out,
@@ -991,17 +1059,17 @@ as the sign-off tool's notes on this kit advise.
 The script reads the worst setup and hold slack from the two report_checks sections of
 `6_finish.rpt`, in which OpenSTA already takes the worse corner. The violations are counted in the
 router's DRC report and must agree with the last count in its log, because a clean route leaves an
-empty report. One run of `signoff sim signoff/ssadc8.toml flow` gave these figures in about 2.5
-minutes:
+empty report. The flow run of `make gates` (the same script, into `build/flow`) gave these
+figures in 75 s:
 
 | figure | value |
 |---|---|
-| worst hold slack (sync[0] to sync[1], fast corner) | 0.07 ns |
-| worst setup slack (rst_n to state, against the 5 ns bound) | 3.70 ns |
-| worst setup slack on the clock (cmp to result, slow corner) | 6.15 ns |
+| worst hold slack (test_sync[0] to test_sync[1], fast corner) | 0.08 ns |
+| worst setup slack (rst_n to code, against the 5 ns bound) | 3.36 ns |
+| worst setup slack on the clock (cmp to result, slow corner) | 3.52 ns |
 | detailed-route violations | 0 |
-| standard-cell area, fillers excluded | 3041 um2 (33 flip-flops) |
-| leakage at the fast corner | 99.3 nW |
+| standard-cell area, fillers excluded | 3271 um2 (196 cells, 36 flip-flops) |
+| leakage at the fast corner (-40 C Liberty) | 90.2 nW |
 
 ## Behavioural model
 
@@ -1157,10 +1225,13 @@ ff_slow_passives is ff at 1.32 V and 85 C with wcs passives. Every row held:
 | ramp_250_mv (restart) | at least 405 | 440.8 | 682.7 | 644.4 | 475.9 |
 | pm_deg (loop) | at least 60 | 77.0 | 82.1 | 107.9 | 71.5 |
 | lag_counts (lag), pixel column at VIN | within 0.3 | 0.203 | 0.172 | 0.141 | 0.141 |
-| idd_ua (pdcurrent) | at most 2 | -0.003 | 0.162 | 0.004 | 0.175 |
+| idd_ua (pdcurrent), routed logic, worst of four pin settings | at most 2 | 0.007 | 1.423 | 0.006 | 1.727 |
 
-The power-down current at the two ss crossings is at the level of the solver's tolerance, a few
-nA either way. The lag runs bisect to 0.016 count. The slow-ramp offset is -0.09 to +0.15 mV at the
+The pdcurrent row was run again on its own with the routed logic and its four pin settings
+(`signoff sim benches/crossings.toml pdcurrent --corner ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
+--samples 0`); the other rows are the earlier run's. At the two ss crossings the macro draws 6
+to 7 nA in power-down, most of it the logic's, and at ff_slow_passives exactly what it draws at
+fast, because the passives carry no current in power-down. The lag runs bisect to 0.016 count. The slow-ramp offset is -0.09 to +0.15 mV at the
 crossings, so the delays come out at 1.4 to 4.5 ns; the -1.3 ns that the schematic comparator gave
 at ff_slow_passives is gone with the extracted one (3.5 ns there now). The ramp's residuals from
 its line at the crossings (restart, mV, counts 0, 2, 5, 20, 128, 250): ss_cold_high +1.08,
