@@ -40,7 +40,7 @@ Miller OTA with a 4 pF cap_cmim, reset for ten cycles before each ramp. The comp
 pair with an NMOS mirror load, a 6-bit sign-magnitude trim DAC on the load, and a StrongARM latch
 clocked by the gated clock. A small PMOS stage with two equal diode loads sits between the preamp
 and the StrongARM, so the latch's kick is common mode and leaves no systematic offset, and a
-100 kohm shunt across the preamp outputs keeps the comparator's delay between 2.7 and 4.2 ns with
+100 kohm shunt across the preamp outputs keeps the comparator's delay between 5.2 and 5.4 ns with
 its layout extracted and VIN behind the pixel column (model bench, datasheet). The pair is kept narrow (20/0.5 um), because its gate charge follows the ramp through the
 tail and that current flows through the source resistance at VIN.
 
@@ -60,7 +60,7 @@ at 1.32 V. `doc/datasheet.md` (Setting the slope) gives the procedure.
 | TEST | in | static; high with EN high is test mode: the ramp held in reset, both comparator inputs on VIN, START ignored and VALID the latch decision of each cycle. Low for conversions |
 | CLK | in | 50 MHz conversion clock, gated by EN at the pin |
 | START | in | sampled on the rising edge of CLK; ignored during a conversion |
-| VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 80 kohm |
+| VIN | in | analog input, 0.15 to 0.40 V; draws 7 to 10 nA while the ramp runs, so its source resistance must stay under about 65 kohm |
 | TRIM[5:0] | in | static comparator trim: TRIM5 selects the side, TRIM4 to TRIM0 the size |
 | SLOPE[5:0] | in | static ramp-slope trim: (47 + code)/105 of the design ramp current; code 58 (111010) is the design slope |
 | CODE[7:0] | out | last conversion result, held until the next one ends; EN low clears it to 0 |
@@ -83,15 +83,10 @@ corrected digitally.
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make check`, which runs
-`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells) at 41ef949,
-55.6 minutes beside a second clean clone on 8 cores. The four cell configurations ended SIGNOFF
-PASS. ssadc8 failed three groups of rows there, mended after the run (design notes, CI time): the
-slope bench's nominal runs gave no value (their deck missed cmp_inmux), so the slope rows marked
-(dev) carry `signoff sim` figures from the slope branch's own runs; held_delay read past bounds
-since widened; and comparator_lag_trimmed stands in `signoff/pending`. The pd_current and
-flow_slack rows marked (dev) come from the power-down fix after that run: `signoff sim
-signoff/ssadc8.toml pdcurrent --corner fast`, and the flow run of `make gates`. The curves in `doc/` are
-from the run at 2edc107 and were not drawn again. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
+`signoff run signoff/ssadc8.toml` beside the configurations of the four drawn cells) at 73c6adc,
+40.1 minutes alone on 8 cores. The four cell configurations ended SIGNOFF PASS, and ssadc8 ended
+SIGNOFF OPEN: comparator_lag_trimmed is its only unmet row, and it stands in `signoff/pending`.
+The curves in `doc/` are `make plots` of the same run. In every ssadc8 transistor bench ramp_ota, cmp_preamp, trim_idac and cmp_latch
 are their extracted layouts, and cgm_bias, slope_idac, ramp_int's own devices and the core's gates
 are schematics (junction areas, and estimated wire loads between blocks). VIN is fed through a pixel
 column (20 kohm and 2 pF) in the conversion and function benches, and their code error is taken
@@ -106,18 +101,18 @@ with the model's terms and the curves.
 |---|---|---|---|---|---|
 | conversion (conversion), code error at 0.39 V | at most 1 LSB | +0.64 (code 167) | +0.27 (code 219) | +0.60 (code 116) | 0.36 LSB |
 | function_tt (function), worst of 0.16, 0.40, 0.15 V | at most 1 LSB | 0.21 (codes 32, 172, 26) | | | 0.79 LSB |
-| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.1e-7 | 3.1e-6 | 3.4e-7 | 1 % |
+| wakeup_bias (wakeup), bias error 2 us after EN | at most 1 % | 1.3e-7 | 2.3e-6 | 2.4e-7 | 1 % |
 | wakeup_ramp (wakeup), ramp start error 2 us after EN | at most 0.5 mV | 5.9e-5 | 3.5e-4 | 2.2e-5 | 0.5 mV |
-| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 2.2e-6 | 1.3e-6 | 4.8e-7 | 1 % |
-| pd_current (pdcurrent), EN low, CLK at 50 MHz, routed logic on transistors, worst of four pin settings with TEST low and high (dev) | at most 2 uA | | | 1.727 (analog 0.233, logic 1.494) | 0.27 uA |
+| startup (startup), worst of 10 ns, 1 us, 100 us ramps | at most 1 % | 2.9e-7 | 2.1e-6 | 1.1e-6 | 1 % |
+| pd_current (pdcurrent), EN low, CLK at 50 MHz, routed logic on transistors, worst of four pin settings with TEST low and high | at most 2 uA | | | 1.727 (analog 0.233, logic 1.494) | 0.27 uA |
 | active_power (conversion), typical only | at most 400 uW | 187.8 | | | 212 uW |
-| offset_trimmed (trim), 16 samples, VIN 0.30 V, code from the pin search | within 1.5 mV | -0.34 to +0.01 | | | 1.16 mV |
-| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.375 to +0.025 | | | 1.13 mV |
-| offset_untrimmed (trim), sigma of 16 samples | reported | 1.76 | | | |
-| comparator_lag_trimmed (trim), 16 samples held at 0 C, 1.08 V and 85 C, 1.32 V, VIN 0.15 and 0.40 V | within 0.5 count | -0.42 to +0.60, three samples outside (pending) | | | unmet |
+| offset_trimmed (trim), 16 samples, VIN 0.30 V, code from the pin search | within 1.5 mV | -0.46 to +0.01 | | | 1.04 mV |
+| offset_trimmed_range (trim), 16 samples, VIN 0.15, 0.30, 0.40 V | within 1.5 mV | -0.475 to +0.075 | | | 1.03 mV |
+| offset_untrimmed (trim), sigma of 16 samples | reported | 1.39 | | | |
+| comparator_lag_trimmed (trim), 16 samples held at 0 C, 1.08 V and 85 C, 1.32 V, VIN 0.15 and 0.40 V | within 0.5 count | -0.37 to +0.715, four samples outside (pending) | | | unmet |
 | held_delay_cold, _hot and their _low rows (held_delay), delay at 0 C and 85 C | 0.22 to 0.34 count | 0.25 to 0.3125 both ends | | | 0.03 count |
 | test_mode (test_mode), pin search against the cell-level search | equal | 0 (code 0 both) | | | |
-| trim_step_drift (step_drift), step at 0 and 85 C against 27 C | at most 2 % | 0.57 | 0.55 | 0.66 | 1.34 % |
+| trim_step_drift (step_drift), step at 0 and 85 C against 27 C | at most 2 % | 0.57 | 0.55 | 0.58 | 1.42 % |
 | loop_pm (loop), extracted ramp_ota, worst of ramp and reset, in both configurations | at least 60 deg | 79.2 | 97.9 | 74.0 | 14.0 deg |
 | model_agreement (model), model code against transistors | at most 1 LSB | 0 | 0 | 0 | 1 LSB |
 | dnl (model), full transfer | at most 0.5 LSB | 0.37 | 0.36 | 0.33 | 0.13 LSB |
@@ -127,25 +122,26 @@ with the model's terms and the curves.
 | comparator_lag_low (model), the same at SLOPE 0's slope, 0.06 count resolution | within 0.3 count | 0.19 | 0.19 | 0.19 | 0.11 count |
 | gain_error (conversion), slope against 1 mV per count, SLOPE 58 | reported | +71 % | +35 % | +127 % | |
 | ramp_span (conversion), RAMP at count 250, SLOPE 58 | at least 405 mV | 533.0 | 432.3 | 695.0 | 27.3 mV |
-| ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.9 | 95.6 | 130.0 | 10.0 mV |
-| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.080 | 0.039 | 0.095 | 0.41 mV |
+| ramp_start (conversion), RAMP after reset release | at most 140 mV | 106.8 | 95.5 | 129.9 | 10.1 mV |
+| ramp_restart (restart), start after a full ramp | at most 0.5 mV | 0.080 | 0.027 | 0.095 | 0.41 mV |
 | ramp_reach (restart), RAMP at count 250, SLOPE 58 | at least 405 mV | 533.1 | 432.4 | 695.1 | 27.4 mV |
-| ramp_reach_mismatch (restart), 16 samples, SLOPE 58 | at least 405 mV | | 411.3 to 448.0 | | 6.3 mV |
-| ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 125.8 to 134.1 | 5.9 mV |
+| ramp_reach_mismatch (restart), 16 samples, SLOPE 58 | at least 405 mV | | 411.6 to 451.0 | | 6.6 mV |
+| ramp_start_mismatch (restart), 16 samples | at most 140 mV | | | 125.1 to 133.8 | 6.2 mV |
 | bias_current (wakeup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
 | startup_current (startup), settled IB_OTA | 3 to 7 uA | 5.00 | 4.20 | 6.07 | 0.93 uA |
 | model_range_low and _high (model_range), codes at 0.15 and 0.40 V, SLOPE 58 | 1 to 254 | 26, 172 | 41, 226 | 9, 120 | 8 codes |
 | slope_linearity (slope_array), worst of 64 codes from the end-point line | at most 0.5 step | 0.0069 | 0.0072 | 0.0096 | 0.49 step |
-| slope_monotonic (slope_array), smallest step | at least 0.5 step | 0.999 | 0.999 | 0.991 | 0.49 step |
-| slope_reach (slope), RAMP at count 250, 0 C and 1.08 V, code searched from codes (dev) | at least 405 mV | 414.4 (code 31) | 414.4 (code 52) | 412.5 (code 12) | 7.5 mV |
-| slope_start (slope), RAMP after release, 85 C and 1.32 V (dev) | at most 140 mV | 127.6 | 125.1 | 130.0 | 10.0 mV |
-| slope_codes (slope), codes in 0.15 to 0.40 V, worse end (dev) | at least 185 | 191 | 192 | 190 | 5 codes |
-| slope_read (slope_read), CODE of a whole-macro conversion against the searched code (dev) | equal | | | 0 (233 both) | |
-| slope_reach_mismatch (slope), 16 searched samples | at least 405 mV | | 411.3 to 417.0 | | 6.3 mV |
-| slope_codes_mismatch (slope), 16 searched samples | at least 185 | | 188 to 195 | | 3 codes |
-| logic_bench (logic), failures over 1112 cases | none | 0 | | | |
+| slope_monotonic (slope_array), smallest step | at least 0.5 step | 0.998 | 0.999 | 0.991 | 0.49 step |
+| slope_reach (slope), RAMP at count 250, 0 C and 1.08 V, code searched from codes | at least 405 mV | 414.4 (code 31) | 414.4 (code 52) | 412.5 (code 12) | 7.5 mV |
+| slope_start (slope), RAMP after release, 85 C and 1.32 V | at most 140 mV | 127.5 | 125.1 | 130.0 | 10.0 mV |
+| slope_codes (slope), codes in 0.15 to 0.40 V, worse end | at least 185 | 191 | 192 | 190 | 5 codes |
+| slope_lag_held (slope), lag routine at 27 C and 1.08 V against the held lag | at most 0.15 count | 0.094 | 0.094 | 0.063 | 0.056 count |
+| slope_read (slope_read), CODE of a whole-macro conversion against the searched code | equal | | | 0 (234 both) | |
+| slope_reach_mismatch (slope), 16 searched samples | at least 405 mV | | 410.4 to 415.9 | | 5.4 mV |
+| slope_codes_mismatch (slope), 16 searched samples | at least 185 | | 189 to 196 | | 4 codes |
+| logic_bench (logic), failures over 1120 cases | none | 0 | | | |
 | logic_reset (logic), unknown outputs | none | 0 | | | |
-| flow_slack (flow), worst setup and hold, slow and fast Liberty (dev) | at least 0 ns | 0.08 (hold) | | | 0.08 ns |
+| flow_slack (flow), worst setup and hold, slow and fast Liberty | at least 0 ns | 0.08 (hold) | | | 0.08 ns |
 | flow_routing (flow), detailed-route violations | none | 0 | | | |
 
 Each drawn cell has one row of its own, judged on the cell alone, extracted, with its next stage as
@@ -153,7 +149,7 @@ its load:
 
 | cell (row) | limit | typical | slow | fast | margin | size |
 |---|---|---|---|---|---|---|
-| cmp_preamp (preamp_tau), output time constant | at most 5 ns | 2.11 | 2.20 | 2.09 | 2.8 ns | 33.3 by 42.3 um |
+| cmp_preamp (preamp_tau), output time constant | at most 5 ns | 2.44 | 2.54 | 2.41 | 2.5 ns | 33.3 by 42.3 um |
 | trim_idac (dac_steps), worst step against the mean step | at most 0.25 step | 0.004 | 0.003 | 0.108 | 0.14 step | 86.7 by 104.6 um |
 | trim_idac (dac_settle), settling after a code step | at most 40 ns | 14.0 | 19.5 | 15.0 | 20.5 ns | |
 | cmp_latch (latch_decision), decision after the strobe for 0.2 mV | at most 5 ns | 1.18 | 4.35 | 0.64 | 0.65 ns | 21.5 by 48.5 um |

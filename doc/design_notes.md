@@ -932,6 +932,24 @@ With 1 and 4 the row reads 1.727 uA (table above), 0.27 uA under the limit. The 
 slow read a bias error of 2.3e-6 % with the clamp (3.1e-6 % before; `signoff sim
 signoff/ssadc8.toml wakeup --corner slow`).
 
+**The clamp moves the mismatch draw.** The clean-clone run at 73c6adc read comparator_lag_trimmed
+0.715 count (sample 6, four of 16 outside) and offset_untrimmed sigma 1.39 mV, against 0.60 count
+and 1.76 mV in the run at 41ef949, and ramp_reach_mismatch moved too (411.6 against 411.3 mV at
+worst). ngspice draws each device's mismatch in netlist order, and cgm_bias comes first, so one
+more device in it gives every later device another draw. Two scratch copies of that run, `signoff
+sim signoff/ssadc8.toml trim --corner typical --samples 16` each:
+
+| cgm_bias | worst lag, count | samples outside 0.5 | offset_trimmed_range, mV |
+|---|---|---|---|
+| with Xclamp_trim (the CI run) | 0.715 (sample 6) | 4 | -0.475 to +0.075 |
+| Xclamp_trim's drain on a node of its own | 0.715 (sample 6) | 4 | -0.475 to +0.075 |
+| without Xclamp_trim | 0.657 (sample 8) | 6 | -0.375 to +0.025 |
+
+With its drain left open the clamp acts on nothing, and every sample's lag agrees with the CI
+run's to 0.0001 count, so the clamp does not move the comparator. Without it the old draw returns:
+0.657 count, which is 41ef949's 0.60 plus the 0.06 of the delay bounds widened since. The
+worst-of-16 moves by about 0.06 count from one draw to the next.
+
 ## Whole circuit
 
 1. **Every clock edge counted twice in the logic.** An adc_bridge with a band between `in_low` and
@@ -1552,6 +1570,16 @@ Where the trim bench's time goes, per sample at typical (`signoff sim signoff/ss
 9366a78's DC sweep and clocked ramps. Each clocked cycle of the comparator with its bias costs about
 1.7 s at reltol 1e-4, so the searches were cut to the fewest strobes: one clock a decision for the
 offset search and, once the trim DAC settled within a clock, three for the TRIM search.
+
+### Power-down with the routed logic
+
+The clean-clone CI run at 73c6adc (`.ci/run`, empty HOME, alone on 8 cores) took 40 min 3 s of
+wall time and 13,765 CPU-seconds (user 13,615, sys 150), with every figure of README's results.
+No run of the previous commit shared the machine with it, so its ratio to 41ef949's 12,844
+CPU-seconds, taken beside another run, is not a measured figure. The change adds one flow run
+before signoff (80 s on two cores, besides the flow bench's own) and three more settings to the
+power-down bench, whose run took 7 min 15 s of wall time inside CI against about 70 s for the
+single setting alone on a quiet machine.
 
 ## Waveforms looked at
 
