@@ -110,7 +110,7 @@ terms below). A test floor finds the lowest setting that reads early, at 27 C:
 4. Write the setting into TRIM and take TEST low.
 
 The search always ends on the early side: a part between two settings takes the first one that
-reads early. The comparator's delay of about 0.2 count then centres its lag. The majority of 16 is
+reads early. The comparator's delay of about 0.27 count then centres its lag. The majority of 16 is
 there because the comparator's own noise is comparable with a step. The model bench's .noise
 estimate gives the comparator 0.16 mV rms at typical (0.31 mV for the whole conversion with the
 ramp's noise, which test mode leaves out), and it leaves out the StrongARM's own noise, so we size
