@@ -69,8 +69,8 @@ Xlogic clko cmp code0 code1 code2 code3 code4 code5 code6 code7 rst en start tes
 * Ten clock periods from 0.1 us agree with a 0.2 to 1.2 us window within 0.05% at fast, in a quarter
 * of its run time. The logic's leakage is flat, and the analog part only sees the CLK pin's edges.
 * The same ten periods follow TEST's edge at ttest (0.3 us) after 50 ns, and the windows below are
-* written out in time. Each setting is a run of its own from its own
-* operating point, because nodes that float in power-down settle only through leakage.
+* written out in time. Each setting is a run of its own from its own operating point, because
+* nodes that float in power-down settle only through leakage.
 .control
 * the loop's own vectors live in this plot, because each run makes the current plot a new one
 setplot new
@@ -91,32 +91,16 @@ let k = 0
 
 foreach name design slope0 mixed slope63
   setplot $loop
-  let code = slope_codes[k]
-  let level = vddv * (code - 2 * floor(code / 2))
-  alter vs0 dc = $&level
-  let level = vddv * (floor(code / 2) - 2 * floor(code / 4))
-  alter vs1 dc = $&level
-  let level = vddv * (floor(code / 4) - 2 * floor(code / 8))
-  alter vs2 dc = $&level
-  let level = vddv * (floor(code / 8) - 2 * floor(code / 16))
-  alter vs3 dc = $&level
-  let level = vddv * (floor(code / 16) - 2 * floor(code / 32))
-  alter vs4 dc = $&level
-  let level = vddv * floor(code / 32)
-  alter vs5 dc = $&level
-  let code = trim_codes[k]
-  let level = vddv * (code - 2 * floor(code / 2))
-  alter vt0 dc = $&level
-  let level = vddv * (floor(code / 2) - 2 * floor(code / 4))
-  alter vt1 dc = $&level
-  let level = vddv * (floor(code / 4) - 2 * floor(code / 8))
-  alter vt2 dc = $&level
-  let level = vddv * (floor(code / 8) - 2 * floor(code / 16))
-  alter vt3 dc = $&level
-  let level = vddv * (floor(code / 16) - 2 * floor(code / 32))
-  alter vt4 dc = $&level
-  let level = vddv * floor(code / 32)
-  alter vt5 dc = $&level
+  * each pin at VDD or 0 by its bit of the setting's codes
+  let slope_code = slope_codes[k]
+  let trim_code = trim_codes[k]
+  foreach bit 0 1 2 3 4 5
+    let weight = 2^$bit
+    let level = vddv * (floor(slope_code / weight) - 2 * floor(slope_code / (2 * weight)))
+    alter vs$bit dc = $&level
+    let level = vddv * (floor(trim_code / weight) - 2 * floor(trim_code / (2 * weight)))
+    alter vt$bit dc = $&level
+  end
   let level = vin_levels[k]
   alter vvin dc = $&level
   let level = vddv * start_levels[k]
@@ -135,8 +119,12 @@ foreach name design slope0 mixed slope63
 
   * the pins as they stood in the run, read back from their nodes
   let half = $half / 2
-  let slope_read = (mean(v(s0)) gt half) + 2 * (mean(v(s1)) gt half) + 4 * (mean(v(s2)) gt half) + 8 * (mean(v(s3)) gt half) + 16 * (mean(v(s4)) gt half) + 32 * (mean(v(s5)) gt half)
-  let trim_read = (mean(v(t0_drive)) gt half) + 2 * (mean(v(t1_drive)) gt half) + 4 * (mean(v(t2_drive)) gt half) + 8 * (mean(v(t3_drive)) gt half) + 16 * (mean(v(t4_drive)) gt half) + 32 * (mean(v(t5_drive)) gt half)
+  let slope_read = 0
+  let trim_read = 0
+  foreach bit 0 1 2 3 4 5
+    let slope_read = slope_read + 2^$bit * (mean(v(s$bit)) gt half)
+    let trim_read = trim_read + 2^$bit * (mean(v(t{$bit}_drive)) gt half)
+  end
   let start_read = mean(v(start_drive)) gt half
   let vin_read = mean(v(vin_drive))
   let pins_ok = (slope_read eq $slope_code) and (trim_read eq $trim_code) and (start_read eq $start_level) and (abs(vin_read - $vin_level) lt 1m)

@@ -44,7 +44,7 @@ Xclamp_go go ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ output NMOS gates to VSS
 Xclamp_vc vc ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ cascode gates to VSS
 
 * The trim DAC's diode line has no clamp of its own. Left floating it sits about 0.17 V under VDD at
-* fast and 85 C, where the DAC's 40 um replica tail leaks 0.17 uA.
+* fast and 85 C, and the DAC draws 0.20 uA there against 0.03 uA with the line at VDD.
 Xclamp_trim IB_TRIM EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ trim DAC's bias line to VDD
 
 * core_n2 and its cascode sit only tens of mV above threshold at 85 C, so with their gates at VSS
