@@ -1602,6 +1602,15 @@ printed were the same as in `make check`: loop_pm 84.88 deg, pd_current 0.173 uA
 - restart, typical: a full ramp to 0.52 V, then 200 ns of reset bring RAMP back to VSTART.
 - pdcurrent, fast: with EN low and CLK at 50 MHz, the latch and logic clocks stay below 0.1 mV and
   RAMP is held near 0 V; the supply current shows only the edge spikes of the CLK pin's gate.
+- pdcurrent, fast, routed logic, SLOPE 58 and TRIM 0 (a copy of the deck that also writes its
+  saved vectors, `signoff sim signoff/ssadc8.toml pdcurrent --corner fast`, after 73c6adc): the
+  pins read 111010 and 000000, CLKO and CLKL stay within 0.04 mV, RAMP within 0.5 mV of 0 V (the
+  largest step at TEST's edge), VALID and CMP near 0 V and IB_TRIM at 1.3200 V. I(VDD) is flat at
+  about 1.72 uA between the CLK-edge spikes, and its time averages over the two windows, 1.7176 and
+  1.7185 uA, agree with the printed 1.71855.
+- wakeup, slow, with the IB_TRIM clamp (the CI run's deck at 73c6adc with `wrdata` added): the
+  trim branch carries nothing in power-down, overshoots to 5.3 uA 0.1 us after EN, and is at
+  1.6809 uA from 1.5 us on, 1e-6 % from its final value at 2 us; RAMP is at 95.37 mV.
 - lag, typical, last of the bisection runs (`signoff sim signoff/ssadc8.toml lag --corner typical`
   before the bisection was cut to six runs): the ideal ramp crosses VIN 1.72 ns before a strobe,
   that strobe reads high with RAMP 0.15 mV above VIN, the one before reads low at -1.56 mV, and CMP
